@@ -1,0 +1,36 @@
+# Bobtrak: build the sequencer netlist, run the unit tests and sign off.
+
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SEQUENCER := build/sequencer/sequencer.spice
+export TMPDIR := /tmp
+
+.PHONY: all sequencer test check receive clean
+
+all: receive
+
+sequencer: $(SEQUENCER)
+
+build/sequencer/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
+	mkdir -p build/sequencer
+	yosys -q -l build/sequencer/yosys.log -c scripts/synth_sequencer.tcl
+
+$(SEQUENCER): build/sequencer/sequencer.v scripts/verilog_to_spice.tcl
+	tclsh scripts/verilog_to_spice.tcl $< $(STDCELL_SPICE) $@
+
+# front end receiving a -60 dBm tone at typical
+receive: $(SEQUENCER)
+	signoff sim signoff/bobtrak.toml conv --corner typical
+
+test:
+	python3 -m pytest -q tests
+
+check: $(SEQUENCER) test
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

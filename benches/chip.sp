@@ -1,0 +1,73 @@
+Whole circuit from power-down to READY, then a -60 dBm tone at 433.92 MHz
+.include ../cells/bias.spice
+.include ../cells/lna.spice
+.include ../cells/aperture.spice
+.include ../cells/sampler.spice
+.include ../cells/holdbuf.spice
+.include ../cells/frontend.spice
+.include ../cells/bobtrak.spice
+.include ../build/sequencer/sequencer.spice
+.include board.spice
+.param fin=433.92e6
+
+* The carrier starts after READY, so the time step stays long through the wake. A tight
+* truncation-error tolerance then holds the carrier to about 25 steps a cycle.
+.option trtol=1
+
+* supplies
+VDDA VDDA 0 {vdd}
+VSSA VSSA 0 0
+VDDD VDDD 0 {vddd}
+VSSD VSSD 0 0
+
+* controls, release at 0.5 us, READY near 6.4 us
+VCLK CLKS 0 PULSE(0 {vddd} 20n 0.2n 0.2n 62.3n 125n)
+RCLK CLKS CLK 100
+VPD PDS 0 PWL(0 {vddd} 0.5u {vddd} 0.502u 0)
+RPD PDS PD 1k
+VSEL SELS 0 0
+RSEL SELS APSEL 1k
+
+* port, -60 dBm from 6.45 us
+VRF SRC 0 SIN(0 632.5u {fin} 6.45u)
+RRF SRC PORT 50
+XMATCH PORT RFIN board_match
+
+* macro with its board and load
+XDUT RFIN TANK CLK APSEL PD READY IFOUT VDDA VSSA VDDD VSSD bobtrak
+XTANK TANK board_tank
+CLOAD IFOUT 0 1p
+
+.control
+set num_threads=1
+save v(vddd) v(ready) v(port) v(ifout)
+tran 10p 10u 6u 2n
+let half = mean(v(vddd))/2
+meas tran t_ready when v(ready)=$&half rise=1
+let t_start = t_ready + 0.25e-6
+let t_stop = t_start + 3.125e-6
+let t_ready_us = t_ready*1e6
+echo "t_ready_abs_us = $&t_ready_us"
+
+* record of 3.125 us from 0.25 us after READY
+linearize v(port) v(ifout)
+let t_start = tran1.t_start
+let t_stop = tran1.t_stop
+let sel = (time ge t_start) & (time lt t_stop)
+let points = mean(sel)*length(sel)
+let tr = time - t_start
+let pi2 = 2*3.14159265358979
+let if_re = mean(v(ifout)*cos(pi2*1.92e6*tr)*sel)*length(sel)/points
+let if_im = mean(v(ifout)*sin(pi2*1.92e6*tr)*sel)*length(sel)/points
+let rf_re = mean(v(port)*cos(pi2*433.92e6*tr)*sel)*length(sel)/points
+let rf_im = mean(v(port)*sin(pi2*433.92e6*tr)*sel)*length(sel)/points
+let if_amp = 2*sqrt(if_re^2 + if_im^2)
+let rf_amp = 2*sqrt(rf_re^2 + rf_im^2)
+let gain_db = 20*log10(if_amp/rf_amp)
+let if_dc_mv = mean(v(ifout)*sel)*length(sel)/points*1e3
+let record_us = points*10e-12*1e6
+echo "gain_db = $&gain_db"
+echo "if_dc_mv = $&if_dc_mv"
+echo "record_us = $&record_us"
+.endc
+.end

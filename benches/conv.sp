@@ -1,0 +1,56 @@
+Conversion gain, -60 dBm at 433.92 MHz, front end awake
+.include ../cells/bias.spice
+.include ../cells/lna.spice
+.include ../cells/aperture.spice
+.include ../cells/sampler.spice
+.include ../cells/holdbuf.spice
+.include ../cells/frontend.spice
+.include board.spice
+.param fin=433.92e6 fclk=8e6 fif=1.92e6
+.param trec=1u
+
+* supplies
+VDDA VDDA 0 {vdd}
+VSSA VSSA 0 0
+
+* port, -60 dBm into 50 ohm
+VRF SRC 0 SIN(0 632.5u {fin})
+RRF SRC PORT 50
+XMATCH PORT RFIN board_match
+
+* clock and controls
+VCLK CLKS 0 PULSE(0 {vddd} 20n 0.2n 0.2n 62.3n 125n)
+RCLK CLKS CLK 100
+VEN ENS 0 {vddd}
+REN ENS EN 1k
+VSEL SELS 0 0
+RSEL SELS APSEL 1k
+
+* front end, tank and load
+XFE RFIN TANK CLK APSEL EN IFOUT VDDA VSSA frontend
+XTANK TANK board_tank
+CLOAD IFOUT 0 1p
+
+.control
+set num_threads=1
+save v(port) v(ifout) v(tank) @vdda[i]
+tran 25p 4.125u 1u 50p
+
+* whole record, 25 samples = 6 IF cycles = 1356 carrier cycles
+linearize v(port) v(ifout)
+let tr = time - 1u
+let pi2 = 2*3.14159265358979
+let if_re = mean(v(ifout)*cos(pi2*1.92e6*tr))
+let if_im = mean(v(ifout)*sin(pi2*1.92e6*tr))
+let rf_re = mean(v(port)*cos(pi2*433.92e6*tr))
+let rf_im = mean(v(port)*sin(pi2*433.92e6*tr))
+let if_amp = 2*sqrt(if_re^2 + if_im^2)
+let rf_amp = 2*sqrt(rf_re^2 + rf_im^2)
+let gain_db = 20*log10(if_amp/rf_amp)
+let if_dc_mv = mean(v(ifout))*1e3
+let port_dbm = 10*log10(rf_amp^2/100*1e3)
+echo "gain_db = $&gain_db"
+echo "if_dc_mv = $&if_dc_mv"
+echo "port_dbm = $&port_dbm"
+.endc
+.end
