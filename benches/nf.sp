@@ -34,6 +34,13 @@ VHOLDB HOLDB 0 dc 0 ac 1
 XBUFB HOLDB IFOUTB IB_BUFB VDDA VSSA holdbuf
 CLOADB IFOUTB 0 1p
 
+* kit resistor alone, to show that rppd is noisy in .noise
+VRCHK RCHKA 0 dc 0 ac 1
+XRCHK RCHKA RCHKB VSSA rppd w=1u l=7.4u
+CRCHK RCHKB 0 1f
+VRDC RDCA 0 1m
+XRDC RDCA 0 VSSA rppd w=1u l=7.4u
+
 * for information: the switch held on, with C_H on the tank for good
 VRFH SRCH 0 dc 0 ac 1
 RRFH SRCH PORTH 50
@@ -51,15 +58,16 @@ op
 let kelvin = v(tempc) + 273.15
 let kb = 1.380649e-23
 let src_psd = 4*kb*kelvin*50
+let rppd_ohm = -1m/i(vrdc)
 
 * buffer at the IF, referred to HOLD
 noise v(ifoutb) vholdb lin 1 1.92e6 1.92e6
 setplot noise1
-let buf_psd = inoise_spectrum[0]^2
+let buf_psd = inoise_spectrum^2
 
 * tank noise on the 0.32 MHz grid that holds every image k fs +/- 1.92 MHz up to 2 GHz
 noise v(tank) vrf lin 6250 0.32e6 2000e6
-setplot noise3
+setplot noise2
 let n = floor(frequency/0.32e6 + 0.5)
 let r = n - 25*floor(n/25)
 let image = (r eq 6) | (r eq 19)
@@ -88,14 +96,19 @@ echo "gain_tank_db = $&gain_tank_db"
 
 * switch held on, for information only
 noise v(tankh) vrfh lin 6250 0.32e6 2000e6
-setplot noise5
+setplot noise4
 let n = floor(frequency/0.32e6 + 0.5)
 let r = n - 25*floor(n/25)
 let image = (r eq 6) | (r eq 19)
 let wanted = n eq 1356
 let folded_h = mean(onoise_spectrum^2 * image)*length(image)
 let gain2_h = mean((onoise_spectrum/inoise_spectrum)^2 * wanted)*length(wanted)
-let nf_held_on_db = 10*log10((folded_h + noise3.buf_tank)/(op1.src_psd*gain2_h))
+let nf_held_on_db = 10*log10((folded_h + noise2.buf_tank)/(op1.src_psd*gain2_h))
 echo "nf_held_on_db = $&nf_held_on_db"
+
+* rppd noise over 4kTR at low frequency, near 1 when the resistor is noisy
+noise v(rchkb) vrchk lin 1 1e6 1e6
+let rppd_noise_ratio = onoise_spectrum^2/(4*op1.kb*op1.kelvin*op1.rppd_ohm)
+echo "rppd_noise_ratio = $&rppd_noise_ratio"
 .endc
 .end

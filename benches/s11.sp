@@ -38,8 +38,9 @@ ac lin 57 433.05e6 434.79e6
 let s11db = db(2*v(port) - 1)
 meas ac s11_max_db max s11db
 meas ac s11_min_db min s11db
-ac lin 1 433.92e6 433.92e6
-let gain_tank_db = db(v(tank)/v(port))
-echo "gain_tank_db = $&gain_tank_db"
+ac lin 201 423.92e6 443.92e6
+let gain_tank = db(v(tank)/v(port))
+meas ac gain_tank_db find gain_tank at=433.92e6
+meas ac gain_peak_db max gain_tank
 .endc
 .end

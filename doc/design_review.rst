@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and
+who had only the requirements and the plan. Findings R1 to R11 come from that review, and Q1 to Q4
+from a second reading of the plan and the specification. Each row gives the failing case, its
+severity, the fix taken into the design, and the bench or run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The series inductor of the L-match gives RFIN a DC path of about 60 ohm to the grounded
+       port. R_g at 5 uA cannot hold the NMOS gate up, so the LNA is off at every corner.
+     - serious
+     - An on-chip cap_cmim DC block of 5 pF between RFIN and the gates, with R_g on the gate side.
+     - conv (prints the LNA current and the gate-to-diode voltage), chip
+   * - R2
+     - R_g ends on the mirror diode, which is no AC ground (about 14 kOhm at 5 uA). The real part
+       at RFIN is 10 to 16 kOhm and S11 is near -2.3 dB.
+     - serious
+     - The diode node is bypassed to VSSA by 2 pF of cap_cmim.
+     - s11 and stability at every corner
+   * - R3
+     - A track-state .noise with the gates held on puts C_H on the tank for good, detunes it by
+       about 22 MHz and reports 22 to 24 dB for a receiver near 18 dB. It would also need ideal
+       sources on AP and APB.
+     - serious
+     - The aperture is about fifteen times shorter than the tank time constant, so the estimate
+       takes .noise at TANK with the switch holding, folds it over every image k fs +/- 1.92 MHz,
+       adds kT/C_H and the buffer through the charge-sharing ratio, and divides by the source's
+       own share at 433.92 MHz. The held-on figure is printed beside it for information.
+     - nf at every corner (nf_db, nf_held_on_db); the seeded transient check is still to be run
+   * - R4
+     - With zero core current in power-down the start-up injector is fully on and fights the
+       clamps, about 0.5 uA at the fast corner.
+     - serious
+     - The start-up pull-up, its sense node and the injector's series switch all follow EN.
+     - pd at fast (bias branch printed), startup at every corner
+   * - R5
+     - Gates clamped to a rail still leave wide NMOS devices and the aperture logic leaking 100 to
+       250 nA at 1.32 V, 85 C, fast.
+     - serious (estimate)
+     - A minimum-length footer switch under the LNA stack, series switches in every bias branch,
+       the clock gate in front of the aperture chain, and a branch-by-branch leakage print.
+     - pd, which prints the leakage of each block
+   * - R6
+     - The LNA load was taken as the tank alone. With Q = 30 and both r_o the load is near
+       3 kOhm, the stage gives about 16 dB and the noise figure estimate rises to about 18 dB.
+     - moderate
+     - The budget uses R_tank in parallel with both r_o, with LNA channels of 0.5 um and more.
+     - nf and conv at every corner
+   * - R7
+     - At TANK = 0 V the PMOS of the gate has no channel, so the NMOS channel charge is not
+       cancelled and the hold-drive power passes only for a narrow NMOS width.
+     - moderate
+     - A half-size NMOS dummy on HOLD driven by APB, the switch sized for R_on C_H near 25 ps.
+     - hdp at both apertures
+   * - R8
+     - A DFT of 25 held samples omits the zero-order-hold droop, and dividing by the nominal
+       316 uV instead of the measured port amplitude moves the gain by up to 5 dB.
+     - moderate
+     - The IF is the 1.92 MHz DFT of the continuous IFOUT over exactly 3.125 us, and the port
+       amplitude is the 433.92 MHz DFT of the port node over the same record.
+     - conv and chip
+   * - R9
+     - IFOUT cannot see the LNA, and READY comes from a fixed count, so a dead or slow LNA or a
+       late bias still passes the wake row. A supply ramp timed from its start means nothing.
+     - moderate
+     - The wake figure is the later of READY and the IF settling, READY rising twice fails, the
+       chip record starts 0.25 us after READY, and ramps are timed from VDDA reaching 1.08 V.
+     - wake, chip, startup
+   * - R10
+     - ngspice's maximum step is global, so the chip deck pays the carrier's fine step over the
+       whole wake.
+     - moderate
+     - The carrier starts after READY from a delayed source, and chip and idd set the maximum
+       step long and a tight truncation-error tolerance, so the step shortens only while the
+       carrier runs.
+     - the CI run's own time
+   * - R11
+     - In hold the NMOS gate sits at 0 V, so a tank swing below about -0.2 V at the fast corner
+       opens it, and the hold is lost above roughly -40 dBm.
+     - moderate
+     - No binding row is affected. The upper end of the input range is a datasheet entry.
+     - a conv run at -40 dBm and the fast corner, outside CI, still to be run
+   * - Q1
+     - READY comes from a fixed count. A bias that settles late lets the IF enter its 5 mV band
+       after READY while the wake figure, the later of the two, still passes.
+     - serious
+     - The wake bench prints the margin from the IF settling to READY's rise, and a row of the
+       project's own holds it at zero or more at every corner.
+     - wake (if_margin_us, row wake_if_settled_at_ready)
+   * - Q2
+     - The binding gain, S11 and noise rows ask for extracted layout, but no configuration of kind
+       analog and no extracted netlist were planned.
+     - serious
+     - The drawn LNA, sampler and hold buffer each get a configuration of kind analog, and conv,
+       s11 and nf simulate their extracted netlists once drawn.
+     - not built yet, listed in signoff/pending
+   * - Q3
+     - The chip record starts 0.25 us after READY, so an LNA that is still settling at READY loses
+       gain that the 22 dB of margin hides.
+     - moderate
+     - The wake bench also holds the LNA output and gate voltages within 5% of their final values
+       from READY on, in a row of the project's own.
+     - wake (lna_margin_us, row wake_lna_settled_at_ready)
+   * - Q4
+     - With PD low at power-up the sequencer's flops start in any state, so READY can be high
+       while the bias is still starting.
+     - moderate
+     - PD is the only reset. The port table and the datasheet require PD to be held high until
+       both supplies are valid.
+     - README port table
