@@ -14,6 +14,10 @@ Whole circuit from power-down to READY, then a -60 dBm tone at 433.92 MHz
 * truncation-error tolerance then holds the carrier to about 25 steps a cycle.
 .option trtol=1
 
+* Over microseconds of clocked logic a relative tolerance of 1e-4 costs about three times the
+* time steps of ngspice's default, so this deck goes back to 1e-3.
+.option reltol=1e-3
+
 * supplies
 VDDA VDDA 0 {vdd}
 VSSA VSSA 0 0

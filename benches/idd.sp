@@ -13,6 +13,10 @@ Supply current while receiving, after a wake by the sequencer
 * The carrier starts after READY, so the time step stays long through the wake.
 .option trtol=1
 
+* Over microseconds of clocked logic a relative tolerance of 1e-4 costs about three times the
+* time steps of ngspice's default, so this deck goes back to 1e-3.
+.option reltol=1e-3
+
 * supplies
 VDDA VDDA 0 {vdd}
 VSSA VSSA 0 0

@@ -9,6 +9,10 @@ Wake from power-down, READY and IF settling, no carrier
 .include ../build/sequencer/sequencer.spice
 .include board.spice
 
+* Over microseconds of clocked logic a relative tolerance of 1e-4 costs about three times the
+* time steps of ngspice's default, so this deck goes back to 1e-3.
+.option reltol=1e-3
+
 * supplies
 VDDA VDDA 0 {vdd}
 VSSA VSSA 0 0

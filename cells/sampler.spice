@@ -1,10 +1,12 @@
 .subckt sampler TANK HOLD AP APB VDDA VSSA
 * transmission gate
-XMN TANK AP HOLD VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; R_on near 150 ohm at TANK = 0 V, R_on C_H near 25 ps
-XMP TANK APB HOLD VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; no channel at 0 V, its overlap cancels the NMOS gate feedthrough
+XMN TANK AP HOLD VSSA sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  ; R_on near 140 ohm at TANK = 0 V, R_on C_H near 21 ps
+XMP TANK APB HOLD VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; no channel near 0 V, its overlap is the fine trim of the pedestal
 
 * charge-injection dummy
-XMD HOLD APB HOLD VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half the switch, takes back half its channel charge
+* Only about a third of the switch's channel charge reaches HOLD, because the tank side is far
+* stiffer when AP falls, so the dummy is near a quarter of the switch rather than half.
+XMD HOLD APB HOLD VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; with XMP, pedestal within 1 mV over TANK = -100 to +100 mV
 
 * hold capacitor
 XCH HOLD VSSA cap_cmim w=10u l=10u  ; 150 fF, a tenth of the tank capacitance

@@ -1,0 +1,34 @@
+# Design notes
+
+Each entry is a failure met while the first cut was built, with its cause and the fix.
+
+## LNA
+
+- The mirror gave about 17 instead of 14 (86 uA). The output sits about 0.35 V above the diode, and at L = 0.5 um channel-length modulation adds about 20%. We went to L = 0.7 um and 12 diode fingers in the main device, which gives 72 uA at typical.
+- S11 fell from -28 dB to -17 dB after the tank was retuned. The impedance at RFIN follows the tank's phase through the gate-drain capacitance, so the match was solved again after the final tank tuning.
+- A single bias resistor from the output to the PMOS gate fed the output back to the input. It is split into two rhigh of about 107 kOhm with 0.5 pF to VDDA at the middle.
+- Placing the 2 pF bypass on the gate side of R_g shunts the input and leaves S11 near -0.3 dB. This slip is kept as the planted fault of the s11 row.
+
+## Bias
+
+- The start-up pull-up, a single 0.3/20 um PMOS, drew 0.54 uA at all times. A stack of two 0.15/20 um devices draws 0.14 uA.
+- With a 52 kOhm resistor each core branch ran 1.37 uA. The rppd was lengthened to 128 um (67 kOhm) for 1.02 uA.
+- The NMOS sink mirrors gave 2.3 times instead of 2. The diode sits at 0.28 V and the outputs near 0.7 V, so the output units were narrowed to 1.7 um.
+- Still open: the output currents run from 0.52 times typical at the slow corner to 1.48 times at the fast corner (beta multiplier with a resistor that moves 10% and a core in moderate inversion from -20 to 85 C). Longer and wider core devices did not reduce it. The slow corner therefore runs the LNA at about half its current.
+
+## Aperture generator
+
+- The first aperture was 1.68 ns instead of 0.5 ns. The 2 uA starving current was too little for 0.3 um inverters, so the inverters went to minimum width and the mirror ratio to five.
+- With 0.25 um starving devices the aperture grew to 4.6 ns, because the 1 um diode sat in weak inversion while the short copies had a higher threshold. All starving devices now share the diode's length and scale by width.
+- An NMOS-only switch on the APSEL capacitor charged it only to VDD - Vt, so the long/short ratio ran from 1.6 to 2.9 over corners. A transmission gate and a smaller capacitor give 1.8 to 2.4.
+- The 1:4 branch to the NMOS bias diode cost 0.6 uA, so it was cut to 0.14 uA with wider starving NMOS devices.
+
+## Sampler and hold-drive power
+
+- Counting every positive step of the hold node over the whole record includes the carrier that still reaches HOLD through the off switch. That ripple is no hold drive, so the measurement counts only charge taken while the gate tracks, plus the jump into each track.
+- With the 1 ns aperture the hold-drive power came out 26% under the closed form (hdp at typical, first cut). At the end of each aperture HOLD steps up by about 13 mV, the PMOS overlap charge on top of the dummy's, so the held value sits high and the next jump into the track is smaller.
+
+## Benches
+
+- `{param}` expressions are not evaluated inside `.control`, so half-supply thresholds are taken from a measured supply vector.
+- A noise sweep of one point leaves only its spectrum plot, so the plots that follow are numbered one lower than after a longer sweep.
