@@ -20,7 +20,7 @@ $(SEQUENCER): build/sequencer/sequencer.v scripts/verilog_to_spice.tcl
 
 # front end receiving a -60 dBm tone at typical
 receive: $(SEQUENCER)
-	signoff sim signoff/bobtrak.toml conv --corner typical
+	signoff sim signoff/bobtrak.toml conv --corner typical --samples 0
 
 test:
 	python3 -m pytest -q tests

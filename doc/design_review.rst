@@ -60,7 +60,8 @@ severity, the fix taken into the design, and the bench or run that shows it.
      - At TANK = 0 V the PMOS of the gate has no channel, so the NMOS channel charge is not
        cancelled and the hold-drive power passes only for a narrow NMOS width.
      - moderate
-     - A half-size NMOS dummy on HOLD driven by APB, the switch sized for R_on C_H near 25 ps.
+     - An NMOS dummy on HOLD driven by APB, sized with the PMOS to null the pedestal. The long
+       aperture still missed by 26% at 150 fF, so C_H is 100 fF (see the design notes).
      - hdp at both apertures
    * - R8
      - A DFT of 25 held samples omits the zero-order-hold droop, and dividing by the nominal

@@ -6,7 +6,7 @@ Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a har
  board                           bobtrak macro                                        board
  50 ohm - L-match - RFIN -> [5 pF] -> LNA -> [5 pF] -> TANK -> gate -> HOLD -> PMOS follower -> IFOUT - 1 pF
                                        ^                 |       ^       |           ^
-                                     IB_LNA          90 nH || C  AP,APB  C_H 150 fF   IB_BUF
+                                     IB_LNA          90 nH || C  AP,APB  C_H 100 fF   IB_BUF
                                        |                        |                    |
                                        |                aperture generator <- CLK, APSEL
                                        |                        ^ IB_AP              |

@@ -26,7 +26,13 @@ Each entry is a failure met while the first cut was built, with its cause and th
 ## Sampler and hold-drive power
 
 - Counting every positive step of the hold node over the whole record includes the carrier that still reaches HOLD through the off switch. That ripple is no hold drive, so the measurement counts only charge taken while the gate tracks, plus the jump into each track.
-- With the 1 ns aperture the hold-drive power came out 26% under the closed form (hdp at typical, first cut). At the end of each aperture HOLD steps up by about 13 mV, the PMOS overlap charge on top of the dummy's, so the held value sits high and the next jump into the track is smaller.
+- With the 1 ns aperture the hold-drive power came out 26% under the closed form. We made three attempts, each an hdp run at typical:
+  1. First cut (switch 4 um, PMOS 4 um, dummy 2 um, C_H 150 fF): +0.01% and -26.3% for the short and long aperture. HOLD stepped up by about 13 mV after each aperture.
+  2. Dummy 1.2 um and PMOS 2 um, which brings that pedestal within about 1 mV over TANK = -100 to +100 mV: -0.8% and -26.4%. The pedestal was not the cause. Splitting the measured charge showed that the jump into each track is lost. The switch drags the tank toward the held value by C_H/(C_H + C_tank) while HOLD slews, and the opposing motions net out. An ideal track/hold fed with the simulated TANK is already 10% low for the long aperture.
+  3. A trial with aperture drivers three times stronger gave -24.0% and -22.2%, with the apertures stretched to 0.77 and 1.32 ns, so it was not kept. A wider switch (12 um) gave -1.2% and -24.0%.
+  4. C_H of 100 fF, with 100 mV on TANK: +6.6% and -18.4%, met. This costs about 0.4 dB of noise figure through kT/C_H.
+- The hdp bench first drove about 150 mV onto TANK. The port tone is now sized for 100 mV at typical, as the row asks.
+- The operating points of conv, s11, nf and stability converge through ngspice's dynamic gmin stepping (see each run.log). The sign-off prints this as a transient fallback note. The point is the awake one: conv, which starts from it, and chip, which wakes from power-down instead, differ by 0.1 dB in gain at typical.
 
 ## Benches
 
