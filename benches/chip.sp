@@ -27,6 +27,7 @@ VSSD VSSD 0 0
 * controls, release at 0.5 us, READY near 6.4 us
 VCLK CLKS 0 PULSE(0 {vddd} 20n 0.2n 0.2n 62.3n 125n)
 RCLK CLKS CLK 100
+CPAD CLK 0 0.2p  ; clock pad and its ESD
 VPD PDS 0 PWL(0 {vddd} 0.5u {vddd} 0.502u 0)
 RPD PDS PD 1k
 VSEL SELS 0 0

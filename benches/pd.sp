@@ -18,6 +18,7 @@ VSSD VSSD 0 0
 * controls, PD held high
 VCLK CLKS 0 PULSE(0 {vddd} 20n 0.2n 0.2n 62.3n 125n)
 RCLK CLKS CLK 100
+CPAD CLK 0 0.2p  ; clock pad and its ESD
 VPD PDS 0 {vddd}
 RPD PDS PD 1k
 VSEL SELS 0 0

@@ -36,5 +36,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## Benches
 
+- The chip and idd decks stopped at 5.895 us at typical with 'timestep too small, trouble with node clk', on a clock edge during the wake, once the hold capacitor had changed. The clock reached the pin through 100 ohm with nothing else on the node. The decks of the whole macro now load CLK with 0.2 pF of pad and ESD, and the same deck runs through (a shortened chip run to 6.2 us at typical).
+
 - `{param}` expressions are not evaluated inside `.control`, so half-supply thresholds are taken from a measured supply vector.
 - A noise sweep of one point leaves only its spectrum plot, so the plots that follow are numbered one lower than after a longer sweep.
