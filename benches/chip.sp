@@ -10,9 +10,10 @@ Whole circuit from power-down to READY, then a -60 dBm tone at 433.92 MHz
 .include board.spice
 .param fin=433.92e6
 
-* The carrier starts after READY, so the time step stays long through the wake. A tight
-* truncation-error tolerance then holds the carrier to about 25 steps a cycle.
-.option trtol=1
+* The carrier starts after READY, so the time step stays long through the wake, and a tight
+* truncation-error tolerance sets the step once the carrier runs. Run with this step control, the
+* conv deck lost 3.8 dB of gain to gear's damping of the tank at trtol=1, and 0.06 dB at 0.25.
+.option trtol=0.25
 
 * Over microseconds of clocked logic a relative tolerance of 1e-4 costs about three times the
 * time steps of ngspice's default, so this deck goes back to 1e-3.

@@ -32,9 +32,11 @@ Each entry is a failure met while the first cut was built, with its cause and th
   3. A trial with aperture drivers three times stronger gave -24.0% and -22.2%, with the apertures stretched to 0.77 and 1.32 ns, so it was not kept. A wider switch (12 um) gave -1.2% and -24.0%.
   4. C_H of 100 fF, with 100 mV on TANK: +6.6% and -18.4%, met. This costs about 0.4 dB of noise figure through kT/C_H.
 - The hdp bench first drove about 150 mV onto TANK. The port tone is now sized for 100 mV at typical, as the row asks.
-- The operating points of conv, s11, nf and stability converge through ngspice's dynamic gmin stepping (see each run.log). The sign-off prints this as a transient fallback note. The point is the awake one: conv, which starts from it, and chip, which wakes from power-down instead, differ by 0.1 dB in gain at typical.
+- The operating points of conv, s11, nf and stability converge through ngspice's dynamic gmin stepping (see each run.log). The sign-off prints this as a transient fallback note. The supply current at that point (s11 prints it, 90.8 uA at typical) is the awake current.
 
 ## Benches
+
+- The first chip run at typical gave 28.1 dB where conv, on the same circuit, gives about 32 dB. chip lets the step grow through the wake and relies on the truncation-error tolerance once the carrier starts, and at trtol=1 with reltol=1e-3 gear's numerical damping lowers the tank's Q. A conv deck with chip's step control gave 28.6 dB at trtol=1, 31.1 dB at 0.5 and 32.4 dB at 0.25, against 32.5 dB with its own fixed 50 ps step, so chip and idd now use trtol=0.25.
 
 - The chip and idd decks stopped at 5.895 us at typical with 'timestep too small, trouble with node clk', on a clock edge during the wake, once the hold capacitor had changed. The clock reached the pin through 100 ohm with nothing else on the node. The decks of the whole macro now load CLK with 0.2 pF of pad and ESD, and the same deck runs through (a shortened chip run to 6.2 us at typical).
 
