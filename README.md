@@ -17,7 +17,36 @@ Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a har
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from transistor-level schematics with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification holds on extracted layout are met only on the schematic so far. The rows with no figure are not built yet and stand in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | 29.463 | dB | slow | 29.463 | 32.466 | met on the schematic |
+| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | -13.246 | dB | slow | -24.865 | -13.246 | met on the schematic |
+| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | 92.916 | uA | typical | 92.916 | 92.916 | met on the schematic |
+| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | 48.396 | nA | fast | 48.396 | 48.396 | met on the schematic |
+| Release to READY with the IF DC within 5 mV of its final value | at most 10 | 5.8944 | us | slow | 5.8942 | 5.8944 | met on the schematic |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | 20.156 | dB | slow | 18.855 | 20.156 | met on the schematic |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | -18.356 | % | typical apsel=1 | -18.356 | 6.601 | met on the schematic |
+| Model against transistors, conversion gain | at least -1, at most 1 |  | dB |  |  |  | not measured |
+| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | 32.416 | dB | typical | 32.416 | 32.416 | met on the schematic |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | 29.33 | dB | slow | 29.33 | 32.416 | met on the schematic |
+| Conversion gain over mismatch at the typical corner | at least 6 | 32.216 | dB | typical sample 6 | 32.216 | 32.618 | met on the schematic |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | 0.58 | us | fast | 0.30951 | 0.58 | met on the schematic |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | -23.977 | dB | slow | -26.971 | -23.977 | met on the schematic |
+| Sequencer self-checking bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
+| Sequencer reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured |
+| Sequencer through the stock flow, routing violations | at most 0 |  |  |  |  |  | not measured |
+| Sequencer worst slack at the slow library with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer worst slack at the fast library with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| IF DC level, untrimmed | no limit | 440.8 | mV | typical | 394.54 | 466.29 | measured on the schematic (stretch) |
+| IF DC offset over mismatch, untrimmed, one sigma | no limit | 5.1092 | mV | typical, sigma of 10 samples | 5.1092 | 5.1092 | measured on the schematic (stretch) |
+| Noise figure, stretch | at most 16 | 20.156 | dB | slow | 18.855 | 20.156 | missed on the schematic (stretch) |
+| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 |  | dBm |  |  |  | not measured (stretch) |
+| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | 5.3753 | us | fast | 5.3753 | 5.3754 | met on the schematic |
+| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | 2.0004 | us | slow | 2.0004 | 4.8753 | met on the schematic |
+
+Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone on 2026-12-24, build/signoff/bobtrak/spec/table.md. The last line of its signoff run was SIGNOFF OPEN. That run took 28 minutes of wall time and 133 CPU minutes on 8 cores, so a 2-core machine should need a little over an hour (an estimate, not run). The three chip corners are the longest decks and finish last.
 
 ## Ports
 

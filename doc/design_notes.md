@@ -36,7 +36,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## Benches
 
-- The first chip run at typical gave 28.1 dB where conv, on the same circuit, gives about 32 dB. chip lets the step grow through the wake and relies on the truncation-error tolerance once the carrier starts, and at trtol=1 with reltol=1e-3 gear's numerical damping lowers the tank's Q. A conv deck with chip's step control gave 28.6 dB at trtol=1, 31.1 dB at 0.5 and 32.4 dB at 0.25, against 32.5 dB with its own fixed 50 ps step, so chip and idd now use trtol=0.25.
+- In a landing check before the fix, chip at typical gave 28.7 dB where conv, on the same circuit, gave 32.5 dB. chip lets the step grow through the wake and relies on the truncation-error tolerance once the carrier starts, and at trtol=1 with reltol=1e-3 gear's numerical damping lowers the tank's Q. A conv deck with chip's step control gave 28.6 dB at trtol=1, 31.1 dB at 0.5 and 32.4 dB at 0.25, against 32.5 dB with its own fixed 50 ps step, so chip and idd now use trtol=0.25.
 
 - The chip and idd decks stopped at 5.895 us at typical with 'timestep too small, trouble with node clk', on a clock edge during the wake, once the hold capacitor had changed. The clock reached the pin through 100 ohm with nothing else on the node. The decks of the whole macro now load CLK with 0.2 pF of pad and ESD, and the same deck runs through (a shortened chip run to 6.2 us at typical).
 
