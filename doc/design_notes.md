@@ -2,6 +2,8 @@
 
 Each entry is a failure met while the first cut was built, with its cause and the fix.
 
+The block figures below come from each block's own decks, run with `signoff sim` at typical, slow and fast while the first cut was built; those decks are not kept. Figures of the rows come from the landing check that the README names, and the hold-drive power attempts from hdp runs at typical.
+
 ## LNA
 
 - The mirror gave about 17 instead of 14 (86 uA). The output sits about 0.35 V above the diode, and at L = 0.5 um channel-length modulation adds about 20%. We went to L = 0.7 um and 12 diode fingers in the main device, which gives 72 uA at typical.
