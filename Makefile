@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER := build/sequencer/sequencer.spice
 export TMPDIR := /tmp
 
-.PHONY: all sequencer test check receive clean
+.PHONY: all sequencer test check receive crossings clean
 
 all: receive
 
@@ -21,6 +21,10 @@ $(SEQUENCER): build/sequencer/sequencer.v scripts/verilog_to_spice.tcl
 # front end receiving a -60 dBm tone at typical
 receive: $(SEQUENCER)
 	signoff sim signoff/bobtrak.toml conv --corner typical --samples 0
+
+# crossings, input range and mismatch, outside CI; writes doc/crossings.md
+crossings: $(SEQUENCER)
+	tclsh scripts/crossings.tcl 4
 
 test:
 	python3 -m pytest -q tests

@@ -8,13 +8,15 @@ Conversion gain, -60 dBm at 433.92 MHz, front end awake
 .include board.spice
 .param fin=433.92e6 fclk=8e6 fif=1.92e6
 .param trec=1u
+.param pin_dbm=-60
 
 * supplies
 VDDA VDDA 0 {vdd}
+VDDLNA VDDLNA 0 {vdd}
 VSSA VSSA 0 0
 
-* port, -60 dBm into 50 ohm
-VRF SRC 0 SIN(0 632.5u {fin})
+* port tone, pin_dbm into 50 ohm
+VRF SRC 0 SIN(0 {2*sqrt(0.1*pwr(10, pin_dbm/10))} {fin})
 RRF SRC PORT 50
 XMATCH PORT RFIN board_match
 
@@ -27,17 +29,17 @@ VSEL SELS 0 0
 RSEL SELS APSEL 1k
 
 * front end, tank and load
-XFE RFIN TANK CLK APSEL EN IFOUT VDDA VSSA frontend
+XFE RFIN TANK CLK APSEL EN IFOUT VDDA VDDLNA VSSA frontend_core
 XTANK TANK board_tank
 CLOAD IFOUT 0 1p
 
 .control
 set num_threads=1
-save v(port) v(ifout) v(tank) @vdda[i]
+save v(port) v(ifout) v(tank) @vdda[i] @vddlna[i] v(xfe.xlna.gn) v(xfe.ib_lna)
 tran 25p 4.125u 1u 50p
 
 * whole record, 25 samples = 6 IF cycles = 1356 carrier cycles
-linearize v(port) v(ifout)
+linearize v(port) v(ifout) @vddlna[i] v(xfe.xlna.gn) v(xfe.ib_lna)
 let tr = time - 1u
 let pi2 = 2*3.14159265358979
 let if_re = mean(v(ifout)*cos(pi2*1.92e6*tr))
@@ -49,8 +51,14 @@ let rf_amp = 2*sqrt(rf_re^2 + rf_im^2)
 let gain_db = 20*log10(if_amp/rf_amp)
 let if_dc_mv = mean(v(ifout))*1e3
 let port_dbm = 10*log10(rf_amp^2/100*1e3)
+
+* lna bias over the record
+let lna_ua = -mean(@vddlna[i])*1e6
+let gate_to_diode_mv = mean(v(xfe.xlna.gn) - v(xfe.ib_lna))*1e3
 echo "gain_db = $&gain_db"
 echo "if_dc_mv = $&if_dc_mv"
 echo "port_dbm = $&port_dbm"
+echo "lna_ua = $&lna_ua"
+echo "gate_to_diode_mv = $&gate_to_diode_mv"
 .endc
 .end

@@ -34,10 +34,10 @@ CLOAD IFOUT 0 1p
 
 .control
 set num_threads=1
-save v(tank) v(xfe.hold) v(xfe.ap)
+save v(tank) v(xfe.xcore.hold) v(xfe.xcore.ap)
 tran 10p 4.125u 1u 20p
-let hold = v(xfe.hold)
-let ap = v(xfe.ap)
+let hold = v(xfe.xcore.hold)
+let ap = v(xfe.xcore.ap)
 let tank = v(tank)
 set wr_singlescale
 set wr_vecnames

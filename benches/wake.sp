@@ -38,17 +38,17 @@ CLOAD IFOUT 0 1p
 
 .control
 set num_threads=1
-save v(vddd) v(pd) v(ready) v(ifout) v(xdut.xfrontend.xlna.out) v(xdut.xfrontend.xlna.gn)
+save v(vddd) v(pd) v(ready) v(ifout) v(xdut.xfrontend.xcore.xlna.out) v(xdut.xfrontend.xcore.xlna.gn)
 tran 2n 16u 0 2n
 let half = mean(v(vddd))/2
 meas tran t_release when v(pd)=$&half fall=1
 meas tran t_ready when v(ready)=$&half rise=1
 meas tran if_final avg v(ifout) from=15u to=16u
-meas tran out_final avg v(xdut.xfrontend.xlna.out) from=15u to=16u
-meas tran gate_final avg v(xdut.xfrontend.xlna.gn) from=15u to=16u
+meas tran out_final avg v(xdut.xfrontend.xcore.xlna.out) from=15u to=16u
+meas tran gate_final avg v(xdut.xfrontend.xcore.xlna.gn) from=15u to=16u
 
 * per-period means, last period outside the bands
-linearize v(ready) v(ifout) v(xdut.xfrontend.xlna.out) v(xdut.xfrontend.xlna.gn)
+linearize v(ready) v(ifout) v(xdut.xfrontend.xcore.xlna.out) v(xdut.xfrontend.xcore.xlna.gn)
 let half = tran1.half
 let t_release = tran1.t_release
 let t_ready = tran1.t_ready
@@ -67,8 +67,8 @@ while k < 126
   let sel = (time ge t1) & (time lt t2)
   let npts = mean(sel)*length(sel)
   let ifmean = mean(v(ifout)*sel)*length(sel)/npts
-  let outmean = mean(v(xdut.xfrontend.xlna.out)*sel)*length(sel)/npts
-  let gatemean = mean(v(xdut.xfrontend.xlna.gn)*sel)*length(sel)/npts
+  let outmean = mean(v(xdut.xfrontend.xcore.xlna.out)*sel)*length(sel)/npts
+  let gatemean = mean(v(xdut.xfrontend.xcore.xlna.gn)*sel)*length(sel)/npts
   let readymean = mean(v(ready)*sel)*length(sel)/npts
   if t1 gt t_release
     if abs(ifmean - if_final) gt if_band

@@ -1,0 +1,111 @@
+# tclsh scripts/crossings.tcl ?JOBS?
+# Runs each block's shortest benches at the crossings of the specification's ranges, the input-range
+# conv runs and the mismatch runs, outside CI, then writes doc/crossings.md from what they printed.
+
+set jobs [expr {$argc > 0 ? [lindex $argv 0] : 4}]
+set out build/crossings
+file mkdir $out
+
+# CASES
+# label, configuration, bench, extra arguments, crossing as written in the table
+set main signoff/bobtrak.toml
+set private crossings/crossings.toml
+set cases {}
+set crossings {
+    slow      {--corner slow}                                   {ss, 1.08 V, -20 C, wcs passives (slow corner)}
+    slow_hot  {--corner slow --at temp=85}                      {ss, 1.08 V, 85 C, wcs passives}
+    fast_low  {--corner fast --at vdd=1.08 --at vddd=1.08}      {ff, 1.08 V, 85 C, bcs passives}
+    ss_bcs    {--corner ss_bcs}                                 {ss, 1.08 V, -20 C, bcs passives}
+    ff_wcs    {--corner ff_wcs}                                 {ff, 1.32 V, 85 C, wcs passives}
+}
+foreach bench {s11 stability startup pd conv hdp} {
+    foreach {name arguments words} $crossings {
+        set config [expr {[string match *_?cs $name] ? $private : $main}]
+        if {$bench eq "hdp"} {
+            lappend arguments --at apsel=0,1
+        }
+        lappend cases [list $bench.$name $config $bench [concat $arguments --samples 0] $words]
+    }
+}
+foreach corner {typical fast} {
+    lappend cases [list conv.range_$corner $main conv \
+        [list --corner $corner --samples 0 --at pin_dbm=-60,-50,-40,-30] "$corner, -60 to -30 dBm"]
+}
+lappend cases [list startup.mismatch $main startup {--corner typical --samples 10} "typical, 10 samples"]
+foreach apsel {0 1} {
+    lappend cases [list hdp.mismatch_$apsel $private hdp \
+        [list --corner typical --samples 10 --at apsel=$apsel] "typical, APSEL = $apsel, 10 samples"]
+}
+
+# RUN POOL
+set pending $cases
+set running 0
+set results [dict create]
+
+proc start_next {} {
+    global pending running out
+    if {[llength $pending] == 0} return
+    set case [lindex $pending 0]
+    set pending [lrange $pending 1 end]
+    lassign $case label config bench arguments
+    set command [concat [list signoff sim $config $bench --out $out/$label] $arguments]
+    set channel [open "|$command 2>@1" r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect $channel $label]
+    incr running
+    puts "started $label"
+}
+
+proc collect {channel label} {
+    global running results
+    dict append results $label [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message]} {
+            dict append results $label "\nexit: $message"
+        }
+        incr running -1
+        puts "finished $label"
+        start_next
+        if {$running == 0} {set ::done 1}
+    }
+}
+
+for {set i 0} {$i < $jobs} {incr i} {
+    start_next
+}
+vwait done
+
+# TABLE
+proc cell_text {text} {
+    return [string map {| /} [string trim $text]]
+}
+
+set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+set table [open doc/crossings.md w]
+puts $table "# Crossings and input range"
+puts $table ""
+puts $table "Written by scripts/crossings.tcl from the runs of `make crossings` on $date (schematics of every block,\
+signoff [lindex [exec signoff --version] end]). Each line is one `signoff sim` case, with the figures that its bench\
+printed and the verdict of each row that the case reaches. Passives against transistors use the corners of\
+crossings/crossings.toml."
+puts $table ""
+puts $table "| Case | Crossing | Figures | Rows |"
+puts $table "| --- | --- | --- | --- |"
+foreach case $cases {
+    lassign $case label config bench arguments words
+    set figures {}
+    set rows {}
+    foreach line [split [dict get $results $label] \n] {
+        if {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> row verdict value]} {
+            lappend rows "$row $verdict: $value"
+        } elseif {[regexp {^(\S+ [^:=]+): (\S+=.*)$} $line -> where values]} {
+            lappend figures "$where: $values"
+        } elseif {[regexp {^exit: } $line]} {
+            lappend rows [string trim $line]
+        }
+    }
+    puts $table "| $label | [cell_text $words] | [cell_text [join $figures {<br>}]] | [cell_text [join $rows {<br>}]] |"
+}
+close $table
+puts "wrote doc/crossings.md"
