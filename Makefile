@@ -3,9 +3,11 @@
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER := build/sequencer/sequencer.spice
+DRAWN := lna sampler holdbuf
+GDS := $(DRAWN:%=build/gds/%.gds)
 export TMPDIR := /tmp
 
-.PHONY: all sequencer test check receive crossings clean
+.PHONY: all sequencer layout test check receive crossings clean
 
 all: receive
 
@@ -18,18 +20,24 @@ build/sequencer/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 $(SEQUENCER): build/sequencer/sequencer.v scripts/verilog_to_spice.tcl
 	tclsh scripts/verilog_to_spice.tcl $< $(STDCELL_SPICE) $@
 
+layout: $(GDS)
+
+# the script also redraws the cell pictures in doc/img
+$(GDS) &: layout/draw_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw_core.py
+
 # front end receiving a -60 dBm tone at typical
-receive: $(SEQUENCER)
+receive: $(SEQUENCER) $(GDS)
 	signoff sim signoff/bobtrak.toml conv --corner typical --samples 0
 
 # crossings, input range and mismatch, outside CI; writes doc/crossings.md
-crossings: $(SEQUENCER)
+crossings: $(SEQUENCER) $(GDS)
 	tclsh scripts/crossings.tcl 4
 
 test:
 	python3 -m pytest -q tests
 
-check: $(SEQUENCER) test
+check: $(SEQUENCER) $(GDS) test
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \

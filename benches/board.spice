@@ -1,17 +1,25 @@
 * External parts of the receiver board: lumped, fixed over corners. Inductors have Q = 30 and
-* capacitors Q = 200 at 433.92 MHz, each as a series resistance.
+* capacitors Q = 200 at 433.92 MHz, each as a series resistance. The values were solved on the
+* extracted core at typical, with the pad allowance below.
 .param w0=2.72641e9
 
+* Pad allowance on RFIN and TANK. The kit's bondpad model is an empty placeholder, so we estimate
+* 100 fF a pin: about 50 fF for a 70 um TopMetal2 pad over the substrate and 50 fF for a small
+* diode pair for ESD.
+.param cpad=100f
+
 .subckt board_match PORT RFIN
-LM PORT LMX 127.7n  ; series L-match inductor, with the shunt C turns R_g into 50 ohm
-RLM LMX RFIN {w0*127.7n/30}
-CM RFIN CMX 0.58p  ; shunt L-match capacitor
-RCM CMX 0 {1/(w0*0.58p*200)}
+LM PORT LMX 134n  ; series L-match inductor, with the shunt C turns R_g into 50 ohm
+RLM LMX RFIN {w0*134n/30}
+CM RFIN CMX 0.46p  ; shunt L-match capacitor
+RCM CMX 0 {1/(w0*0.46p*200)}
+CPAD RFIN 0 {cpad}  ; pad and ESD of the RFIN pin
 .ends board_match
 
 .subckt board_tank TANK
 LT TANK LTX 90n  ; returns TANK to ground at dc
 RLT LTX 0 {w0*90n/30}
-CT TANK CTX 1.34p  ; tunes the tank with the on-chip parasitics to 433.92 MHz
-RCT CTX 0 {1/(w0*1.34p*200)}
+CT TANK CTX 1.22p  ; tunes the tank with the pad and the extracted core to 433.92 MHz
+RCT CTX 0 {1/(w0*1.22p*200)}
+CPAD TANK 0 {cpad}  ; pad and ESD of the TANK pin
 .ends board_tank

@@ -22,15 +22,5 @@ XCF FB VDDA cap_cmim w=18u l=18u  ; 0.5 pF, so the bias resistors put no output-
 XSW SN EN VSSA VSSA sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u  ; minimum length, 4 mV drop at 70 uA
 
 * output coupling
-XCO OUT TANK cap_cmim w=57.7u l=57.7u  ; 5 pF
-
-* wire loads, estimated
-CW1 RFIN VSSA 20f
-CW2 GN VSSA 25f
-CW3 OUT VSSA 25f
-CW4 TANK VSSA 25f
-CW5 GP VSSA 15f
-CW6 IB_LNA VSSA 5f
-CW7 SN VSSA 5f
-CW8 EN VSSA 5f
+XCO TANK OUT cap_cmim w=57.7u l=57.7u  ; 5 pF
 .ends

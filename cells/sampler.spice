@@ -6,16 +6,10 @@ XMP TANK APB HOLD VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 * charge-injection dummy
 * Only about a third of the switch's channel charge reaches HOLD, because the tank side is far
 * stiffer when AP falls, so the dummy is near a quarter of the switch rather than half.
-XMD HOLD APB HOLD VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; with XMP, pedestal within 1 mV over TANK = -100 to +100 mV at 150 fF
+XMD HOLD APB HOLD VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; with XMP, held value within 4 mV of TANK over -100 to +100 mV at 100 fF, every corner
 
 * hold capacitor
 * The plan's 150 fF took a tenth of the tank's charge at every aperture and left the hold-drive
 * power 26% under the closed form with the 1 ns aperture, so the hold capacitor is 100 fF.
 XCH HOLD VSSA cap_cmim w=8.16u l=8.16u  ; 100 fF, a fifteenth of the tank capacitance
-
-* wire loads, estimated
-CW1 TANK VSSA 5f
-CW2 HOLD VSSA 3f
-CW3 AP VSSA 4f
-CW4 APB VSSA 4f
 .ends

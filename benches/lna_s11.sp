@@ -1,0 +1,29 @@
+LNA S11 between its match and tank
+.include ../cells/lna.spice
+.include board.spice
+
+* supplies
+VDDA VDDA 0 {vdd}
+VSSA VSSA 0 0
+
+* bias current and enable
+IBIAS VDDA IB_LNA 5u
+VEN ENS 0 {vddd}
+REN ENS EN 1k
+
+* port, match, LNA and tank
+VRF SRC 0 dc 0 ac 1
+RRF SRC PORT 50
+XMATCH PORT RFIN board_match
+XDUT RFIN TANK IB_LNA EN VDDA VSSA lna
+XTANK TANK board_tank
+
+.control
+set num_threads=1
+op
+ac lin 57 433.05e6 434.79e6
+let s11db = db(2*v(port) - 1)
+meas ac s11_max_db max s11db
+meas ac s11_min_db min s11db
+.endc
+.end
