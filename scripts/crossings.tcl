@@ -1,8 +1,9 @@
-# tclsh scripts/crossings.tcl ?JOBS?
+# tclsh scripts/crossings.tcl ?JOBS? ?table?
 # Runs each block's shortest benches at the crossings of the specification's ranges, the input-range
 # conv runs and the mismatch runs, outside CI, then writes doc/crossings.md from what they printed.
 
 set jobs [expr {$argc > 0 ? [lindex $argv 0] : 4}]
+set table_only [expr {[lindex $argv 1] eq "table"}]
 set out build/crossings
 file mkdir $out
 
@@ -23,6 +24,10 @@ foreach bench {s11 stability startup pd conv hdp} {
         set config [expr {[string match *_?cs $name] ? $private : $main}]
         if {$bench eq "hdp"} {
             lappend arguments --at apsel=0,1
+        }
+        # the bias bench has no sequencer supply
+        if {$bench eq "startup"} {
+            set arguments [string map {"--at vddd=1.08" ""} $arguments]
         }
         lappend cases [list $bench.$name $config $bench [concat $arguments --samples 0] $words]
     }
@@ -64,6 +69,9 @@ proc collect {channel label} {
         if {[catch {close $channel} message]} {
             dict append results $label "\nexit: $message"
         }
+        set handle [open $::out/$label.out w]
+        puts -nonewline $handle [dict get $results $label]
+        close $handle
         incr running -1
         puts "finished $label"
         start_next
@@ -71,17 +79,63 @@ proc collect {channel label} {
     }
 }
 
-for {set i 0} {$i < $jobs} {incr i} {
-    start_next
+# the table alone can be written again from the outputs that the runs left
+if {$table_only} {
+    foreach case $cases {
+        set label [lindex $case 0]
+        set handle [open $out/$label.out]
+        dict set results $label [read $handle]
+        close $handle
+    }
+} else {
+    for {set i 0} {$i < $jobs} {incr i} {
+        start_next
+    }
+    vwait done
 }
-vwait done
 
 # TABLE
+# the figures of each bench that the table shows, read from each run's own log
+set shown {
+    s11 {s11_max_db gain_tank_db}
+    stability {ringdown_db}
+    startup {t_start_us}
+    pd {ipd_na}
+    conv {gain_db if_dc_mv lna_ua}
+    hdp {error_pct aperture_ns}
+}
+
+proc run_figures {folder bench} {
+    global shown
+    set found {}
+    foreach run [lsort [glob -nocomplain -type d $folder/spec/$bench/*]] {
+        set text ""
+        foreach log {run.log post.log} {
+            if {[file exists $run/$log]} {
+                set handle [open $run/$log]
+                append text [read $handle] \n
+                close $handle
+            }
+        }
+        set values {}
+        foreach name [dict get $shown $bench] {
+            if {[regexp -line "^$name = (\\S+)\$" $text -> value]} {
+                lappend values "$name=$value"
+            } else {
+                lappend values "$name=none"
+            }
+        }
+        lappend found "[file tail $run]: [join $values {, }]"
+    }
+    return $found
+}
+
 proc cell_text {text} {
     return [string map {| /} [string trim $text]]
 }
 
-set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+set finished [tcl::mathfunc::max {*}[lmap case $cases {file mtime $out/[lindex $case 0].out}]]
+set date [clock format $finished -format %Y-%m-%d -gmt 1]
 set table [open doc/crossings.md w]
 puts $table "# Crossings and input range"
 puts $table ""
@@ -94,13 +148,11 @@ puts $table "| Case | Crossing | Figures | Rows |"
 puts $table "| --- | --- | --- | --- |"
 foreach case $cases {
     lassign $case label config bench arguments words
-    set figures {}
+    set figures [run_figures $out/$label $bench]
     set rows {}
     foreach line [split [dict get $results $label] \n] {
         if {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> row verdict value]} {
             lappend rows "$row $verdict: $value"
-        } elseif {[regexp {^(\S+ [^:=]+): (\S+=.*)$} $line -> where values]} {
-            lappend figures "$where: $values"
         } elseif {[regexp {^exit: } $line]} {
             lappend rows [string trim $line]
         }
