@@ -37,10 +37,14 @@ crossings: $(SEQUENCER) $(GDS)
 test:
 	python3 -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed in turn once all have ended.
 check: $(SEQUENCER) $(GDS) test
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	cat signoff/pending; \
 	exit $$status
 
