@@ -119,3 +119,86 @@ severity, the fix taken into the design, and the bench or run that shows it.
      - PD is the only reset. The port table and the datasheet require PD to be held high until
        both supplies are valid.
      - README port table
+
+Review of the first cut and of the plan for the drawn core
+----------------------------------------------------------
+
+The first cut was read as netlists and waveforms and its landing check repeated on a clean clone.
+Extra runs on copies of the benches measured how the match and tank respond to added capacitance and
+how the macro enters power-down. The plan for the drawn core and for the model, the sequencer's bench
+and flow and the datasheet was read by one reviewer with no part in it. Rows S1 to S5 and P1 to P5
+come from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - This table claimed that conv prints the LNA current and the gate-to-diode voltage (R1), and
+       conv printed neither.
+     - moderate
+     - The LNA has a supply pin of its own inside the front end (frontend_core), so conv feeds it
+       from its own source and prints lna_ua, and it prints gate_to_diode_mv from GN and IB_LNA.
+     - conv (lna_ua, gate_to_diode_mv)
+   * - S2
+     - The match and tank were tuned to the schematic's estimated capacitance on RFIN and TANK.
+       100 fF more on TANK cost 7.3 dB of gain at typical and 200 fF more on RFIN failed S11.
+     - serious
+     - RFIN and TANK are drawn on the top plates of their 5 pF capacitors at the cell's edges
+       (12 fF each extracted, against 20 and 25 fF estimated). Each pin carries a 100 fF pad
+       allowance in the board file, and the match (134 nH, 0.46 pF) and tank (90 nH, 1.22 pF)
+       were solved once on the extracted core at typical.
+     - s11, conv and chip at every corner on the extracted core; lna_s11 in the LNA's own
+       configuration
+   * - S3
+     - The long aperture's hold-drive power passed at -18.4% and the noise figure at slow at
+       20.2 dB. Extraction adds capacitance to HOLD and TANK.
+     - moderate
+     - HOLD is drawn about 4 fF in all and TANK 1.4 fF inside the sampler. On the extracted core
+       hdp gives +5.3% and -18.3% at typical.
+     - hdp and nf on the extracted core
+   * - S4
+     - Above about -36 dBm at typical and -42 dBm at fast the gain falls by 1 dB and then
+       collapses, because negative tank swings open the switch in hold.
+     - moderate
+     - No binding row is affected. The input range is measured outside CI.
+     - the input-range runs of `make crossings` (doc/crossings.md)
+   * - P1
+     - Once a cell has its layout key, a patch to its schematic changes nothing that is
+       simulated, so the planted S11 fault in cells/lna.spice would go uncaught.
+     - serious
+     - The S11 fault joins the bypass plate to GN in the layout script and redraws the cells in
+       its build step. The layout fault leaves out the LNA's tie row.
+     - faults of signoff/bobtrak.toml (spec:s11) and signoff/lna.toml (drc, LU.b)
+   * - P2
+     - Three configurations of kind analog add DRC, LVS, extraction and a fault to a CI run that
+       `make check` ran one configuration after another.
+     - moderate
+     - `make check` runs the configurations side by side.
+     - the CI run's own time, in the README
+   * - P3
+     - A noise check with seeded sources into the sampler alone reproduces the nf bench's folding
+       sum by construction, and one DFT bin of one record scatters by several dB.
+     - serious
+     - Not built yet. The check will keep the match, LNA, bias and tank in the transient, inject
+       seeded noise current into TANK sized from .noise, and average about 100 bins.
+     - not built yet, listed in signoff/pending (noise_transient_check)
+   * - P4
+     - A sequencer with its second synchroniser stage left out of the reset passes a bench that
+       checks only release, count and READY.
+     - serious
+     - Not built yet. The sequencer's bench will check that BIAS_EN falls within 2 ns of PD with
+       the clock running and stopped.
+     - not built yet, listed in signoff/pending (sequencer_bench)
+   * - P5
+     - `--at vdd=1.08` at the fast corner leaves vddd at 1.32 V, and a miss with passives against
+       transistors can't be an `at` row.
+     - moderate
+     - The crossings give vddd with vdd, and passives against transistors run from corners of
+       their own in crossings/crossings.toml, outside signoff/.
+     - `make crossings` (doc/crossings.md)

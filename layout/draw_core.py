@@ -478,24 +478,54 @@ def draw_holdbuf(layout):
     names = ["XMS1", "XMD", "XMS2", "XMS3"]
     mirror = {name: Mos(cell, "pmos", 2.0, 1.0, i * pitch, 0.0) for i, name in enumerate(names)}
     first, last = mirror["XMS1"], mirror["XMS3"]
+    diode = mirror["XMD"]
 
-    # mirror well tied to VDDA
+    # filter capacitor over the row, in the mirror well
+    capacitor = Mos(cell, "pmos", 15.0, 8.0, 0.0, 3.5)
+
+    # mirror and capacitor well tied to VDDA
     tap_x, tap_y = tie(cell, "ntap1", 8.2, 1.0)
-    box(cell, "NWell", -0.31, -0.31, 9.44, 2.31)
+    box(cell, "NWell", -0.31, -0.31, 9.44, capacitor.top + 0.31)
 
-    # VDDA bus over the row
+    # VDDA bus over the row, capacitor plates on it
     vdda_y = 2.4
     for device in mirror.values():
         device.strip("left", vdda_y + 0.1)
     wire(cell, "Metal1", first.left - 0.08, vdda_y, tap_x + 0.42, vdda_y, 0.2)
     box(cell, "Metal1", tap_x - 0.42, tap_y, tap_x + 0.42, vdda_y)
+    capacitor.strip("left", vdda_y)
+    capacitor.strip("right", vdda_y)
 
-    # IB_BUF gate bus under the row, diode drain on it
+    # IB_BUF: diode gate to its drain under the row
     gate_y = -GATE_CONTACT_OFFSET
     for device in mirror.values():
         device.gate_contact(gate_y)
-    wire(cell, "Metal1", first.gate - 0.03, gate_y, last.gate + 0.03, gate_y, 0.2)
-    mirror["XMD"].strip("right", gate_y - 0.1)
+    diode.strip("right", gate_y - 0.1)
+    wire(cell, "Metal1", diode.gate, gate_y, diode.right, gate_y, 0.2)
+
+    # filter resistor halves side by side under the row, joined at their right heads
+    resistor_left = diode.right
+    resistor_length = 25.0
+    upper_y, lower_y = -4.0, -6.0
+    for y in (upper_y, lower_y):
+        place(cell, "rhigh", {"w": "0.5u", "l": f"{resistor_length}u", "b": "0"},
+              resistor_left + 0.28 + resistor_length, y, rotation=90)
+    resistor_right = resistor_left + resistor_length + 0.56
+    wire(cell, "Metal1", resistor_right, lower_y + 0.25, resistor_right, upper_y + 0.25, 0.26)
+    wire(cell, "Metal1", resistor_left, gate_y, resistor_left, upper_y + 0.25, 0.26)
+
+    # FG on Metal2: lower head, output gates under the row, capacitor gate over it
+    fg_x = -1.0
+    via(cell, "Metal1", "Metal2", resistor_left, lower_y + 0.25)
+    wire(cell, "Metal2", fg_x, lower_y + 0.25, resistor_left, lower_y + 0.25, 0.3)
+    cap_gate_x, cap_gate_y = capacitor.gate_contact(capacitor.bottom - GATE_CONTACT_OFFSET)
+    wire(cell, "Metal2", fg_x, lower_y + 0.25, fg_x, cap_gate_y, 0.3)
+    half = VIA_PAD / 2
+    for x, y in [(mirror[name].gate, gate_y) for name in ("XMS1", "XMS2", "XMS3")] + [(cap_gate_x, cap_gate_y)]:
+        via(cell, "Metal1", "Metal2", x, y)
+        box(cell, "Metal1", x - half, y - half, x + half, y + half)
+    wire(cell, "Metal2", fg_x, gate_y, last.gate, gate_y, 0.3)
+    wire(cell, "Metal2", fg_x, cap_gate_y, cap_gate_x, cap_gate_y, 0.3)
 
     # follower in its own well tied to IFOUT
     # The tap sits under the follower, so the well stays under 3 um wide and no generated buried

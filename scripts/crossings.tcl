@@ -36,10 +36,11 @@ foreach corner {typical fast} {
     lappend cases [list conv.range_$corner $main conv \
         [list --corner $corner --samples 0 --at pin_dbm=-60,-50,-40,-30] "$corner, -60 to -30 dBm"]
 }
-lappend cases [list startup.mismatch $main startup {--corner typical --samples 10} "typical, 10 samples"]
+# each case takes one core; the mismatch cases take three, since their samples run side by side
+lappend cases [list startup.mismatch $main startup {--corner typical --samples 10 -j 3} "typical, 10 samples"]
 foreach apsel {0 1} {
     lappend cases [list hdp.mismatch_$apsel $private hdp \
-        [list --corner typical --samples 10 --at apsel=$apsel] "typical, APSEL = $apsel, 10 samples"]
+        [list --corner typical --samples 10 -j 3 --at apsel=$apsel] "typical, APSEL = $apsel, 10 samples"]
 }
 
 # RUN POOL
@@ -53,7 +54,7 @@ proc start_next {} {
     set case [lindex $pending 0]
     set pending [lrange $pending 1 end]
     lassign $case label config bench arguments
-    set command [concat [list signoff sim $config $bench --out $out/$label] $arguments]
+    set command [concat [list signoff sim $config $bench -j 1 --out $out/$label] $arguments]
     set channel [open "|$command 2>@1" r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list collect $channel $label]

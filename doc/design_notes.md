@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first cut was built, with its cause and the fix.
+Each entry is a failure met while the first cut was built or the core was drawn, with its cause and the fix.
 
 The block figures below come from each block's own decks, run with `signoff sim` at typical, slow and fast while the first cut was built; those decks are not kept. Figures of the rows come from the landing check that the README names, and the hold-drive power attempts from hdp runs at typical.
 
@@ -44,3 +44,20 @@ The block figures below come from each block's own decks, run with `signoff sim`
 
 - `{param}` expressions are not evaluated inside `.control`, so half-supply thresholds are taken from a measured supply vector.
 - A noise sweep of one point leaves only its spectrum plot, so the plots that follow are numbered one lower than after a longer sweep.
+
+## Drawn core
+
+- Once the LNA's wire loads left its schematic, the plain schematic missed S11 (-5.7 dB at slow, -6.7 dB in the LNA's own bench at typical). The impedance at RFIN depends on the capacitance at GN, which the extraction puts at 52 fF (most of it the Metal5 bottom plates of the 5 pF capacitors) against the 25 fF estimate. Every bench now simulates the extracted LNA, sampler and hold buffer, and the match and tank were solved again on the extracted core at typical with 100 fF of pad allowance on RFIN and TANK: 134 nH and 0.46 pF, 90 nH and 1.22 pF (s11 at typical -18.0 dB, tank gain 34.1 dB, from `signoff sim` sweeps of a copy of the s11 deck with the board values as parameters).
+- The hold buffer's first drawing failed NBL.a. The DRC deck derives a buried layer under wells of 3 um or more, and in the follower's well it merged with the ntap1's own into a piece under 1 um wide. The tap moved under the follower, so that well is 1.8 um wide. The same run failed Gat.b where a 0.13 um poly strap met the 1 um and 0.5 um gates; the strap is now as wide as the contact pad on long gates.
+- The sampler's own bench first drove AP and APB from pulse sources that switched together, and the held value sat 6.5 mV low. The dummy and the PMOS overlap cancel the pedestal only when APB rises after AP falls, and the aperture generator gives that lag (45, 94 and 31 ps at typical, slow and fast). The bench now drives the sampler from the aperture generator itself, and the held error is 1.8, 1.8 and 2.8 mV against the 5 mV limit of the row.
+- On the extracted core with the board solved again, the noise figure at slow rose from 20.16 to 20.48 dB (limit 22 dB), because the tank peaks at 437.6 MHz at slow and the gain to TANK fell 0.28 dB, which raises the kT/C and buffer shares alike. Per-device .noise of the buffer at slow showed that 74% of its noise was the bias core's current noise on IB_BUF, copied three times by the mirror, and only 6% the follower itself. The mirror's output gates now take their bias through 150 kOhm of rhigh with about 1.2 pF of PMOS gate capacitance to VDDA (a pole near 0.6 MHz). The buffer's share fell from 26.3 to 4.8 and the noise figure is 19.55 dB at slow and 18.07 dB at typical (nf runs on the extracted core). The first drawing of that filter failed M1.d on the lone gate-contact pads, which are now 0.38 um squares.
+- The crossings runner passed `--at vddd` to the bias start-up bench, which has no sequencer supply, and signoff refused the case. The runner now gives vddd only to benches that use it.
+
+## Sign-off observations
+
+These were seen while the core was drawn. None fails a check, and nothing was changed to work round them.
+
+- The extraction gives the sampler's dummy (drain and source both on HOLD) the whole N+ area of the HOLD net (as = 2.36 um2, ps = 28 um) on top of the per-terminal values, so HOLD's junctions add up to about 4.3 um2 and 41 um against about 2.35 um2 and 16 um drawn. That overstates HOLD's capacitance by a few fF and makes the hold-drive power and noise figures slightly pessimistic.
+- Magic puts each resistor body on a floating net tied to ground through 1e15 ohm, so about 4.4 fF of each rhigh body and 1.3 fF of the rppd lands on ground instead of on the resistor's ends.
+- `signoff extract` deletes the previous extracted netlist when LVS fails, while `signoff sim` still simulates the unmatched extraction. The planted S11 fault relies on the latter, and it is caught by the s11 row.
+
