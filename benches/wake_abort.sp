@@ -1,0 +1,72 @@
+Wake aborted mid-count by power-down, then a full wake, no carrier
+.include ../cells/bias.spice
+.include ../cells/lna.spice
+.include ../cells/aperture.spice
+.include ../cells/sampler.spice
+.include ../cells/holdbuf.spice
+.include ../cells/frontend.spice
+.include ../cells/bobtrak.spice
+.include ../build/sequencer/sequencer.spice
+.include board.spice
+
+* Over microseconds of clocked logic a relative tolerance of 1e-4 costs about three times the
+* time steps of ngspice's default, so this deck goes back to 1e-3.
+.option reltol=1e-3
+
+* supplies
+VDDA VDDA 0 {vdd}
+VSSA VSSA 0 0
+VDDD VDDD 0 {vddd}
+VSSD VSSD 0 0
+
+* controls
+* Release at 1 us, PD again at 4 us with the clock low, release again at 5 us.
+VCLK CLKS 0 PULSE(0 {vddd} 20n 0.2n 0.2n 62.3n 125n)
+RCLK CLKS CLK 100
+CPAD CLK 0 0.2p  ; clock pad and its ESD
+VPD PDS 0 PWL(0 {vddd} 1u {vddd} 1.002u 0 4u 0 4.002u {vddd} 5u {vddd} 5.002u 0)
+RPD PDS PD 1k
+VSEL SELS 0 0
+RSEL SELS APSEL 1k
+
+* macro with its board, port silent
+VRF SRC 0 0
+RRF SRC PORT 50
+XMATCH PORT RFIN board_match
+XDUT RFIN TANK CLK APSEL PD READY IFOUT VDDA VSSA VDDD VSSD bobtrak
+XTANK TANK board_tank
+CLOAD IFOUT 0 1p
+
+.control
+set num_threads=1
+save v(vddd) v(ready)
+tran 2n 13u 0 2n
+
+* edges from the waveform itself, no measure that can fail
+linearize v(vddd) v(ready)
+let half = mean(v(vddd))/2
+let t_release = 5.001e-6
+let high = v(ready) gt half
+let n = length(high)
+let now = high[1,n-1]
+let before = high[0,n-2]
+let ready_rises = mean(now*(1 - before))*(n - 1)
+
+let early = high*(time lt t_release)
+let ready_under_pd = 0
+if vecmax(early) gt 0
+  let ready_under_pd = 1
+end
+
+let late = high*(time ge t_release)
+let t_first = vecmin(time*late + 1*(1 - late))
+let t_ready_us = (t_first - t_release)*1e6
+if t_first ge 1
+  let t_ready_us = 99
+end
+
+echo "ready_under_pd = $&ready_under_pd"
+echo "ready_rises = $&ready_rises"
+echo "t_ready_us = $&t_ready_us"
+.endc
+.end
