@@ -168,6 +168,21 @@ come from that review.
      - moderate
      - No binding row is affected. The input range is measured outside CI.
      - the input-range runs of `make crossings` (doc/crossings.md)
+   * - S5
+     - The pd deck at the slow corner found no operating point, and at typical a wake with PD
+       raised again 3 us after a release, 2 ns edge, CLK low, stopped ngspice with 'timestep too
+       small' at node clk.
+     - serious
+     - Both causes are numerical. In power-down the hold capacitor and the long-aperture
+       capacitor sit behind off switches, and at ss, -20 C the leakage that sets them is too
+       small for the operating point to converge; pd starts them with .ic where the leakage
+       leaves them at the other corners (moving them changes the current by picoamperes). The
+       aborted wake runs through at reltol=1e-4 and with a 0.1 nA absolute tolerance at 1e-3,
+       so wake_abort uses the latter. No floating or fought node was found in the power-down
+       path. pd also integrates supply charge now, because averaging the sampled current read
+       0.1 nA off and slow came out negative.
+     - pd at every corner with the row powerdown_current_slow; wake_abort (PD at 3.96 us, 2.3 ns
+       after a falling clock edge) with rows on READY under PD, its rises and its time
    * - P1
      - Once a cell has its layout key, a patch to its schematic changes nothing that is
        simulated, so the planted S11 fault in cells/lna.spice would go uncaught.
@@ -202,3 +217,13 @@ come from that review.
      - The crossings give vddd with vdd, and passives against transistors run from corners of
        their own in crossings/crossings.toml, outside signoff/.
      - `make crossings` (doc/crossings.md)
+   * - X1
+     - The crossings show the hold-drive power 18 to 22% under the closed form for apertures of
+       0.7 to 1.3 ns away from typical: -21.8% at slow with the short setting (1.14 ns there),
+       -21.9% at slow and 85 C, -21.5% at fast and 1.08 V and at ff with wcs passives.
+     - moderate
+     - Not mended yet. The aperture follows the bias current, which runs from 0.52 to 1.48
+       times typical over the corners; the mend is a bias whose current holds. The specification
+       holds the row at typical, where it is met; our own row at slow and fast stands in
+       signoff/pending.
+     - hold_drive_power_corners; `make crossings` (doc/crossings.md)

@@ -120,7 +120,7 @@ proc run_figures {folder bench} {
         }
         set values {}
         foreach name [dict get $shown $bench] {
-            if {[regexp -line "^$name = (\\S+)\$" $text -> value]} {
+            if {[regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} {
                 lappend values "$name=$value"
             } else {
                 lappend values "$name=none"
@@ -140,7 +140,7 @@ set date [clock format $finished -format %Y-%m-%d -gmt 1]
 set table [open doc/crossings.md w]
 puts $table "# Crossings and input range"
 puts $table ""
-puts $table "Written by scripts/crossings.tcl from the runs of `make crossings` on $date (schematics of every block,\
+puts $table "Written by scripts/crossings.tcl from the runs of `make crossings` on $date (extracted LNA, sampler and hold buffer, schematic bias and aperture generator,\
 signoff [lindex [exec signoff --version] end]). Each line is one `signoff sim` case, with the figures that its bench\
 printed and the verdict of each row that the case reaches. Passives against transistors use the corners of\
 crossings/crossings.toml."

@@ -53,6 +53,14 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - On the extracted core with the board solved again, the noise figure at slow rose from 20.16 to 20.48 dB (limit 22 dB), because the tank peaks at 437.6 MHz at slow and the gain to TANK fell 0.28 dB, which raises the kT/C and buffer shares alike. Per-device .noise of the buffer at slow showed that 74% of its noise was the bias core's current noise on IB_BUF, copied three times by the mirror, and only 6% the follower itself. The mirror's output gates now take their bias through 150 kOhm of rhigh with about 1.2 pF of PMOS gate capacitance to VDDA (a pole near 0.6 MHz). The buffer's share fell from 26.3 to 4.8 and the noise figure is 19.55 dB at slow and 18.07 dB at typical (nf runs on the extracted core). The first drawing of that filter failed M1.d on the lone gate-contact pads, which are now 0.38 um squares.
 - The crossings runner passed `--at vddd` to the bias start-up bench, which has no sequencer supply, and signoff refused the case. The runner now gives vddd only to benches that use it.
 
+## Crossings
+
+The crossing runs are in doc/crossings.md, made by `make crossings` on the drawn core (commit b20311f, before the hold buffer's gate filter; the pd cases again on f02b046 after the power-down deck was mended). Every block works at every crossing, and every row that the crossings reach is met except the hold-drive power.
+
+- The hold-drive power is held at typical by the specification. Away from typical, apertures of 0.7 to 1.3 ns read 18 to 22% under the closed form: -21.8% at slow with the short setting, whose aperture stretches to 1.14 ns on the bias's low current there, -21.9% at slow and 85 C, -21.5% at fast and 1.08 V and at ff with wcs passives. We keep it as a row of our own at slow and fast (hold_drive_power_corners) in signoff/pending. The cause is the bias current's spread over corners (0.52 to 1.48 times typical), which also sets the aperture; it is not mended yet.
+- Input range: the gain falls 0.22 dB at -40 dBm at typical and 1.6 dB at fast, and the hold is lost at -30 dBm (8.0 dB at typical, -3.0 dB at fast), because negative tank swings open the switch's NMOS in hold. The 1 dB point at fast lies between -50 and -40 dBm.
+- Mismatch at typical over 10 samples: bias start-up 0.305 to 0.325 us; the short aperture 0.47 to 0.65 ns with hold-drive power errors of -11.4 to +7.3%, the long aperture 1.01 to 1.42 ns with -18.6 to -17.4%.
+
 ## Sign-off observations
 
 These were seen while the core was drawn. None fails a check, and nothing was changed to work round them.

@@ -1,0 +1,41 @@
+# Crossings and input range
+
+Written by scripts/crossings.tcl from the runs of `make crossings` on 2026-12-25 (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). Each line is one `signoff sim` case, with the figures that its bench printed and the verdict of each row that the case reaches. Passives against transistors use the corners of crossings/crossings.toml.
+
+| Case | Crossing | Figures | Rows |
+| --- | --- | --- | --- |
+| s11.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: s11_max_db=-1.555004e+01, gain_tank_db=3.101211e+01 | s11 met on the schematic: -15.55004 dB (at most -7) at slow |
+| s11.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: s11_max_db=-1.933276e+01, gain_tank_db=3.234464e+01 | s11 met on the schematic: -19.33276 dB (at most -7) at slow temp=85.0 |
+| s11.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: s11_max_db=-1.652675e+01, gain_tank_db=3.280986e+01 | s11 met on the schematic: -16.52675 dB (at most -7) at fast vdd=1.08 vddd=1.08 |
+| s11.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: s11_max_db=-1.655482e+01, gain_tank_db=2.927010e+01 | s11 met on the schematic: -16.55482 dB (at most -7) at ss_bcs |
+| s11.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: s11_max_db=-1.383322e+01, gain_tank_db=3.545016e+01 | s11 met on the schematic: -13.83322 dB (at most -7) at ff_wcs |
+| stability.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: ringdown_db=-23.8562 | lna_stability met on the schematic: -23.8562 dB (at most -20) at slow |
+| stability.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: ringdown_db=-25.0897 | lna_stability met on the schematic: -25.0897 dB (at most -20) at slow temp=85.0 |
+| stability.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: ringdown_db=-27.7822 | lna_stability met on the schematic: -27.7822 dB (at most -20) at fast vdd=1.08 vddd=1.08 |
+| stability.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: ringdown_db=-25.419 | lna_stability met on the schematic: -25.419 dB (at most -20) at ss_bcs |
+| stability.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: ringdown_db=-24.747 | lna_stability met on the schematic: -24.747 dB (at most -20) at ff_wcs |
+| startup.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: t_start_us=0.375297 | bias_startup met on the schematic: 0.375297 us (at most 10) at slow |
+| startup.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: t_start_us=0.439395 | bias_startup met on the schematic: 0.439395 us (at most 10) at slow temp=85.0 |
+| startup.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08: t_start_us=0.292922 | bias_startup met on the schematic: 0.292922 us (at most 10) at fast vdd=1.08 |
+| startup.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: t_start_us=0.337975 | bias_startup met on the schematic: 0.337975 us (at most 10) at ss_bcs |
+| startup.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: t_start_us=0.5 | bias_startup met on the schematic: 0.5 us (at most 10) at ff_wcs |
+| pd.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: ipd_na=0.0459675 | powerdown_current met on the schematic: 0.0459675 nA (at most 300) at slow<br>powerdown_current_slow met on the schematic: 0.0459675 nA (at most 300) at slow |
+| pd.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: ipd_na=1.27627 | powerdown_current met on the schematic: 1.27627 nA (at most 300) at slow temp=85.0<br>powerdown_current_slow met on the schematic: 1.27627 nA (at most 300) at slow temp=85.0 |
+| pd.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: ipd_na=41.8273 | powerdown_current met on the schematic: 41.8273 nA (at most 300) at fast vdd=1.08 vddd=1.08<br>powerdown_current_slow met on the schematic: 41.8273 nA (at most 300) at fast vdd=1.08 vddd=1.08 |
+| pd.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: ipd_na=0.0458778 | powerdown_current met on the schematic: 0.0458778 nA (at most 300) at ss_bcs<br>powerdown_current_slow met on the schematic: 0.0458778 nA (at most 300) at ss_bcs |
+| pd.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: ipd_na=48.4186 | powerdown_current met on the schematic: 48.4186 nA (at most 300) at ff_wcs<br>powerdown_current_slow met on the schematic: 48.4186 nA (at most 300) at ff_wcs |
+| conv.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: gain_db=30.089, if_dc_mv=466.426, lna_ua=36.1501 | conversion_gain met on the schematic: 30.089 dB (at least 6) at slow<br>if_dc_level measured on the schematic: 466.426 mV (no limit) at slow |
+| conv.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: gain_db=31.5026, if_dc_mv=446.452, lna_ua=66.5157 | conversion_gain met on the schematic: 31.5026 dB (at least 6) at slow temp=85.0<br>if_dc_level measured on the schematic: 446.452 mV (no limit) at slow temp=85.0 |
+| conv.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: gain_db=31.3473, if_dc_mv=380.841, lna_ua=96.7142 | conversion_gain met on the schematic: 31.3473 dB (at least 6) at fast vdd=1.08 vddd=1.08<br>if_dc_level measured on the schematic: 380.841 mV (no limit) at fast vdd=1.08 vddd=1.08 |
+| conv.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: gain_db=28.6616, if_dc_mv=468.929, lna_ua=37.8146 | conversion_gain met on the schematic: 28.6616 dB (at least 6) at ss_bcs<br>if_dc_level measured on the schematic: 468.929 mV (no limit) at ss_bcs |
+| conv.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: gain_db=33.2188, if_dc_mv=376.837, lna_ua=91.2888 | conversion_gain met on the schematic: 33.2188 dB (at least 6) at ff_wcs<br>if_dc_level measured on the schematic: 376.837 mV (no limit) at ff_wcs |
+| hdp.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow_apsel_0.0: error_pct=-21.835, aperture_ns=1.1397<br>slow_apsel_1.0: error_pct=-11.171, aperture_ns=2.2173 | hold_drive_power missed on the schematic: -21.835 % (at least -20, at most 20) at slow apsel=0.0; 2 values from -21.835 to -11.171, 1 outside<br>exit: child process exited abnormally |
+| hdp.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_apsel_0.0_temp_85.0: error_pct=-19.167, aperture_ns=0.6698<br>slow_apsel_1.0_temp_85.0: error_pct=-21.874, aperture_ns=1.3051 | hold_drive_power missed on the schematic: -21.874 % (at least -20, at most 20) at slow apsel=1.0 temp=85.0; 2 values from -21.874 to -19.167, 1 outside<br>exit: child process exited abnormally |
+| hdp.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_apsel_0.0_vdd_1.08_vddd_1.08: error_pct=-3.163, aperture_ns=0.3849<br>fast_apsel_1.0_vdd_1.08_vddd_1.08: error_pct=-21.515, aperture_ns=0.8230 | hold_drive_power missed on the schematic: -21.515 % (at least -20, at most 20) at fast apsel=1.0 vdd=1.08 vddd=1.08; 2 values from -21.515 to -3.163, 1 outside<br>exit: child process exited abnormally |
+| hdp.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs_apsel_0.0: error_pct=-18.105, aperture_ns=1.0934<br>ss_bcs_apsel_1.0: error_pct=-11.030, aperture_ns=2.0133 | hold_drive_power met on the schematic: -18.105 % (at least -20, at most 20) at ss_bcs apsel=0.0; 2 values from -18.105 to -11.03 |
+| hdp.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs_apsel_0.0: error_pct=-4.428, aperture_ns=0.3748<br>ff_wcs_apsel_1.0: error_pct=-21.535, aperture_ns=0.9653 | hold_drive_power missed on the schematic: -21.535 % (at least -20, at most 20) at ff_wcs apsel=1.0; 2 values from -21.535 to -4.428, 1 outside<br>exit: child process exited abnormally |
+| conv.range_typical | typical, -60 to -30 dBm | typical_pin_dbm_-30.0: gain_db=7.95662, if_dc_mv=151.876, lna_ua=76.509<br>typical_pin_dbm_-40.0: gain_db=32.6361, if_dc_mv=433.475, lna_ua=73.691<br>typical_pin_dbm_-50.0: gain_db=32.8408, if_dc_mv=439.855, lna_ua=73.3915<br>typical_pin_dbm_-60.0: gain_db=32.855, if_dc_mv=440.485, lna_ua=73.3614 | conversion_gain met on the schematic: 7.95662 dB (at least 6) at typical pin_dbm=-30.0; 4 values from 7.9566 to 32.855<br>if_dc_level measured on the schematic: 440.485 mV (no limit) at typical pin_dbm=-60.0; 4 values from 151.88 to 440.49 |
+| conv.range_fast | fast, -60 to -30 dBm | fast_pin_dbm_-30.0: gain_db=-2.98661, if_dc_mv=144.641, lna_ua=113.975<br>fast_pin_dbm_-40.0: gain_db=30.6585, if_dc_mv=385.756, lna_ua=112.179<br>fast_pin_dbm_-50.0: gain_db=32.1539, if_dc_mv=393.572, lna_ua=112.001<br>fast_pin_dbm_-60.0: gain_db=32.2461, if_dc_mv=393.947, lna_ua=111.984 | conversion_gain missed on the schematic: -2.98661 dB (at least 6) at fast pin_dbm=-30.0; 4 values from -2.9866 to 32.246, 1 outside<br>if_dc_level measured on the schematic: 393.947 mV (no limit) at fast pin_dbm=-60.0; 4 values from 144.64 to 393.95<br>exit: child process exited abnormally |
+| startup.mismatch | typical, 10 samples | typical: t_start_us=0.309513<br>typical_sample_1: t_start_us=0.317903<br>typical_sample_10: t_start_us=0.307328<br>typical_sample_2: t_start_us=0.322147<br>typical_sample_3: t_start_us=0.304953<br>typical_sample_4: t_start_us=0.315346<br>typical_sample_5: t_start_us=0.306796<br>typical_sample_6: t_start_us=0.31679<br>typical_sample_7: t_start_us=0.315335<br>typical_sample_8: t_start_us=0.317185<br>typical_sample_9: t_start_us=0.325311 | bias_startup met on the schematic: 0.309513 us (at most 10) at typical<br>bias_startup_mismatch met on the schematic: 0.325311 us (at most 10) at typical sample 9; 10 values from 0.30495 to 0.32531 |
+| hdp.mismatch_0 | typical, APSEL = 0, 10 samples | typical_apsel_0.0: error_pct=5.271, aperture_ns=0.5089<br>typical_apsel_0.0_sample_1: error_pct=6.558, aperture_ns=0.5419<br>typical_apsel_0.0_sample_10: error_pct=4.694, aperture_ns=0.5115<br>typical_apsel_0.0_sample_2: error_pct=-11.441, aperture_ns=0.6461<br>typical_apsel_0.0_sample_3: error_pct=3.589, aperture_ns=0.4697<br>typical_apsel_0.0_sample_4: error_pct=4.789, aperture_ns=0.5055<br>typical_apsel_0.0_sample_5: error_pct=5.087, aperture_ns=0.5039<br>typical_apsel_0.0_sample_6: error_pct=3.720, aperture_ns=0.4907<br>typical_apsel_0.0_sample_7: error_pct=-4.256, aperture_ns=0.5961<br>typical_apsel_0.0_sample_8: error_pct=4.597, aperture_ns=0.5648<br>typical_apsel_0.0_sample_9: error_pct=7.313, aperture_ns=0.5349 | hold_drive_power met on the schematic: 5.271 % (at least -20, at most 20) at typical apsel=0.0<br>hdp_mismatch measured on the schematic: 6.558 % (no limit) at typical apsel=0.0 sample 1; 10 values from -11.441 to 7.313<br>aperture_mismatch measured on the schematic: 0.5419 ns (no limit) at typical apsel=0.0 sample 1; 10 values from 0.4697 to 0.6461 |
+| hdp.mismatch_1 | typical, APSEL = 1, 10 samples | typical_apsel_1.0: error_pct=-18.301, aperture_ns=1.0758<br>typical_apsel_1.0_sample_1: error_pct=-18.015, aperture_ns=1.1549<br>typical_apsel_1.0_sample_10: error_pct=-18.401, aperture_ns=1.0411<br>typical_apsel_1.0_sample_2: error_pct=-17.464, aperture_ns=1.4207<br>typical_apsel_1.0_sample_3: error_pct=-18.379, aperture_ns=1.0102<br>typical_apsel_1.0_sample_4: error_pct=-18.609, aperture_ns=1.0642<br>typical_apsel_1.0_sample_5: error_pct=-18.099, aperture_ns=1.0657<br>typical_apsel_1.0_sample_6: error_pct=-18.442, aperture_ns=1.0072<br>typical_apsel_1.0_sample_7: error_pct=-17.373, aperture_ns=1.3138<br>typical_apsel_1.0_sample_8: error_pct=-17.888, aperture_ns=1.2344<br>typical_apsel_1.0_sample_9: error_pct=-18.248, aperture_ns=1.1294 | hold_drive_power met on the schematic: -18.301 % (at least -20, at most 20) at typical apsel=1.0<br>hdp_mismatch measured on the schematic: -18.015 % (no limit) at typical apsel=1.0 sample 1; 10 values from -18.609 to -17.373<br>aperture_mismatch measured on the schematic: 1.1549 ns (no limit) at typical apsel=1.0 sample 1; 10 values from 1.0072 to 1.4207 |
