@@ -11,7 +11,10 @@ Wake aborted mid-count by power-down, then a full wake, no carrier
 
 * Over microseconds of clocked logic a relative tolerance of 1e-4 costs about three times the
 * time steps of ngspice's default, so this deck goes back to 1e-3.
-.option reltol=1e-3
+* With PD rising just after a clock edge, ngspice stopped with 'timestep too small' at node CLK at the
+* default absolute current tolerance, while reltol=1e-4 ran through, so the cause is numerical. An
+* absolute tolerance of 0.1 nA, far below every current this deck judges, lets it run at 1e-3.
+.option reltol=1e-3 abstol=1e-10 chgtol=1e-15
 
 * supplies
 VDDA VDDA 0 {vdd}
@@ -20,11 +23,11 @@ VDDD VDDD 0 {vddd}
 VSSD VSSD 0 0
 
 * controls
-* Release at 1 us, PD again at 4 us with the clock low, release again at 5 us.
+* Release at 1 us, PD again at 3.96 us, 2.3 ns after a falling clock edge, release again at 5 us.
 VCLK CLKS 0 PULSE(0 {vddd} 20n 0.2n 0.2n 62.3n 125n)
 RCLK CLKS CLK 100
 CPAD CLK 0 0.2p  ; clock pad and its ESD
-VPD PDS 0 PWL(0 {vddd} 1u {vddd} 1.002u 0 4u 0 4.002u {vddd} 5u {vddd} 5.002u 0)
+VPD PDS 0 PWL(0 {vddd} 1u {vddd} 1.002u 0 3.96u 0 3.962u {vddd} 5u {vddd} 5.002u 0)
 RPD PDS PD 1k
 VSEL SELS 0 0
 RSEL SELS APSEL 1k

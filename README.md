@@ -48,6 +48,22 @@ Every figure below is from transistor-level schematics with junction areas and e
 
 Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone on 2026-12-24, build/signoff/bobtrak/spec/table.md. The last line of its signoff run was SIGNOFF OPEN. That run took 28 minutes of wall time and 133 CPU minutes on 8 cores, so a 2-core machine should need a little over an hour (an estimate, not run). The three chip corners are the longest decks and finish last.
 
+## Layout
+
+The LNA, the sampler with its hold capacitor and the hold buffer are drawn by layout/draw_core.py from the kit's PCells. Each has a configuration of kind analog of its own (signoff/lna.toml, signoff/sampler.toml, signoff/holdbuf.toml) that runs DRC, LVS, extraction and one row on that block. Every bench of the whole macro simulates their extraction, with the bias and the aperture generator on schematics. The board's match and tank were solved on the extracted core at typical, with 100 fF of pad allowance on RFIN and on TANK (benches/board.spice gives the estimate and its reason).
+
+| Cell | Size |
+| --- | --- |
+| lna | 223.7 x 60.9 um |
+| sampler | 9.4 x 17.0 um |
+| holdbuf | 30.6 x 25.0 um |
+
+![LNA](doc/img/lna.png)
+
+![Sampler](doc/img/sampler.png)
+
+![Hold buffer](doc/img/holdbuf.png)
+
 ## Ports
 
 | Port | Direction | Domain | Description |
@@ -66,11 +82,13 @@ PD must be held high until both supplies are valid. The sequencer has no power-o
 
 ## Using it
 
-The project needs these tools on the path: `signoff` (the project's sign-off command), ngspice, Yosys with read_slang, tclsh and Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs these tools on the path: `signoff` (the project's sign-off command), ngspice, Yosys with read_slang, KLayout, tclsh and Python 3 with NumPy, pytest and the klayout module, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ```
-make          # synthesise the sequencer, then the front end receiving a -60 dBm tone at typical
-make check    # unit tests, then signoff run on every configuration in signoff/
+make            # synthesise the sequencer, draw the core, then the front end receiving a -60 dBm tone at typical
+make check      # unit tests, then signoff run on every configuration in signoff/, side by side
+make layout     # draw the LNA, sampler and hold buffer into build/gds/ and their pictures into doc/img/
+make crossings  # the crossing, input-range and mismatch runs outside CI, into doc/crossings.md
 ```
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make check` prints.
@@ -80,10 +98,12 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | Folder | Contents |
 | --- | --- |
 | cells/ | one hand-written subcircuit a block, and frontend.spice and bobtrak.spice above them |
+| layout/ | the layout script of the drawn core and the measurement of two kit rules on its GDS |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice decks, one a figure group, and the board's lumped parts |
 | measure/ | the hold-drive power measurement |
-| scripts/ | sequencer synthesis and its SPICE netlist writer |
-| signoff/ | the configuration, the copy of the locked limits, the pending list |
+| scripts/ | sequencer synthesis, its SPICE netlist writer, and the crossings runner |
+| crossings/ | the corners of passives against transistors, kept out of signoff/ so that CI does not run them |
+| signoff/ | the configuration of the whole macro, one configuration a drawn block, the copy of the locked limits, the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes, the crossings table and the layout pictures |

@@ -45,6 +45,9 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - `{param}` expressions are not evaluated inside `.control`, so half-supply thresholds are taken from a measured supply vector.
 - A noise sweep of one point leaves only its spectrum plot, so the plots that follow are numbered one lower than after a longer sweep.
 
+- The pd deck found no operating point at slow. In power-down the hold capacitor and, with APSEL low, the long-aperture capacitor sit behind off switches, and at ss and -20 C their leakage is too small for Newton to converge; leaks on those two nodes alone let it solve, and moving them from VSSA to VDDA changed the current by 3 pA, so the cause is numerical. The deck starts both nodes with .ic where the leakage leaves them at typical and fast. It also integrates each supply's charge over 16 clock periods, because averaging the sampled current read about 0.1 nA off and gave -0.03 nA at slow (runs in the power-down study, pd at three corners afterwards: 1.19, 0.046 and 48.4 nA).
+- A wake aborted by PD 2.3 ns after a falling clock edge stopped ngspice with 'timestep too small' at node clk at typical, while the same run passed at reltol=1e-4, with a 10 ns PD edge, or with CLK high. With abstol at 0.1 nA it runs through at reltol=1e-3, and READY stays low under PD and rises once, 5.895 us after the second release, at every corner (wake_abort runs).
+
 ## Drawn core
 
 - Once the LNA's wire loads left its schematic, the plain schematic missed S11 (-5.7 dB at slow, -6.7 dB in the LNA's own bench at typical). The impedance at RFIN depends on the capacitance at GN, which the extraction puts at 52 fF (most of it the Metal5 bottom plates of the 5 pF capacitors) against the 25 fF estimate. Every bench now simulates the extracted LNA, sampler and hold buffer, and the match and tank were solved again on the extracted core at typical with 100 fF of pad allowance on RFIN and TANK: 134 nH and 0.46 pF, 90 nH and 1.22 pF (s11 at typical -18.0 dB, tank gain 34.1 dB, from `signoff sim` sweeps of a copy of the s11 deck with the board values as parameters).
