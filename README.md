@@ -17,36 +17,51 @@ Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a har
 
 ## Results
 
-Every figure below is from transistor-level schematics with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification holds on extracted layout are met only on the schematic so far. The rows with no figure are not built yet and stand in signoff/pending.
+Every figure below comes from transistors. The benches of the whole macro simulate the extraction of the drawn LNA, sampler and hold buffer (Magic, capacitance only) with the bias, the aperture generator and the sequencer's kit cells on schematics with junction areas and estimated wire loads, which the last column calls the extracted core. The bias start-up bench holds the bias alone, on its schematic. The three drawn blocks also pass DRC and LVS in configurations of their own, whose rows close the table. The rows with no figure are not built yet, and they and the one missed row stand in signoff/pending.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | 29.463 | dB | slow | 29.463 | 32.466 | met on the schematic |
-| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | -13.246 | dB | slow | -24.865 | -13.246 | met on the schematic |
-| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | 92.916 | uA | typical | 92.916 | 92.916 | met on the schematic |
-| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | 48.396 | nA | fast | 48.396 | 48.396 | met on the schematic |
-| Release to READY with the IF DC within 5 mV of its final value | at most 10 | 5.8944 | us | slow | 5.8942 | 5.8944 | met on the schematic |
-| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | 20.156 | dB | slow | 18.855 | 20.156 | met on the schematic |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | -18.356 | % | typical apsel=1 | -18.356 | 6.601 | met on the schematic |
-| Model against transistors, conversion gain | at least -1, at most 1 |  | dB |  |  |  | not measured |
-| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | 32.416 | dB | typical | 32.416 | 32.416 | met on the schematic |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | 29.33 | dB | slow | 29.33 | 32.416 | met on the schematic |
-| Conversion gain over mismatch at the typical corner | at least 6 | 32.216 | dB | typical sample 6 | 32.216 | 32.618 | met on the schematic |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | 0.58 | us | fast | 0.30951 | 0.58 | met on the schematic |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | -23.977 | dB | slow | -26.971 | -23.977 | met on the schematic |
-| Sequencer self-checking bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
-| Sequencer reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured |
-| Sequencer through the stock flow, routing violations | at most 0 |  |  |  |  |  | not measured |
-| Sequencer worst slack at the slow library with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer worst slack at the fast library with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| IF DC level, untrimmed | no limit | 440.8 | mV | typical | 394.54 | 466.29 | measured on the schematic (stretch) |
-| IF DC offset over mismatch, untrimmed, one sigma | no limit | 5.1092 | mV | typical, sigma of 10 samples | 5.1092 | 5.1092 | measured on the schematic (stretch) |
-| Noise figure, stretch | at most 16 | 20.156 | dB | slow | 18.855 | 20.156 | missed on the schematic (stretch) |
-| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 |  | dBm |  |  |  | not measured (stretch) |
-| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | 5.3753 | us | fast | 5.3753 | 5.3754 | met on the schematic |
-| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | 2.0004 | us | slow | 2.0004 | 4.8753 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
+|---|---|---|---|---|---|---|---|---|
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | 30.071 | dB | slow | 30.071 | 32.844 | met | extracted core |
+| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | -14.096 | dB | fast | -18.048 | -14.096 | met | extracted core |
+| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | 92.816 | uA | typical | 92.816 | 92.816 | met | extracted core |
+| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | 48.418 | nA | fast | 48.418 | 48.418 | met | extracted core |
+| Release to READY with the IF DC within 5 mV of its final value | at most 10 | 5.8944 | us | slow | 5.7692 | 5.8944 | met | extracted core |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | 19.554 | dB | slow | 18.066 | 19.554 | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | -18.312 | % | typical apsel=1 | -18.312 | 5.263 | met | extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 |  | dB |  |  |  | not measured | not built |
+| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | 32.805 | dB | typical | 32.805 | 32.805 | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | 30.019 | dB | slow | 30.019 | 32.805 | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | 32.597 | dB | typical sample 2 | 32.597 | 33.078 | met | extracted core |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | 0.58 | us | fast | 0.30951 | 0.58 | met | schematic |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | -23.857 | dB | slow | -27.186 | -23.857 | met | extracted core |
+| Sequencer self-checking bench around the model, failures | at most 0 |  |  |  |  |  | not measured | not built |
+| Sequencer reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured | not built |
+| Sequencer through the stock flow, routing violations | at most 0 |  |  |  |  |  | not measured | not built |
+| Sequencer worst slack at the slow library with 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Sequencer worst slack at the fast library with 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| IF DC level, untrimmed | no limit | 440.45 | mV | typical | 393.87 | 466.42 | measured (stretch) | extracted core |
+| IF DC offset over mismatch, untrimmed, one sigma | no limit | 4.5687 | mV | typical, sigma of 10 samples | 4.5687 | 4.5687 | measured (stretch) | extracted core |
+| Noise figure, stretch | at most 16 | 19.554 | dB | slow | 18.066 | 19.554 | missed (stretch) | extracted core |
+| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 |  | dBm |  |  |  | not measured (stretch) | not built |
+| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | 4.5004 | us | slow | 4.5004 | 4.8753 | met | extracted core |
+| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | 2.0004 | us | slow | 2.0004 | 4.8753 | met | extracted core |
+| Analog power-down current with the clock running, slow corner | at most 300 | 0.045968 | nA | slow | 0.045968 | 0.045968 | met | extracted core |
+| Wake aborted by power-down mid-count, READY high before the second release | at most 0 | 0 |  | typical | 0 | 0 | met | extracted core |
+| Wake aborted by power-down mid-count, rising edges of READY over the run | at least 1, at most 1 | 1 |  | typical | 1 | 1 | met | extracted core |
+| Wake aborted by power-down mid-count, second release to READY | at most 10 | 5.895 | us | typical | 5.895 | 5.895 | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | -21.845 | % | slow apsel=0 | -21.845 | -4.075 | missed | extracted core |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | 0.32531 | us | typical sample 9 | 0.30495 | 0.32531 | met | schematic |
+| LNA, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 8.5 | um | typical | 8.5 | 8.5 | met | drawn GDS |
+| LNA, least space beside a wide metal line less the rule there | at least 0 | 0.36 | um | typical | 0.36 | 0.36 | met | drawn GDS |
+| Sampler, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 3.74 | um | typical | 3.74 | 3.74 | met | drawn GDS |
+| Sampler, least space beside a wide metal line less the rule there | at least 0 | 99 | um | typical | 99 | 99 | met | drawn GDS |
+| Hold buffer, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 0 | um | typical | 0 | 0 | met | drawn GDS |
+| Hold buffer, least space beside a wide metal line less the rule there | at least 0 | 99 | um | typical | 99 | 99 | met | drawn GDS |
+| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, 5 uA into IB_LNA | at most -7 | -14.779 | dB | slow | -20.527 | -14.779 | met | extracted lna, signoff/lna.toml |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture | at most 5 | 2.7567 | mV | fast | 1.8114 | 2.7567 | met | extracted sampler, signoff/sampler.toml |
+| Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, 2 uA into IB_BUF | at least -1 | -0.23255 | dB | fast | -0.23255 | -0.19615 | met | extracted holdbuf, signoff/holdbuf.toml |
 
-Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone on 2026-12-24, build/signoff/bobtrak/spec/table.md. The last line of its signoff run was SIGNOFF OPEN. That run took 28 minutes of wall time and 133 CPU minutes on 8 cores, so a 2-core machine should need a little over an hour (an estimate, not run). The three chip corners are the longest decks and finish last.
+Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit a149558 on 2026-12-25, build/signoff/NAME/spec/table.md of each configuration. The status column drops signoff's words "on the schematic", which its models kind prints for every simulated row whatever netlist it used. The last lines of the four signoff runs were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler, and every planted fault was caught. The configurations run side by side. That run took 33 minutes of wall time and 228 CPU minutes on 8 cores, most of it the chip deck at three corners (25 to 30 CPU minutes each), so a 2-core machine should need about two hours (an estimate, not run).
 
 ## Layout
 
