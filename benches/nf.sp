@@ -77,7 +77,7 @@ let gain2 = mean((onoise_spectrum/inoise_spectrum)^2 * wanted)*length(wanted)
 let source_out = op1.src_psd*gain2
 
 * kT/C_H over fs/2 and the buffer, both referred to TANK through the charge-sharing ratio
-let chold = 80e-15
+let chold = 100e-15
 let ctank = 1.5e-12
 let share = ctank/(ctank + chold)
 let ktc_psd = op1.kb*op1.kelvin/chold/4e6/share^2

@@ -160,10 +160,7 @@ come from that review.
        20.2 dB. Extraction adds capacitance to HOLD and TANK.
      - moderate
      - HOLD is drawn about 4 fF in all and TANK 1.4 fF inside the sampler. On the extracted core
-       with C_H at 100 fF hdp gave +5.3% and -18.3% at typical and the noise figure 20.5 dB at
-       slow. The hold buffer's mirror gate is now filtered against the bias's noise, and C_H is
-       80 fF (see X1): hdp gives +8.1% and -14.9% at typical and the noise figure 20.0 dB at
-       slow.
+       hdp gives +5.3% and -18.3% at typical.
      - hdp and nf on the extracted core
    * - S4
      - Above about -36 dBm at typical and -42 dBm at fast the gain falls by 1 dB and then
@@ -225,9 +222,8 @@ come from that review.
        0.7 to 1.3 ns away from typical: -21.8% at slow with the short setting (1.14 ns there),
        -21.9% at slow and 85 C, -21.5% at fast and 1.08 V and at ff with wcs passives.
      - moderate
-     - The switch drags the tank toward the held value by C_H/(C_H + C_tank) while it tracks.
-       C_H went from 100 to 80 fF, which moves every case up by about 4 points for 0.43 dB of
-       noise figure at slow: -17.9% at slow, -18.4% at slow and 85 C, -18.6% at ff with wcs
-       passives. The aperture still follows the bias current (0.52 to 1.48 times typical).
-     - hdp at every corner in the row hold_drive_power_corners; `make crossings`
-       (doc/crossings.md, run before the change)
+     - Not mended yet. The aperture follows the bias current, which runs from 0.52 to 1.48
+       times typical over the corners; the mend is a bias whose current holds. The specification
+       holds the row at typical, where it is met; our own row at slow and fast stands in
+       signoff/pending.
+     - hold_drive_power_corners; `make crossings` (doc/crossings.md)

@@ -448,9 +448,8 @@ def draw_sampler(layout):
     wire(cell, "Metal1", stack_x, hold_y, stack_x, stack_y, 0.2)
     via(cell, "Metal1", "TopMetal1", stack_x, stack_y)
     mim_top = stack_y - 0.31 - 0.7 - 0.6  # stack's Metal5 pad, 0.7 um of space, plate's 0.6 um border
-    side = 7.3  # C_H, 80 fF
-    mim_x = stack_x - side / 2
-    place(cell, "cmim", {"w": f"{side}u", "l": f"{side}u"}, mim_x, mim_top - side)
+    mim_x = stack_x - 4.08
+    place(cell, "cmim", {"w": "8.16u", "l": "8.16u"}, mim_x, mim_top - 8.16)
     box(cell, "TopMetal1", stack_x - 0.82, mim_top - 0.3 - 0.5, stack_x + 0.82, stack_y)
 
     # bottom plate to VSSA

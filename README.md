@@ -6,7 +6,7 @@ Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a har
  board                           bobtrak macro                                        board
  50 ohm - L-match - RFIN -> [5 pF] -> LNA -> [5 pF] -> TANK -> gate -> HOLD -> PMOS follower -> IFOUT - 1 pF
                                        ^                 |       ^       |           ^
-                                     IB_LNA          90 nH || C  AP,APB  C_H 80 fF    IB_BUF
+                                     IB_LNA          90 nH || C  AP,APB  C_H 100 fF   IB_BUF
                                        |                        |                    |
                                        |                aperture generator <- CLK, APSEL
                                        |                        ^ IB_AP              |
@@ -70,7 +70,7 @@ The LNA, the sampler with its hold capacitor and the hold buffer are drawn by la
 | Cell | Size |
 | --- | --- |
 | lna | 223.7 x 60.9 um |
-| sampler | 8.5 x 16.2 um |
+| sampler | 9.4 x 17.0 um |
 | holdbuf | 30.6 x 25.0 um |
 
 ![LNA](doc/img/lna.png)

@@ -60,7 +60,7 @@ The block figures below come from each block's own decks, run with `signoff sim`
 
 The crossing runs are in doc/crossings.md, made by `make crossings` on the drawn core (commit b20311f, before the hold buffer's gate filter; the pd cases again on f02b046 after the power-down deck was mended). Every block works at every crossing, and every row that the crossings reach is met except the hold-drive power.
 
-- The hold-drive power is held at typical by the specification. On the drawn core with C_H at 100 fF, apertures of 0.7 to 1.3 ns away from typical read 18 to 22% under the closed form: -21.8% at slow with the short setting, whose aperture stretches to 1.14 ns on the bias's low current there, -21.9% at slow and 85 C, -21.5% at fast and 1.08 V and at ff with wcs passives (the table above). The switch drags the tank toward the held value while it tracks, by C_H/(C_H + C_tank), and the opposing motions net out of the measured charge. A schematic trial at 75 fF moved every case up by 5 to 7 points, so C_H is now 80 fF. With it, hdp on the extracted core gives +8.1% and -14.9% at typical, -17.9% and -8.6% at slow, -3.0% and -13.3% at fast, and the long aperture -18.4% at slow and 85 C and -18.6% at ff with wcs passives (`signoff sim` runs after the change; the crossings table was not run again). kT/C_H costs 0.43 dB: the noise figure is 19.99 dB at slow, 18.42 dB at typical and 18.46 dB at fast. The row of our own at slow and fast (hold_drive_power_corners) keeps the case. The dummy was sized at 100 fF, and at 80 fF the sampler's own held error rose from 1.8, 1.8 and 2.8 mV to 3.3, 2.0 and 4.4 mV at typical, slow and fast (limit 5 mV, signoff/sampler.toml); the dummy is not trimmed again yet.
+- The hold-drive power is held at typical by the specification. Away from typical, apertures of 0.7 to 1.3 ns read 18 to 22% under the closed form: -21.8% at slow with the short setting, whose aperture stretches to 1.14 ns on the bias's low current there, -21.9% at slow and 85 C, -21.5% at fast and 1.08 V and at ff with wcs passives. We keep it as a row of our own at slow and fast (hold_drive_power_corners) in signoff/pending. The cause is the bias current's spread over corners (0.52 to 1.48 times typical), which also sets the aperture; it is not mended yet.
 - Input range: the gain falls 0.22 dB at -40 dBm at typical and 1.6 dB at fast, and the hold is lost at -30 dBm (8.0 dB at typical, -3.0 dB at fast), because negative tank swings open the switch's NMOS in hold. The 1 dB point at fast lies between -50 and -40 dBm.
 - Mismatch at typical over 10 samples: bias start-up 0.305 to 0.325 us; the short aperture 0.47 to 0.65 ns with hold-drive power errors of -11.4 to +7.3%, the long aperture 1.01 to 1.42 ns with -18.6 to -17.4%.
 
