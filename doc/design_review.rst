@@ -179,7 +179,8 @@ come from that review.
        leaves them at the other corners (moving them changes the current by picoamperes). The
        aborted wake runs through at reltol=1e-4 and with a 0.1 nA absolute tolerance at 1e-3,
        so wake_abort uses the latter. No floating or fought node was found in the power-down
-       path. pd also integrates supply charge now, because averaging the sampled current read
+       path. The tolerance is no robust cure: with C_H at 80 fF the stall came back, and it stands
+       in signoff/pending as wake_abort_numerics. pd also integrates supply charge now, because averaging the sampled current read
        0.1 nA off and slow came out negative.
      - pd at every corner with the row powerdown_current_slow; wake_abort (PD at 3.96 us, 2.3 ns
        after a falling clock edge) with rows on READY under PD, its rises and its time
@@ -225,5 +226,6 @@ come from that review.
      - Not mended yet. The aperture follows the bias current, which runs from 0.52 to 1.48
        times typical over the corners; the mend is a bias whose current holds. The specification
        holds the row at typical, where it is met; our own row at slow and fast stands in
-       signoff/pending.
+       signoff/pending. One attempt, C_H of 80 fF, met it at every corner and crossing but was
+       taken back because the aborted-wake deck then stalled (design notes).
      - hold_drive_power_corners; `make crossings` (doc/crossings.md)
