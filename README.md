@@ -61,7 +61,7 @@ Every figure below comes from transistors. The benches of the whole macro simula
 | Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture | at most 5 | 2.7567 | mV | fast | 1.8114 | 2.7567 | met | extracted sampler, signoff/sampler.toml |
 | Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, 2 uA into IB_BUF | at least -1 | -0.23255 | dB | fast | -0.23255 | -0.19615 | met | extracted holdbuf, signoff/holdbuf.toml |
 
-Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit a149558 on 2026-12-25, build/signoff/NAME/spec/table.md of each configuration. The status column drops signoff's words "on the schematic", which its models kind prints for every simulated row whatever netlist it used. The last lines of the four signoff runs were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler, and every planted fault was caught. The configurations run side by side. That run took 33 minutes of wall time and 228 CPU minutes on 8 cores, most of it the chip deck at three corners (25 to 30 CPU minutes each), so a 2-core machine should need about two hours (an estimate, not run).
+Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit a149558 on 2026-12-25, repeated with the same figures on 9e0e011 (the same circuits and configuration, 30 minutes of wall time and 209 CPU minutes), build/signoff/NAME/spec/table.md of each configuration. The status column drops signoff's words "on the schematic", which its models kind prints for every simulated row whatever netlist it used. The last lines of the four signoff runs were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler, and every planted fault was caught. The configurations run side by side. That run took 33 minutes of wall time and 228 CPU minutes on 8 cores, most of it the chip deck at three corners (25 to 30 CPU minutes each), so a 2-core machine should need about two hours (an estimate, not run).
 
 ## Layout
 
