@@ -23,7 +23,6 @@ LAYERS = {
     "Metal3.text": (30, 25),
     "Metal4.text": (50, 25),
     "Metal5.text": (67, 25),
-    "TopMetal1.text": (126, 25),
 }
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
