@@ -7,7 +7,7 @@ DRAWN := lna sampler holdbuf
 GDS := $(DRAWN:%=build/gds/%.gds)
 export TMPDIR := /tmp
 
-.PHONY: all sequencer layout test check receive crossings clean
+.PHONY: all sequencer layout flow test check receive crossings clean
 
 all: receive
 
@@ -33,6 +33,10 @@ receive: $(SEQUENCER) $(GDS)
 # crossings, input range and mismatch, outside CI; writes doc/crossings.md
 crossings: $(SEQUENCER) $(GDS)
 	tclsh scripts/crossings.tcl 4
+
+# sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
 
 test:
 	python3 -m pytest -q tests
