@@ -1,0 +1,132 @@
+// Real-number model of the Bobtrak front end around its own sequencer, one sample a clock.
+`timescale 1ns / 1ps
+
+// The defaults are the typical fit of the model bench (signoff/bobtrak.toml, bench model), and the
+// wake's are read off the wake bench at typical; doc/datasheet.md names both runs.
+module bobtrak_model #(
+  // MATCH, LNA AND TANK
+  parameter real TANK_GAIN       = 24.2151,   // peak of |V(TANK)/V(source)|
+  parameter real TANK_CENTRE_HZ  = 436.402e6,
+  parameter real TANK_Q          = 22.416,
+  parameter real TANK_PHASE      = 0.0,       // rad at the centre
+  parameter real PORT_RATIO      = 0.464975,  // |V(PORT)/V(source)| at the carrier
+
+  // SAMPLER, SHORT AND LONG APERTURE
+  parameter real SAMPLE_GAIN     = 1.0,       // held step over tank amplitude, one aperture
+  parameter real APERTURE_END_NS = 0.5,       // clock edge to the end of the aperture
+  parameter real RETENTION       = 0.0,       // part of the old held value left after an aperture
+  parameter real PEDESTAL_V      = 0.0,
+  parameter real SAMPLE_GAIN_LONG     = 1.0,
+  parameter real APERTURE_END_LONG_NS = 1.0,
+  parameter real RETENTION_LONG       = 0.0,
+  parameter real PEDESTAL_LONG_V      = 0.0,
+
+  // HOLD BUFFER
+  parameter real BUFFER_GAIN     = 0.8,
+  parameter real BUFFER_OFFSET_V = 0.44,      // IFOUT with HOLD at 0 V
+
+  // NOISE
+  parameter real NOISE_RMS_V     = 0.0,       // one sample, referred to TANK
+  parameter int  NOISE_SEED      = 1,
+
+  // WAKE
+  parameter real WAKE_DELAY_NS   = 230.0,     // BIAS_EN to the IF's first rise
+  parameter real WAKE_TAU_NS     = 200.0      // IF settling after it, 1.27 us from release to 5 mV
+) (
+  input  logic CLK,
+  input  logic APSEL,
+  input  logic PD,
+  input  real  RF_AMPLITUDE,  // source EMF, V
+  input  real  RF_FREQUENCY,  // Hz
+  input  logic NOISE_ON,
+  output logic READY,
+  output real  IFOUT
+);
+
+  localparam real TWO_PI = 6.283185307179586;
+
+  logic BIAS_EN;
+
+  sequencer sequencer_0 (
+    .CLK     (CLK),
+    .PD      (PD),
+    .BIAS_EN (BIAS_EN),
+    .READY   (READY)
+  );
+
+  // MATCH, LNA AND TANK
+  // One resonator from source to TANK: H(f) = TANK_GAIN e^(j TANK_PHASE) / (1 + j Q (f/f0 - f0/f)).
+  function automatic real tank_magnitude(input real frequency);
+    real detuning;
+    detuning = TANK_Q*(frequency/TANK_CENTRE_HZ - TANK_CENTRE_HZ/frequency);
+    return TANK_GAIN/$sqrt(1.0 + detuning*detuning);
+  endfunction
+
+  function automatic real tank_phase(input real frequency);
+    return TANK_PHASE - $atan(TANK_Q*(frequency/TANK_CENTRE_HZ - TANK_CENTRE_HZ/frequency));
+  endfunction
+
+  // Carrier phase at time t in ns, kept to its fraction of a turn so that long records keep
+  // their precision.
+  function automatic real carrier_angle(input real frequency, input real time_ns);
+    real turns;
+    turns = frequency*time_ns*1.0e-9;
+    return TWO_PI*(turns - $floor(turns));
+  endfunction
+
+  // WAKE
+  realtime enable_time;
+  real     awake;
+
+  always @(posedge BIAS_EN) enable_time = $realtime;
+
+  function automatic real wake_factor(input realtime now);
+    real since;
+    since = now - enable_time - WAKE_DELAY_NS;
+    return (since <= 0.0) ? 0.0 : 1.0 - $exp(-since/WAKE_TAU_NS);
+  endfunction
+
+  // SAMPLE AND HOLD
+  // Every aperture takes v[n] = rho v[n-1] + (1 - rho) (g v_TANK(t_end) + pedestal), where rho and g
+  // already hold the charge shared with the tank.
+  real hold;
+  real tank_sample;
+  real noise_sample;
+  int  noise_state = NOISE_SEED;
+
+  real gain;
+  real aperture_end;
+  real retention;
+  real pedestal;
+
+  initial begin
+    hold  = 0.0;
+    IFOUT = 0.0;
+  end
+
+  always @(posedge CLK) begin
+    if (BIAS_EN) begin
+      gain         = APSEL ? SAMPLE_GAIN_LONG : SAMPLE_GAIN;
+      aperture_end = APSEL ? APERTURE_END_LONG_NS : APERTURE_END_NS;
+      retention    = APSEL ? RETENTION_LONG : RETENTION;
+      pedestal     = APSEL ? PEDESTAL_LONG_V : PEDESTAL_V;
+
+      #(aperture_end);
+      if (BIAS_EN) begin
+        awake        = wake_factor($realtime);
+        noise_sample = NOISE_ON ? NOISE_RMS_V*$dist_normal(noise_state, 0, 1000000)/1.0e6 : 0.0;
+        tank_sample  = RF_AMPLITUDE*tank_magnitude(RF_FREQUENCY)
+                       *$cos(carrier_angle(RF_FREQUENCY, $realtime) + tank_phase(RF_FREQUENCY));
+        hold  = retention*hold + (1.0 - retention)*(gain*(tank_sample + noise_sample) + pedestal);
+        IFOUT = awake*(BUFFER_OFFSET_V + BUFFER_GAIN*hold);
+      end
+    end
+  end
+
+  // POWER-DOWN
+  always @(negedge BIAS_EN) begin
+    hold  = 0.0;
+    IFOUT = 0.0;
+  end
+
+endmodule
