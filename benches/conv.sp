@@ -10,6 +10,10 @@ Conversion gain, -60 dBm at 433.92 MHz, front end awake
 .param trec=1u
 .param pin_dbm=-60
 
+* Gear's error at the 50 ps step lifted the port's carrier amplitude 0.9 dB above the AC value, while a
+* 10 ps step and the trapezoidal rule both land within 0.15 dB of it, so this deck integrates by trap.
+.option method=trap
+
 * supplies
 VDDA VDDA 0 {vdd}
 VDDLNA VDDLNA 0 {vdd}

@@ -193,10 +193,12 @@ come from that review.
      - faults of signoff/bobtrak.toml (spec:s11) and signoff/lna.toml (drc, LU.b)
    * - P2
      - Three configurations of kind analog add DRC, LVS, extraction and a fault to a CI run that
-       `make check` ran one configuration after another.
+       `make check` ran one configuration after another, and an OOK search at 20,000 bits a level
+       would take 17 to 28 minutes in one command.
      - moderate
-     - `make check` runs the configurations side by side.
-     - the CI run's own time, in the README
+     - `make check` runs the configurations side by side. The OOK search steps down 2 dB at a time
+       with 2,000 bits a level and spends 20,000 bits only on the two levels that bracket 1e-3.
+     - the CI run's own time, in the README; ook (benches/ook.tcl)
    * - P3
      - A noise check with seeded sources into the sampler alone reproduces the nf bench's folding
        sum by construction, and one DFT bin of one record scatters by several dB.
@@ -208,9 +210,10 @@ come from that review.
      - A sequencer with its second synchroniser stage left out of the reset passes a bench that
        checks only release, count and READY.
      - serious
-     - Not built yet. The sequencer's bench will check that BIAS_EN falls within 2 ns of PD with
-       the clock running and stopped.
-     - not built yet, listed in signoff/pending (sequencer_bench)
+     - The sequencer's bench (tb/sequencer_tb.sv) checks that BIAS_EN and READY are low 2 ns
+       after PD rises, with the clock running and with it stopped, and the planted logic fault is
+       exactly this slip.
+     - seq (failures, unknown_outputs) and the fault tests/faults/sequencer_sync_reset.patch
    * - P5
      - `--at vdd=1.08` at the fast corner leaves vddd at 1.32 V, and a miss with passives against
        transistors can't be an `at` row.

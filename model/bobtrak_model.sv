@@ -1,37 +1,38 @@
 // Real-number model of the Bobtrak front end around its own sequencer, one sample a clock.
 `timescale 1ns / 1ps
 
-// The defaults are the typical fit of the model bench (signoff/bobtrak.toml, bench model), and the
-// wake's are read off the wake bench at typical; doc/datasheet.md names both runs.
+// The defaults are the model bench's fit at typical on the extracted core (signoff sim of bench
+// model, typical, 2026-12-25, gain 33.77 dB against 33.74 dB from conv), and the wake's come from the
+// wake bench at typical (IF within 5 mV 1.27 us after the release).
 module bobtrak_model #(
   // MATCH, LNA AND TANK
-  parameter real TANK_GAIN       = 24.2151,   // peak of |V(TANK)/V(source)|
+  parameter real TANK_GAIN       = 24.3667,   // |V(TANK)/V(source)| at the centre, scaled to the carrier's AC value
   parameter real TANK_CENTRE_HZ  = 436.402e6,
-  parameter real TANK_Q          = 22.416,
-  parameter real TANK_PHASE      = 0.0,       // rad at the centre
-  parameter real PORT_RATIO      = 0.464975,  // |V(PORT)/V(source)| at the carrier
+  parameter real TANK_Q          = 22.4159,
+  parameter real TANK_PHASE      = 1.88388,   // rad at the centre
+  parameter real PORT_RATIO      = 0.464978,  // |V(PORT)/V(source)| at the carrier
 
   // SAMPLER, SHORT AND LONG APERTURE
-  parameter real SAMPLE_GAIN     = 1.0,       // held step over tank amplitude, one aperture
-  parameter real APERTURE_END_NS = 0.5,       // clock edge to the end of the aperture
-  parameter real RETENTION       = 0.0,       // part of the old held value left after an aperture
-  parameter real PEDESTAL_V      = 0.0,
-  parameter real SAMPLE_GAIN_LONG     = 1.0,
-  parameter real APERTURE_END_LONG_NS = 1.0,
-  parameter real RETENTION_LONG       = 0.0,
-  parameter real PEDESTAL_LONG_V      = 0.0,
+  parameter real SAMPLE_GAIN     = 0.954623,  // held step over tank amplitude, one aperture
+  parameter real APERTURE_END_NS = 0.751533,  // clock edge to the end of the aperture
+  parameter real RETENTION       = -0.162214, // part of the old held value left after an aperture
+  parameter real PEDESTAL_V      = 0.00128849,
+  parameter real SAMPLE_GAIN_LONG     = 0.846132,
+  parameter real APERTURE_END_LONG_NS = 1.28767,
+  parameter real RETENTION_LONG       = -0.27672,
+  parameter real PEDESTAL_LONG_V      = -0.00130898,
 
   // HOLD BUFFER
-  parameter real BUFFER_GAIN     = 0.8,
-  parameter real BUFFER_OFFSET_V = 0.44,      // IFOUT with HOLD at 0 V
+  parameter real BUFFER_GAIN     = 0.976655,
+  parameter real BUFFER_OFFSET_V = 0.439203,  // IFOUT with HOLD at 0 V
 
   // NOISE
-  parameter real NOISE_RMS_V     = 0.0,       // one sample, referred to TANK
+  parameter real NOISE_RMS_V     = 343.661e-6, // one sample, referred to TANK
   parameter int  NOISE_SEED      = 1,
 
   // WAKE
   parameter real WAKE_DELAY_NS   = 230.0,     // BIAS_EN to the IF's first rise
-  parameter real WAKE_TAU_NS     = 200.0      // IF settling after it, 1.27 us from release to 5 mV
+  parameter real WAKE_TAU_NS     = 200.0      // IF settling after it
 ) (
   input  logic CLK,
   input  logic APSEL,

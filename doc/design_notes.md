@@ -48,6 +48,15 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - The pd deck found no operating point at slow. In power-down the hold capacitor and, with APSEL low, the long-aperture capacitor sit behind off switches, and at ss and -20 C their leakage is too small for Newton to converge; leaks on those two nodes alone let it solve, and moving them from VSSA to VDDA changed the current by 3 pA, so the cause is numerical. The deck starts both nodes with .ic where the leakage leaves them at typical and fast. It also integrates each supply's charge over 16 clock periods, because averaging the sampled current read about 0.1 nA off and gave -0.03 nA at slow (runs in the power-down study, pd at three corners afterwards: 1.19, 0.046 and 48.4 nA).
 - A wake aborted by PD 2.3 ns after a falling clock edge stopped ngspice with 'timestep too small' at node clk at typical, while the same run passed at reltol=1e-4, with a 10 ns PD edge, or with CLK high. With abstol at 0.1 nA it runs through at reltol=1e-3, and READY stays low under PD and rises once, 5.895 us after the second release, at every corner (wake_abort runs). That cure is not robust: with C_H at 80 fF the landing check stopped the same deck at typical at 3.96125 us, so the case stays open in signoff/pending.
 
+## Model
+
+The model (model/bobtrak_model.sv) is fitted by the model bench at each corner from four block runs: the match, LNA and tank in AC with the switch holding, the tank's impedance, the sampler and aperture generator in a 4.2 us transient with the carrier injected as a current into the tank, and the hold buffer in AC. One held sample a clock follows v[n] = rho v[n-1] + (1 - rho)(g v_TANK(t_end) + pedestal).
+
+- The first fit read 0.9 dB above the conv deck at typical (33.80 against 32.84 dB). Phasors from a copy of conv placed the whole difference at the port. The IF over the source agreed within 0.05 dB, but the port's carrier amplitude was 0.516 of the source's against 0.465 in AC. The same deck with a 10 ps step gave 0.466, and with the trapezoidal rule 0.472. So Gear's error at the 50 ps step had raised the port's amplitude, while the tank's moved only 0.1 dB. conv and the model's sampler deck now integrate by trap. With trap, conv gives 33.74, 30.12 and 33.27 dB at typical, slow and fast, against 32.84, 30.07 and 32.24 dB with Gear (`signoff sim` runs of conv). The chip and idd decks keep Gear and trtol = 0.25, so chip's gain reads up to 1 dB low.
+- The retention rho comes out negative (-0.16 for the short aperture, -0.28 for the long one). The charge that HOLD returns to the tank at each aperture rings in the tank and is still swinging when the switch opens, so the held value overshoots. One pole per sample is still exact, because the tank forgets between samples (16 ns decay time against 125 ns).
+- The first sampler runs took the deck's own .param defaults over the fitted values, so both apertures came out alike. The fitted values now follow the deck's own.
+- The planted bias fault moved the gain's upper half-power point past 448 MHz, and the fit stopped. The AC sweep now runs from 374 to 494 MHz.
+
 ## Drawn core
 
 - Once the LNA's wire loads left its schematic, the plain schematic missed S11 (-5.7 dB at slow, -6.7 dB in the LNA's own bench at typical). The impedance at RFIN depends on the capacitance at GN, which the extraction puts at 52 fF (most of it the Metal5 bottom plates of the 5 pF capacitors) against the 25 fF estimate. Every bench now simulates the extracted LNA, sampler and hold buffer, and the match and tank were solved again on the extracted core at typical with 100 fF of pad allowance on RFIN and TANK: 134 nH and 0.46 pF, 90 nH and 1.22 pF (s11 at typical -18.0 dB, tank gain 34.1 dB, from `signoff sim` sweeps of a copy of the s11 deck with the board values as parameters).
