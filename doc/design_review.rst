@@ -229,6 +229,7 @@ come from that review.
      - Not mended yet. The aperture follows the bias current, which runs from 0.52 to 1.48
        times typical over the corners; the mend is a bias whose current holds. The specification
        holds the row at typical, where it is met; our own row at slow and fast stands in
-       signoff/pending. One attempt, C_H of 80 fF, met it at every corner and crossing but was
-       taken back because the aborted-wake deck then stalled (design notes).
+       signoff/pending as out of reach after three attempts: C_H of 80 fF (met, but the
+       aborted-wake deck then stalled, so taken back), and two shorter aperture pairs (-20.6% and
+       -22.9% at slow with APSEL = 1; design notes).
      - hold_drive_power_corners; `make crossings` (doc/crossings.md)
