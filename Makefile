@@ -7,7 +7,7 @@ DRAWN := lna sampler holdbuf
 GDS := $(DRAWN:%=build/gds/%.gds)
 export TMPDIR := /tmp
 
-.PHONY: all sequencer layout flow test check receive crossings clean
+.PHONY: all sequencer layout flow test check receive crossings datasheet noise-check clean
 
 all: receive
 
@@ -33,6 +33,10 @@ receive: $(SEQUENCER) $(GDS)
 # crossings, input range and mismatch, outside CI; writes doc/crossings.md
 crossings: $(SEQUENCER) $(GDS)
 	tclsh scripts/crossings.tcl 4
+
+# datasheet curves, outside CI; runs into build/datasheet, writes doc/img/ds_*.png
+datasheet: $(SEQUENCER) $(GDS)
+	python3 scripts/datasheet_plots.py
 
 # sequencer through the stock OpenROAD flow, into build/flow
 flow:
