@@ -38,6 +38,10 @@ crossings: $(SEQUENCER) $(GDS)
 datasheet: $(SEQUENCER) $(GDS)
 	python3 scripts/datasheet_plots.py
 
+# seeded transient check of the noise estimate at typical, outside CI, about 100 minutes
+noise-check: $(SEQUENCER) $(GDS)
+	signoff sim noise/noise_check.toml noise_transient --corner typical --out build/noise_check
+
 # sequencer through the stock OpenROAD flow, into build/flow
 flow:
 	bash flow/run.sh
