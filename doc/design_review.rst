@@ -36,7 +36,8 @@ severity, the fix taken into the design, and the bench or run that shows it.
        takes .noise at TANK with the switch holding, folds it over every image k fs +/- 1.92 MHz,
        adds kT/C_H and the buffer through the charge-sharing ratio, and divides by the source's
        own share at 433.92 MHz. The held-on figure is printed beside it for information.
-     - nf at every corner (nf_db, nf_held_on_db); the seeded transient check is still to be run
+     - nf at every corner (nf_db, nf_held_on_db); the seeded transient check (`make
+       noise-check`) agrees with the folded term within 0.16 dB at typical
    * - R4
      - With zero core current in power-down the start-up injector is fully on and fights the
        clamps, about 0.5 uA at the fast corner.
@@ -203,9 +204,11 @@ come from that review.
      - A noise check with seeded sources into the sampler alone reproduces the nf bench's folding
        sum by construction, and one DFT bin of one record scatters by several dB.
      - serious
-     - Not built yet. The check will keep the match, LNA, bias and tank in the transient, inject
-       seeded noise current into TANK sized from .noise, and average about 100 bins.
-     - not built yet, listed in signoff/pending (noise_transient_check)
+     - The check keeps the match, LNA, bias and tank in the transient, injects seeded noise
+       current into TANK sized from the hold-state .noise, and averages 101 bins from 1 to 3 MHz
+       of a 50 us record.
+     - `make noise-check` at typical, outside CI: +0.16 dB against the folded term, 0.39 dB of
+       scatter (design notes)
    * - P4
      - A sequencer with its second synchroniser stage left out of the reset passes a bench that
        checks only release, count and READY.

@@ -57,6 +57,13 @@ The model (model/bobtrak_model.sv) is fitted by the model bench at each corner f
 - The first sampler runs took the deck's own .param defaults over the fitted values, so both apertures came out alike. The fitted values now follow the deck's own.
 - The planted bias fault moved the gain's upper half-power point past 448 MHz, and the fit stopped. The AC sweep now runs from 374 to 494 MHz.
 
+## Noise check
+
+The noise figure estimate's folded term was checked in transient at typical on the extracted core, with the match, LNA, bias and tank in place (`make noise-check`, 100 minutes on one thread, run on 2026-12-25 on cells unchanged since commit 0d9b315). A seeded Gaussian current into TANK (trrandom, 0.1 ns steps, sigma 0.635 uA, 8.95 pA/sqrt(Hz)) reproduces the hold-state .noise at the carrier. Over every image up to 2 GHz this white current folds 0.19 dB more noise than the estimate sums, and the tank's transient noise from 424 to 444 MHz lands 0.05 dB under its AC prediction. Over a 50 us record the IF noise averages 122.9 nV/sqrt(Hz) over 101 bins from 1 to 3 MHz, against 120.7 nV/sqrt(Hz) from the folded term and the tank-to-IF gain of -0.34 dB. The ratio is +0.16 dB with 0.39 dB of scatter (one sigma of the mean), so the folding agrees with the estimate. The devices are silent in transient, so kT/C_H and the buffer's share are not part of this check.
+
+- With the trrandom values changing on the clock's grid, the first transient stopped with a time step too small at 20 ns. The values now change half a step away from the clock's edges.
+- A second transient in the same circuit stopped the same way, so each transient of the deck starts after a reset, which also keeps the noise sequence repeatable.
+
 ## Drawn core
 
 - Once the LNA's wire loads left its schematic, the plain schematic missed S11 (-5.7 dB at slow, -6.7 dB in the LNA's own bench at typical). The impedance at RFIN depends on the capacitance at GN, which the extraction puts at 52 fF (most of it the Metal5 bottom plates of the 5 pF capacitors) against the 25 fF estimate. Every bench now simulates the extracted LNA, sampler and hold buffer, and the match and tank were solved again on the extracted core at typical with 100 fF of pad allowance on RFIN and TANK: 134 nH and 0.46 pF, 90 nH and 1.22 pF (s11 at typical -18.0 dB, tank gain 34.1 dB, from `signoff sim` sweeps of a copy of the s11 deck with the board values as parameters).
