@@ -47,12 +47,19 @@ proc compose {template name params} {
     return $path
 }
 
-# Every echoed "name = number" of a deck; a missing name or an ngspice error fails the bench.
-proc simulate {template name params expected} {
+# A deck runs in the background from start, so that independent decks overlap on one thread each,
+# and finish waits for it and takes every echoed "name = number"; a missing name or an ngspice
+# error fails the bench.
+proc start {template name params} {
     global run_dir
     set deck [compose $template $name $params]
     set log [file join $run_dir $name.log]
-    if {[catch {exec ngspice -b $deck >& $log}]} {
+    return [list [open |[list ngspice -b $deck >& $log] w] $name $log]
+}
+
+proc finish {job expected} {
+    lassign $job channel name log
+    if {[catch {close $channel}]} {
         fail "ngspice failed on $name, see $log"
     }
     set handle [open $log]
@@ -82,8 +89,13 @@ proc simulate {template name params expected} {
 set env(PDK) ihp-sg13g2
 file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $run_dir .spiceinit]
 
+# TRANSISTORS
+if {[lindex $argv 0] ne "ook"} {
+    set conv_job [start conv.sp conv {}]
+}
+
 # MATCH, LNA AND TANK
-set tank [simulate model_tank.sp tank {} {
+set tank [finish [start model_tank.sp tank {}] {
     lna_ua kelvin gain_peak gain_centre_hz gain_q gain_re gain_im port_re port_im
     tank_r tank_centre_hz tank_q tank_c tank_l folded_psd gain2 source_psd
 }]
@@ -97,11 +109,16 @@ set carrier_gain [expr {hypot([dict get $tank gain_re], [dict get $tank gain_im]
 set held_names {hold_initial tank_re tank_im}
 for {set n 0} {$n < 33} {incr n} { lappend held_names held_$n }
 
-proc fit_sampler {apsel} {
-    global tank source_amplitude carrier_gain held_names pi fin
-    set run [simulate model_sampler.sp sampler_apsel$apsel [list \
+proc start_sampler {apsel} {
+    global tank source_amplitude carrier_gain
+    return [start model_sampler.sp sampler_apsel$apsel [list \
         tank_r [dict get $tank tank_r] \
-        tank_amplitude [expr {$carrier_gain*$source_amplitude}] apsel $apsel] $held_names]
+        tank_amplitude [expr {$carrier_gain*$source_amplitude}] apsel $apsel]]
+}
+
+proc fit_sampler {job apsel} {
+    global held_names pi fin
+    set run [finish $job $held_names]
     set initial [dict get $run hold_initial]
     for {set n 0} {$n < 33} {incr n} { set held($n) [dict get $run held_$n] }
 
@@ -138,11 +155,13 @@ proc fit_sampler {apsel} {
         retention $retention pedestal $pedestal]
 }
 
-set short [fit_sampler 0]
-set long [fit_sampler 1]
+set short_job [start_sampler 0]
+set long_job [start_sampler 1]
+set short [fit_sampler $short_job 0]
+set long [fit_sampler $long_job 1]
 
 # HOLD BUFFER
-set buffer [simulate model_buffer.sp buffer [list hold_level [dict get $short pedestal]] \
+set buffer [finish [start model_buffer.sp buffer [list hold_level [dict get $short pedestal]]] \
     {if_level buffer_gain buffer_phase buffer_psd}]
 set buffer_gain [dict get $buffer buffer_gain]
 set buffer_offset [expr {[dict get $buffer if_level] - $buffer_gain*[dict get $short pedestal]}]
@@ -231,8 +250,7 @@ if {[catch {exec vvp -n $image +noise_bins=64 +kelvin=$kelvin >& $log}]} {
 }
 set model [read_figures $log {gain_db nf_db}]
 
-# TRANSISTORS
-set conv [simulate conv.sp conv {} {gain_db}]
+set conv [finish $conv_job {gain_db}]
 
 puts "gain_db = [dict get $model gain_db]"
 puts "nf_db = [dict get $model nf_db]"

@@ -24,8 +24,12 @@ FLOW_BENCHES = {"flow"}
 def source(config, bench):
     if config != "bobtrak":
         return f"extracted {config}"
+    if bench == "model":
+        return "model fitted on the extracted core"
+    if bench == "seq":
+        return "RTL and model"
     if bench in MODEL_BENCHES:
-        return "model" if bench != "seq" else "RTL and model"
+        return "model"
     if bench in FLOW_BENCHES:
         return "stock flow"
     if bench in SCHEMATIC_BENCHES:

@@ -17,51 +17,57 @@ Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a har
 
 ## Results
 
-Every figure below comes from transistors. The benches of the whole macro simulate the extraction of the drawn LNA, sampler and hold buffer (Magic, capacitance only) with the bias, the aperture generator and the sequencer's kit cells on schematics with junction areas and estimated wire loads, which the last column calls the extracted core. The bias start-up bench holds the bias alone, on its schematic. The three drawn blocks also pass DRC and LVS in configurations of their own, whose rows close the table. The rows with no figure are not built yet, and they and the one missed row stand in signoff/pending.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner with its curves. The table below gives each row's worst case. The benches of the whole macro simulate the extraction of the drawn LNA, sampler and hold buffer (Magic, capacitance only) with the bias, the aperture generator and the sequencer's kit cells on schematics with junction areas and estimated wire loads, which the last column calls the extracted core. The bias start-up bench holds the bias alone, on its schematic. The model rows come from the real-number model fitted by the model bench at each corner, the sequencer's rows from its Icarus bench and the stock OpenROAD flow. The three drawn blocks also pass DRC and LVS in configurations of their own, whose rows close the table.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
-|---|---|---|---|---|---|---|---|---|
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | 30.071 | dB | slow | 30.071 | 32.844 | met | extracted core |
+<!-- results summary: written by scripts/datasheet_table.py -->
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | 30.119 | dB | slow | 30.119 | 33.743 | met | extracted core |
 | S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | -14.096 | dB | fast | -18.048 | -14.096 | met | extracted core |
 | Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | 92.816 | uA | typical | 92.816 | 92.816 | met | extracted core |
 | Analog power-down current, 1.32 V, 85 C, fast | at most 300 | 48.418 | nA | fast | 48.418 | 48.418 | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | 5.8944 | us | slow | 5.7692 | 5.8944 | met | extracted core |
 | Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | 19.554 | dB | slow | 18.066 | 19.554 | met | extracted core |
 | Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | -18.312 | % | typical apsel=1 | -18.312 | 5.263 | met | extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 |  | dB |  |  |  | not measured | not built |
+| Model against transistors, conversion gain | at least -1, at most 1 | -0.2255 | dB | slow | -0.2255 | 0.0379 | met | model fitted on the extracted core |
 | Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | 32.805 | dB | typical | 32.805 | 32.805 | met | extracted core |
 | Whole circuit with its sequencer, every corner, conversion gain | at least 6 | 30.019 | dB | slow | 30.019 | 32.805 | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | 32.597 | dB | typical sample 2 | 32.597 | 33.078 | met | extracted core |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | 0.58 | us | fast | 0.30951 | 0.58 | met | schematic |
+| Conversion gain over mismatch at the typical corner | at least 6 | 33.377 | dB | typical sample 2 | 33.377 | 34.118 | met | extracted core |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | 0.58 | us | fast | 0.30951 | 0.58 | met | schematic bias |
 | LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | -23.857 | dB | slow | -27.186 | -23.857 | met | extracted core |
-| Sequencer self-checking bench around the model, failures | at most 0 |  |  |  |  |  | not measured | not built |
-| Sequencer reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured | not built |
-| Sequencer through the stock flow, routing violations | at most 0 |  |  |  |  |  | not measured | not built |
-| Sequencer worst slack at the slow library with 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Sequencer worst slack at the fast library with 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| IF DC level, untrimmed | no limit | 440.45 | mV | typical | 393.87 | 466.42 | measured (stretch) | extracted core |
-| IF DC offset over mismatch, untrimmed, one sigma | no limit | 4.5687 | mV | typical, sigma of 10 samples | 4.5687 | 4.5687 | measured (stretch) | extracted core |
+| Sequencer self-checking bench around the model, failures | at most 0 | 0 |  | typical | 0 | 0 | met | RTL and model |
+| Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | typical | 0 | 0 | met | RTL and model |
+| Sequencer through the stock flow, routing violations | at most 0 | 0 |  | typical | 0 | 0 | met | stock flow |
+| Sequencer worst slack at the slow library with 5% derate | at least 0 | 0.2998 | ns | typical | 0.2998 | 0.2998 | met | stock flow |
+| Sequencer worst slack at the fast library with 5% derate | at least 0 | 0.1255 | ns | typical | 0.1255 | 0.1255 | met | stock flow |
+| IF DC level, untrimmed | no limit | 440.51 | mV | typical | 393.98 | 466.42 | measured (stretch) | extracted core |
+| IF DC offset over mismatch, untrimmed, one sigma | no limit | 4.5859 | mV | typical, sigma of 10 samples | 4.5859 | 4.5859 | measured (stretch) | extracted core |
 | Noise figure, stretch | at most 16 | 19.554 | dB | slow | 18.066 | 19.554 | missed (stretch) | extracted core |
-| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 |  | dBm |  |  |  | not measured (stretch) | not built |
+| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | -98.244 | dBm | typical | -98.244 | -98.244 | met (stretch) | model |
 | IF DC within 5 mV of its final value before READY rises, margin | at least 0 | 4.5004 | us | slow | 4.5004 | 4.8753 | met | extracted core |
 | LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | 2.0004 | us | slow | 2.0004 | 4.8753 | met | extracted core |
 | Analog power-down current with the clock running, slow corner | at most 300 | 0.045968 | nA | slow | 0.045968 | 0.045968 | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | 0 |  | typical | 0 | 0 | met | extracted core |
 | Wake aborted by power-down mid-count, rising edges of READY over the run | at least 1, at most 1 | 1 |  | typical | 1 | 1 | met | extracted core |
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | 5.895 | us | typical | 5.895 | 5.895 | met | extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | 29.894 | dB | slow | 29.894 | 33.772 | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | 20.329 | dB | slow | 18.681 | 20.329 | met | model fitted on the extracted core |
 | Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | -21.845 | % | slow apsel=0 | -21.845 | -4.075 | missed | extracted core |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | 0.32531 | us | typical sample 9 | 0.30495 | 0.32531 | met | schematic |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | 0.32531 | us | typical sample 9 | 0.30495 | 0.32531 | met | schematic bias |
 | LNA, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 8.5 | um | typical | 8.5 | 8.5 | met | drawn GDS |
 | LNA, least space beside a wide metal line less the rule there | at least 0 | 0.36 | um | typical | 0.36 | 0.36 | met | drawn GDS |
 | Sampler, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 3.74 | um | typical | 3.74 | 3.74 | met | drawn GDS |
 | Sampler, least space beside a wide metal line less the rule there | at least 0 | 99 | um | typical | 99 | 99 | met | drawn GDS |
 | Hold buffer, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 0 | um | typical | 0 | 0 | met | drawn GDS |
 | Hold buffer, least space beside a wide metal line less the rule there | at least 0 | 99 | um | typical | 99 | 99 | met | drawn GDS |
-| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, 5 uA into IB_LNA | at most -7 | -14.779 | dB | slow | -20.527 | -14.779 | met | extracted lna, signoff/lna.toml |
-| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture | at most 5 | 2.7567 | mV | fast | 1.8114 | 2.7567 | met | extracted sampler, signoff/sampler.toml |
-| Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, 2 uA into IB_BUF | at least -1 | -0.23255 | dB | fast | -0.23255 | -0.19615 | met | extracted holdbuf, signoff/holdbuf.toml |
+| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, 5 uA into IB_LNA | at most -7 | -14.779 | dB | slow | -20.527 | -14.779 | met | extracted lna |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture | at most 5 | 2.7567 | mV | fast | 1.8114 | 2.7567 | met | extracted sampler |
+| Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, 2 uA into IB_BUF | at least -1 | -0.23255 | dB | fast | -0.23255 | -0.19615 | met | extracted holdbuf |
 
-Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit a149558 on 2026-12-25, repeated with the same figures on 9e0e011 (the same circuits and configuration, 30 minutes of wall time and 209 CPU minutes), build/signoff/NAME/spec/table.md of each configuration. The status column drops signoff's words "on the schematic", which its models kind prints for every simulated row whatever netlist it used. The last lines of the four signoff runs were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler, and every planted fault was caught. The configurations run side by side. That run took 33 minutes of wall time and 228 CPU minutes on 8 cores, most of it the chip deck at three corners (25 to 30 CPU minutes each), so a 2-core machine should need about two hours (an estimate, not run).
+<!-- end of results summary -->
+
+Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit 6c34894 on 2026-12-25, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py. The status column drops signoff's words "on the schematic", which its models kind prints for every simulated row whatever netlist it used. The last lines of the four signoff runs were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler, and the three planted faults of bobtrak and the layout fault of lna were caught. The one missed row, the hold-drive power at slow and fast, is a row of our own beside the specification's typical one; it stands in signoff/pending as out of reach, with its three attempts in doc/attempts/. The run took 55 minutes of wall time and 299 CPU minutes on 8 cores, with one core taken by the noise check at the same time. The chip deck at three corners (about 28 CPU minutes each) and the planted model fault, which refits the model at three corners after every bench has run (15 minutes), set its length.
 
 ## Layout
 
@@ -97,13 +103,16 @@ PD must be held high until both supplies are valid. The sequencer has no power-o
 
 ## Using it
 
-The project needs these tools on the path: `signoff` (the project's sign-off command), ngspice, Yosys with read_slang, KLayout, tclsh and Python 3 with NumPy, pytest and the klayout module, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs these tools on the path: `signoff` (the project's sign-off command), ngspice, Yosys with read_slang, Icarus Verilog, KLayout, tclsh and Python 3 with NumPy, pytest and the klayout module, OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `make datasheet` also needs matplotlib.
 
 ```
 make            # synthesise the sequencer, draw the core, then the front end receiving a -60 dBm tone at typical
 make check      # unit tests, then signoff run on every configuration in signoff/, side by side
 make layout     # draw the LNA, sampler and hold buffer into build/gds/ and their pictures into doc/img/
 make crossings  # the crossing, input-range and mismatch runs outside CI, into doc/crossings.md
+make flow       # the sequencer through the stock OpenROAD flow, into build/flow
+make datasheet  # the datasheet's curves outside CI, into doc/img/ds_*.png
+make noise-check  # the seeded transient check of the noise estimate outside CI, about 100 minutes
 ```
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `make check` prints.
@@ -115,10 +124,14 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | cells/ | one hand-written subcircuit a block, and frontend.spice and bobtrak.spice above them |
 | layout/ | the layout script of the drawn core and the measurement of two kit rules on its GDS |
 | rtl/ | the sequencer in SystemVerilog |
+| model/ | the real-number model of the macro and its gain and OOK testbenches |
+| tb/ | the sequencer's self-checking testbench around the model |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, and its script |
 | benches/ | ngspice decks, one a figure group, and the board's lumped parts |
-| measure/ | the hold-drive power measurement |
-| scripts/ | sequencer synthesis, its SPICE netlist writer, and the crossings runner |
+| measure/ | the hold-drive power measurement and the IF noise of the noise check |
+| scripts/ | sequencer synthesis, its SPICE netlist writer, the crossings runner, and the datasheet's curves and tables |
 | crossings/ | the corners of passives against transistors, kept out of signoff/ so that CI does not run them |
+| datasheet/, noise/ | the trace benches of the datasheet and the noise check, each a configuration outside signoff/ |
 | signoff/ | the configuration of the whole macro, one configuration a drawn block, the copy of the locked limits, the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes, the crossings table and the layout pictures |
+| doc/ | the datasheet, the design review table, the design notes, the crossings table and the pictures |

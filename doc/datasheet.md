@@ -1,0 +1,215 @@
+# Bobtrak datasheet
+
+Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a hard macro on IHP SG13G2. The antenna drives an external L-match into a current-reuse LNA, and the LNA drives an external LC tank. A CMOS transmission gate samples the tank onto a 100 fF cap_cmim hold capacitor for a short aperture once every 125 ns, and a PMOS source follower carries the held samples to IFOUT. Because 433.92 MHz is 54.24 times the 8 MHz clock, the carrier aliases to a 1.92 MHz IF. A beta-multiplier bias feeds every block, and a sequencer in kit standard cells brings the macro out of power-down and raises READY once the IF has settled.
+
+```
+ board                           bobtrak macro                                        board
+ 50 ohm - L-match - RFIN -> [5 pF] -> LNA -> [5 pF] -> TANK -> gate -> HOLD -> PMOS follower -> IFOUT - 1 pF
+                                       ^                 |       ^       |           ^
+                                     IB_LNA          90 nH || C  AP,APB  C_H 100 fF   IB_BUF
+                                       |                        |                    |
+                                       |                aperture generator <- CLK, APSEL
+                                       |                        ^ IB_AP              |
+                                       +---------- bias (beta multiplier) -----------+
+                                                            ^ BIAS_EN
+                                    CLK, PD -> sequencer -> BIAS_EN, READY
+```
+
+## Ports and supplies
+
+| Port | Direction | Domain | Description |
+| --- | --- | --- | --- |
+| RFIN | in | VDDA | LNA input, behind the external L-match |
+| TANK | inout | VDDA | LNA output after its coupling capacitor, the external tank and the sampler's input |
+| CLK | in | VDDD | 8 MHz sampling clock, also the sequencer's clock |
+| APSEL | in | VDDA | aperture select, static (0 about 0.5 ns, 1 about 1 ns at typical) |
+| PD | in | VDDD | power-down, active high, the sequencer's only reset; its falling edge is the release |
+| READY | out | VDDD | high once the IF is settled |
+| IFOUT | out | VDDA | held IF samples into 1 pF |
+| VDDA, VSSA | supply | | analog, 1.08 to 1.32 V |
+| VDDD, VSSD | supply | | sequencer, follows VDDA |
+
+PD must be held high until both supplies are valid. The sequencer has no power-on reset, so with PD low at power-up its flops start in any state and READY can rise before the bias has started. Once PD has been high for one clock, both outputs are defined (sequencer reset test), and BIAS_EN falls within 2 ns of PD whether the clock runs or not.
+
+## Board parts
+
+The match and the tank are external. They were solved on the extracted core at typical with an allowance of 100 fF on each RF pin for its pad and ESD. Inductors are taken with Q = 30 and capacitors with Q = 200 at 433.92 MHz.
+
+| Part | Value | Q | Place |
+| --- | --- | --- | --- |
+| LM | 134 nH | 30 | series, port to RFIN |
+| CM | 0.46 pF | 200 | RFIN to ground |
+| LT | 90 nH | 30 | TANK to ground, which also sets TANK and HOLD at 0 V |
+| CT | 1.22 pF | 200 | TANK to ground |
+
+## Operation
+
+Release PD with CLK running. BIAS_EN follows two clocks later, the bias starts within about 0.6 us, and READY rises 46 clocks after BIAS_EN (5.9 us after the release). The IF's DC level is within 5 mV of its final value by then at every corner. The IF is the held sample sequence at 0.24 fs, so a host samples IFOUT once a clock between apertures, or filters it around 1.92 MHz.
+
+APSEL chooses the aperture. The short aperture (APSEL = 0) is the one every gain, noise and wake figure below uses.
+
+## Results
+
+Every row of the specification at every corner, with the netlists behind it. "Extracted core" means the drawn LNA, sampler and hold buffer as extracted (Magic, capacitance only), with the bias, the aperture generator and the sequencer's kit cells on schematics with junction areas and estimated wire loads. "Model" rows come from the real-number model fitted at that corner by the model bench. Rows of the project's own follow the specification's. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+
+<!-- results table: written by scripts/datasheet_table.py -->
+
+From the landing check `bash .ci/run` on a clean clone of commit 6c34894 on 2026-12-25 (signoff 1.6c).
+
+| Row | Limit | Corner | Value | Unit | Status | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | typical | 33.74 | dB | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | slow | 30.12 | dB | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | fast | 33.27 | dB | met | extracted core |
+| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | typical | -18.05 | dB | met | extracted core |
+| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | slow | -15.55 | dB | met | extracted core |
+| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | fast | -14.1 | dB | met | extracted core |
+| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | typical | 92.82 | uA | met | extracted core |
+| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | fast | 48.42 | nA | met | extracted core |
+| Release to READY with the IF DC within 5 mV of its final value | at most 10 | typical | 5.894 | us | met | extracted core |
+| Release to READY with the IF DC within 5 mV of its final value | at most 10 | slow | 5.894 | us | met | extracted core |
+| Release to READY with the IF DC within 5 mV of its final value | at most 10 | fast | 5.769 | us | met | extracted core |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | typical | 18.07 | dB | met | extracted core |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | slow | 19.55 | dB | met | extracted core |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | fast | 18.12 | dB | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=0 | 5.263 | % | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=1 | -18.31 | % | met | extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | typical | 0.0287 | dB | met | model fitted on the extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | slow | -0.2255 | dB | met | model fitted on the extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | fast | 0.0379 | dB | met | model fitted on the extracted core |
+| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | typical | 32.8 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | typical | 32.8 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | slow | 30.02 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | fast | 32.21 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 1 | 34.02 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 2 | 33.38 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 3 | 33.7 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 4 | 33.86 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 5 | 34.09 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 6 | 33.78 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 7 | 33.55 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 8 | 34.12 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 9 | 33.75 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 10 | 34 | dB | met | extracted core |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | typical | 0.3095 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | slow | 0.3753 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | fast | 0.58 | us | met | schematic bias |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | typical | -25.38 | dB | met | extracted core |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | slow | -23.86 | dB | met | extracted core |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | fast | -27.19 | dB | met | extracted core |
+| Sequencer self-checking bench around the model, failures | at most 0 | typical | 0 |  | met | RTL and model |
+| Sequencer reset test in Icarus, unknown outputs | at most 0 | typical | 0 |  | met | RTL and model |
+| Sequencer through the stock flow, routing violations | at most 0 | typical | 0 |  | met | stock flow |
+| Sequencer worst slack at the slow library with 5% derate | at least 0 | typical | 0.2998 | ns | met | stock flow |
+| Sequencer worst slack at the fast library with 5% derate | at least 0 | typical | 0.1255 | ns | met | stock flow |
+| IF DC level, untrimmed | no limit | typical | 440.5 | mV | measured (stretch) | extracted core |
+| IF DC level, untrimmed | no limit | slow | 466.4 | mV | measured (stretch) | extracted core |
+| IF DC level, untrimmed | no limit | fast | 394 | mV | measured (stretch) | extracted core |
+| IF DC offset over mismatch, untrimmed, one sigma | no limit | typical, sigma of 10 samples | 4.586 | mV | measured (stretch) | extracted core |
+| Noise figure, stretch | at most 16 | typical | 18.07 | dB | missed (stretch) | extracted core |
+| Noise figure, stretch | at most 16 | slow | 19.55 | dB | missed (stretch) | extracted core |
+| Noise figure, stretch | at most 16 | fast | 18.12 | dB | missed (stretch) | extracted core |
+| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | typical | -98.24 | dBm | met (stretch) | model |
+| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | typical | 4.625 | us | met | extracted core |
+| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | slow | 4.5 | us | met | extracted core |
+| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | fast | 4.875 | us | met | extracted core |
+| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | typical | 4 | us | met | extracted core |
+| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | slow | 2 | us | met | extracted core |
+| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | fast | 4.875 | us | met | extracted core |
+| Analog power-down current with the clock running, slow corner | at most 300 | slow | 0.04597 | nA | met | extracted core |
+| Wake aborted by power-down mid-count, READY high before the second release | at most 0 | typical | 0 |  | met | extracted core |
+| Wake aborted by power-down mid-count, READY high before the second release | at most 0 | slow | 0 |  | met | extracted core |
+| Wake aborted by power-down mid-count, READY high before the second release | at most 0 | fast | 0 |  | met | extracted core |
+| Wake aborted by power-down mid-count, rising edges of READY over the run | at least 1, at most 1 | typical | 1 |  | met | extracted core |
+| Wake aborted by power-down mid-count, rising edges of READY over the run | at least 1, at most 1 | slow | 1 |  | met | extracted core |
+| Wake aborted by power-down mid-count, rising edges of READY over the run | at least 1, at most 1 | fast | 1 |  | met | extracted core |
+| Wake aborted by power-down mid-count, second release to READY | at most 10 | typical | 5.895 | us | met | extracted core |
+| Wake aborted by power-down mid-count, second release to READY | at most 10 | slow | 5.895 | us | met | extracted core |
+| Wake aborted by power-down mid-count, second release to READY | at most 10 | fast | 5.895 | us | met | extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | typical | 33.77 | dB | met | model fitted on the extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | slow | 29.89 | dB | met | model fitted on the extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | fast | 33.3 | dB | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | typical | 18.68 | dB | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | slow | 20.33 | dB | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | fast | 18.72 | dB | met | model fitted on the extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=0 | -21.84 | % | missed | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=1 | -11.18 | % | missed | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=0 | -4.075 | % | missed | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=1 | -16.5 | % | missed | extracted core |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 1 | 0.3179 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 2 | 0.3221 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 3 | 0.305 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 4 | 0.3153 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 5 | 0.3068 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 6 | 0.3168 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 7 | 0.3153 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 8 | 0.3172 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 9 | 0.3253 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 10 | 0.3073 | us | met | schematic bias |
+| LNA, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | typical | 8.5 | um | met | drawn GDS |
+| LNA, least space beside a wide metal line less the rule there | at least 0 | typical | 0.36 | um | met | drawn GDS |
+| Sampler, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | typical | 3.74 | um | met | drawn GDS |
+| Sampler, least space beside a wide metal line less the rule there | at least 0 | typical | 99 | um | met | drawn GDS |
+| Hold buffer, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | typical | 0 | um | met | drawn GDS |
+| Hold buffer, least space beside a wide metal line less the rule there | at least 0 | typical | 99 | um | met | drawn GDS |
+| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, 5 uA into IB_LNA | at most -7 | typical | -17.97 | dB | met | extracted lna |
+| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, 5 uA into IB_LNA | at most -7 | slow | -14.78 | dB | met | extracted lna |
+| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, 5 uA into IB_LNA | at most -7 | fast | -20.53 | dB | met | extracted lna |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture | at most 5 | typical | 1.814 | mV | met | extracted sampler |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture | at most 5 | slow | 1.811 | mV | met | extracted sampler |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture | at most 5 | fast | 2.757 | mV | met | extracted sampler |
+| Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, 2 uA into IB_BUF | at least -1 | typical | -0.2058 | dB | met | extracted holdbuf |
+| Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, 2 uA into IB_BUF | at least -1 | slow | -0.1962 | dB | met | extracted holdbuf |
+| Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, 2 uA into IB_BUF | at least -1 | fast | -0.2326 | dB | met | extracted holdbuf |
+
+<!-- end of results table -->
+
+## Curves
+
+The curves come from `make datasheet` (scripts/datasheet_plots.py) on 2026-12-25, on the files of commit e8b8acf, with its runs in build/datasheet. Each picture names its source and runs.
+
+![S11](img/ds_s11.png)
+
+S11 on the extracted core stays under -14.1 dB across the band at every corner (-18.05, -15.55 and -14.10 dB at typical, slow and fast).
+
+![Gain against level](img/ds_gain_level.png)
+
+The model is linear. The transistors follow it within 0.25 dB up to -40 dBm at typical, part from it by 1 dB near -37 dBm, and lose the hold at -30 dBm, where negative tank swings open the switch's NMOS in hold and the IF's DC level falls from 440 to 144 mV.
+
+![Gain across the band](img/ds_gain_band.png)
+
+Across 433.05 to 434.79 MHz the model's gain moves by 0.55 dB (33.39 to 33.95 dB), following the tank, which is centred near 436.4 MHz at typical. Only the carrier's point is checked on transistors.
+
+![Noise figure](img/ds_noise.png)
+
+The noise figure is an estimate: .noise at TANK with the switch holding, folded over every image k fs +/- 1.92 MHz, plus kT/C_H and the buffer referred to TANK. The folded tank noise and kT/C_H are the two large parts. At slow the bias's lower current lowers the tank's gain, and kT/C_H grows to the largest share.
+
+![Wake](img/ds_wake.png)
+
+![Sensitivity](img/ds_sensitivity.png)
+
+The sensitivity curve runs the model with its typical fit, the folded noise as one seeded Gaussian sample a clock, 10 kb/s OOK and a detector that takes each bit's IF energy at 1.92 MHz against the record's mean energy. Bit error rates from 20,000 bits cross 1e-3 at -98.2 dBm in this run. The ook bench of the sign-off searches the same crossing with 2,000 bits a level first, and its figure is in the table.
+
+The layouts of the drawn core:
+
+![LNA](img/lna.png)
+
+![Sampler](img/sampler.png)
+
+![Hold buffer](img/holdbuf.png)
+
+## Input range, power-down and offset
+
+- Input range: the gain falls 0.2 dB at -40 dBm at typical and 1.7 dB at -35 dBm (conv runs of the datasheet). The crossing runs, before the conv deck moved to trapezoidal integration, found 1.6 dB at -40 dBm at fast, so the 1 dB point at fast lies between -50 and -40 dBm. Above about -35 dBm the hold is lost.
+- Power-down current: 48.4 nA at fast, 1.32 V and 85 C, under the 300 nA limit (pd bench). The clock may keep running in power-down.
+- PD at power-up: PD must be high until both supplies are valid, because the sequencer has no power-on reset.
+- IF DC level, untrimmed: about 440 mV at typical, 466 mV at slow and 394 mV at fast, with a sigma of 4.6 mV over mismatch at typical (conv). A host should take the IF AC-coupled or subtract a measured DC.
+
+## Not met and not run
+
+- Hold-drive power at slow and fast, a row of our own beside the specification's typical one, is missed: -21.8% at slow with APSEL = 0 against the 20% limit. Three recorded attempts did not meet it in a form that could be kept, and the design notes give them. The cause is the bias current's spread over the corners, which stretches the aperture into the band of 0.65 to 1.3 ns where the measured power runs 18 to 23% under the closed form.
+- The noise figure's stretch target of 16 dB is missed: 18.1 dB at typical and 19.6 dB at slow, estimated.
+- The aborted-wake bench passes only with a tightened absolute tolerance. With a hold capacitor of 80 fF the same deck stopped with a time step too small, so the case is a known numerical weakness of the bench.
+- The chip and idd decks integrate by Gear with the step control of a long run, which reads the conversion gain up to about 1 dB low against the conv deck.
+- The noise figure's seeded transient check ran once, at typical, outside CI. It agrees with the folded part of the estimate within 0.16 dB, and it cannot check kT/C_H or the buffer's share, because the devices are silent in transient.
+- A differential sampler and a 2.4 GHz variant are not part of this release.
