@@ -54,7 +54,7 @@ Every row of the specification at every corner, with the netlists behind it. "Ex
 
 <!-- results table: written by scripts/datasheet_table.py -->
 
-From the landing check `bash .ci/run` on a clean clone of commit 6c34894 on 2026-12-25 (signoff 1.6c).
+From the landing check `bash .ci/run` on a clean clone of commit 9ff051c on 2026-12-25 (signoff 1.6c), whose figures equal those of the check on 6c34894.
 
 | Row | Limit | Corner | Value | Unit | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -207,7 +207,7 @@ The layouts of the drawn core:
 
 ## Not met and not run
 
-- Hold-drive power at slow and fast, a row of our own beside the specification's typical one, is missed: -21.8% at slow with APSEL = 0 against the 20% limit. Three recorded attempts did not meet it in a form that could be kept, and the design notes give them. The cause is the bias current's spread over the corners, which stretches the aperture into the band of 0.65 to 1.3 ns where the measured power runs 18 to 23% under the closed form.
+- Hold-drive power at slow and fast, a row of our own beside the specification's typical one, is missed: -21.8% at slow with APSEL = 0 against the 20% limit. Three recorded attempts did not meet it in a form that could be kept; doc/attempts/ and the design notes give them. The cause is the bias current's spread over the corners, which stretches the aperture into the band of 0.65 to 1.3 ns where the measured power runs 18 to 23% under the closed form.
 - The noise figure's stretch target of 16 dB is missed: 18.1 dB at typical and 19.6 dB at slow, estimated.
 - The aborted-wake bench passes only with a tightened absolute tolerance. With a hold capacitor of 80 fF the same deck stopped with a time step too small, so the case is a known numerical weakness of the bench.
 - The chip and idd decks integrate by Gear with the step control of a long run, which reads the conversion gain up to about 1 dB low against the conv deck.
