@@ -67,7 +67,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 
 <!-- end of results summary -->
 
-Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit 9ff051c on 2026-12-25, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py. The check on commit 6c34894 gave the same figures. The status column drops signoff's words "on the schematic", which its models kind prints for every simulated row whatever netlist it used. The last lines of the four signoff runs were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler, and the three planted faults of bobtrak and the layout fault of lna were caught. The one missed row, the hold-drive power at slow and fast, is a row of our own beside the specification's typical one; it stands in signoff/pending as out of reach, with its three attempts in doc/attempts/. The run took 54 minutes of wall time and 338 CPU minutes on 8 cores, with other simulations sharing the machine for its first minutes, against the 30 minutes that CI aims at. The chip deck at three corners (28 to 35 CPU minutes each) sets most of it, and the faults took 5 minutes after the benches.
+Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit 9ff051c on 2026-12-25, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py. The check on commit 6c34894 gave the same figures. The status column drops signoff's words "on the schematic", which its models kind prints for every simulated row whatever netlist it used. The last lines of the four signoff runs were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler, and the three planted faults of bobtrak and the layout fault of lna were caught. The one missed row, the hold-drive power at slow and fast, is a row of our own beside the specification's typical one; it stands in signoff/pending as out of reach, with its three attempts in doc/attempts/. The run took 54 minutes of wall time and 338 CPU minutes on 8 cores, with one more OOK search sharing the machine for its first 18 minutes, against the 30 minutes that CI aims at. The chip deck at three corners (28 to 35 CPU minutes each) sets most of it, and the faults took 5 minutes after the benches.
 
 ## Layout
 
