@@ -36,11 +36,8 @@ module gain_tb;
 
   real if_frequency;
   real port_amplitude;
-  real in_phase;
-  real quadrature;
   real if_amplitude;
   real gain_db;
-  int  steps;
 
   // IF phasor of the held output
   task automatic measure_if(input real frequency, input real span_ns, output real amplitude);
