@@ -14,9 +14,10 @@ XMP OUT GP VDDA VDDA sg13_lv_pmos w=40u l=0.5u ng=20 as=8.2p ad=7.6p ps=52.2u pd
 XCP GN GP cap_cmim w=36.5u l=36.5u  ; 2 pF, fifteen times the pmos gate capacitance
 
 * pmos bias
-XRB1 OUT FB VSSA rhigh w=0.5u l=36u  ; 2 x 107 kOhm
-XRB2 FB GP VSSA rhigh w=0.5u l=36u
-XCF FB VDDA cap_cmim w=18u l=18u  ; 0.5 pF, so the bias resistors put no output-to-input feedback across the pair
+XRB1 OUT FB VSSA rhigh w=0.5u l=36u  ; 107 kOhm, with C_FB the loop's dominant pole near 30 kHz
+XRB2 FB GP VSSA rhigh w=0.5u l=3u  ; 10 kOhm puts the pole at GP near 7 MHz, and less would load GN through XCP
+XCF1 VDDA FB VDDA VDDA sg13_lv_pmos w=144u l=10u ng=9 as=29.76p ad=29.76p ps=163.7u pd=163.7u  ; 30 pF with XCF2, inverted at every corner, for 64 degrees of loop phase margin at fast
+XCF2 VDDA FB VDDA VDDA sg13_lv_pmos w=144u l=10u ng=9 as=29.76p ad=29.76p ps=163.7u pd=163.7u
 
 * footer switch
 XSW SN EN VSSA VSSA sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u  ; minimum length, 4 mV drop at 70 uA

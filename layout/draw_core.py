@@ -228,9 +228,19 @@ def draw_lna(layout):
     cb = place(cell, "cmim", {"w": "36.5u", "l": "36.5u"}, 103.6, band_y)
     cb_m5 = placed_box(cb, "Metal5", 103.6, band_y)
     cb_top = placed_box(cb, "TopMetal1", 103.6, band_y)
-    cf = place(cell, "cmim", {"w": "18u", "l": "18u"}, 143.2, band_y)
-    cf_m5 = placed_box(cf, "Metal5", 143.2, band_y)
-    cf_top = placed_box(cf, "TopMetal1", 143.2, band_y)
+
+    # feedback capacitor under the band: two PMOS rows in one well, gates joined between the rows
+    cap_x = 64.8
+    cap_a = FingerRow(cell, "pmos", 144.0, 10.0, 9, cap_x, 24.0)
+    cap_b = FingerRow(cell, "pmos", 144.0, 10.0, 9, cap_x, 42.5)
+    cap_ntap_a_y = tie_row(cell, "ntap1", cap_a.left, 22.2, cap_a.right - cap_a.left)
+    cap_ntap_b_y = tie_row(cell, "ntap1", cap_b.left, 59.0, cap_b.right - cap_b.left)
+    box(cell, "NWell", cap_a.left - 0.6, 21.7, cap_a.right + 0.6, 60.5)
+    for k in range(cap_a.ng + 1):
+        cap_a.strip(k, cap_ntap_a_y)
+        cap_b.strip(k, cap_ntap_b_y)
+    cap_gate_a_y = cap_a.gate_strap("top")
+    cap_gate_b_y = cap_b.gate_strap("bottom")
 
     # main NMOS in two halves with the mirror diode between them, same orientation
     row1_y = 9.0
@@ -259,17 +269,18 @@ def draw_lna(layout):
     for k in range(0, pmos.ng + 1, 2):
         pmos.strip(k, ntap_y)
 
-    # resistors: R_g upright beside the NMOS, bias pair lying side by side in one orientation
+    # resistors: R_g upright beside the NMOS, bias pair lying side by side in one orientation, R2 beside R1's OUT end
     rg_x, rg_y = half_b.right + 1.7, 12.5
     place(cell, "rppd", {"w": "1u", "l": "7.4u", "b": "0"}, rg_x, rg_y)
     rg_bottom = (rg_x + 0.5, rg_y - 0.28)
     rg_top = (rg_x + 0.5, rg_y + 7.68)
     rb_right = 145.41
     rb1_y, rb2_y = 14.0, 16.0
-    for y in (rb1_y, rb2_y):
-        place(cell, "rhigh", {"w": "0.5u", "l": "36u", "b": "0"}, rb_right, y, rotation=90)
+    place(cell, "rhigh", {"w": "0.5u", "l": "36u", "b": "0"}, rb_right, rb1_y, rotation=90)
     rb_left_x = rb_right - 36.28
     rb_right_x = rb_right + 0.28
+    place(cell, "rhigh", {"w": "0.5u", "l": "3u", "b": "0"}, rb_left_x + 3.28, rb2_y, rotation=90)
+    rb2_right_x = rb_left_x + 3.56
 
     # EN: gate strap over the switches, out to the bottom edge on Metal2
     en_y = footer.gate_strap("top")
@@ -360,13 +371,16 @@ def draw_lna(layout):
     box(cell, "Metal5", gp_x - 0.75, gp_stack_y - 0.3, gp_x + 0.75, cp_m5.bottom + 0.5)
     wire(cell, "Metal1", gp_x, rb2_y + 0.25, rb_left_x, rb2_y + 0.25, 0.3)
 
-    # FB: right ends of the bias pair to the feedback plate's top
-    wire(cell, "Metal1", rb_right_x, rb1_y + 0.25, rb_right_x, 17.6, 0.26)
-    fb_x = rb_right_x
-    via(cell, "Metal1", "Metal5", fb_x, 17.6)
-    box(cell, "Metal5", fb_x - 0.4, 17.3, fb_x + 0.4, 20.0)
-    via(cell, "Metal5", "TopMetal1", fb_x, 20.0)
-    box(cell, "TopMetal1", fb_x - 0.82, 20.0, fb_x + 0.82, cf_top.bottom + 1.0)
+    # FB: R1's right end and R2's right end, up the right side on Metal3 to the capacitor's gate straps
+    fb_y = rb2_y + 0.25
+    fb_x = cap_a.right + 0.9
+    wire(cell, "Metal1", rb_right_x, rb1_y + 0.25, rb_right_x, fb_y, 0.26)
+    wire(cell, "Metal1", rb2_right_x, fb_y, fb_x, fb_y, 0.3)
+    via(cell, "Metal1", "Metal3", fb_x, fb_y)
+    fb_top_y = (cap_gate_a_y + cap_gate_b_y) / 2
+    wire(cell, "Metal3", fb_x, fb_y, fb_x, fb_top_y, 0.3)
+    via(cell, "Metal1", "Metal3", fb_x, fb_top_y)
+    box(cell, "Metal1", cap_a.strips[0] - 0.1, cap_gate_a_y - 0.1, fb_x + 0.19, cap_gate_b_y + 0.1)
 
     # VSSA: bypass plate's bottom down to the tie row on Metal2
     vssa_x = cb_m5.right - 1.5
@@ -375,11 +389,14 @@ def draw_lna(layout):
     wire(cell, "Metal2", vssa_x, tie_y, vssa_x, 13.0, 0.4)
     via(cell, "Metal1", "Metal2", vssa_x, tie_y)
 
-    # VDDA: feedback plate's bottom over Metal4 to the well tie row, and out to the bottom edge on Metal2
-    vdda_x = cf_m5.right - 1.5
-    box(cell, "Metal5", vdda_x - 0.75, 12.6, vdda_x + 0.75, cf_m5.bottom + 0.5)
-    via(cell, "Metal4", "Metal5", vdda_x, 13.0)
-    wire(cell, "Metal4", vdda_x, ntap_y, vdda_x, 13.0, 0.6)
+    # VDDA: the capacitor's tie rows over Metal2 and Metal4 to the well tie row, and out to the bottom edge on Metal2
+    vdda_x = fb_x + 0.9
+    for y in (cap_ntap_a_y, cap_ntap_b_y):
+        wire(cell, "Metal1", cap_a.right - 0.5, y, vdda_x, y, 0.3)
+        via(cell, "Metal1", "Metal2", vdda_x, y)
+    wire(cell, "Metal2", vdda_x, cap_ntap_a_y, vdda_x, cap_ntap_b_y, 0.4)
+    via(cell, "Metal2", "Metal4", vdda_x, cap_ntap_a_y)
+    wire(cell, "Metal4", vdda_x, ntap_y, vdda_x, cap_ntap_a_y, 0.6)
     well_stack_x = pmos.right - 0.6
     wire(cell, "Metal4", well_stack_x, ntap_y, vdda_x, ntap_y, 0.6)
     via(cell, "Metal1", "Metal4", well_stack_x, ntap_y)
@@ -404,6 +421,10 @@ def draw_lna(layout):
     label(cell, "Metal2", "EN", en_x, 0.3)
     label(cell, "Metal2", "VDDA", vdda_pin_x, 0.3)
     label(cell, "Metal1", "VSSA", vssa_pin_x, 0.3)
+
+    # inner nets named for probes
+    label(cell, "Metal1", "FB", (rb2_right_x + rb_right_x) / 2, fb_y)
+    label(cell, "Metal1", "GP", (gp_x + rb_left_x) / 2, rb2_y + 0.25)
     return cell
 
 
