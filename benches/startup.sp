@@ -1,58 +1,93 @@
-Bias start-up from enable and from supply ramps
+Bias start-up from enable and from supply ramps, loaded by its consumers
 .include ../cells/bias.spice
+.include ../cells/lna.spice
+.include ../cells/aperture.spice
+.include ../cells/holdbuf.spice
+.include board.spice
 
 .param tevent=1u
 
-* Each case has its own bias and consumer stand-ins: the LNA mirror diode with
-* its 2 kOhm gate resistor, 2 pF bypass and a 5 pF DC block on the gate side,
-* and the PMOS mirror diodes of the hold buffer and the aperture generator.
+* Each case has its own bias and its three consumers: the LNA between its match and tank, the
+* aperture generator with the clock held low and the sampler's gates as its load, and the hold
+* buffer with HOLD returned to ground and 1 pF on IFOUT. Zero-volt sources read each output.
 
 * CASE 1, ENABLE WITH THE SUPPLY UP
 VDD1 VDDA1 0 {vdd}
 VEN1 ENS1 0 PWL(0 0 {tevent} 0 {tevent+1n} {vdd})
 REN1 ENS1 EN1 1k
 XB1 EN1 IB_LNA1 IB_BUF1 IB_AP1 VDDA1 0 bias
-VML1 IB_LNA1 LD1 0
-XML1 LD1 LD1 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRG1 LD1 LG1 0 rppd w=1u l=7.5u
-XCB1 LD1 0 cap_cmim w=36.5u l=36.5u
-XCG1 LG1 0 cap_cmim w=57.7u l=57.7u
-VMB1 BD1 IB_BUF1 0
-XMB1 BD1 BD1 VDDA1 VDDA1 sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-VMA1 AD1 IB_AP1 0
-XMA1 AD1 AD1 VDDA1 VDDA1 sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+VML1 IB_LNA1 LN1 0
+VRF1 SRC1 0 0
+RRF1 SRC1 PORT1 50
+XMATCH1 PORT1 RFIN1 board_match
+XL1 RFIN1 TANK1 LN1 EN1 VDDA1 0 lna
+XTANK1 TANK1 board_tank
+VMA1 AB1 IB_AP1 0
+RCLK1 CLK1 0 100
+RSEL1 APSEL1 0 1k
+XA1 CLK1 APSEL1 EN1 AB1 AP1 APB1 VDDA1 0 aperture
+XCA1 AP1 0 cap_cmim w=3.2u l=3.2u  ; sampler switch and dummy gates, about 15 fF
+XCAB1 APB1 0 cap_cmim w=3.7u l=3.7u  ; about 20 fF
+VMB1 BB1 IB_BUF1 0
+XRH1 HOLD1 0 0 rppd w=0.5u l=20u
+XH1 HOLD1 IFOUT1 BB1 VDDA1 0 holdbuf
+CL1 IFOUT1 0 1p
 
 * CASE 2, SLOW SUPPLY RAMP WITH EN HIGH
 VDD2 VDDA2 0 PWL(0 0 {tevent} 0 {tevent+10u} {vdd})
 REN2 VDDA2 EN2 1k
 XB2 EN2 IB_LNA2 IB_BUF2 IB_AP2 VDDA2 0 bias
-VML2 IB_LNA2 LD2 0
-XML2 LD2 LD2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRG2 LD2 LG2 0 rppd w=1u l=7.5u
-XCB2 LD2 0 cap_cmim w=36.5u l=36.5u
-XCG2 LG2 0 cap_cmim w=57.7u l=57.7u
-VMB2 BD2 IB_BUF2 0
-XMB2 BD2 BD2 VDDA2 VDDA2 sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-VMA2 AD2 IB_AP2 0
-XMA2 AD2 AD2 VDDA2 VDDA2 sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+VML2 IB_LNA2 LN2 0
+VRF2 SRC2 0 0
+RRF2 SRC2 PORT2 50
+XMATCH2 PORT2 RFIN2 board_match
+XL2 RFIN2 TANK2 LN2 EN2 VDDA2 0 lna
+XTANK2 TANK2 board_tank
+VMA2 AB2 IB_AP2 0
+RCLK2 CLK2 0 100
+RSEL2 APSEL2 0 1k
+XA2 CLK2 APSEL2 EN2 AB2 AP2 APB2 VDDA2 0 aperture
+XCA2 AP2 0 cap_cmim w=3.2u l=3.2u  ; sampler switch and dummy gates, about 15 fF
+XCAB2 APB2 0 cap_cmim w=3.7u l=3.7u  ; about 20 fF
+VMB2 BB2 IB_BUF2 0
+XRH2 HOLD2 0 0 rppd w=0.5u l=20u
+XH2 HOLD2 IFOUT2 BB2 VDDA2 0 holdbuf
+CL2 IFOUT2 0 1p
 
 * CASE 3, FAST SUPPLY RAMP WITH EN HIGH
 VDD3 VDDA3 0 PWL(0 0 {tevent} 0 {tevent+10n} {vdd})
 REN3 VDDA3 EN3 1k
 XB3 EN3 IB_LNA3 IB_BUF3 IB_AP3 VDDA3 0 bias
-VML3 IB_LNA3 LD3 0
-XML3 LD3 LD3 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRG3 LD3 LG3 0 rppd w=1u l=7.5u
-XCB3 LD3 0 cap_cmim w=36.5u l=36.5u
-XCG3 LG3 0 cap_cmim w=57.7u l=57.7u
-VMB3 BD3 IB_BUF3 0
-XMB3 BD3 BD3 VDDA3 VDDA3 sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-VMA3 AD3 IB_AP3 0
-XMA3 AD3 AD3 VDDA3 VDDA3 sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+VML3 IB_LNA3 LN3 0
+VRF3 SRC3 0 0
+RRF3 SRC3 PORT3 50
+XMATCH3 PORT3 RFIN3 board_match
+XL3 RFIN3 TANK3 LN3 EN3 VDDA3 0 lna
+XTANK3 TANK3 board_tank
+VMA3 AB3 IB_AP3 0
+RCLK3 CLK3 0 100
+RSEL3 APSEL3 0 1k
+XA3 CLK3 APSEL3 EN3 AB3 AP3 APB3 VDDA3 0 aperture
+XCA3 AP3 0 cap_cmim w=3.2u l=3.2u  ; sampler switch and dummy gates, about 15 fF
+XCAB3 APB3 0 cap_cmim w=3.7u l=3.7u  ; about 20 fF
+VMB3 BB3 IB_BUF3 0
+XRH3 HOLD3 0 0 rppd w=0.5u l=20u
+XH3 HOLD3 IFOUT3 BB3 VDDA3 0 holdbuf
+CL3 IFOUT3 0 1p
+
+* BRANCH PROBES
+* Unit copies on the enable case's mirror gates read the core, CTAT and summed currents: one core
+* PMOS on PG, one CTAT PMOS on PC, and one IB_LNA unit on PSUM, which carries the sum.
+XPRC PRC XB1.PG VDDA1 VDDA1 sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+VPRC PRC 0 0
+XPRT PRT XB1.PC VDDA1 VDDA1 sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+VPRT PRT 0 0
+XPRS PRS XB1.PSUM VDDA1 VDDA1 sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+VPRS PRS 0 0
 
 .control
 set num_threads=1
-save i(VML1) i(VML2) i(VML3) i(VMB1) i(VMA1) v(EN1) v(VDDA1) v(VDDA2) v(VDDA3)
+save i(VML1) i(VML2) i(VML3) i(VMB1) i(VMB2) i(VMB3) i(VMA1) i(VMA2) i(VMA3) i(VPRC) i(VPRT) i(VPRS) v(EN1) v(VDDA1) v(VDDA2) v(VDDA3)
 tran 2n 24u 0 20n
 
 * events
@@ -64,51 +99,72 @@ end
 let t_en = vecmin(time + 1*(v(EN1) lt vsupply/2))
 let t_slow = vecmin(time + 1*(v(VDDA2) lt vramp))
 let t_fast = vecmin(time + 1*(v(VDDA3) lt vramp))
-
-* Settling is read from the waveform rather than from crossing measures, because
-* a current that never overshoots has no upper crossing and a failed measure
-* keeps a stale value. A case counts as settled only if it is inside its band
-* for the last 4 us and its final current is above 0.5 uA.
 let t_end = vecmax(time)
-meas tran final1 find i(VML1) at=24u
-meas tran final2 find i(VML2) at=24u
-meas tran final3 find i(VML3) at=24u
-meas tran final_buf find i(VMB1) at=24u
-meas tran final_ap find i(VMA1) at=24u
-let out1 = abs(i(VML1) - final1) gt 0.05*abs(final1)
-let out2 = abs(i(VML2) - final2) gt 0.05*abs(final2)
-let out3 = abs(i(VML3) - final3) gt 0.05*abs(final3)
-let last1 = vecmax(time*out1)
-let last2 = vecmax(time*out2)
-let last3 = vecmax(time*out3)
-let t_en_us = 99
-let t_ramp_slow_us = 99
-let t_ramp_fast_us = 99
-if (last1 lt t_end - 4e-6) and (final1 gt 0.5e-6)
-  let t_en_us = (last1 - t_en)*1e6
-end
-if (last2 lt t_end - 4e-6) and (final2 gt 0.5e-6)
-  let t_ramp_slow_us = (last2 - t_slow)*1e6
-end
-if (last3 lt t_end - 4e-6) and (final3 gt 0.5e-6)
-  let t_ramp_fast_us = (last3 - t_fast)*1e6
-end
-* a case inside its band before its event counts as zero
-if t_ramp_slow_us lt 0
-  let t_ramp_slow_us = 0
-end
-if t_ramp_fast_us lt 0
-  let t_ramp_fast_us = 0
-end
-if t_en_us lt 0
-  let t_en_us = 0
-end
-let t_start_us = max(t_en_us, max(t_ramp_slow_us, t_ramp_fast_us))
 
-* final currents, enable case
-let ib_lna_ua = final1*1e6
-let ib_buf_ua = final_buf*1e6
-let ib_ap_ua = final_ap*1e6
+* SETTLING
+* Settling is read from the waveforms rather than from crossing measures, because a current that
+* never overshoots has no upper crossing and a failed measure keeps a stale value. A case has
+* started once all three outputs stay within 5% of their final values for the last 4 us, and
+* every final value lies within 0.8 to 1.2 of its design value (4 uA, 2 uA, 2 uA).
+let ratio_min = 1e3
+let ratio_max = 0
+let t_start_us = 0
+foreach case 1 2 3
+  meas tran lna_final_$case find i(VML$case) at=24u
+  meas tran buf_final_$case find i(VMB$case) at=24u
+  meas tran ap_final_$case find i(VMA$case) at=24u
+  let lna_final = lna_final_$case
+  let buf_final = buf_final_$case
+  let ap_final = ap_final_$case
+  let lna_ratio = lna_final/4e-6
+  let buf_ratio = buf_final/2e-6
+  let ap_ratio = ap_final/2e-6
+  let out_lna = abs(i(VML$case) - lna_final) gt 0.05*abs(lna_final)
+  let out_buf = abs(i(VMB$case) - buf_final) gt 0.05*abs(buf_final)
+  let out_ap = abs(i(VMA$case) - ap_final) gt 0.05*abs(ap_final)
+  let last = max(vecmax(time*out_lna), max(vecmax(time*out_buf), vecmax(time*out_ap)))
+  let low = min(lna_ratio, min(buf_ratio, ap_ratio))
+  let high = max(lna_ratio, max(buf_ratio, ap_ratio))
+  let ratio_min = min(ratio_min, low)
+  let ratio_max = max(ratio_max, high)
+  if $case eq 1
+    let t_event = t_en
+  end
+  if $case eq 2
+    let t_event = t_slow
+  end
+  if $case eq 3
+    let t_event = t_fast
+  end
+  let t_case_us = 99
+  if (last lt t_end - 4e-6) and (low ge 0.8) and (high le 1.2)
+    let t_case_us = max((last - t_event)*1e6, 0)
+  end
+  let t_start_us = max(t_start_us, t_case_us)
+  if $case eq 1
+    let t_en_us = t_case_us
+    let ib_lna_ratio = lna_ratio
+    let ib_buf_ratio = buf_ratio
+    let ib_ap_ratio = ap_ratio
+    let ib_lna_ua = lna_final*1e6
+    let ib_buf_ua = buf_final*1e6
+    let ib_ap_ua = ap_final*1e6
+  end
+  if $case eq 2
+    let t_ramp_slow_us = t_case_us
+  end
+  if $case eq 3
+    let t_ramp_fast_us = t_case_us
+  end
+end
+
+* branch currents, enable case
+meas tran core_final find i(VPRC) at=24u
+meas tran ctat_final find i(VPRT) at=24u
+meas tran sum_final find i(VPRS) at=24u
+let i_core_ua = core_final*1e6
+let i_ctat_ua = ctat_final*1e6
+let i_sum_ua = sum_final*1e6
 
 echo "t_en_us = $&t_en_us"
 echo "t_ramp_slow_us = $&t_ramp_slow_us"
@@ -117,5 +173,13 @@ echo "t_start_us = $&t_start_us"
 echo "ib_lna_ua = $&ib_lna_ua"
 echo "ib_buf_ua = $&ib_buf_ua"
 echo "ib_ap_ua = $&ib_ap_ua"
+echo "ib_lna_ratio = $&ib_lna_ratio"
+echo "ib_buf_ratio = $&ib_buf_ratio"
+echo "ib_ap_ratio = $&ib_ap_ratio"
+echo "ratio_min = $&ratio_min"
+echo "ratio_max = $&ratio_max"
+echo "i_core_ua = $&i_core_ua"
+echo "i_ctat_ua = $&i_ctat_ua"
+echo "i_sum_ua = $&i_sum_ua"
 .endc
 .end
