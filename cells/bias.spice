@@ -41,6 +41,7 @@ XSWC D ENB DC VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMA D A VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; moderate inversion, its Vgs falls about 0.8 mV/K
 XMB PC D A VSSA sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; follower, two gate-source voltages fit above VSSA at slow
 XR2 A RC VSSA rppd w=0.5u l=800u  ; near 410 kOhm, rhigh's -2300 ppm/K would cancel the CTAT slope
+XCCOMP D VSSA cap_cmim w=11u l=11u  ; about 180 fF, the dominant pole of the loop through XMA and XMB, which had 33 degrees of phase margin without it
 XSWD RC EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; bottom switch, full gate drive
 
 * ctat start-up

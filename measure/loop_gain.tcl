@@ -72,7 +72,7 @@ proc loop_gain::simulate {deck dir name} {
     return $log
 }
 
-proc loop_gain::run {circuit dir vsource isource x y {name loop}} {
+proc loop_gain::run {circuit dir vsource isource x y {name loop} {feedback negative}} {
     set voltage_data [file join $dir $name.voltage.dat]
     set current_data [file join $dir $name.current.dat]
     file delete -force $voltage_data $current_data
@@ -81,7 +81,7 @@ proc loop_gain::run {circuit dir vsource isource x y {name loop}} {
     puts $handle [compose $circuit $vsource $isource $x $y [file tail $voltage_data] [file tail $current_data]]
     close $handle
     simulate $deck $dir $name
-    return [analyse $voltage_data $current_data]
+    return [analyse $voltage_data $current_data $feedback]
 }
 
 # DATA
@@ -157,9 +157,22 @@ proc loop_gain::loop_gain {voltage_data current_data} {
     return $result
 }
 
+proc loop_gain::wrap {phase} {
+    set phase [expr {fmod($phase, 360)}]
+    if {$phase > 180} {
+        set phase [expr {$phase - 360}]
+    } elseif {$phase <= -180} {
+        set phase [expr {$phase + 360}]
+    }
+    return $phase
+}
+
 # Phase is unwrapped from the lowest frequency, where a negative feedback loop's T is positive and
 # real. Every fall through unity is a crossing; the least margin over all of them is reported.
-proc loop_gain::analyse {voltage_data current_data} {
+proc loop_gain::analyse {voltage_data current_data {feedback negative}} {
+    if {$feedback ni {negative positive}} {
+        fail "feedback is negative or positive, not '$feedback'"
+    }
     set pi 3.14159265358979
     set points {}
     set previous_phase {}
@@ -173,6 +186,9 @@ proc loop_gain::analyse {voltage_data current_data} {
         }
         set previous_phase $phase
         lappend points [list $frequency $magnitude $phase]
+    }
+    if {$feedback eq "positive"} {
+        return [positive $points]
     }
 
     lassign [lindex $points 0] low_frequency low_magnitude low_phase
@@ -203,38 +219,91 @@ proc loop_gain::analyse {voltage_data current_data} {
     return $result
 }
 
+# A positive feedback loop's T is negative and real at the lowest frequency. Below unity there it
+# has no crossing to judge, so its largest magnitude is reported. Where it peaks through unity, the
+# margin at each crossing, up or down, is the phase's distance from -1. A loop at or above unity at
+# the lowest frequency latches, and gets no margin.
+proc loop_gain::positive {points} {
+    lassign [lindex $points 0] low_frequency low_magnitude low_phase
+    if {abs([wrap $low_phase]) < 135} {
+        fail "the loop's phase at $low_frequency Hz is $low_phase degrees, so it is no positive feedback loop there"
+    }
+    set result [dict create loop_gain_db [expr {20*log10($low_magnitude)}] low_frequency_hz $low_frequency]
+
+    set peak_frequency $low_frequency
+    set peak $low_magnitude
+    foreach point $points {
+        lassign $point frequency magnitude
+        if {$magnitude > $peak} {
+            set peak $magnitude
+            set peak_frequency $frequency
+        }
+    }
+    dict set result peak_db [expr {20*log10($peak)}]
+    dict set result peak_hz $peak_frequency
+
+    set crossings 0
+    if {$low_magnitude < 1} {
+        for {set k 1} {$k < [llength $points]} {incr k} {
+            lassign [lindex $points [expr {$k - 1}]] f1 m1 p1
+            lassign [lindex $points $k] f2 m2 p2
+            if {($m1 < 1) == ($m2 < 1)} continue
+            set fraction [expr {log($m1)/(log($m1) - log($m2))}]
+            set unity [expr {exp(log($f1) + $fraction*(log($f2) - log($f1)))}]
+            set margin [expr {180 - abs([wrap [expr {$p1 + $fraction*($p2 - $p1)}]])}]
+            incr crossings
+            if {![dict exists $result phase_margin_deg] || $margin < [dict get $result phase_margin_deg]} {
+                dict set result unity_hz $unity
+                dict set result phase_margin_deg $margin
+            }
+        }
+    }
+    dict set result crossings $crossings
+    return $result
+}
+
 proc loop_gain::report {result} {
-    foreach key {loop_gain_db unity_hz phase_margin_deg} {
-        puts [format "%s = %.6g" $key [dict get $result $key]]
+    foreach key {loop_gain_db peak_db peak_hz unity_hz phase_margin_deg} {
+        if {[dict exists $result $key]} {
+            puts [format "%s = %.6g" $key [dict get $result $key]]
+        }
     }
     puts "unity_crossings = [dict get $result crossings]"
 }
 
 # COMMAND LINE
+# A trailing "positive" judges a positive feedback loop.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     switch -- [lindex $argv 0] {
         run {
-            if {[llength $argv] != 7} {
-                fail "usage: run DECK DIR VSOURCE ISOURCE X Y"
+            if {[llength $argv] ni {7 8}} {
+                loop_gain::fail "usage: run DECK DIR VSOURCE ISOURCE X Y \[negative|positive\]"
             }
-            lassign $argv command deck dir vsource isource x y
+            lassign $argv command deck dir vsource isource x y feedback
+            if {$feedback eq ""} {
+                set feedback negative
+            }
             if {![file exists $deck]} {
-                fail "no deck $deck"
+                loop_gain::fail "no deck $deck"
             }
             set handle [open $deck]
             set circuit [read $handle]
             close $handle
             file mkdir $dir
-            loop_gain::report [loop_gain::run $circuit $dir $vsource $isource $x $y]
+            loop_gain::report [loop_gain::run $circuit $dir $vsource $isource $x $y loop $feedback]
         }
         analyse {
-            if {[llength $argv] != 3} {
-                fail "usage: analyse VOLTAGE_DATA CURRENT_DATA"
+            if {[llength $argv] ni {3 4}} {
+                loop_gain::fail "usage: analyse VOLTAGE_DATA CURRENT_DATA \[negative|positive\]"
             }
-            loop_gain::report [loop_gain::analyse [lindex $argv 1] [lindex $argv 2]]
+            lassign $argv command voltage_data current_data feedback
+            if {$feedback eq ""} {
+                set feedback negative
+            }
+            loop_gain::report [loop_gain::analyse $voltage_data $current_data $feedback]
         }
         default {
-            fail "usage: run DECK DIR VSOURCE ISOURCE X Y, or analyse VOLTAGE_DATA CURRENT_DATA"
+            loop_gain::fail "usage: run DECK DIR VSOURCE ISOURCE X Y, or analyse VOLTAGE_DATA CURRENT_DATA, each with an optional negative or positive"
         }
     }
 }

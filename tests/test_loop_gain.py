@@ -36,6 +36,40 @@ def closed_form():
     return 20 * math.log10(gain), unity, margin
 
 
+# Values of tests/cases/loop_positive_resonant.sp
+GAIN_R, L_S, C_S, R_S = 0.6, 10e-6, 2.533e-9, 15.708
+
+
+def resonant_closed_form():
+    """Loop gain, peak, least-margin crossing and crossing count of the resonant positive loop."""
+    centre = 1 / (2 * math.pi * math.sqrt(L_S * C_S))
+    quality = math.sqrt(L_S / C_S) / R_S
+    gain = GAIN_R * R_IN / (R_OUT + R_IN)
+
+    def magnitude(frequency):
+        x = frequency / centre
+        return gain / math.hypot(1 - x * x, x / quality)
+
+    def lag(frequency):
+        x = frequency / centre
+        return math.degrees(math.atan2(x / quality, 1 - x * x))
+
+    def bisect(low, high, rising):
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            if (magnitude(middle) > 1) == rising:
+                high = middle
+            else:
+                low = middle
+        return low
+
+    peak = centre * math.sqrt(1 - 1 / (2 * quality * quality))
+    up = bisect(centre / 10, peak, True)
+    down = bisect(peak, centre * 10, False)
+    unity, margin = min(((up, lag(up)), (down, 180 - lag(down))), key=lambda pair: pair[1])
+    return 20 * math.log10(gain), 20 * math.log10(magnitude(peak)), unity, margin
+
+
 def run(*arguments):
     result = subprocess.run(["tclsh", SCRIPT, *arguments], capture_output=True, text=True, cwd=ROOT)
     figures = {}
@@ -46,8 +80,8 @@ def run(*arguments):
     return result.returncode, figures, result.stderr
 
 
-def run_deck(deck, directory, x="x", y="y"):
-    return run("run", os.path.join(CASES, deck), str(directory), "vloop", "iloop", x, y)
+def run_deck(deck, directory, x="x", y="y", *feedback):
+    return run("run", os.path.join(CASES, deck), str(directory), "vloop", "iloop", x, y, *feedback)
 
 
 @pytest.fixture(scope="module")
@@ -89,7 +123,41 @@ def test_positive_feedback_fails(tmp_path):
     assert "negative feedback" in error
 
 
+def test_positive_loop_peaking_through_unity(tmp_path):
+    """Below unity at dc, a Q of 4 lifts it through unity twice; the rising crossing has the least margin."""
+    gain_db, peak_db, unity, margin = resonant_closed_form()
+    status, figures, error = run_deck("loop_positive_resonant.sp", tmp_path, "x", "y", "positive")
+    assert status == 0, error
+    assert figures["loop_gain_db"] == pytest.approx(gain_db, abs=0.05)
+    assert figures["peak_db"] == pytest.approx(peak_db, abs=0.3)
+    assert figures["unity_hz"] == pytest.approx(unity, rel=0.01)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=1)
+    assert figures["unity_crossings"] == 2
+
+
+def test_latched_positive_loop_gets_no_margin(tmp_path):
+    gain_db, _, _ = closed_form()
+    status, figures, error = run_deck("loop_positive_feedback.sp", tmp_path, "x", "y", "positive")
+    assert status == 0, error
+    assert figures["loop_gain_db"] == pytest.approx(gain_db, abs=0.05)
+    assert figures["peak_db"] == pytest.approx(gain_db, abs=0.05)
+    assert "phase_margin_deg" not in figures
+    assert figures["unity_crossings"] == 0
+
+
+def test_negative_loop_taken_as_positive_fails(tmp_path):
+    status, _, error = run_deck("loop_two_pole.sp", tmp_path, "x", "y", "positive")
+    assert status != 0
+    assert "no positive feedback" in error
+
+
 # BAD INPUT
+
+def test_unknown_feedback_fails(tmp_path):
+    status, _, error = run_deck("loop_two_pole.sp", tmp_path, "x", "y", "both")
+    assert status != 0
+    assert "negative or positive" in error
+
 
 def test_missing_data_fails(tmp_path):
     status, _, error = run("analyse", str(tmp_path / "none.voltage.dat"), str(tmp_path / "none.current.dat"))
