@@ -46,7 +46,7 @@ CLOAD IFOUT 0 1p
 
 .control
 set num_threads=1
-save v(vddd) v(ready) v(port) v(ifout)
+save v(vddd) v(ready) v(port) v(ifout) @vdda[i] @vddd[i]
 tran 10p 10u 6u 2n
 let half = mean(v(vddd))/2
 meas tran t_ready when v(ready)=$&half rise=1
@@ -56,7 +56,7 @@ let t_ready_us = t_ready*1e6
 echo "t_ready_abs_us = $&t_ready_us"
 
 * record of 3.125 us from 0.25 us after READY
-linearize v(port) v(ifout)
+linearize v(port) v(ifout) @vdda[i] @vddd[i]
 let t_start = tran1.t_start
 let t_stop = tran1.t_stop
 let sel = (time ge t_start) & (time lt t_stop)
@@ -72,8 +72,18 @@ let rf_amp = 2*sqrt(rf_re^2 + rf_im^2)
 let gain_db = 20*log10(if_amp/rf_amp)
 let if_dc_mv = mean(v(ifout)*sel)*length(sel)/points*1e3
 let record_us = points*10e-12*1e6
+
+* supplies while receiving, first eight clock periods of the record
+let sel8 = (time ge t_start) & (time lt t_start + 1e-6)
+let points8 = mean(sel8)*length(sel8)
+let idda_ua = -mean(@vdda[i]*sel8)*length(sel8)/points8*1e6
+let iddd_ua = -mean(@vddd[i]*sel8)*length(sel8)/points8*1e6
+let idd_ua = idda_ua + iddd_ua
 echo "gain_db = $&gain_db"
 echo "if_dc_mv = $&if_dc_mv"
 echo "record_us = $&record_us"
+echo "idd_ua = $&idd_ua"
+echo "idda_ua = $&idda_ua"
+echo "iddd_ua = $&iddd_ua"
 .endc
 .end

@@ -43,7 +43,7 @@ save v(port) v(ifout) v(tank) @vdda[i] @vddlna[i] v(xfe.xlna.gn) v(xfe.ib_lna)
 tran 25p 4.125u 1u 50p
 
 * whole record, 25 samples = 6 IF cycles = 1356 carrier cycles
-linearize v(port) v(ifout) @vddlna[i] v(xfe.xlna.gn) v(xfe.ib_lna)
+linearize v(port) v(ifout) @vdda[i] @vddlna[i] v(xfe.xlna.gn) v(xfe.ib_lna)
 let tr = time - 1u
 let pi2 = 2*3.14159265358979
 let if_re = mean(v(ifout)*cos(pi2*1.92e6*tr))
@@ -56,13 +56,15 @@ let gain_db = 20*log10(if_amp/rf_amp)
 let if_dc_mv = mean(v(ifout))*1e3
 let port_dbm = 10*log10(rf_amp^2/100*1e3)
 
-* lna bias over the record
+* lna bias and analog supply over the record
 let lna_ua = -mean(@vddlna[i])*1e6
+let idda_ua = lna_ua - mean(@vdda[i])*1e6
 let gate_to_diode_mv = mean(v(xfe.xlna.gn) - v(xfe.ib_lna))*1e3
 echo "gain_db = $&gain_db"
 echo "if_dc_mv = $&if_dc_mv"
 echo "port_dbm = $&port_dbm"
 echo "lna_ua = $&lna_ua"
+echo "idda_ua = $&idda_ua"
 echo "gate_to_diode_mv = $&gate_to_diode_mv"
 .endc
 .end

@@ -38,7 +38,7 @@ CLOAD IFOUT 0 1p
 
 .control
 set num_threads=1
-save v(vddd) v(pd) v(ready) v(ifout) v(xdut.xfrontend.xcore.xlna.out) v(xdut.xfrontend.xcore.xlna.gn)
+save v(vddd) v(pd) v(ready) v(ifout) v(xdut.xfrontend.xcore.xlna.out) v(xdut.xfrontend.xcore.xlna.gn) v(xdut.xfrontend.xcore.xlna.fb) v(xdut.xfrontend.xcore.xlna.gp)
 tran 2n 16u 0 2n
 let half = mean(v(vddd))/2
 meas tran t_release when v(pd)=$&half fall=1
@@ -46,15 +46,19 @@ meas tran t_ready when v(ready)=$&half rise=1
 meas tran if_final avg v(ifout) from=15u to=16u
 meas tran out_final avg v(xdut.xfrontend.xcore.xlna.out) from=15u to=16u
 meas tran gate_final avg v(xdut.xfrontend.xcore.xlna.gn) from=15u to=16u
+meas tran fb_final avg v(xdut.xfrontend.xcore.xlna.fb) from=15u to=16u
+meas tran gp_final avg v(xdut.xfrontend.xcore.xlna.gp) from=15u to=16u
 
 * per-period means, last period outside the bands
-linearize v(ready) v(ifout) v(xdut.xfrontend.xcore.xlna.out) v(xdut.xfrontend.xcore.xlna.gn)
+linearize v(ready) v(ifout) v(xdut.xfrontend.xcore.xlna.out) v(xdut.xfrontend.xcore.xlna.gn) v(xdut.xfrontend.xcore.xlna.fb) v(xdut.xfrontend.xcore.xlna.gp)
 let half = tran1.half
 let t_release = tran1.t_release
 let t_ready = tran1.t_ready
 let if_final = tran1.if_final
 let out_final = tran1.out_final
 let gate_final = tran1.gate_final
+let fb_final = tran1.fb_final
+let gp_final = tran1.gp_final
 let if_band = 5e-3
 let last_if = 0
 let last_lna = 0
@@ -69,6 +73,8 @@ while k < 126
   let ifmean = mean(v(ifout)*sel)*length(sel)/npts
   let outmean = mean(v(xdut.xfrontend.xcore.xlna.out)*sel)*length(sel)/npts
   let gatemean = mean(v(xdut.xfrontend.xcore.xlna.gn)*sel)*length(sel)/npts
+  let fbmean = mean(v(xdut.xfrontend.xcore.xlna.fb)*sel)*length(sel)/npts
+  let gpmean = mean(v(xdut.xfrontend.xcore.xlna.gp)*sel)*length(sel)/npts
   let readymean = mean(v(ready)*sel)*length(sel)/npts
   if t1 gt t_release
     if abs(ifmean - if_final) gt if_band
@@ -78,6 +84,12 @@ while k < 126
       let last_lna = t2
     end
     if abs(gatemean - gate_final) gt 0.05*abs(gate_final)
+      let last_lna = t2
+    end
+    if abs(fbmean - fb_final) gt 0.05*abs(fb_final)
+      let last_lna = t2
+    end
+    if abs(gpmean - gp_final) gt 0.05*abs(gp_final)
       let last_lna = t2
     end
   end

@@ -1,8 +1,9 @@
 .subckt aperture CLK APSEL EN IB_AP AP APB VDDA VSSA
 * starving bias
-XM1 IB_AP IB_AP VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; W/L of 0.5 puts the 2 uA sink in moderate inversion, where the copies track
-XM2 NBIAS IB_AP VDDA VDDA sg13_lv_pmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long and narrow, about 0.14 uA of standing current
-XM3 NBIAS NBIAS VSSA VSSA sg13_lv_nmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same shape as XM2, so the NMOS copies run near the PMOS ones
+* Every copy has its diode's length and a whole number of its fingers, so the ratios hold at every corner.
+XM1 IB_AP IB_AP VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=2 as=0.17p ad=0.095p ps=2.36u pd=1.26u  ; two 0.25 um fingers, the PMOS unit, in moderate inversion at 2 uA
+XM2 NBIAS IB_AP VDDA VDDA sg13_lv_pmos w=0.25u l=1u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  ; one PMOS unit, 1 uA into the NMOS diode
+XM3 NBIAS NBIAS VSSA VSSA sg13_lv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; NMOS unit, 1 uA in moderate inversion, 0.44 V at slow leaves XM2 0.6 V
 XM4 NBIAS ENB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, only holds NBIAS at VSSA in power-down
 
 * enable inverter
@@ -20,18 +21,18 @@ XM12 CLKG CLKGB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 * starved delay chain
 * Only the falling edge of DELAY1, the rising edge of DELAY2 and the falling edge of DELAYB set the
 * aperture, and the chain recovers in the clock's low half.
-XM13 RAILP1 IB_AP VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; five times XM1, so three stages give about 0.5 ns
+XM13 RAILP1 IB_AP VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=10 as=0.55p ad=0.475p ps=7.4u pd=6.3u  ; ten PMOS units, about 10 uA into the rising edge of DELAY2
 XM14 DELAY1 CLKG RAILP1 VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, the node capacitance and the copied current set the delay
 XM15 DELAY1 CLKG RAILN1 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
-XM16 RAILN1 NBIAS VSSA VSSA sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u  ; copy of XM3, width trimmed for 0.5 ns at typical
-XM17 RAILP2 IB_AP VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; as XM13
+XM16 RAILN1 NBIAS VSSA VSSA sg13_lv_nmos w=2.8u l=1u ng=7 as=0.592p ad=0.592p ps=6.16u pd=6.16u  ; seven NMOS units, about 7 uA, sets the short aperture to 0.5 ns at typical
+XM17 RAILP2 IB_AP VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=10 as=0.55p ad=0.475p ps=7.4u pd=6.3u  ; as XM13
 XM18 DELAY2 DELAY1 RAILP2 VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; as XM14
 XM19 DELAY2 DELAY1 RAILN2 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; as XM15
-XM20 RAILN2 NBIAS VSSA VSSA sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u  ; as XM16
-XM21 RAILP3 IB_AP VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; as XM13
+XM20 RAILN2 NBIAS VSSA VSSA sg13_lv_nmos w=2.8u l=1u ng=7 as=0.592p ad=0.592p ps=6.16u pd=6.16u  ; as XM16
+XM21 RAILP3 IB_AP VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=10 as=0.55p ad=0.475p ps=7.4u pd=6.3u  ; as XM13
 XM22 DELAYB DELAY2 RAILP3 VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; as XM14
 XM23 DELAYB DELAY2 RAILN3 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; as XM15
-XM24 RAILN3 NBIAS VSSA VSSA sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u  ; as XM16
+XM24 RAILN3 NBIAS VSSA VSSA sg13_lv_nmos w=2.8u l=1u ng=7 as=0.592p ad=0.592p ps=6.16u pd=6.16u  ; as XM16
 
 * power-down presets
 XM25 DELAY1 EN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, cut starving rails would otherwise leave DELAY1 floating
@@ -43,7 +44,7 @@ XM28 SELECTB APSEL VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 XM29 SELECTB APSEL VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; static, minimum
 XM30 LONG APSEL DELAY1 VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; low resistance against 4 fF
 XM31 LONG SELECTB DELAY1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; PMOS half of the gate, so LONG charges to VDDA
-XC1 LONG VSSA cap_cmim w=1.7u l=1.7u  ; 4.3 fF, adds about 0.5 ns at typical
+XC1 LONG VSSA cap_cmim w=1.77u l=1.77u  ; 4.7 fF, adds about 0.55 ns at typical
 
 * pulse
 * The NOR copy of the pulse starts one inverter earlier and ends one later than the NAND, so APB

@@ -10,13 +10,23 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - S11 fell from -28 dB to -17 dB after the tank was retuned. The impedance at RFIN follows the tank's phase through the gate-drain capacitance, so the match was solved again after the final tank tuning.
 - A single bias resistor from the output to the PMOS gate fed the output back to the input. It is split into two rhigh of about 107 kOhm with 0.5 pF to VDDA at the middle.
 - Placing the 2 pF bypass on the gate side of R_g shunts the input and leaves S11 near -0.3 dB. This slip is kept as the planted fault of the s11 row.
+- The PMOS self-bias loop (107 kOhm, 0.5 pF at FB, 107 kOhm) had 26.5 dB of loop gain and 20 degrees of phase margin at typical on the extracted LNA (lna_loop bench), and a current step into GP rang at 2.9 MHz. R2 from FB to GP is now 10 kOhm and FB has 30 pF of PMOS gate capacitance to VDDA, which is inverted at every corner. The plan's 20 pF gave 60.5 degrees at typical and 56.7 degrees at fast on the schematic, because the second pole sits at OUT, where XCO's 5 pF reaches a TANK that the tank inductor shorts at these frequencies. The margin also falls with the LNA's current (61, 65 and 68 degrees at fast for 3.2, 4.8 and 7.4 uA into IB_LNA), so it rests on the held bias.
+- A smaller R2 loads GN through XCP. 5 kOhm bought about 2.5 degrees for 1.5 dB of tank gain, against 0.8 dB at 10 kOhm (schematic). On the extracted LNA with the new bias, 10 kOhm costs 1.4 dB of tank gain and raises the noise figure from 18.8 to 19.4 dB at typical.
+- The loop bench's first fallback, a current step into GP, read the first overshoot of GP and reported a damping of 0.18 on a well-damped loop, because GP first charges through R2 before the loop acts. The step mode now takes the decay between later ringing peaks, and runs only when asked.
+- The kit's .spiceinit reads PDK, which the shell may set to another kit, so ngspice found no PSP model. The loop benches set PDK=ihp-sg13g2 for their own ngspice, as the model bench does.
 
 ## Bias
 
 - The start-up pull-up, a single 0.3/20 um PMOS, drew 0.54 uA at all times. A stack of two 0.15/20 um devices draws 0.14 uA.
 - With a 52 kOhm resistor each core branch ran 1.37 uA. The rppd was lengthened to 128 um (67 kOhm) for 1.02 uA.
 - The NMOS sink mirrors gave 2.3 times instead of 2. The diode sits at 0.28 V and the outputs near 0.7 V, so the output units were narrowed to 1.7 um.
-- Still open: the output currents run from 0.52 times typical at the slow corner to 1.48 times at the fast corner (beta multiplier with a resistor that moves 10% and a core in moderate inversion from -20 to 85 C). Longer and wider core devices did not reduce it. The slow corner therefore runs the LNA at about half its current.
+- The first release's outputs ran from 0.52 times typical at the slow corner to 1.48 times at the fast corner (beta multiplier with a resistor that moves 10% and a core in moderate inversion from -20 to 85 C). Longer and wider core devices did not reduce it. The second release sums the core with a CTAT branch (XMA's gate-source voltage across a second rppd, forced by the follower XMB) about 48 to 52, and every output mirrors the sum. The figures below come from `signoff sim` runs of the start-up and bias loop benches at the three corners and the crossings, with a private configuration for typical transistors against wcs and bcs passives.
+- An rhigh in the CTAT branch gave a flat branch current (0.549, 0.546 and 0.521 uA at -20, 27 and 85 C), because its -2300 ppm/K cancels the gate-source voltage's slope, and its outputs ran from 0.79 to 1.26 of typical. The rppd (+170 ppm/K) gives 0.726, 0.634 and 0.502 uA. Its spread of about 10% scales both branches alike and stays in the outputs (0.90 with wcs passives, 1.13 with bcs).
+- A PMOS series switch between a PMOS diode and its NMOS has only V(PG) of gate drive. At slow and -20 C the CTAT branch built that way sat at 0.07 uA. The diode branches now switch at their foot with NMOS (XSW1, XSWB, XSWD).
+- Below 1 uA the lv NMOS has a poor output resistance. W/L = 1 devices gained 48% from 0.4 to 0.9 V of drain at L = 1 um and 20% at L = 8 um, and the core moved 9% from 1.08 to 1.32 V at fast. XMC1 and XMC2 now hold the pair's drains at the diode's level, the sum and output mirrors are 0.5/8 um in strong inversion, and the sums use PMOS copies. The outputs still gain about 4% from 1.08 to 1.32 V at fast.
+- A core pair at W/L = 8 sat NG at 0.07 V at fast and left the pair in its linear region. W/L = 2 keeps NG near 0.15 V.
+- The CTAT loop (XMA's drain D driving the follower XMB, whose source sets XMA's gate) had 27 dB of loop gain and 33 degrees of phase margin (bias loop bench, typical). A 180 fF cap_cmim from D to VSSA makes D the dominant pole, for 67 to 75 degrees over the corners. The core's own loop is positive feedback at about -6.5 dB and never reaches unity.
+- Without its own start-up the CTAT branch still leaves zero current by leakage, in 9.5 us at typical and 0.7 us at fast, and never at slow. The planted fault that removes it is therefore caught at slow.
 
 ## Aperture generator
 
@@ -24,6 +34,9 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - With 0.25 um starving devices the aperture grew to 4.6 ns, because the 1 um diode sat in weak inversion while the short copies had a higher threshold. All starving devices now share the diode's length and scale by width.
 - An NMOS-only switch on the APSEL capacitor charged it only to VDD - Vt, so the long/short ratio ran from 1.6 to 2.9 over corners. A transmission gate and a smaller capacitor give 1.8 to 2.4.
 - The 1:4 branch to the NMOS bias diode cost 0.6 uA, so it was cut to 0.14 uA with wider starving NMOS devices.
+
+- The second release gives every starving copy its diode's length (1 um) and builds each copy from fingers of exactly the diode's width. A first try with one 0.4 um diode finger against one 2.8 um copy gave ratios of 7.7, 9.5 and 6.5 at typical, slow and fast instead of 7, because narrow devices have their own threshold. With fingers the NMOS copy gives 7.07, 6.76 and 7.37 uA from an ideal 2 uA sink (the earlier 5 um diode gave 7.13, 9.66 and 5.69 uA).
+- Still open: with copies that track and a bias that holds, the apertures stretch at slow (0.745 and 1.430 ns against 0.499 and 1.051 ns at typical, 0.381 and 0.895 ns at fast, on the bias cell). In a starved chain each stage waits for the previous ramp to cross the next device's threshold, so the delay goes roughly as C Vth / I, and every stage slows 1.4 to 1.55 times at slow. The mismatched copy lengths had hidden this. An ideal sink 1.2 times typical at slow brings them to 1.26 and 1.12 times typical, so a starving current that rises with the threshold (the bias's CTAT share) is the likely mend. The long setting stays 1.9 to 2.4 times the short one.
 
 ## Sampler and hold-drive power
 
@@ -47,6 +60,8 @@ The block figures below come from each block's own decks, run with `signoff sim`
 
 - The pd deck found no operating point at slow. In power-down the hold capacitor and, with APSEL low, the long-aperture capacitor sit behind off switches, and at ss and -20 C their leakage is too small for Newton to converge; leaks on those two nodes alone let it solve, and moving them from VSSA to VDDA changed the current by 3 pA, so the cause is numerical. The deck starts both nodes with .ic where the leakage leaves them at typical and fast. It also integrates each supply's charge over 16 clock periods, because averaging the sampled current read about 0.1 nA off and gave -0.03 nA at slow (runs in the power-down study, pd at three corners afterwards: 1.19, 0.046 and 48.4 nA).
 - A wake aborted by PD 2.3 ns after a falling clock edge stopped ngspice with 'timestep too small' at node clk at typical, while the same run passed at reltol=1e-4, with a 10 ns PD edge, or with CLK high. With abstol at 0.1 nA it runs through at reltol=1e-3, and READY stays low under PD and rises once, 5.895 us after the second release, at every corner (wake_abort runs). That cure is not robust: with C_H at 80 fF the landing check stopped the same deck at typical at 3.96125 us. The deck passes as the circuit stands, so the case is no longer listed in signoff/pending, and the datasheet names it as a known weakness.
+
+- The stability bench's clocked case had no aperture in its windows. Its clock now starts at 36 ns, so apertures fall at 36 and 161 ns inside windows one clock period apart. Each aperture stirs the tank by 4 to 5 mV of its own, which read -14.4 dB at typical on the first try, so a third clocked receiver without the kick is subtracted. The late window then shows the ring that HOLD sampled at 36 ns and gives back at 161 ns (-21.0, -29.4 and -22.6 dB at typical, slow and fast, `signoff sim` runs of stability).
 
 ## Model
 
