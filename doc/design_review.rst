@@ -236,3 +236,86 @@ come from that review.
        aborted-wake deck then stalled, so taken back), and two shorter aperture pairs (-20.6% and
        -22.9% at slow with APSEL = 1; design notes).
      - hold_drive_power_corners; `make crossings` (doc/crossings.md)
+
+Review of the drawn core and of the plan for the second release
+---------------------------------------------------------------
+
+The landed macro was read as netlists, benches, measurement code and documents, and its landing
+check repeated on a clean clone. Extra runs on copies of the extracted LNA probed its self-bias loop
+by double injection and by a current step into GP. The plan for the second release was then read by
+one reviewer with no part in it. The rows below are the cases that the bias and the LNA's loop
+answer. T6 and T9 to T15 (apertures, hold-drive power away from typical, the noise figure's method,
+the project's own measurements and CI's time) are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The LNA's self-bias loop (OUT, 107 kOhm, FB with 0.5 pF, 107 kOhm, GP) has 26 dB of loop
+       gain and a phase margin near 15 degrees. A current step into GP rings at 2.0 to 4.6 MHz
+       with a damping ratio of 0.14, and the stability row watches TANK at the carrier, where the
+       tank inductor shorts these frequencies. Its clocked case has no aperture in its windows.
+     - serious
+     - R2 from FB to GP falls to 10 kOhm and FB gets 30 pF of PMOS capacitance to VDDA, so FB
+       is the dominant pole. 20 pF left 57 degrees at fast. The stability bench's clock is shifted
+       so that an aperture falls in each window of its clocked case.
+     - lna_loop at every corner (lna_loop_phase_margin) and over ten samples
+       (lna_loop_phase_margin_mismatch); the method's two-pole check in tests/test_loop_gain.py;
+       stability
+   * - T2
+     - Capacitance at FB alone would need 65 to 70 pF for 60 degrees, and FB would then settle
+       through 149 kOhm after READY at slow.
+     - serious
+     - The changed split of T1. The wake bench also watches FB and GP, which settle with R1
+       (C_FB + C_GP).
+     - wake (wake_lna_settled_at_ready) at every corner
+   * - T3
+     - The bias's outputs spread 0.52 to 1.48 times typical, so the macro draws 45 uA at slow and
+       139 uA at fast, the LNA runs on half its current at slow, and the apertures overlap between
+       settings across corners.
+     - serious
+     - The beta-multiplier core (its current rises with temperature) is summed about 48 to 52
+       with a CTAT branch, the gate-source voltage of XMA across a second rppd, and every output
+       mirrors the sum. rhigh in the CTAT branch was tried and rejected, because its own
+       temperature coefficient flattens the branch. The rppd's own spread of about 10% is common
+       to both branches and stays in the outputs.
+     - startup at every corner and at the slow-hot and fast-low-supply crossings
+       (bias_outputs_low and _high, bias_outputs_fast_low and _high, the crossing rows), over ten
+       samples (bias_outputs_mismatch_low and _high); the bias loop bench; the passives against
+       the transistors in a private run, in the design notes
+   * - T4
+     - The fast corner's supply budget did not close (87 uA times 1.15), and the LNA drew 3% more
+       than its bias ratio at fast.
+     - moderate
+     - IB_LNA is 4 uA (about 56 uA in the LNA) on the held bias, and the whole macro is held under
+       100 uA at every corner.
+     - chip (supply_current_corners), idd at typical
+   * - T5
+     - The supply's margin at typical was about 2.5 sigma of the LNA's mismatch, and no row held the
+       supply over mismatch.
+     - moderate
+     - A row over ten samples at typical on the front end's analog supply, held 2 uA under the
+       limit for the sequencer's VDDD, which mismatch does not move.
+     - conv (supply_current_mismatch)
+   * - T7
+     - The start-up bench drove stand-in loads and judged only IB_LNA above 0.5 uA, so a CTAT branch
+       stuck at zero passed. The block benches of the LNA, sampler and buffer put ideal current
+       sources where the bias stands.
+     - moderate
+     - The start-up bench loads the bias with the LNA, the aperture generator and the hold buffer,
+       judges every output within 0.8 to 1.2 of its design value in every case, and prints the
+       core, CTAT and summed currents. The block benches take their current from the bias cell.
+     - startup (bias_startup) and the planted fault tests/faults/bias_ctat_startup.patch; lna_s11,
+       sampler_hold and holdbuf_gain in their own configurations
+   * - T8
+     - The aperture's starving NMOS copies were 1 um long against a 5 um diode, so their ratio held
+       only where it was trimmed.
+     - moderate
+     - Every starving copy has its diode's length and scales by width.
+     - hdp at typical, sampler_hold; the aperture rows at every corner are not built yet

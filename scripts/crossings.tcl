@@ -19,7 +19,7 @@ set crossings {
     ss_bcs    {--corner ss_bcs}                                 {ss, 1.08 V, -20 C, bcs passives}
     ff_wcs    {--corner ff_wcs}                                 {ff, 1.32 V, 85 C, wcs passives}
 }
-foreach bench {s11 stability startup pd conv hdp} {
+foreach bench {s11 stability startup pd conv hdp lna_loop bias_loop} {
     foreach {name arguments words} $crossings {
         set config [expr {[string match *_?cs $name] ? $private : $main}]
         if {$bench eq "hdp"} {
