@@ -16,7 +16,7 @@ SUMMARY_END = "<!-- end of results summary -->"
 # Kind models prints "schematic" for every simulated row, so the source comes from what each bench
 # simulates: the macro's benches run the drawn cells' extraction, the bias bench only the bias.
 MODEL_BENCHES = {"model", "ook", "seq"}
-SCHEMATIC_BENCHES = {"startup"}
+SCHEMATIC_BENCHES = {"startup", "bias_loop"}
 LAYOUT_BENCHES = {"rules"}
 FLOW_BENCHES = {"flow"}
 

@@ -1,6 +1,6 @@
 # Bobtrak
 
-Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a hard macro on IHP SG13G2. The antenna drives an external L-match into a current-reuse LNA, which drives an external LC tank. A CMOS transmission gate samples the tank onto a cap_cmim hold capacitor for a short aperture once every 125 ns, and a PMOS source follower carries the held samples to IFOUT. Because 433.92 MHz is 54.24 times the 8 MHz sampling clock, the carrier aliases to the 1.92 MHz IF. A beta-multiplier bias feeds every block, and a sequencer in kit standard cells brings the macro out of power-down and raises READY.
+Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a hard macro on IHP SG13G2. The antenna drives an external L-match into a current-reuse LNA, which drives an external LC tank. A CMOS transmission gate samples the tank onto a cap_cmim hold capacitor for a short aperture once every 125 ns, and a PMOS source follower carries the held samples to IFOUT. Because 433.92 MHz is 54.24 times the 8 MHz sampling clock, the carrier aliases to the 1.92 MHz IF. A bias that sums a beta multiplier's current with a CTAT current feeds every block, and a sequencer in kit standard cells brings the macro out of power-down and raises READY.
 
 ```
  board                           bobtrak macro                                        board
@@ -10,14 +10,14 @@ Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a har
                                        |                        |                    |
                                        |                aperture generator <- CLK, APSEL
                                        |                        ^ IB_AP              |
-                                       +---------- bias (beta multiplier) -----------+
+                                       +------ bias (beta multiplier + CTAT) --------+
                                                             ^ BIAS_EN
                                     CLK, PD -> sequencer -> BIAS_EN, READY
 ```
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner with its curves. The table below gives each row's worst case. The benches of the whole macro simulate the extraction of the drawn LNA, sampler and hold buffer (Magic, capacitance only) with the bias, the aperture generator and the sequencer's kit cells on schematics with junction areas and estimated wire loads, which the last column calls the extracted core. The bias start-up bench holds the bias alone, on its schematic. The model rows come from the real-number model fitted by the model bench at each corner, the sequencer's rows from its Icarus bench and the stock OpenROAD flow. The three drawn blocks also pass DRC and LVS in configurations of their own, whose rows close the table.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner with its curves. The table below gives each row's worst case. The benches of the whole macro simulate the extraction of the drawn LNA, sampler and hold buffer (Magic, capacitance only) with the bias, the aperture generator and the sequencer's kit cells on schematics with junction areas and estimated wire loads, which the last column calls the extracted core. The bias start-up bench loads the bias's schematic with the LNA, the aperture generator and the hold buffer. The two loop benches break their loops inside a copy of the netlist, the LNA's self-bias loop on its extraction and the bias's CTAT and core loops on its schematic. The model rows come from the real-number model fitted by the model bench at each corner, the sequencer's rows from its Icarus bench and the stock OpenROAD flow. The three drawn blocks also pass DRC and LVS in configurations of their own, whose rows close the table.
 
 <!-- results summary: written by scripts/datasheet_table.py -->
 
@@ -128,7 +128,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | tb/ | the sequencer's self-checking testbench around the model |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, and its script |
 | benches/ | ngspice decks, one a figure group, and the board's lumped parts |
-| measure/ | the hold-drive power measurement and the IF noise of the noise check |
+| measure/ | the hold-drive power measurement, the IF noise of the noise check, and the double-injection loop gain that the loop benches call |
 | scripts/ | sequencer synthesis, its SPICE netlist writer, the crossings runner, and the datasheet's curves and tables |
 | crossings/ | the corners of passives against transistors, kept out of signoff/ so that CI does not run them |
 | datasheet/, noise/ | the trace benches of the datasheet and the noise check, each a configuration outside signoff/ |

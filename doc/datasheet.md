@@ -1,6 +1,6 @@
 # Bobtrak datasheet
 
-Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a hard macro on IHP SG13G2. The antenna drives an external L-match into a current-reuse LNA, and the LNA drives an external LC tank. A CMOS transmission gate samples the tank onto a 100 fF cap_cmim hold capacitor for a short aperture once every 125 ns, and a PMOS source follower carries the held samples to IFOUT. Because 433.92 MHz is 54.24 times the 8 MHz clock, the carrier aliases to a 1.92 MHz IF. A beta-multiplier bias feeds every block, and a sequencer in kit standard cells brings the macro out of power-down and raises READY once the IF has settled.
+Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a hard macro on IHP SG13G2. The antenna drives an external L-match into a current-reuse LNA, and the LNA drives an external LC tank. A CMOS transmission gate samples the tank onto a 100 fF cap_cmim hold capacitor for a short aperture once every 125 ns, and a PMOS source follower carries the held samples to IFOUT. Because 433.92 MHz is 54.24 times the 8 MHz clock, the carrier aliases to a 1.92 MHz IF. A bias that sums a beta multiplier's current with a CTAT current feeds every block, so its outputs hold within about 7% over the corners, and a sequencer in kit standard cells brings the macro out of power-down and raises READY once the IF has settled.
 
 ```
  board                           bobtrak macro                                        board
@@ -10,7 +10,7 @@ Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a har
                                        |                        |                    |
                                        |                aperture generator <- CLK, APSEL
                                        |                        ^ IB_AP              |
-                                       +---------- bias (beta multiplier) -----------+
+                                       +------ bias (beta multiplier + CTAT) --------+
                                                             ^ BIAS_EN
                                     CLK, PD -> sequencer -> BIAS_EN, READY
 ```
@@ -47,6 +47,19 @@ The match and the tank are external. They were solved on the extracted core at t
 Release PD with CLK running. BIAS_EN follows two clocks later, the bias starts within about 0.6 us, and READY rises 46 clocks after BIAS_EN (5.9 us after the release). The IF's DC level is within 5 mV of its final value by then at every corner. The IF is the held sample sequence at 0.24 fs, so a host samples IFOUT once a clock between apertures, or filters it around 1.92 MHz.
 
 APSEL chooses the aperture. The short aperture (APSEL = 0) is the one every gain, noise and wake figure below uses.
+
+## Supply current by block
+
+Each block on a supply of its own, awake with the clock running and a -60 dBm tone, averaged over the 25 clock periods of conv's record (datasheet/block_current.sp, `signoff sim datasheet/datasheet.toml block_current` on the files of commit 8e5aaf6, extracted LNA, sampler and hold buffer). The bias's figure includes the 4 uA that it sources into the LNA's mirror, and the hold buffer's and the aperture generator's include the 2 uA that each sinks into the bias. The sequencer's VDDD comes from the chip deck of the landing check and is in the results table (supply_current_corners).
+
+| Block | typical, uA | slow, uA | fast, uA |
+| --- | --- | --- | --- |
+| LNA | 59.5 | 49.4 | 67.9 |
+| Bias | 8.55 | 8.05 | 8.85 |
+| Hold buffer | 8.10 | 7.50 | 8.49 |
+| Aperture generator | 3.78 | 3.48 | 4.09 |
+| Sampler | under 0.001 | under 0.001 | under 0.001 |
+| Analog total (VDDA) | 80.0 | 68.5 | 89.4 |
 
 ## Results
 
@@ -166,7 +179,7 @@ From the landing check `bash .ci/run` on a clean clone of commit 9ff051c on 2026
 
 ## Curves
 
-The curves come from `make datasheet` (scripts/datasheet_plots.py) on 2026-12-25, on the files of commit e8b8acf, with its runs in build/datasheet. Each picture names its source and runs.
+The curves come from `make datasheet` (scripts/datasheet_plots.py) on 2026-12-25, on the files of commit e8b8acf, with its runs in build/datasheet. Each picture names its source and runs. They were made on the first release, before the bias summed a CTAT current and before the LNA's self-bias loop was mended, and have not been made again since, so their figures differ from the results table.
 
 ![S11](img/ds_s11.png)
 
