@@ -15,6 +15,7 @@ XM7 CLKGB CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XM8 CLKGB EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static input, minimum
 XM9 CLKGB EN GATE_MID VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; EN next to the output, so the running clock never charges GATE_MID from VDDA in power-down
 XM10 GATE_MID CLK VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; stack of two, twice the PMOS width per device
+XM10K GATE_MID ENB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum keeper, holds GATE_MID at VSSA in power-down, where the running clock pumped it 0.18 V under VSSA through XM10
 XM11 CLKG CLKGB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; sharp rising edge, it starts AP
 XM12 CLKG CLKGB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; half the PMOS for equal edges
 

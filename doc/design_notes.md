@@ -47,7 +47,7 @@ The block figures below come from each block's own decks, run with `signoff sim`
   3. A trial with aperture drivers three times stronger gave -24.0% and -22.2%, with the apertures stretched to 0.77 and 1.32 ns, so it was not kept. A wider switch (12 um) gave -1.2% and -24.0%.
   4. C_H of 100 fF, with 100 mV on TANK: +6.6% and -18.4%, met. This costs about 0.4 dB of noise figure through kT/C_H.
 - The hdp bench first drove about 150 mV onto TANK. The port tone is now sized for 100 mV at typical, as the row asks.
-- The operating points of conv, s11, nf and stability converge through ngspice's dynamic gmin stepping (see each run.log). The sign-off prints this as a transient fallback note. The supply current at that point (s11 prints it, 90.8 uA at typical) is the awake current.
+- The operating points of conv, s11, nf and stability converge through ngspice's dynamic gmin stepping (see each run.log). The sign-off prints this as a transient fallback note. The supply current at that point (s11 prints it: 90.8 uA at typical on the first release's bias, 79.1, 67.7 and 88.4 uA at typical, slow and fast on the second's) is the awake current.
 
 ## Benches
 
@@ -59,6 +59,7 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - A noise sweep of one point leaves only its spectrum plot, so the plots that follow are numbered one lower than after a longer sweep.
 
 - The pd deck found no operating point at slow. In power-down the hold capacitor and, with APSEL low, the long-aperture capacitor sit behind off switches, and at ss and -20 C their leakage is too small for Newton to converge; leaks on those two nodes alone let it solve, and moving them from VSSA to VDDA changed the current by 3 pA, so the cause is numerical. The deck starts both nodes with .ic where the leakage leaves them at typical and fast. It also integrates each supply's charge over 16 clock periods, because averaging the sampled current read about 0.1 nA off and gave -0.03 nA at slow (runs in the power-down study, pd at three corners afterwards: 1.19, 0.046 and 48.4 nA).
+- The landing check of the held bias (commit 09cdc35) stopped the pd deck at slow with 'timestep too small' on the rising clock edge at 1.27 us, at vddbuf#branch, where the first release had run through. GATE_MID, between the clock gate's two NMOS, floats in power-down whenever CLK is low: each falling edge pumped it to 0.18 V under VSSA through XM10's gate overlap, and each rising edge snapped it back. A tighter abstol (1e-14) stopped the deck at its first step, so no tolerance was kept. A minimum keeper, XM10K with its gate on ENB, now holds GATE_MID at VSSA in power-down, where no node should float, and the deck runs through at the rows' corners: 0.042 nA at slow and 46.7 nA at fast (`signoff sim` runs of pd). The change was made because the deck stopped; awake, the keeper is off and adds about 0.1 fF to GATE_MID. The pumped node had also leaked: on copies of the typical deck at reltol = 1e-3 the aperture generator draws 0.41 nA in power-down with the keeper against 0.78 nA without it (1.25 nA in all without, from the deck as it stands). The deck itself stays fragile: with the keeper it stops at typical, which is no row's corner, on the falling clock edge at 1.58 us at vddsamp#branch, and runs through at reltol = 1e-3 (0.88 nA). Every node of the powered-down macro moves on femtoamperes, so a clock edge can leave Newton without convergence; the cause inside the solver was not found.
 - A wake aborted by PD 2.3 ns after a falling clock edge stopped ngspice with 'timestep too small' at node clk at typical, while the same run passed at reltol=1e-4, with a 10 ns PD edge, or with CLK high. With abstol at 0.1 nA it runs through at reltol=1e-3, and READY stays low under PD and rises once, 5.895 us after the second release, at every corner (wake_abort runs). That cure is not robust: with C_H at 80 fF the landing check stopped the same deck at typical at 3.96125 us. The deck passes as the circuit stands, so the case is no longer listed in signoff/pending, and the datasheet names it as a known weakness.
 
 - The stability bench's clocked case had no aperture in its windows. Its clock now starts at 36 ns, so apertures fall at 36 and 161 ns inside windows one clock period apart. Each aperture stirs the tank by 4 to 5 mV of its own, which read -14.4 dB at typical on the first try, so a third clocked receiver without the kick is subtracted. The late window then shows the ring that HOLD sampled at 36 ns and gives back at 161 ns (-21.0, -29.4 and -22.6 dB at typical, slow and fast, `signoff sim` runs of stability).
@@ -93,6 +94,7 @@ The crossing runs are in doc/crossings.md, made by `make crossings` on the drawn
 
 - The hold-drive power is held at typical by the specification. Away from typical, apertures of 0.7 to 1.3 ns read 18 to 22% under the closed form: -21.8% at slow with the short setting, whose aperture stretches to 1.14 ns on the bias's low current there, -21.9% at slow and 85 C, -21.5% at fast and 1.08 V and at ff with wcs passives. We keep it as a row of our own at slow and fast (hold_drive_power_corners) in signoff/pending. The cause is the bias current's spread over corners (0.52 to 1.48 times typical), which also sets the aperture; it is not mended yet. We made one attempt. The switch drags the tank toward the held value by C_H/(C_H + C_tank) while it tracks, and a schematic trial at 75 fF moved every case up by 5 to 7 points. With C_H at 80 fF (commit 8273584) hdp on the extracted core gave +8.1% and -14.9% at typical, -17.9% and -8.6% at slow and -3.0% and -13.3% at fast, and the long aperture -18.4% at slow and 85 C, -18.3% at fast and 1.08 V and -18.6% at ff with wcs passives, for 0.43 dB more noise figure (19.99 dB at slow) and a held error of up to 4.4 mV in the sampler's own row (limit 5 mV). Its landing check stopped wake_abort at typical with 'timestep too small' at node clk at 3.96125 us, the stall that the deck's tolerance had cleared at 100 fF, so the change was taken back and the row stays in signoff/pending.
 - Two more attempts changed only the aperture generator, which stays schematic, and ran hdp at the three corners on a copy of the project. Halving both apertures (starving mirrors twice as wide, long-aperture capacitor 8.6 fF) gave 0.24 and 0.61 ns at typical with +1.5% and -3.9%, +6.9% and -20.6% at slow (0.48 and 1.18 ns) and -5.1% and +0.6% at fast. A shorter long aperture on top of that (1.7 fF) moved slow's to 0.78 ns and -22.9%. Measured over every run so far, apertures under about 0.62 ns and over 2 ns read within 11% of the closed form, and those from 0.65 to 1.3 ns read 18 to 23% under it, whatever the corner. The bias spreads the aperture 2.8 times from fast to slow, so no pair of apertures keeps all four cases out of that band, and neither attempt was kept. The row stands out of reach with its three attempts in signoff/bobtrak.toml.
+- The second release (the held bias, the LNA loop's repair and the aperture generator's copies) has not had `make crossings` run on it. Its new benches ran at the four crossings with `signoff sim`: the LNA loop's phase margin is 67.0, 67.6, 71.3 and 62.8 degrees at slow and 85 C, fast and 1.08 V, ss with bcs passives and ff with wcs passives, and the bias's CTAT loop 73.1, 75.5, 63.9 and 78.4 degrees. The start-up bench's outputs run 0.92 to 0.94, 0.99 to 1.00, 1.15 to 1.17 and 0.81 to 0.82 times typical at the same four, inside the 0.8 to 1.2 of the bias rows, with the passives' spread (the rppd's) as nearly the whole of the last two.
 - Input range: the gain falls 0.22 dB at -40 dBm at typical and 1.6 dB at fast, and the hold is lost at -30 dBm (8.0 dB at typical, -3.0 dB at fast), because negative tank swings open the switch's NMOS in hold. The 1 dB point at fast lies between -50 and -40 dBm.
 - Mismatch at typical over 10 samples: bias start-up 0.305 to 0.325 us; the short aperture 0.47 to 0.65 ns with hold-drive power errors of -11.4 to +7.3%, the long aperture 1.01 to 1.42 ns with -18.6 to -17.4%.
 
