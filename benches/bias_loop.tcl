@@ -8,28 +8,9 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        fail "$name is not set"
-    }
-}
-set run_dir $env(SIGNOFF_DIR)
+set run_dir [loop_gain::prepare]
 
 # NETLIST COPY
-proc read_netlist {path} {
-    set handle [open $path]
-    set lines {}
-    foreach line [split [read $handle] \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $handle
-    return $lines
-}
-
 # Each break moves one gate to a node of its own, which the loop's sources join back to the old net.
 # The CTAT loop is broken at the gate of XMB, which both the path through XMA and the positive path
 # through the PC mirror pass. A break at the source of XMB would leave the PC mirror loop closed,
@@ -78,7 +59,7 @@ proc edit_bias {lines breaks} {
 
 set netlist [file join $run_dir netlist.spice]
 set handle [open $netlist w]
-puts $handle [join [edit_bias [read_netlist $env(SIGNOFF_NETLIST)] $breaks] \n]
+puts $handle [join [edit_bias [loop_gain::read_netlist $env(SIGNOFF_NETLIST)] $breaks] \n]
 close $handle
 
 # DECK
@@ -101,9 +82,6 @@ set circuit [join [list \
     "XLOADL LNA_DIODE LNA_DIODE VSSA VSSA sg13_lv_nmos w=2u l=0.7u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u" \
     "XLOADB IB_BUF IB_BUF VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u" \
     "XLOADA IB_AP IB_AP VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"] \n]
-
-set env(PDK) ihp-sg13g2
-file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $run_dir .spiceinit]
 
 # OPERATING POINT
 # The core has a second, dead operating point and the CTAT branch one of its own. A loop measured

@@ -8,34 +8,14 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        fail "$name is not set"
-    }
-}
-set run_dir $env(SIGNOFF_DIR)
+set run_dir [loop_gain::prepare]
 set mode [expr {[llength $argv] ? [lindex $argv 0] : "split"}]
 if {$mode ni {split step}} {
     fail "unknown mode $mode"
 }
 
 # NETLIST COPY
-# Continuation lines are joined first, so that an element is one line. Inside the LNA the element
-# whose two ends are FB and GP is R2, whatever extraction named it.
-proc read_netlist {path} {
-    set handle [open $path]
-    set lines {}
-    foreach line [split [read $handle] \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $handle
-    return $lines
-}
-
+# Inside the LNA the element whose two ends are FB and GP is R2, whatever extraction named it.
 proc is_r2 {line} {
     set fields [regexp -all -inline {\S+} [string tolower $line]]
     if {[llength $fields] < 4} {
@@ -89,7 +69,7 @@ proc edit_lna {lines mode} {
 
 set netlist [file join $run_dir netlist.spice]
 set handle [open $netlist w]
-puts $handle [join [edit_lna [read_netlist $env(SIGNOFF_NETLIST)] $mode] \n]
+puts $handle [join [edit_lna [loop_gain::read_netlist $env(SIGNOFF_NETLIST)] $mode] \n]
 close $handle
 
 # DECK
@@ -117,9 +97,6 @@ set circuit [join [list \
     "XMATCH PORT RFIN board_match" \
     "XDUT RFIN TANK IB_LNA EN VDDA VSSA lna" \
     "XTANK TANK board_tank"] \n]
-
-set env(PDK) ihp-sg13g2
-file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $run_dir .spiceinit]
 
 if {$mode eq "split"} {
     set result [loop_gain::run $circuit $run_dir v.xdut.vloop i.xdut.iloop xdut.gp xdut.gp_return lna_loop]

@@ -11,6 +11,36 @@ proc loop_gain::fail {message} {
     exit 1
 }
 
+# NETLIST AND RUN FOLDER
+# A command bench reads signoff's netlist with continuation lines joined, so that an element is one
+# line, and runs ngspice in its own folder with the kit's .spiceinit. The kit's .spiceinit reads PDK,
+# which the shell may set to another kit.
+proc loop_gain::prepare {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+        if {![info exists env($name)]} {
+            fail "$name is not set"
+        }
+    }
+    set env(PDK) ihp-sg13g2
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $env(SIGNOFF_DIR) .spiceinit]
+    return $env(SIGNOFF_DIR)
+}
+
+proc loop_gain::read_netlist {path} {
+    set handle [open $path]
+    set lines {}
+    foreach line [split [read $handle] \n] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+    return $lines
+}
+
 # DECK
 # Middlebrook's double injection. The deck carries a zero-volt source from the loop's input side X
 # to its driven side Y, so V(X) - V(Y) is the injected voltage, and a current source into X, both

@@ -165,12 +165,17 @@ def test_missing_data_fails(tmp_path):
     assert "no data" in error
 
 
-def test_garbled_row_fails(two_pole, tmp_path):
+def copy_run(two_pole, tmp_path):
     directory, _ = two_pole
     voltage = tmp_path / "loop.voltage.dat"
     current = tmp_path / "loop.current.dat"
     shutil.copy(directory / "loop.voltage.dat", voltage)
     shutil.copy(directory / "loop.current.dat", current)
+    return voltage, current
+
+
+def test_garbled_row_fails(two_pole, tmp_path):
+    voltage, current = copy_run(two_pole, tmp_path)
     lines = voltage.read_text().splitlines()
     lines[20] = lines[20].replace("e", "x", 1)
     voltage.write_text("\n".join(lines) + "\n")
@@ -180,11 +185,8 @@ def test_garbled_row_fails(two_pole, tmp_path):
 
 
 def test_truncated_run_fails(two_pole, tmp_path):
-    directory, _ = two_pole
-    voltage = tmp_path / "loop.voltage.dat"
-    current = tmp_path / "loop.current.dat"
-    shutil.copy(directory / "loop.voltage.dat", voltage)
-    lines = (directory / "loop.current.dat").read_text().splitlines()
+    voltage, current = copy_run(two_pole, tmp_path)
+    lines = current.read_text().splitlines()
     current.write_text("\n".join(lines[:-5]) + "\n")
     status, _, error = run("analyse", str(voltage), str(current))
     assert status != 0

@@ -59,7 +59,7 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - A noise sweep of one point leaves only its spectrum plot, so the plots that follow are numbered one lower than after a longer sweep.
 
 - The pd deck found no operating point at slow. In power-down the hold capacitor and, with APSEL low, the long-aperture capacitor sit behind off switches, and at ss and -20 C their leakage is too small for Newton to converge; leaks on those two nodes alone let it solve, and moving them from VSSA to VDDA changed the current by 3 pA, so the cause is numerical. The deck starts both nodes with .ic where the leakage leaves them at typical and fast. It also integrates each supply's charge over 16 clock periods, because averaging the sampled current read about 0.1 nA off and gave -0.03 nA at slow (runs in the power-down study, pd at three corners afterwards: 1.19, 0.046 and 48.4 nA).
-- The landing check of the held bias (commit 09cdc35) stopped the pd deck at slow with 'timestep too small' on the rising clock edge at 1.27 us, at vddbuf#branch, where the first release had run through. GATE_MID, between the clock gate's two NMOS, floats in power-down whenever CLK is low: each falling edge pumped it to 0.18 V under VSSA through XM10's gate overlap, and each rising edge snapped it back. A tighter abstol (1e-14) stopped the deck at its first step, so no tolerance was kept. A minimum keeper, XM10K with its gate on ENB, now holds GATE_MID at VSSA in power-down, where no node should float, and the deck runs through at the rows' corners: 0.042 nA at slow and 46.7 nA at fast (`signoff sim` runs of pd). The change was made because the deck stopped; awake, the keeper is off and adds about 0.1 fF to GATE_MID. The pumped node had also leaked: on copies of the typical deck at reltol = 1e-3 the aperture generator draws 0.41 nA in power-down with the keeper against 0.78 nA without it (1.25 nA in all without, from the deck as it stands). The deck itself stays fragile: with the keeper it stops at typical, which is no row's corner, on the falling clock edge at 1.58 us at vddsamp#branch, and runs through at reltol = 1e-3 (0.88 nA). Every node of the powered-down macro moves on femtoamperes, so a clock edge can leave Newton without convergence; the cause inside the solver was not found.
+- The landing check of the held bias (commit 09cdc35) stopped the pd deck at slow with 'timestep too small' on the rising clock edge at 1.27 us, at vddbuf#branch, where the first release had run through. GATE_MID, between the clock gate's two NMOS, floats in power-down whenever CLK is low: each falling edge pumped it to 0.18 V under VSSA through XM10's gate overlap, and each rising edge snapped it back. A tighter abstol (1e-14) stopped the deck at its first step, so no tolerance was kept. A minimum keeper, XM10K with its gate on ENB, now holds GATE_MID at VSSA in power-down, where no node should float, and the deck runs through at the rows' corners: 0.042 nA at slow and 46.7 nA at fast (`signoff sim` runs of pd). The change was made because the deck stopped; awake, the keeper is off and adds about 0.1 fF to GATE_MID. The pumped node had also leaked: on copies of the typical deck at reltol = 1e-3 the aperture generator draws 0.41 nA in power-down with the keeper against 0.84 nA without it (0.88 and 1.31 nA for the whole macro). The deck itself stays fragile: with the keeper it stops at typical, which is no row's corner, on the falling clock edge at 1.58 us at vddsamp#branch, and runs through at reltol = 1e-3. Every node of the powered-down macro moves on femtoamperes, so a clock edge can leave Newton without convergence; the cause inside the solver was not found.
 - A wake aborted by PD 2.3 ns after a falling clock edge stopped ngspice with 'timestep too small' at node clk at typical, while the same run passed at reltol=1e-4, with a 10 ns PD edge, or with CLK high. With abstol at 0.1 nA it runs through at reltol=1e-3, and READY stays low under PD and rises once, 5.895 us after the second release, at every corner (wake_abort runs). That cure is not robust: with C_H at 80 fF the landing check stopped the same deck at typical at 3.96125 us. The deck passes as the circuit stands, so the case is no longer listed in signoff/pending, and the datasheet names it as a known weakness.
 
 - The stability bench's clocked case had no aperture in its windows. Its clock now starts at 36 ns, so apertures fall at 36 and 161 ns inside windows one clock period apart. Each aperture stirs the tank by 4 to 5 mV of its own, which read -14.4 dB at typical on the first try, so a third clocked receiver without the kick is subtracted. The late window then shows the ring that HOLD sampled at 36 ns and gives back at 161 ns (-21.0, -29.4 and -22.6 dB at typical, slow and fast, `signoff sim` runs of stability).
