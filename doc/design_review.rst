@@ -293,8 +293,8 @@ the project's own measurements and CI's time) are not built yet.
      - The fast corner's supply budget did not close (87 uA times 1.15), and the LNA drew 3% more
        than its bias ratio at fast.
      - moderate
-     - IB_LNA is 4 uA (about 56 uA in the LNA) on the held bias, and the whole macro is held under
-       100 uA at every corner.
+     - IB_LNA is 4 uA (59.5 uA in the LNA at typical, block current run) on the held bias, and the
+       whole macro is held under 100 uA at every corner (91.2 uA at fast in the landing check).
      - chip (supply_current_corners), idd at typical
    * - T5
      - The supply's margin at typical was about 2.5 sigma of the LNA's mismatch, and no row held the

@@ -1,6 +1,6 @@
 # Bobtrak datasheet
 
-Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a hard macro on IHP SG13G2. The antenna drives an external L-match into a current-reuse LNA, and the LNA drives an external LC tank. A CMOS transmission gate samples the tank onto a 100 fF cap_cmim hold capacitor for a short aperture once every 125 ns, and a PMOS source follower carries the held samples to IFOUT. Because 433.92 MHz is 54.24 times the 8 MHz clock, the carrier aliases to a 1.92 MHz IF. A bias that sums a beta multiplier's current with a CTAT current feeds every block, so its outputs hold within about 7% over the corners, and a sequencer in kit standard cells brings the macro out of power-down and raises READY once the IF has settled.
+Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a hard macro on IHP SG13G2. The antenna drives an external L-match into a current-reuse LNA, and the LNA drives an external LC tank. A CMOS transmission gate samples the tank onto a 100 fF cap_cmim hold capacitor for a short aperture once every 125 ns, and a PMOS source follower carries the held samples to IFOUT. Because 433.92 MHz is 54.24 times the 8 MHz clock, the carrier aliases to a 1.92 MHz IF. A bias that sums a beta multiplier's current with a CTAT current feeds every block, so its outputs hold within 8% of typical at the three corners (start-up bench, landing check), and a sequencer in kit standard cells brings the macro out of power-down and raises READY once the IF has settled.
 
 ```
  board                           bobtrak macro                                        board
@@ -67,69 +67,69 @@ Every row of the specification at every corner, with the netlists behind it. "Ex
 
 <!-- results table: written by scripts/datasheet_table.py -->
 
-From the landing check `bash .ci/run` on a clean clone of commit 9ff051c on 2026-12-25 (signoff 1.6c), whose figures equal those of the check on 6c34894.
+From the landing check `bash .ci/run` on a clean clone of commit a0d50b6 on 2026-12-25 (signoff 1.6c).
 
 | Row | Limit | Corner | Value | Unit | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | typical | 33.74 | dB | met | extracted core |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | slow | 30.12 | dB | met | extracted core |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | fast | 33.27 | dB | met | extracted core |
-| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | typical | -18.05 | dB | met | extracted core |
-| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | slow | -15.55 | dB | met | extracted core |
-| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | fast | -14.1 | dB | met | extracted core |
-| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | typical | 92.82 | uA | met | extracted core |
-| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | fast | 48.42 | nA | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | typical | 31.09 | dB | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | slow | 32.07 | dB | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | fast | 28.79 | dB | met | extracted core |
+| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | typical | -22.58 | dB | met | extracted core |
+| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | slow | -24.97 | dB | met | extracted core |
+| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | fast | -16.83 | dB | met | extracted core |
+| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | typical | 81.1 | uA | met | extracted core |
+| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | fast | 46.69 | nA | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | typical | 5.894 | us | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | slow | 5.894 | us | met | extracted core |
-| Release to READY with the IF DC within 5 mV of its final value | at most 10 | fast | 5.769 | us | met | extracted core |
-| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | typical | 18.07 | dB | met | extracted core |
-| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | slow | 19.55 | dB | met | extracted core |
-| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | fast | 18.12 | dB | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=0 | 5.263 | % | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=1 | -18.31 | % | met | extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | typical | 0.0287 | dB | met | model fitted on the extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | slow | -0.2255 | dB | met | model fitted on the extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | fast | 0.0379 | dB | met | model fitted on the extracted core |
-| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | typical | 32.8 | dB | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | typical | 32.8 | dB | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | slow | 30.02 | dB | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | fast | 32.21 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 1 | 34.02 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 2 | 33.38 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 3 | 33.7 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 4 | 33.86 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 5 | 34.09 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 6 | 33.78 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 7 | 33.55 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 8 | 34.12 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 9 | 33.75 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 10 | 34 | dB | met | extracted core |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | typical | 0.3095 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | slow | 0.3753 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | fast | 0.58 | us | met | schematic bias |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | typical | -25.38 | dB | met | extracted core |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | slow | -23.86 | dB | met | extracted core |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | fast | -27.19 | dB | met | extracted core |
+| Release to READY with the IF DC within 5 mV of its final value | at most 10 | fast | 5.894 | us | met | extracted core |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | typical | 19.39 | dB | met | extracted core |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | slow | 18.74 | dB | met | extracted core |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | fast | 20.67 | dB | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=0 | 6.9 | % | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=1 | -17.83 | % | met | extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | typical | -0.1496 | dB | met | model fitted on the extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | slow | -0.162 | dB | met | model fitted on the extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | fast | -0.2906 | dB | met | model fitted on the extracted core |
+| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | typical | 30.66 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | typical | 30.66 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | slow | 31.48 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | fast | 28.57 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 1 | 31.51 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 2 | 31.24 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 3 | 30.95 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 4 | 31.57 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 5 | 31.04 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 6 | 31.46 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 7 | 31.36 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 8 | 31.28 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 9 | 31.26 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 10 | 31.13 | dB | met | extracted core |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | typical | 0.3942 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | slow | 0.4266 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | fast | 0.4145 | us | met | schematic bias |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | typical | -20.99 | dB | met | extracted core |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | slow | -24.81 | dB | met | extracted core |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | fast | -22.64 | dB | met | extracted core |
 | Sequencer self-checking bench around the model, failures | at most 0 | typical | 0 |  | met | RTL and model |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | typical | 0 |  | met | RTL and model |
 | Sequencer through the stock flow, routing violations | at most 0 | typical | 0 |  | met | stock flow |
 | Sequencer worst slack at the slow library with 5% derate | at least 0 | typical | 0.2998 | ns | met | stock flow |
 | Sequencer worst slack at the fast library with 5% derate | at least 0 | typical | 0.1255 | ns | met | stock flow |
-| IF DC level, untrimmed | no limit | typical | 440.5 | mV | measured (stretch) | extracted core |
-| IF DC level, untrimmed | no limit | slow | 466.4 | mV | measured (stretch) | extracted core |
-| IF DC level, untrimmed | no limit | fast | 394 | mV | measured (stretch) | extracted core |
-| IF DC offset over mismatch, untrimmed, one sigma | no limit | typical, sigma of 10 samples | 4.586 | mV | measured (stretch) | extracted core |
-| Noise figure, stretch | at most 16 | typical | 18.07 | dB | missed (stretch) | extracted core |
-| Noise figure, stretch | at most 16 | slow | 19.55 | dB | missed (stretch) | extracted core |
-| Noise figure, stretch | at most 16 | fast | 18.12 | dB | missed (stretch) | extracted core |
-| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | typical | -98.24 | dBm | met (stretch) | model |
-| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | typical | 4.625 | us | met | extracted core |
-| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | slow | 4.5 | us | met | extracted core |
+| IF DC level, untrimmed | no limit | typical | 440 | mV | measured (stretch) | extracted core |
+| IF DC level, untrimmed | no limit | slow | 499.8 | mV | measured (stretch) | extracted core |
+| IF DC level, untrimmed | no limit | fast | 362.9 | mV | measured (stretch) | extracted core |
+| IF DC offset over mismatch, untrimmed, one sigma | no limit | typical, sigma of 10 samples | 4.003 | mV | measured (stretch) | extracted core |
+| Noise figure, stretch | at most 16 | typical | 19.39 | dB | missed (stretch) | extracted core |
+| Noise figure, stretch | at most 16 | slow | 18.74 | dB | missed (stretch) | extracted core |
+| Noise figure, stretch | at most 16 | fast | 20.67 | dB | missed (stretch) | extracted core |
+| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | typical | -96.82 | dBm | missed (stretch) | model |
+| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | typical | 4.75 | us | met | extracted core |
+| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | slow | 4.375 | us | met | extracted core |
 | IF DC within 5 mV of its final value before READY rises, margin | at least 0 | fast | 4.875 | us | met | extracted core |
-| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | typical | 4 | us | met | extracted core |
-| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | slow | 2 | us | met | extracted core |
-| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | fast | 4.875 | us | met | extracted core |
-| Analog power-down current with the clock running, slow corner | at most 300 | slow | 0.04597 | nA | met | extracted core |
+| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | typical | 3.375 | us | met | extracted core |
+| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | slow | 2.25 | us | met | extracted core |
+| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | fast | 4.125 | us | met | extracted core |
+| Analog power-down current with the clock running, slow corner | at most 300 | slow | 0.04233 | nA | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | typical | 0 |  | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | slow | 0 |  | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | fast | 0 |  | met | extracted core |
@@ -139,41 +139,125 @@ From the landing check `bash .ci/run` on a clean clone of commit 9ff051c on 2026
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | typical | 5.895 | us | met | extracted core |
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | slow | 5.895 | us | met | extracted core |
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | fast | 5.895 | us | met | extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | typical | 33.77 | dB | met | model fitted on the extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | slow | 29.89 | dB | met | model fitted on the extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | fast | 33.3 | dB | met | model fitted on the extracted core |
-| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | typical | 18.68 | dB | met | model fitted on the extracted core |
-| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | slow | 20.33 | dB | met | model fitted on the extracted core |
-| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | fast | 18.72 | dB | met | model fitted on the extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=0 | -21.84 | % | missed | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=1 | -11.18 | % | missed | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=0 | -4.075 | % | missed | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=1 | -16.5 | % | missed | extracted core |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 1 | 0.3179 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 2 | 0.3221 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 3 | 0.305 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 4 | 0.3153 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 5 | 0.3068 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 6 | 0.3168 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 7 | 0.3153 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 8 | 0.3172 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 9 | 0.3253 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 10 | 0.3073 | us | met | schematic bias |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | typical | 30.94 | dB | met | model fitted on the extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | slow | 31.91 | dB | met | model fitted on the extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | fast | 28.5 | dB | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | typical | 20.01 | dB | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | slow | 19.4 | dB | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | fast | 21.28 | dB | met | model fitted on the extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=0 | -22.83 | % | missed | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=1 | -18.63 | % | missed | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=0 | 0.756 | % | missed | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=1 | -18.23 | % | missed | extracted core |
+| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | typical | 67.79 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | slow | 70.38 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | fast | 64.75 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 1 | 69.61 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 2 | 68.14 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 3 | 68.2 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 4 | 67.33 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 5 | 67.19 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 6 | 67.03 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 7 | 68.6 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 8 | 67.64 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 9 | 66.89 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 10 | 67.46 | deg | met | extracted core |
+| Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | typical | 0.9905 |  | met | schematic bias |
+| Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | slow | 0.9262 |  | met | schematic bias |
+| Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | fast | 1.031 |  | met | schematic bias |
+| Bias outputs after start-up from enable and from both supply ramps, highest ratio to the design value | at most 1.2 | typical | 1.001 |  | met | schematic bias |
+| Bias outputs after start-up from enable and from both supply ramps, highest ratio to the design value | at most 1.2 | slow | 0.9352 |  | met | schematic bias |
+| Bias outputs after start-up from enable and from both supply ramps, highest ratio to the design value | at most 1.2 | fast | 1.044 |  | met | schematic bias |
+| Bias outputs at the fast corner, lowest ratio to the design value | at least 0.9 | fast | 1.031 |  | met | schematic bias |
+| Bias outputs at the fast corner, highest ratio to the design value | at most 1.1 | fast | 1.044 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 1 | 0.9605 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 2 | 0.9654 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 3 | 0.9415 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 4 | 0.9331 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 5 | 0.9644 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 6 | 0.9274 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 7 | 0.9587 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 8 | 0.9585 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 9 | 0.9361 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 10 | 0.9435 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 1 | 1.05 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 2 | 1.068 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 3 | 1.064 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 4 | 1.05 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 5 | 1.028 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 6 | 1.037 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 7 | 1.012 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 8 | 1.037 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 9 | 1.017 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 10 | 1.016 |  | met | schematic bias |
+| Bias outputs at slow process and 1.08 V, 85 C, lowest ratio to the design value | at least 0.8 | slow temp=85 | 0.9241 |  | met | schematic bias |
+| Bias outputs at slow process and 1.08 V, 85 C, highest ratio to the design value | at most 1.2 | slow temp=85 | 0.9361 |  | met | schematic bias |
+| Bias outputs at fast process and 85 C, 1.08 V, lowest ratio to the design value | at least 0.8 | fast vdd=1.08 | 0.9924 |  | met | schematic bias |
+| Bias outputs at fast process and 85 C, 1.08 V, highest ratio to the design value | at most 1.2 | fast vdd=1.08 | 1.003 |  | met | schematic bias |
+| Bias CTAT loop through XMA and the follower XMB, phase margin by double injection at the gate of XMB | at least 60 | typical | 68.48 | deg | met | schematic bias |
+| Bias CTAT loop through XMA and the follower XMB, phase margin by double injection at the gate of XMB | at least 60 | slow | 67.34 | deg | met | schematic bias |
+| Bias CTAT loop through XMA and the follower XMB, phase margin by double injection at the gate of XMB | at least 60 | fast | 74.66 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 1 | 69.06 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 2 | 69.03 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 3 | 67.93 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 4 | 68.57 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 5 | 68.45 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 6 | 67.84 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 7 | 67.76 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 8 | 68.33 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 9 | 67.86 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 10 | 68.16 | deg | met | schematic bias |
+| Bias beta multiplier, largest positive loop gain over frequency by double injection at the gate of XMPA | at most -3 | typical | -6.572 | dB | met | schematic bias |
+| Bias beta multiplier, largest positive loop gain over frequency by double injection at the gate of XMPA | at most -3 | slow | -6.665 | dB | met | schematic bias |
+| Bias beta multiplier, largest positive loop gain over frequency by double injection at the gate of XMPA | at most -3 | fast | -6.443 | dB | met | schematic bias |
+| Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 1 | -6.637 | dB | met | schematic bias |
+| Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 2 | -6.336 | dB | met | schematic bias |
+| Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 3 | -6.762 | dB | met | schematic bias |
+| Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 4 | -6.365 | dB | met | schematic bias |
+| Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 5 | -6.469 | dB | met | schematic bias |
+| Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 6 | -6.593 | dB | met | schematic bias |
+| Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 7 | -6.088 | dB | met | schematic bias |
+| Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 8 | -6.544 | dB | met | schematic bias |
+| Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 9 | -6.488 | dB | met | schematic bias |
+| Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 10 | -6.568 | dB | met | schematic bias |
+| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | typical | 81.1 | uA | met | extracted core |
+| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | slow | 69.46 | uA | met | extracted core |
+| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | fast | 91.19 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 1 | 83.13 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 2 | 80.81 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 3 | 78.29 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 4 | 81.61 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 5 | 79.22 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 6 | 84.66 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 7 | 81.29 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 8 | 80.48 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 9 | 79.75 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 10 | 79.96 | uA | met | extracted core |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 1 | 0.3919 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 2 | 0.3788 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 3 | 0.3947 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 4 | 0.3935 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 5 | 0.3997 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 6 | 0.3924 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 7 | 0.386 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 8 | 0.3913 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 9 | 0.3745 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 10 | 0.3852 | us | met | schematic bias |
 | LNA, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | typical | 8.5 | um | met | drawn GDS |
 | LNA, least space beside a wide metal line less the rule there | at least 0 | typical | 0.36 | um | met | drawn GDS |
 | Sampler, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | typical | 3.74 | um | met | drawn GDS |
 | Sampler, least space beside a wide metal line less the rule there | at least 0 | typical | 99 | um | met | drawn GDS |
 | Hold buffer, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | typical | 0 | um | met | drawn GDS |
 | Hold buffer, least space beside a wide metal line less the rule there | at least 0 | typical | 99 | um | met | drawn GDS |
-| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, 5 uA into IB_LNA | at most -7 | typical | -17.97 | dB | met | extracted lna |
-| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, 5 uA into IB_LNA | at most -7 | slow | -14.78 | dB | met | extracted lna |
-| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, 5 uA into IB_LNA | at most -7 | fast | -20.53 | dB | met | extracted lna |
-| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture | at most 5 | typical | 1.814 | mV | met | extracted sampler |
-| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture | at most 5 | slow | 1.811 | mV | met | extracted sampler |
-| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture | at most 5 | fast | 2.757 | mV | met | extracted sampler |
-| Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, 2 uA into IB_BUF | at least -1 | typical | -0.2058 | dB | met | extracted holdbuf |
-| Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, 2 uA into IB_BUF | at least -1 | slow | -0.1962 | dB | met | extracted holdbuf |
-| Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, 2 uA into IB_BUF | at least -1 | fast | -0.2326 | dB | met | extracted holdbuf |
+| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | typical | -17.81 | dB | met | extracted lna |
+| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | slow | -16.37 | dB | met | extracted lna |
+| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | fast | -15.83 | dB | met | extracted lna |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | typical | 1.755 | mV | met | extracted sampler |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | slow | 1.685 | mV | met | extracted sampler |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | fast | 2.395 | mV | met | extracted sampler |
+| Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, IB_BUF from the bias cell | at least -1 | typical | -0.2059 | dB | met | extracted holdbuf |
+| Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, IB_BUF from the bias cell | at least -1 | slow | -0.1989 | dB | met | extracted holdbuf |
+| Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, IB_BUF from the bias cell | at least -1 | fast | -0.2296 | dB | met | extracted holdbuf |
 
 <!-- end of results table -->
 
@@ -213,16 +297,20 @@ The layouts of the drawn core:
 
 ## Input range, power-down and offset
 
-- Input range: the gain falls 0.2 dB at -40 dBm at typical and 1.7 dB at -35 dBm (conv runs of the datasheet). The crossing runs, before the conv deck moved to trapezoidal integration, found 1.6 dB at -40 dBm at fast, so the 1 dB point at fast lies between -50 and -40 dBm. Above about -35 dBm the hold is lost.
-- Power-down current: 48.4 nA at fast, 1.32 V and 85 C, under the 300 nA limit (pd bench). The clock may keep running in power-down.
+- Input range: the gain falls 0.2 dB at -40 dBm at typical and 1.7 dB at -35 dBm (conv runs of the datasheet on the first release, not run again on the second). The crossing runs of the first release, before the conv deck moved to trapezoidal integration, found 1.6 dB at -40 dBm at fast, so the 1 dB point at fast lay between -50 and -40 dBm. Above about -35 dBm the hold is lost.
+- Power-down current: 46.7 nA at fast, 1.32 V and 85 C, under the 300 nA limit, and 0.042 nA at slow (pd bench, landing check). The clock may keep running in power-down.
 - PD at power-up: PD must be high until both supplies are valid, because the sequencer has no power-on reset.
-- IF DC level, untrimmed: about 440 mV at typical, 466 mV at slow and 394 mV at fast, with a sigma of 4.6 mV over mismatch at typical (conv). A host should take the IF AC-coupled or subtract a measured DC.
+- IF DC level, untrimmed: 440 mV at typical, 500 mV at slow and 363 mV at fast, with a sigma of 4.0 mV over mismatch at typical (conv, landing check). A host should take the IF AC-coupled or subtract a measured DC.
 
 ## Not met and not run
 
-- Hold-drive power at slow and fast, a row of our own beside the specification's typical one, is missed: -21.8% at slow with APSEL = 0 against the 20% limit. Three recorded attempts did not meet it in a form that could be kept; doc/attempts/ and the design notes give them. The cause is the bias current's spread over the corners, which stretches the aperture into the band of 0.65 to 1.3 ns where the measured power runs 18 to 23% under the closed form.
-- The noise figure's stretch target of 16 dB is missed: 18.1 dB at typical and 19.6 dB at slow, estimated.
+- Hold-drive power at slow and fast, a row of our own beside the specification's typical one, is missed: -22.8% at slow with APSEL = 0 against the 20% limit (landing check). Three recorded attempts on the first release did not meet it in a form that could be kept; doc/attempts/ and the design notes give them. The bias now holds, but the starved delay chain still stretches the apertures at slow (0.745 and 1.430 ns against 0.499 and 1.051 ns at typical) into the band of 0.65 to 1.3 ns where the measured power runs 18 to 23% under the closed form.
+- The apertures move from 0.381 ns at fast to 0.745 ns at slow for APSEL = 0, and from 0.895 to 1.430 ns for APSEL = 1 (aperture generator runs on the bias cell). They have no row of their own yet.
+- The noise figure's stretch target of 16 dB is missed: 19.4 dB at typical, 18.7 dB at slow and 20.7 dB at fast, estimated (landing check). The LNA's self-bias loop now has R2 at 10 kOhm, which loads GP and costs about 1.4 dB of tank gain; the noise figure rose about 0.6 dB at typical with it.
+- The OOK sensitivity's stretch target of -98 dBm, met at -98.2 dBm on the first release, is missed at -96.8 dBm on the second (model, landing check), for the same loss of tank gain.
+- The pd deck runs through at slow and fast, the rows' corners, and stops on a clock edge at typical (design notes).
 - The aborted-wake bench passes only with a tightened absolute tolerance. With a hold capacitor of 80 fF the same deck stopped with a time step too small, so the case is a known numerical weakness of the bench.
 - The chip and idd decks integrate by Gear with the step control of a long run, which reads the conversion gain up to about 1 dB low against the conv deck.
-- The noise figure's seeded transient check ran once, at typical, outside CI. It agrees with the folded part of the estimate within 0.16 dB, and it cannot check kT/C_H or the buffer's share, because the devices are silent in transient.
+- `make crossings` has not run on the second release. Its new benches (the two loop benches and the start-up bench) ran at the four crossings, and the design notes give those figures.
+- The curves above, and the noise figure's seeded transient check, come from the first release. The check ran once, at typical, outside CI. It agrees with the folded part of the estimate within 0.16 dB, and it cannot check kT/C_H or the buffer's share, because the devices are silent in transient.
 - A differential sampler and a 2.4 GHz variant are not part of this release.
