@@ -67,7 +67,7 @@ Every row of the specification at every corner, with the netlists behind it. "Ex
 
 <!-- results table: written by scripts/datasheet_table.py -->
 
-From the landing check `bash .ci/run` on a clean clone of commit a0d50b6 on 2026-12-25 (signoff 1.6c).
+From the landing check `bash .ci/run` on a clean clone of commit a0d50b6 on 2026-12-25 (signoff 1.6c), whose figures equal those of the check on f7df513.
 
 | Row | Limit | Corner | Value | Unit | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -311,6 +311,6 @@ The layouts of the drawn core:
 - The pd deck runs through at slow and fast, the rows' corners, and stops on a clock edge at typical (design notes).
 - The aborted-wake bench passes only with a tightened absolute tolerance. With a hold capacitor of 80 fF the same deck stopped with a time step too small, so the case is a known numerical weakness of the bench.
 - The chip and idd decks integrate by Gear with the step control of a long run, which reads the conversion gain up to about 1 dB low against the conv deck.
-- `make crossings` has not run on the second release. Its new benches (the two loop benches and the start-up bench) ran at the four crossings, and the design notes give those figures.
+- `make crossings` has not run on the second release. Its new benches (the two loop benches and the start-up bench) and nf ran at the four crossings with `signoff sim`, and the design notes give those figures; the noise figure is at most 21.3 dB there (fast at 1.08 V).
 - The curves above, and the noise figure's seeded transient check, come from the first release. The check ran once, at typical, outside CI. It agrees with the folded part of the estimate within 0.16 dB, and it cannot check kT/C_H or the buffer's share, because the devices are silent in transient.
 - A differential sampler and a 2.4 GHz variant are not part of this release.
