@@ -232,9 +232,10 @@ come from that review.
      - Not mended yet. The aperture follows the bias current, which runs from 0.52 to 1.48
        times typical over the corners; the mend is a bias whose current holds. The specification
        holds the row at typical, where it is met; our own row at slow and fast stands in
-       signoff/pending as out of reach after three attempts: C_H of 80 fF (met, but the
-       aborted-wake deck then stalled, so taken back), and two shorter aperture pairs (-20.6% and
-       -22.9% at slow with APSEL = 1; design notes).
+       signoff/pending; it was marked out of reach after three attempts: C_H of 80 fF (met, but
+       the aborted-wake deck then stalled, so taken back), and two shorter aperture pairs (-20.6%
+       and -22.9% at slow with APSEL = 1; design notes). The second release takes the mark off,
+       because that analysis covered only the pairs tried.
      - hold_drive_power_corners; `make crossings` (doc/crossings.md)
 
 Review of the drawn core and of the plan for the second release

@@ -85,7 +85,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 
 <!-- end of results summary -->
 
-Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit a0d50b6 on 2026-12-25, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py. The check on commit f7df513 gave the same figures, in 43 minutes of wall time and 316 CPU minutes, with four short nf runs sharing the machine in its first 5 minutes. The status column drops signoff's words "on the schematic", which its models kind prints for every simulated row whatever netlist it used. The last lines of the four signoff runs were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler, and the four planted faults of bobtrak and the layout fault of lna were caught. The one missed row that gates, the hold-drive power at slow and fast (-22.8% at slow with APSEL = 0), is a row of our own beside the specification's typical one; it stands in signoff/pending as out of reach, with its three attempts in doc/attempts/, and the apertures' stretch at slow that keeps it open is in the datasheet. Two stretch rows, which gate nothing, are missed: the noise figure (20.7 dB at fast against 16 dB) and the OOK sensitivity (-96.8 dBm against -98 dBm, met at -98.2 dBm on the first release before R2 of the LNA's loop fell to 10 kOhm). The run took 44 minutes of wall time and 326 CPU minutes on 8 cores, with three short `signoff sim` and ngspice runs sharing the machine in its first 25 minutes, against the 30 minutes and 120 CPU minutes that CI aims at. The chip deck at three corners sets most of it, and the faults took 6 minutes after the benches.
+Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit a0d50b6 on 2026-12-25, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py. The check on commit f7df513 gave the same figures, in 43 minutes of wall time and 316 CPU minutes, with four short nf runs sharing the machine in its first 5 minutes. The status column drops signoff's words "on the schematic", which its models kind prints for every simulated row whatever netlist it used. The last lines of the four signoff runs were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler, and the four planted faults of bobtrak and the layout fault of lna were caught. The one missed row that gates, the hold-drive power at slow and fast (-22.8% at slow with APSEL = 0), is a row of our own beside the specification's typical one; it stands in signoff/pending with its first three attempts in doc/attempts/, no longer marked out of reach because that analysis covered only the pairs tried, and the apertures' stretch at slow that keeps it open is in the datasheet. Two stretch rows, which gate nothing, are missed: the noise figure (20.7 dB at fast against 16 dB) and the OOK sensitivity (-96.8 dBm against -98 dBm, met at -98.2 dBm on the first release before R2 of the LNA's loop fell to 10 kOhm). The run took 44 minutes of wall time and 326 CPU minutes on 8 cores, with three short `signoff sim` and ngspice runs sharing the machine in its first 25 minutes, against the 30 minutes and 120 CPU minutes that CI aims at. The chip deck at three corners sets most of it, and the faults took 6 minutes after the benches.
 
 ## Layout
 

@@ -93,7 +93,7 @@ The noise figure estimate's folded term was checked in transient at typical on t
 The crossing runs are in doc/crossings.md, made by `make crossings` on the drawn core (commit b20311f, before the hold buffer's gate filter; the pd cases again on f02b046 after the power-down deck was mended). Every block works at every crossing, and every row that the crossings reach is met except the hold-drive power.
 
 - The hold-drive power is held at typical by the specification. Away from typical, apertures of 0.7 to 1.3 ns read 18 to 22% under the closed form: -21.8% at slow with the short setting, whose aperture stretches to 1.14 ns on the bias's low current there, -21.9% at slow and 85 C, -21.5% at fast and 1.08 V and at ff with wcs passives. We keep it as a row of our own at slow and fast (hold_drive_power_corners) in signoff/pending. The cause is the bias current's spread over corners (0.52 to 1.48 times typical), which also sets the aperture; it is not mended yet. We made one attempt. The switch drags the tank toward the held value by C_H/(C_H + C_tank) while it tracks, and a schematic trial at 75 fF moved every case up by 5 to 7 points. With C_H at 80 fF (commit 8273584) hdp on the extracted core gave +8.1% and -14.9% at typical, -17.9% and -8.6% at slow and -3.0% and -13.3% at fast, and the long aperture -18.4% at slow and 85 C, -18.3% at fast and 1.08 V and -18.6% at ff with wcs passives, for 0.43 dB more noise figure (19.99 dB at slow) and a held error of up to 4.4 mV in the sampler's own row (limit 5 mV). Its landing check stopped wake_abort at typical with 'timestep too small' at node clk at 3.96125 us, the stall that the deck's tolerance had cleared at 100 fF, so the change was taken back and the row stays in signoff/pending.
-- Two more attempts changed only the aperture generator, which stays schematic, and ran hdp at the three corners on a copy of the project. Halving both apertures (starving mirrors twice as wide, long-aperture capacitor 8.6 fF) gave 0.24 and 0.61 ns at typical with +1.5% and -3.9%, +6.9% and -20.6% at slow (0.48 and 1.18 ns) and -5.1% and +0.6% at fast. A shorter long aperture on top of that (1.7 fF) moved slow's to 0.78 ns and -22.9%. Measured over every run so far, apertures under about 0.62 ns and over 2 ns read within 11% of the closed form, and those from 0.65 to 1.3 ns read 18 to 23% under it, whatever the corner. The bias spreads the aperture 2.8 times from fast to slow, so no pair of apertures keeps all four cases out of that band, and neither attempt was kept. The row stands out of reach with its three attempts in signoff/bobtrak.toml.
+- Two more attempts changed only the aperture generator, which stays schematic, and ran hdp at the three corners on a copy of the project. Halving both apertures (starving mirrors twice as wide, long-aperture capacitor 8.6 fF) gave 0.24 and 0.61 ns at typical with +1.5% and -3.9%, +6.9% and -20.6% at slow (0.48 and 1.18 ns) and -5.1% and +0.6% at fast. A shorter long aperture on top of that (1.7 fF) moved slow's to 0.78 ns and -22.9%. Measured over every run so far, apertures under about 0.62 ns and over 2 ns read within 11% of the closed form, and those from 0.65 to 1.3 ns read 18 to 23% under it, whatever the corner. The bias spreads the aperture 2.8 times from fast to slow, so no pair of apertures keeps all four cases out of that band, and neither attempt was kept. The row stood out of reach with these three attempts. The second release takes the mark off, because this analysis covers only the pairs tried: a pair outside 0.62 to 2.0 ns at every corner, or C_H of 80 fF with the aborted-wake deck mended, was not ruled out.
 - The second release (the held bias, the LNA loop's repair and the aperture generator's copies) has not had `make crossings` run on it. Its new benches ran at the four crossings with `signoff sim`: the LNA loop's phase margin is 67.0, 67.6, 71.3 and 62.8 degrees at slow and 85 C, fast and 1.08 V, ss with bcs passives and ff with wcs passives, and the bias's CTAT loop 73.1, 75.5, 63.9 and 78.4 degrees. The start-up bench's outputs run 0.92 to 0.94, 0.99 to 1.00, 1.15 to 1.17 and 0.81 to 0.82 times typical at the same four, inside the 0.8 to 1.2 of the bias rows, with the passives' spread (the rppd's) as nearly the whole of the last two. nf at the same four crossings, on the files of commit f7df513, gives 20.62, 21.26, 19.40 and 19.99 dB against the 22 dB limit; fast at 1.08 V is the thinnest, where the tank's gain falls to 23.4 dB and kT/C_H is the largest share. The source's noise there is still taken at the circuit's temperature.
 - Input range: the gain falls 0.22 dB at -40 dBm at typical and 1.6 dB at fast, and the hold is lost at -30 dBm (8.0 dB at typical, -3.0 dB at fast), because negative tank swings open the switch's NMOS in hold. The 1 dB point at fast lies between -50 and -40 dBm.
 - Mismatch at typical over 10 samples: bias start-up 0.305 to 0.325 us; the short aperture 0.47 to 0.65 ns with hold-drive power errors of -11.4 to +7.3%, the long aperture 1.01 to 1.42 ns with -18.6 to -17.4%.
