@@ -35,7 +35,10 @@ CLOAD IFOUT 0 1p
 .control
 set num_threads=1
 save v(tank) v(xfe.xcore.hold) v(xfe.xcore.ap)
-tran 10p 4.125u 1u 20p
+* The edges of each aperture set their own fine steps. Between apertures a 50 ps limit holds the
+* carrier to 46 points a cycle, and moved the typical figures by +0.34 and +0.14 points against 20 ps
+* for 42% of the time.
+tran 10p 4.125u 1u 50p
 let hold = v(xfe.xcore.hold)
 let ap = v(xfe.xcore.ap)
 let tank = v(tank)
