@@ -40,25 +40,31 @@ CLOAD IFOUT 0 1p
 .control
 set num_threads=1
 save v(port) v(ifout) v(tank) @vdda[i] @vddlna[i] v(xfe.xlna.gn) v(xfe.ib_lna)
-tran 25p 4.125u 1u 50p
+tran 25p 2.5625u 1u 50p
 
-* whole record, 25 samples = 6 IF cycles = 1356 carrier cycles
+* record of 3 IF cycles = 12.5 samples = 678 carrier cycles
+* The record holds no whole number of clock periods, so a Hann window keeps the clock's components
+* out of the IF and DC bins.
 linearize v(port) v(ifout) @vdda[i] @vddlna[i] v(xfe.xlna.gn) v(xfe.ib_lna)
 let tr = time - 1u
 let pi2 = 2*3.14159265358979
-let if_re = mean(v(ifout)*cos(pi2*1.92e6*tr))
-let if_im = mean(v(ifout)*sin(pi2*1.92e6*tr))
-let rf_re = mean(v(port)*cos(pi2*433.92e6*tr))
-let rf_im = mean(v(port)*sin(pi2*433.92e6*tr))
+let window = 1 - cos(pi2*tr/1.5625e-6)
+let weight = mean(window)
+let if_re = mean(v(ifout)*window*cos(pi2*1.92e6*tr))/weight
+let if_im = mean(v(ifout)*window*sin(pi2*1.92e6*tr))/weight
+let rf_re = mean(v(port)*window*cos(pi2*433.92e6*tr))/weight
+let rf_im = mean(v(port)*window*sin(pi2*433.92e6*tr))/weight
 let if_amp = 2*sqrt(if_re^2 + if_im^2)
 let rf_amp = 2*sqrt(rf_re^2 + rf_im^2)
 let gain_db = 20*log10(if_amp/rf_amp)
-let if_dc_mv = mean(v(ifout))*1e3
+let if_dc_mv = mean(v(ifout)*window)/weight*1e3
 let port_dbm = 10*log10(rf_amp^2/100*1e3)
 
-* lna bias and analog supply over the record
-let lna_ua = -mean(@vddlna[i])*1e6
-let idda_ua = lna_ua - mean(@vdda[i])*1e6
+* lna bias and analog supply over the first 12 clock periods
+let sel = tr lt 1.5e-6
+let share = mean(sel)
+let lna_ua = -mean(@vddlna[i]*sel)/share*1e6
+let idda_ua = lna_ua - mean(@vdda[i]*sel)/share*1e6
 let gate_to_diode_mv = mean(v(xfe.xlna.gn) - v(xfe.ib_lna))*1e3
 echo "gain_db = $&gain_db"
 echo "if_dc_mv = $&if_dc_mv"
