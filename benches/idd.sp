@@ -10,9 +10,11 @@ Supply current while receiving, after a wake by the sequencer
 .include board.spice
 .param fin=433.92e6
 
-* The carrier starts after READY, so the time step stays long through the wake. The
-* truncation-error tolerance is the chip deck's, for the same carrier.
-.option trtol=0.25
+* The carrier starts after READY, so the time step stays long through the wake. The supply current
+* needs no accurate tank, so this deck integrates by the trapezoidal rule at the default
+* truncation-error tolerance. At the three corners it read within 0.14 uA of gear at trtol = 0.25,
+* in under a third of the time.
+.option method=trap
 
 * Over microseconds of clocked logic a relative tolerance of 1e-4 costs about three times the
 * time steps of ngspice's default, so this deck goes back to 1e-3.
