@@ -10,10 +10,12 @@ Whole circuit from power-down to READY, then a -60 dBm tone at 433.92 MHz
 .include board.spice
 .param fin=433.92e6
 
-* The carrier starts after READY, so the time step stays long through the wake, and a tight
-* truncation-error tolerance sets the step once the carrier runs. Run with this step control, the
-* conv deck lost 3.8 dB of gain to gear's damping of the tank at trtol=1, and 0.06 dB at 0.25.
-.option trtol=0.25
+* The carrier starts after READY, so the time step stays long through the wake, and the
+* truncation-error tolerance sets the step once the carrier runs. Gear at trtol = 1 damped the tank
+* by 3.8 dB of gain in the conv deck, and gear at trtol = 0.25 held the whole wake to fine steps.
+* The trapezoidal rule does not damp the tank. At trtol = 1 its phase error leaves the gain 0.44 dB
+* under the same rule at trtol = 0.25 and 0.08 dB over gear at 0.25 (typical), in half the time.
+.option method=trap trtol=1
 
 * Over microseconds of clocked logic a relative tolerance of 1e-4 costs about three times the
 * time steps of ngspice's default, so this deck goes back to 1e-3.
@@ -47,31 +49,32 @@ CLOAD IFOUT 0 1p
 .control
 set num_threads=1
 save v(vddd) v(ready) v(port) v(ifout) @vdda[i] @vddd[i]
-tran 10p 10u 6u 2n
+tran 10p 8.4u 6u 2n
 let half = mean(v(vddd))/2
 meas tran t_ready when v(ready)=$&half rise=1
 let t_start = t_ready + 0.25e-6
-let t_stop = t_start + 3.125e-6
+let t_stop = t_start + 1.5625e-6
 let t_ready_us = t_ready*1e6
 echo "t_ready_abs_us = $&t_ready_us"
 
-* record of 3.125 us from 0.25 us after READY
+* record of 3 IF cycles from 0.25 us after READY, in a Hann window as in the conv deck
 linearize v(port) v(ifout) @vdda[i] @vddd[i]
 let t_start = tran1.t_start
 let t_stop = tran1.t_stop
-let sel = (time ge t_start) & (time lt t_stop)
-let points = mean(sel)*length(sel)
+let sel = (time ge t_start) & (time le t_stop)
 let tr = time - t_start
 let pi2 = 2*3.14159265358979
-let if_re = mean(v(ifout)*cos(pi2*1.92e6*tr)*sel)*length(sel)/points
-let if_im = mean(v(ifout)*sin(pi2*1.92e6*tr)*sel)*length(sel)/points
-let rf_re = mean(v(port)*cos(pi2*433.92e6*tr)*sel)*length(sel)/points
-let rf_im = mean(v(port)*sin(pi2*433.92e6*tr)*sel)*length(sel)/points
+let window = sel*(1 - cos(pi2*tr/1.5625e-6))
+let weight = mean(window)
+let if_re = mean(v(ifout)*window*cos(pi2*1.92e6*tr))/weight
+let if_im = mean(v(ifout)*window*sin(pi2*1.92e6*tr))/weight
+let rf_re = mean(v(port)*window*cos(pi2*433.92e6*tr))/weight
+let rf_im = mean(v(port)*window*sin(pi2*433.92e6*tr))/weight
 let if_amp = 2*sqrt(if_re^2 + if_im^2)
 let rf_amp = 2*sqrt(rf_re^2 + rf_im^2)
 let gain_db = 20*log10(if_amp/rf_amp)
-let if_dc_mv = mean(v(ifout)*sel)*length(sel)/points*1e3
-let record_us = points*10e-12*1e6
+let if_dc_mv = mean(v(ifout)*window)/weight*1e3
+let record_us = (vecmax(time*sel) - t_start)*1e6
 
 * supplies while receiving, first eight clock periods of the record
 let sel8 = (time ge t_start) & (time lt t_start + 1e-6)
@@ -79,8 +82,12 @@ let points8 = mean(sel8)*length(sel8)
 let idda_ua = -mean(@vdda[i]*sel8)*length(sel8)/points8*1e6
 let iddd_ua = -mean(@vddd[i]*sel8)*length(sel8)/points8*1e6
 let idd_ua = idda_ua + iddd_ua
-echo "gain_db = $&gain_db"
-echo "if_dc_mv = $&if_dc_mv"
+
+* a record cut short by the end of the run gives no gain
+if record_us gt 1.56
+  echo "gain_db = $&gain_db"
+  echo "if_dc_mv = $&if_dc_mv"
+end
 echo "record_us = $&record_us"
 echo "idd_ua = $&idd_ua"
 echo "idda_ua = $&idda_ua"
