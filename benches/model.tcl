@@ -90,7 +90,9 @@ set env(PDK) ihp-sg13g2
 file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $run_dir .spiceinit]
 
 # TRANSISTORS
-if {[lindex $argv 0] ne "ook"} {
+# The OOK search receives with the short aperture alone, so it fits neither conv nor the long one.
+set ook [expr {[lindex $argv 0] eq "ook"}]
+if {!$ook} {
     set conv_job [start conv.sp conv {}]
 }
 
@@ -102,12 +104,13 @@ set tank [finish [start model_tank.sp tank {}] {
 
 # SAMPLER AND APERTURE GENERATOR
 # The first four held samples recover from a 100 mV offset with no carrier, which gives the
-# retention rho and the pedestal. The 25 samples of the last 3.125 us then give the complex gain
-# g of v[n] = rho v[n-1] + (1 - rho) (Re{g V_TANK e^(j w t_n)} + pedestal), against the tank's phasor.
+# retention rho and the pedestal. The last 13 samples then give the complex gain g of
+# v[n] = rho v[n-1] + (1 - rho) (Re{g V_TANK e^(j w t_n)} + pedestal), against the tank's phasor, by
+# a least-squares fit of the carrier's phase at each sample and an offset.
 set source_amplitude [expr {2*sqrt(0.1*pow(10, -60/10.0))}]
 set carrier_gain [expr {hypot([dict get $tank gain_re], [dict get $tank gain_im])}]
 set held_names {hold_initial tank_re tank_im}
-for {set n 0} {$n < 33} {incr n} { lappend held_names held_$n }
+for {set n 0} {$n < 21} {incr n} { lappend held_names held_$n }
 
 proc start_sampler {apsel} {
     global tank source_amplitude carrier_gain
@@ -116,11 +119,54 @@ proc start_sampler {apsel} {
         tank_amplitude [expr {$carrier_gain*$source_amplitude}] apsel $apsel]]
 }
 
+# Least-squares fit of a cos(angle) + b sin(angle) + c to the values; returns a and b.
+proc fit_tone {angles values} {
+    foreach name {cc cs c ss s one vc vs v} { set sum($name) 0.0 }
+    foreach angle $angles value $values {
+        set cosine [expr {cos($angle)}]
+        set sine [expr {sin($angle)}]
+        set sum(cc) [expr {$sum(cc) + $cosine*$cosine}]
+        set sum(cs) [expr {$sum(cs) + $cosine*$sine}]
+        set sum(c) [expr {$sum(c) + $cosine}]
+        set sum(ss) [expr {$sum(ss) + $sine*$sine}]
+        set sum(s) [expr {$sum(s) + $sine}]
+        set sum(one) [expr {$sum(one) + 1.0}]
+        set sum(vc) [expr {$sum(vc) + $value*$cosine}]
+        set sum(vs) [expr {$sum(vs) + $value*$sine}]
+        set sum(v) [expr {$sum(v) + $value}]
+    }
+
+    # normal equations, by Cramer's rule
+    set matrix [list [list $sum(cc) $sum(cs) $sum(c)] [list $sum(cs) $sum(ss) $sum(s)] [list $sum(c) $sum(s) $sum(one)]]
+    set right [list $sum(vc) $sum(vs) $sum(v)]
+    set determinant [determinant3 $matrix]
+    if {abs($determinant) < 1e-12*$sum(one)**3} {
+        fail "the samples' carrier phases do not determine a tone"
+    }
+    set result {}
+    foreach column {0 1} {
+        set replaced {}
+        foreach row $matrix entry $right {
+            lappend replaced [lreplace $row $column $column $entry]
+        }
+        lappend result [expr {[determinant3 $replaced]/$determinant}]
+    }
+    return $result
+}
+
+proc determinant3 {matrix} {
+    lassign $matrix first second third
+    lassign $first a b c
+    lassign $second d e f
+    lassign $third g h i
+    return [expr {$a*($e*$i - $f*$h) - $b*($d*$i - $f*$g) + $c*($d*$h - $e*$g)}]
+}
+
 proc fit_sampler {job apsel} {
     global held_names pi fin
     set run [finish $job $held_names]
     set initial [dict get $run hold_initial]
-    for {set n 0} {$n < 33} {incr n} { set held($n) [dict get $run held_$n] }
+    for {set n 0} {$n < 21} {incr n} { set held($n) [dict get $run held_$n] }
 
     set first_step [expr {$held(0) - $initial}]
     if {abs($first_step) < 0.02} {
@@ -129,17 +175,15 @@ proc fit_sampler {job apsel} {
     set retention [expr {($held(1) - $held(0))/$first_step}]
     set pedestal [expr {$initial + $first_step/(1 - $retention)}]
 
-    set sum_re 0.0
-    set sum_im 0.0
-    for {set n 8} {$n < 33} {incr n} {
-        set drive [expr {($held($n) - $retention*$held([expr {$n - 1}]))/(1 - $retention) - $pedestal}]
+    set angles {}
+    set drives {}
+    for {set n 8} {$n < 21} {incr n} {
+        lappend drives [expr {($held($n) - $retention*$held([expr {$n - 1}]))/(1 - $retention) - $pedestal}]
         set turns [expr {$fin*(20.1e-9 + $n*125e-9)}]
-        set angle [expr {2*$pi*($turns - floor($turns))}]
-        set sum_re [expr {$sum_re + $drive*cos($angle)}]
-        set sum_im [expr {$sum_im - $drive*sin($angle)}]
+        lappend angles [expr {2*$pi*($turns - floor($turns))}]
     }
-    set held_re [expr {2*$sum_re/25}]
-    set held_im [expr {2*$sum_im/25}]
+    lassign [fit_tone $angles $drives] held_re sine_part
+    set held_im [expr {-$sine_part}]
     set tank_re [dict get $run tank_re]
     set tank_im [dict get $run tank_im]
     set tank_power [expr {$tank_re**2 + $tank_im**2}]
@@ -156,9 +200,10 @@ proc fit_sampler {job apsel} {
 }
 
 set short_job [start_sampler 0]
-set long_job [start_sampler 1]
+if {!$ook} {
+    set long_job [start_sampler 1]
+}
 set short [fit_sampler $short_job 0]
-set long [fit_sampler $long_job 1]
 
 # HOLD BUFFER
 set buffer [finish [start model_buffer.sp buffer [list hold_level [dict get $short pedestal]]] \
@@ -194,13 +239,17 @@ set parameters [list \
     APERTURE_END_NS [dict get $short end_ns] \
     RETENTION [dict get $short retention] \
     PEDESTAL_V [dict get $short pedestal] \
-    SAMPLE_GAIN_LONG [dict get $long gain] \
-    APERTURE_END_LONG_NS [dict get $long end_ns] \
-    RETENTION_LONG [dict get $long retention] \
-    PEDESTAL_LONG_V [dict get $long pedestal] \
     BUFFER_GAIN $buffer_gain \
     BUFFER_OFFSET_V $buffer_offset \
     NOISE_RMS_V $noise_rms]
+if {!$ook} {
+    set long [fit_sampler $long_job 1]
+    lappend parameters \
+        SAMPLE_GAIN_LONG [dict get $long gain] \
+        APERTURE_END_LONG_NS [dict get $long end_ns] \
+        RETENTION_LONG [dict get $long retention] \
+        PEDESTAL_LONG_V [dict get $long pedestal]
+}
 set overrides {}
 foreach {name value} $parameters {
     lappend overrides ".$name\([format %.6g $value]\)"
@@ -238,7 +287,7 @@ proc read_figures {log names} {
     return $figures
 }
 
-if {[lindex $argv 0] eq "ook"} {
+if {$ook} {
     source [file join $root benches ook.tcl]
     exit 0
 }
