@@ -45,17 +45,20 @@ XM28 SELECTB APSEL VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 XM29 SELECTB APSEL VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; static, minimum
 XM30 LONG APSEL DELAY1 VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; low resistance against 4 fF
 XM31 LONG SELECTB DELAY1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; PMOS half of the gate, so LONG charges to VDDA
-XC1 LONG VSSA cap_cmim w=1.77u l=1.77u  ; 4.7 fF, adds about 0.55 ns at typical
+XM31K LONG APSEL VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum keeper, holds LONG at DELAY1's idle level while APSEL is low, where only leakage set it
+XC1 LONG VSSA cap_cmim w=1.74u l=1.74u  ; 4.6 fF, adds about 0.55 ns at typical, trimmed from 1.77 um for the junction of XM31K
 
 * pulse
 * The NOR copy of the pulse starts one inverter earlier and ends one later than the NAND, so APB
 * encloses AP by 30 to 100 ps and the dummy on HOLD takes its charge after the switch has turned off.
 XM32 DELAYD DELAYB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; small load on the slow DELAYB
 XM33 DELAYD DELAYB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
-XM34 PULSEB CLKG VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; drives 3 fF of driver gate
+XM34 PULSE_UP CLKG VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; drives 3 fF of driver gate
+XM34E PULSEB ENB PULSE_UP VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; cuts XM34 in power-down, next to the output so that PULSE_UP stays at VDDA
 XM35 PULSEB DELAYB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; ends the pulse, same as XM34
 XM36 PULSEB CLKG NAND_MID VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; CLKG arrives last, so it sits next to the output
 XM37 NAND_MID DELAYB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; stack of two, as XM36
+XM37K PULSEB ENB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, holds AP high in power-down, so the switch ties HOLD to the grounded tank
 XM38 PULSE CLKGB NOR_MID VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; PMOS stack of two at twice the NAND width
 XM39 NOR_MID DELAYD VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as XM38
 XM40 PULSE CLKGB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; parallel, small
