@@ -17,6 +17,8 @@ proc fail {message} {
     exit 1
 }
 
+source [file join $root measure tone_fit.tcl]
+
 # DECKS
 # A bench deck's own copies of the cells give way to the netlist that signoff made for this corner,
 # its other includes are made absolute, and the fitted values follow its own .param defaults.
@@ -119,49 +121,6 @@ proc start_sampler {apsel} {
         tank_amplitude [expr {$carrier_gain*$source_amplitude}] apsel $apsel]]
 }
 
-# Least-squares fit of a cos(angle) + b sin(angle) + c to the values; returns a and b.
-proc fit_tone {angles values} {
-    foreach name {cc cs c ss s one vc vs v} { set sum($name) 0.0 }
-    foreach angle $angles value $values {
-        set cosine [expr {cos($angle)}]
-        set sine [expr {sin($angle)}]
-        set sum(cc) [expr {$sum(cc) + $cosine*$cosine}]
-        set sum(cs) [expr {$sum(cs) + $cosine*$sine}]
-        set sum(c) [expr {$sum(c) + $cosine}]
-        set sum(ss) [expr {$sum(ss) + $sine*$sine}]
-        set sum(s) [expr {$sum(s) + $sine}]
-        set sum(one) [expr {$sum(one) + 1.0}]
-        set sum(vc) [expr {$sum(vc) + $value*$cosine}]
-        set sum(vs) [expr {$sum(vs) + $value*$sine}]
-        set sum(v) [expr {$sum(v) + $value}]
-    }
-
-    # normal equations, by Cramer's rule
-    set matrix [list [list $sum(cc) $sum(cs) $sum(c)] [list $sum(cs) $sum(ss) $sum(s)] [list $sum(c) $sum(s) $sum(one)]]
-    set right [list $sum(vc) $sum(vs) $sum(v)]
-    set determinant [determinant3 $matrix]
-    if {abs($determinant) < 1e-12*$sum(one)**3} {
-        fail "the samples' carrier phases do not determine a tone"
-    }
-    set result {}
-    foreach column {0 1} {
-        set replaced {}
-        foreach row $matrix entry $right {
-            lappend replaced [lreplace $row $column $column $entry]
-        }
-        lappend result [expr {[determinant3 $replaced]/$determinant}]
-    }
-    return $result
-}
-
-proc determinant3 {matrix} {
-    lassign $matrix first second third
-    lassign $first a b c
-    lassign $second d e f
-    lassign $third g h i
-    return [expr {$a*($e*$i - $f*$h) - $b*($d*$i - $f*$g) + $c*($d*$h - $e*$g)}]
-}
-
 proc fit_sampler {job apsel} {
     global held_names pi fin
     set run [finish $job $held_names]
@@ -182,7 +141,10 @@ proc fit_sampler {job apsel} {
         set turns [expr {$fin*(20.1e-9 + $n*125e-9)}]
         lappend angles [expr {2*$pi*($turns - floor($turns))}]
     }
-    lassign [fit_tone $angles $drives] held_re sine_part
+    if {[catch {tone_fit::fit $angles $drives} fitted]} {
+        fail "sampler, APSEL=$apsel: $fitted"
+    }
+    lassign $fitted held_re sine_part
     set held_im [expr {-$sine_part}]
     set tank_re [dict get $run tank_re]
     set tank_im [dict get $run tank_im]

@@ -38,6 +38,9 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - The second release gives every starving copy its diode's length (1 um) and builds each copy from fingers of exactly the diode's width. A first try with one 0.4 um diode finger against one 2.8 um copy gave ratios of 7.7, 9.5 and 6.5 at typical, slow and fast instead of 7, because narrow devices have their own threshold. With fingers the NMOS copy gives 7.07, 6.76 and 7.37 uA from an ideal 2 uA sink (the earlier 5 um diode gave 7.13, 9.66 and 5.69 uA).
 - Still open: with copies that track and a bias that holds, the apertures stretch at slow (0.745 and 1.430 ns against 0.499 and 1.051 ns at typical, 0.381 and 0.895 ns at fast, on the bias cell). In a starved chain each stage waits for the previous ramp to cross the next device's threshold, so the delay goes roughly as C Vth / I, and every stage slows 1.4 to 1.55 times at slow. The mismatched copy lengths had hidden this. An ideal sink 1.2 times typical at slow brings them to 1.26 and 1.12 times typical, so a starving current that rises with the threshold (the bias's CTAT share) is the likely mend. The long setting stays 1.9 to 2.4 times the short one.
 
+- The start-up bench found no operating point with EN low at ss, 1.32 V and -20 C. Case 1 alone failed the same way, and a 1 GOhm test resistor on LONG alone let it solve. LONG, the long-aperture capacitor's node, sits behind an off transmission gate whenever APSEL is low, so only femtoamperes set it (two solved points put it at 0.26 mV and 0.96 V). XM31K, a minimum PMOS gated by APSEL, now holds LONG at VDDA, DELAY1's idle level, and XC1 went from 1.77 to 1.74 um to give back the keeper's junction. The crossing starts in 0.316 us.
+- The pd deck stopped at typical on a falling clock edge at 1.583 us, at vddsamp#branch. In power-down HOLD sat behind the off switch and climbed from the deck's .ic of 0 V by 0.29 mV/us on about 33 fA of well leakage. In power-down the generator now holds AP high (XM37K pulls PULSEB low, XM34E cuts XM34's pull-up), so the NMOS switch ties HOLD to TANK, which the tank inductor grounds, and nothing is added on HOLD. The .ic on HOLD and LONG is gone from the deck. The deck then stopped at the same edge at vddbuf#branch, one of the separate supplies of the copy of every block that printed each block's share. Those supplies carried picoamperes through the 30 pF and 1.2 pF of MOS capacitance in the LNA and the buffer, and in the last steps before both stops their currents jumped by nanoamperes while no analog node moved by more than nanovolts. The copy is dropped, so the deck no longer splits the current by block, and pd runs at every corner: 1.00 nA at typical, 0.059 nA at slow and 44.9 nA at fast, against 0.042 nA at slow and 46.7 nA at fast with the .ic. With the copy still in place the new presets added 17 pA at slow, all of it in the aperture generator. hdp at typical reads +7.014% and -17.820% against +7.243% and -17.688% on the same deck before, with the long aperture at 1.0485 against 1.0500 ns, and wake and wake_abort at typical are unchanged.
+
 ## Sampler and hold-drive power
 
 - Counting every positive step of the hold node over the whole record includes the carrier that still reaches HOLD through the off switch. That ripple is no hold drive, so the measurement counts only charge taken while the gate tracks, plus the jump into each track.
@@ -68,7 +71,7 @@ The block figures below come from each block's own decks, run with `signoff sim`
 
 The model (model/bobtrak_model.sv) is fitted by the model bench at each corner from four block runs: the match, LNA and tank in AC with the switch holding, the tank's impedance, the sampler and aperture generator in a 4.2 us transient with the carrier injected as a current into the tank, and the hold buffer in AC. One held sample a clock follows v[n] = rho v[n-1] + (1 - rho)(g v_TANK(t_end) + pedestal).
 
-- The first fit read 0.9 dB above the conv deck at typical (33.80 against 32.84 dB). Phasors from a copy of conv placed the whole difference at the port. The IF over the source agreed within 0.05 dB, but the port's carrier amplitude was 0.516 of the source's against 0.465 in AC. The same deck with a 10 ps step gave 0.466, and with the trapezoidal rule 0.472. So Gear's error at the 50 ps step had raised the port's amplitude, while the tank's moved only 0.1 dB. conv and the model's sampler deck now integrate by trap. With trap, conv gives 33.74, 30.12 and 33.27 dB at typical, slow and fast, against 32.84, 30.07 and 32.24 dB with Gear (`signoff sim` runs of conv). The chip and idd decks keep Gear and trtol = 0.25, so chip's gain reads up to 1 dB low.
+- The first fit read 0.9 dB above the conv deck at typical (33.80 against 32.84 dB). Phasors from a copy of conv placed the whole difference at the port. The IF over the source agreed within 0.05 dB, but the port's carrier amplitude was 0.516 of the source's against 0.465 in AC. The same deck with a 10 ps step gave 0.466, and with the trapezoidal rule 0.472. So Gear's error at the 50 ps step had raised the port's amplitude, while the tank's moved only 0.1 dB. conv and the model's sampler deck now integrate by trap. With trap, conv gives 33.74, 30.12 and 33.27 dB at typical, slow and fast, against 32.84, 30.07 and 32.24 dB with Gear (`signoff sim` runs of conv). The chip and idd decks kept Gear and trtol = 0.25, so chip's gain read up to 1 dB low, until both moved to the trapezoidal rule (Verification time, below).
 - The retention rho comes out negative (-0.16 for the short aperture, -0.28 for the long one). The charge that HOLD returns to the tank at each aperture rings in the tank and is still swinging when the switch opens, so the held value overshoots. One pole per sample is still exact, because the tank forgets between samples (16 ns decay time against 125 ns).
 - The first sampler runs took the deck's own .param defaults over the fitted values, so both apertures came out alike. The fitted values now follow the deck's own.
 - The planted bias fault moved the gain's upper half-power point past 448 MHz, and the fit stopped. The AC sweep now runs from 374 to 494 MHz.
@@ -97,6 +100,38 @@ The crossing runs are in doc/crossings.md, made by `make crossings` on the drawn
 - The second release (the held bias, the LNA loop's repair and the aperture generator's copies) has not had `make crossings` run on it. Its new benches ran at the four crossings with `signoff sim`: the LNA loop's phase margin is 67.0, 67.6, 71.3 and 62.8 degrees at slow and 85 C, fast and 1.08 V, ss with bcs passives and ff with wcs passives, and the bias's CTAT loop 73.1, 75.5, 63.9 and 78.4 degrees. The start-up bench's outputs run 0.92 to 0.94, 0.99 to 1.00, 1.15 to 1.17 and 0.81 to 0.82 times typical at the same four, inside the 0.8 to 1.2 of the bias rows, with the passives' spread (the rppd's) as nearly the whole of the last two. nf at the same four crossings, on the files of commit f7df513, gives 20.62, 21.26, 19.40 and 19.99 dB against the 22 dB limit; fast at 1.08 V is the thinnest, where the tank's gain falls to 23.4 dB and kT/C_H is the largest share. The source's noise there is still taken at the circuit's temperature.
 - Input range: the gain falls 0.22 dB at -40 dBm at typical and 1.6 dB at fast, and the hold is lost at -30 dBm (8.0 dB at typical, -3.0 dB at fast), because negative tank swings open the switch's NMOS in hold. The 1 dB point at fast lies between -50 and -40 dBm.
 - Mismatch at typical over 10 samples: bias start-up 0.305 to 0.325 us; the short aperture 0.47 to 0.65 ns with hold-drive power errors of -11.4 to +7.3%, the long aperture 1.01 to 1.42 ns with -18.6 to -17.4%.
+
+## Verification time
+
+We timed the landing check of commit 9253970 on a clean clone (`bash .ci/run` on 2026-12-25, with a wrapper around ngspice that logged each run's user and system time). The whole check took 279.2 CPU minutes, 264.2 of them in ngspice. The other 15.0 went to Icarus (most of it the OOK search's bit runs), KLayout, Magic, netgen, Yosys, OpenROAD and Python. Its wall time, 54.7 minutes, includes trial runs of ours that shared the machine.
+
+| Bench | Runs | CPU minutes |
+| --- | --- | --- |
+| chip | typical, slow, fast | 22.1, 23.4, 22.0 |
+| hdp | typical, slow and fast at both apertures | 7.1 to 7.7 each, 44.8 in all |
+| conv | three corners and ten samples at typical | 2.2 to 2.7 each, 33.7 in all |
+| fault bias_lna_one_unit | the model bench again at three corners | 21.3 |
+| model | at each corner conv (2.2 to 2.8), two sampler decks (2.1 to 2.2 each), tank and buffer (under 0.3) | 20.9 |
+| wake_abort | typical, slow, fast | 6.3, 6.1, 6.3 |
+| wake | typical, slow, fast | 6.0, 6.3, 5.7 |
+| idd | typical | 13.7 |
+| startup | three corners, two crossings, ten samples | 0.3 to 0.6 each, 5.5 in all |
+| sampler_hold, sampler configuration | typical, slow, fast | 1.7, 1.8, 1.8 |
+| pd | slow, fast | 2.7, 2.5 |
+| ook | tank and both sampler decks at typical (the Icarus runs are in the 15.0 above) | 4.5 |
+| stability | typical, slow, fast | 0.7, 1.0, 0.8 |
+| fault bias_ctat_startup | startup at three corners | 1.1 |
+| nf, s11, lna_loop, bias_loop, lna_s11, holdbuf_gain, fault bypass_on_gate | every corner and sample of their rows | 1.8 in all |
+
+Each cut below keeps the bench's corners, samples and rows. The figures before and after come from `signoff sim` runs of the old and new deck at the same corner.
+
+- The chip deck ran gear at trtol = 0.25 from start to end, because gear at a looser tolerance damps the tank. A copy that stopped where the tone starts took 11.4 CPU minutes at typical against 2.5 at the default tolerance, so half of the deck's time went to the wake, which needs no fine step. The deck now integrates by the trapezoidal rule at trtol = 1, which does not damp the tank, and takes its gain from three IF cycles (1.5625 us, 678 carrier cycles) in a Hann window instead of six, because the record holds no whole number of clock periods. On the old step control the window changed the gain by +0.005 dB at typical and -0.006 dB at fast. With both changes the gain reads 30.738, 31.531 and 28.832 dB at typical, slow and fast, against 30.657, 31.479 and 28.565 dB, and the supply current 81.140, 69.478 and 91.253 uA against 81.104, 69.463 and 91.187 uA. The same rule at trtol = 0.25 gave 31.184 dB at typical and conv gives 31.088 dB, so the new figures are the truer ones. 8.1 CPU minutes a corner.
+- The idd deck used chip's step control for a figure that needs no accurate tank. At the default tolerance gear read the digital supply 6% low (1.084 against 1.152 uA) and charge integrators on the supplies left the operating point unsolved at slow, so the deck integrates by the trapezoidal rule at the default tolerance: 81.159 uA at typical against 81.103 uA, and 69.465 and 91.327 uA at slow and fast against chip's 69.463 and 91.187 uA. About 4 CPU minutes.
+- The hdp deck held a 20 ps step limit through the whole record, where the apertures' edges set their own steps. At 50 ps the error reads +7.243% and -17.688% at typical against +6.900% and -17.829% for APSEL = 0 and 1, -22.780% and -18.097% at slow against -22.828% and -18.630%, and +0.732% and -18.247% at fast against +0.756% and -18.233%. About 3.2 CPU minutes a run.
+- The conv deck takes its gain from three IF cycles in a Hann window, as chip does, and its currents from the first 12 clock periods. The gain reads 31.088, 32.065 and 28.784 dB at typical, slow and fast against 31.090, 32.067 and 28.788 dB, and the IF level, port level and currents are unchanged in their printed digits. About 1.6 CPU minutes a run.
+- The model's sampler decks fit the sample gain by least squares over 13 held samples, with the tank's phasor in a Hann window over the same span, instead of a DFT over 25. The model's error against the transistors reads -0.144, -0.160 and -0.284 dB at typical, slow and fast against -0.150, -0.162 and -0.291 dB. The OOK search receives with the short aperture only, so it no longer fits the long one.
+- The wake deck took its final values from 15 to 16 us. Taken from 11 to 12 us, 4 us after READY, they lie within 0.15 mV (IF) and 0.01% (LNA) of those at every corner, and every figure of the deck is unchanged. The deck now stops at 12 us.
+- The planted bias fault (one unit of the IB_LNA source) reran the model bench at three corners. It now aims at the noise figure's .noise, which it lifts to 25.1, 24.7 and 26.2 dB at typical, slow and fast against the 22 dB limit.
 
 ## Sign-off observations
 
