@@ -7,7 +7,7 @@ DRAWN := lna sampler holdbuf
 GDS := $(DRAWN:%=build/gds/%.gds)
 export TMPDIR := /tmp
 
-.PHONY: all sequencer layout flow test check receive crossings datasheet noise-check clean
+.PHONY: all sequencer layout flow test check receive crossings powerdown datasheet noise-check clean
 
 all: receive
 
@@ -33,6 +33,10 @@ receive: $(SEQUENCER) $(GDS)
 # crossings, input range and mismatch, outside CI; writes doc/crossings.md
 crossings: $(SEQUENCER) $(GDS)
 	tclsh scripts/crossings.tcl 4
+
+# benches that start in power-down at each process and limit of supply and temperature, outside CI
+powerdown: $(SEQUENCER) $(GDS)
+	tclsh scripts/crossings.tcl 4 powerdown
 
 # datasheet curves, outside CI; runs into build/datasheet, writes doc/img/ds_*.png
 datasheet: $(SEQUENCER) $(GDS)

@@ -1,10 +1,13 @@
-# tclsh scripts/crossings.tcl ?JOBS? ?table?
+# tclsh scripts/crossings.tcl ?JOBS? ?table? ?powerdown?
 # Runs each block's shortest benches at the crossings of the specification's ranges, the input-range
 # conv runs and the mismatch runs, outside CI, then writes doc/crossings.md from what they printed.
+# The powerdown set runs every bench that starts in power-down at each process with each supply and
+# temperature limit, and writes its own section of the same file.
 
 set jobs [expr {$argc > 0 ? [lindex $argv 0] : 4}]
-set table_only [expr {[lindex $argv 1] eq "table"}]
-set out build/crossings
+set table_only [expr {"table" in [lrange $argv 1 end]}]
+set set_name [expr {"powerdown" in [lrange $argv 1 end] ? "powerdown" : "crossings"}]
+set out build/$set_name
 file mkdir $out
 
 # CASES
@@ -12,35 +15,51 @@ file mkdir $out
 set main signoff/bobtrak.toml
 set private crossings/crossings.toml
 set cases {}
-set crossings {
-    slow      {--corner slow}                                   {ss, 1.08 V, -20 C, wcs passives (slow corner)}
-    slow_hot  {--corner slow --at temp=85}                      {ss, 1.08 V, 85 C, wcs passives}
-    fast_low  {--corner fast --at vdd=1.08 --at vddd=1.08}      {ff, 1.08 V, 85 C, bcs passives}
-    ss_bcs    {--corner ss_bcs}                                 {ss, 1.08 V, -20 C, bcs passives}
-    ff_wcs    {--corner ff_wcs}                                 {ff, 1.32 V, 85 C, wcs passives}
-}
-foreach bench {s11 stability startup pd conv hdp lna_loop bias_loop} {
-    foreach {name arguments words} $crossings {
-        set config [expr {[string match *_?cs $name] ? $private : $main}]
-        if {$bench eq "hdp"} {
-            lappend arguments --at apsel=0,1
-        }
-        # the bias bench has no sequencer supply
-        if {$bench eq "startup"} {
-            set arguments [string map {"--at vddd=1.08" ""} $arguments]
-        }
-        lappend cases [list $bench.$name $config $bench [concat $arguments --samples 0] $words]
+if {$set_name eq "crossings"} {
+    set crossings {
+        slow      {--corner slow}                                   {ss, 1.08 V, -20 C, wcs passives (slow corner)}
+        slow_hot  {--corner slow --at temp=85}                      {ss, 1.08 V, 85 C, wcs passives}
+        fast_low  {--corner fast --at vdd=1.08 --at vddd=1.08}      {ff, 1.08 V, 85 C, bcs passives}
+        ss_bcs    {--corner ss_bcs}                                 {ss, 1.08 V, -20 C, bcs passives}
+        ff_wcs    {--corner ff_wcs}                                 {ff, 1.32 V, 85 C, wcs passives}
     }
-}
-foreach corner {typical fast} {
-    lappend cases [list conv.range_$corner $main conv \
-        [list --corner $corner --samples 0 --at pin_dbm=-60,-50,-40,-30] "$corner, -60 to -30 dBm"]
-}
-# each case takes one core; the mismatch cases take three, since their samples run side by side
-lappend cases [list startup.mismatch $main startup {--corner typical --samples 10 -j 3} "typical, 10 samples"]
-foreach apsel {0 1} {
-    lappend cases [list hdp.mismatch_$apsel $private hdp \
-        [list --corner typical --samples 10 -j 3 --at apsel=$apsel] "typical, APSEL = $apsel, 10 samples"]
+    foreach bench {s11 stability startup pd conv hdp lna_loop bias_loop} {
+        foreach {name arguments words} $crossings {
+            set config [expr {[string match *_?cs $name] ? $private : $main}]
+            if {$bench eq "hdp"} {
+                lappend arguments --at apsel=0,1
+            }
+            # the bias bench has no sequencer supply
+            if {$bench eq "startup"} {
+                set arguments [string map {"--at vddd=1.08" ""} $arguments]
+            }
+            lappend cases [list $bench.$name $config $bench [concat $arguments --samples 0] $words]
+        }
+    }
+    foreach corner {typical fast} {
+        lappend cases [list conv.range_$corner $main conv \
+            [list --corner $corner --samples 0 --at pin_dbm=-60,-50,-40,-30] "$corner, -60 to -30 dBm"]
+    }
+    # each case takes one core; the mismatch cases take three, since their samples run side by side
+    lappend cases [list startup.mismatch $main startup {--corner typical --samples 10 -j 3} "typical, 10 samples"]
+    foreach apsel {0 1} {
+        lappend cases [list hdp.mismatch_$apsel $private hdp \
+            [list --corner typical --samples 10 -j 3 --at apsel=$apsel] "typical, APSEL = $apsel, 10 samples"]
+    }
+} else {
+    # each case sweeps both temperature limits at one process and supply, so it takes two cores
+    set process {slow ss typical tt fast ff}
+    foreach bench {wake wake_abort pd startup} {
+        foreach {corner words} $process {
+            foreach vdd {1.08 1.32} {
+                set arguments [list --corner $corner --samples 0 -j 2 --at vdd=$vdd --at temp=-20,85]
+                if {$bench ne "startup"} {
+                    lappend arguments --at vddd=$vdd
+                }
+                lappend cases [list $bench.${corner}_$vdd $main $bench $arguments "$words, $vdd V, -20 and 85 C"]
+            }
+        }
+    }
 }
 
 # RUN POOL
@@ -100,8 +119,10 @@ if {$table_only} {
 set shown {
     s11 {s11_max_db gain_tank_db}
     stability {ringdown_db}
-    startup {t_start_us}
+    startup {t_start_us ratio_min ratio_max}
     pd {ipd_na}
+    wake {t_ready_us if_margin_us lna_margin_us}
+    wake_abort {ready_under_pd ready_rises t_ready_us}
     conv {gain_db if_dc_mv lna_ua}
     hdp {error_pct aperture_ns}
 }
@@ -137,16 +158,8 @@ proc cell_text {text} {
 
 set finished [tcl::mathfunc::max {*}[lmap case $cases {file mtime $out/[lindex $case 0].out}]]
 set date [clock format $finished -format %Y-%m-%d -gmt 1]
-set table [open doc/crossings.md w]
-puts $table "# Crossings and input range"
-puts $table ""
-puts $table "Written by scripts/crossings.tcl from the runs of `make crossings` on $date (extracted LNA, sampler and hold buffer, schematic bias and aperture generator,\
-signoff [lindex [exec signoff --version] end]). Each line is one `signoff sim` case, with the figures that its bench\
-printed and the verdict of each row that the case reaches. Passives against transistors use the corners of\
-crossings/crossings.toml."
-puts $table ""
-puts $table "| Case | Crossing | Figures | Rows |"
-puts $table "| --- | --- | --- | --- |"
+set commit [exec git rev-parse --short HEAD]
+set lines {}
 foreach case $cases {
     lassign $case label config bench arguments words
     set figures [run_figures $out/$label $bench]
@@ -158,7 +171,49 @@ foreach case $cases {
             lappend rows [string trim $line]
         }
     }
-    puts $table "| $label | [cell_text $words] | [cell_text [join $figures {<br>}]] | [cell_text [join $rows {<br>}]] |"
+    lappend lines "| $label | [cell_text $words] | [cell_text [join $figures {<br>}]] | [cell_text [join $rows {<br>}]] |"
+}
+
+# The two sets share doc/crossings.md, and each keeps the other's section as it stands.
+set marker "## Power-down states at the limits of the range"
+set kept(crossings) ""
+set kept(powerdown) ""
+if {[file exists doc/crossings.md]} {
+    set handle [open doc/crossings.md]
+    set text [read $handle]
+    close $handle
+    set at [string first $marker $text]
+    if {$at >= 0} {
+        set kept(crossings) [string trimright [string range $text 0 [expr {$at - 1}]]]
+        set kept(powerdown) [string trimright [string range $text $at end]]
+    } else {
+        set kept(crossings) [string trimright $text]
+    }
+}
+
+set section {}
+if {$set_name eq "crossings"} {
+    lappend section "# Crossings and input range" ""
+    lappend section "Written by scripts/crossings.tcl from the runs of `make crossings` on $date at commit $commit (extracted LNA, sampler and hold buffer,\
+schematic bias and aperture generator, signoff [lindex [exec signoff --version] end]). Each line is one `signoff sim` case, with the figures that its bench\
+printed and the verdict of each row that the case reaches. Passives against transistors use the corners of\
+crossings/crossings.toml."
+} else {
+    lappend section $marker ""
+    lappend section "Written by scripts/crossings.tcl from the runs of `make powerdown` on $date at commit $commit (extracted LNA, sampler and hold buffer,\
+schematic bias and aperture generator, signoff [lindex [exec signoff --version] end]). Every bench that starts in power-down runs at\
+each process with each limit of the supply and the temperature, with the passives of that process's corner. Each line is one\
+`signoff sim` case over both temperatures, with the figures that its bench printed and the verdict of each row that the case\
+reaches; a run that gave no figure is named in the rows column."
+}
+lappend section "" "| Case | Crossing | Figures | Rows |" "| --- | --- | --- | --- |" {*}$lines
+set kept($set_name) [join $section \n]
+
+set table [open doc/crossings.md w]
+puts $table $kept(crossings)
+if {$kept(powerdown) ne ""} {
+    puts $table ""
+    puts $table $kept(powerdown)
 }
 close $table
-puts "wrote doc/crossings.md"
+puts "wrote the $set_name section of doc/crossings.md"
