@@ -320,3 +320,41 @@ the project's own measurements and CI's time) are not built yet.
      - moderate
      - Every starving copy has its diode's length and scales by width.
      - hdp at typical, sampler_hold; the aperture rows at every corner are not built yet
+
+Review of the held bias and of the plan for the fourth release
+--------------------------------------------------------------
+
+The landed release was read as netlists, benches and documents, and its landing check repeated on a
+clean clone. The plan for the fourth release was then read by one reviewer with no part in it. The
+rows below are the cases that the verification-time work and the power-down states answer. N1 to N5
+(the noise figure's method and margin) are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N6
+     - CI took 280 to 326 CPU minutes, where two cores for 120 minutes allow 240 at most, and the
+       chip deck was only about a quarter of them.
+     - serious
+     - Each bench's CPU time at each corner from a landing check (design notes, Verification time),
+       then cuts where the time was: chip on the trapezoidal rule with a three-cycle record, idd on
+       the trapezoidal rule, hdp with a 50 ps step limit, conv and the model's sampler decks on
+       shorter records, wake's final values 4 us after READY, and the planted bias fault on the
+       noise figure's .noise. Every row keeps its corners, samples and limits.
+     - the landing check on eight cores and on two (README)
+   * - N7
+     - The pd deck stopped at typical on a clock edge, and the start-up bench's case with EN low
+       found no operating point at ss, 1.32 V, -20 C.
+     - moderate
+     - LONG is held at VDDA by a keeper whenever APSEL is low, and in power-down AP stays high so
+       that HOLD follows the grounded tank. The pd deck lost its .ic on both nodes and the per-block
+       copy whose separate supplies were where it stopped.
+     - pd at the three corners (powerdown_current, powerdown_current_slow,
+       powerdown_current_typical); pd, startup, wake and wake_abort at each process with each
+       supply and temperature limit (`make powerdown`, doc/crossings.md)

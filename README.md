@@ -128,6 +128,7 @@ make            # synthesise the sequencer, draw the core, then the front end re
 make check      # unit tests, then signoff run on every configuration in signoff/, side by side
 make layout     # draw the LNA, sampler and hold buffer into build/gds/ and their pictures into doc/img/
 make crossings  # the crossing, input-range and mismatch runs outside CI, into doc/crossings.md
+make powerdown  # pd, startup, wake and wake_abort at each process with each supply and temperature limit, outside CI, into doc/crossings.md
 make flow       # the sequencer through the stock OpenROAD flow, into build/flow
 make datasheet  # the datasheet's curves outside CI, into doc/img/ds_*.png
 make noise-check  # the seeded transient check of the noise estimate outside CI, about 100 minutes
@@ -146,7 +147,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | tb/ | the sequencer's self-checking testbench around the model |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, and its script |
 | benches/ | ngspice decks, one a figure group, and the board's lumped parts |
-| measure/ | the hold-drive power measurement, the IF noise of the noise check, and the double-injection loop gain that the loop benches call |
+| measure/ | the hold-drive power measurement, the IF noise of the noise check, the double-injection loop gain that the loop benches call, and the model bench's tone fit |
 | scripts/ | sequencer synthesis, its SPICE netlist writer, the crossings runner, and the datasheet's curves and tables |
 | crossings/ | the corners of passives against transistors, kept out of signoff/ so that CI does not run them |
 | datasheet/, noise/ | the trace benches of the datasheet and the noise check, each a configuration outside signoff/ |

@@ -308,9 +308,8 @@ The layouts of the drawn core:
 - The apertures move from 0.381 ns at fast to 0.745 ns at slow for APSEL = 0, and from 0.895 to 1.430 ns for APSEL = 1 (aperture generator runs on the bias cell). They have no row of their own yet.
 - The noise figure's stretch target of 16 dB is missed: 19.4 dB at typical, 18.7 dB at slow and 20.7 dB at fast, estimated (landing check). The LNA's self-bias loop now has R2 at 10 kOhm, which loads GP and costs about 1.4 dB of tank gain; the noise figure rose about 0.6 dB at typical with it.
 - The OOK sensitivity's stretch target of -98 dBm, met at -98.2 dBm on the first release, is missed at -96.8 dBm on the second (model, landing check), for the same loss of tank gain.
-- The pd deck runs through at slow and fast, the rows' corners, and stops on a clock edge at typical (design notes).
 - The aborted-wake bench passes only with a tightened absolute tolerance. With a hold capacitor of 80 fF the same deck stopped with a time step too small, so the case is a known numerical weakness of the bench.
-- The chip and idd decks integrate by Gear with the step control of a long run, which reads the conversion gain up to about 1 dB low against the conv deck.
+- The chip deck integrates by the trapezoidal rule at trtol = 1 to keep the wake on long steps. At typical this reads the conversion gain 0.45 dB under the same rule at trtol = 0.25 and 0.35 dB under the conv deck (design notes, Verification time).
 - `make crossings` has not run on the second release. Its new benches (the two loop benches and the start-up bench) and nf ran at the four crossings with `signoff sim`, and the design notes give those figures; the noise figure is at most 21.3 dB there (fast at 1.08 V).
 - The curves above, and the noise figure's seeded transient check, come from the first release. The check ran once, at typical, outside CI. It agrees with the folded part of the estimate within 0.16 dB, and it cannot check kT/C_H or the buffer's share, because the devices are silent in transient.
 - A differential sampler and a 2.4 GHz variant are not part of this release.
