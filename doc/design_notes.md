@@ -101,7 +101,7 @@ The crossing runs are in doc/crossings.md, made by `make crossings` on the drawn
 - Input range: the gain falls 0.22 dB at -40 dBm at typical and 1.6 dB at fast, and the hold is lost at -30 dBm (8.0 dB at typical, -3.0 dB at fast), because negative tank swings open the switch's NMOS in hold. The 1 dB point at fast lies between -50 and -40 dBm.
 - Mismatch at typical over 10 samples: bias start-up 0.305 to 0.325 us; the short aperture 0.47 to 0.65 ns with hold-drive power errors of -11.4 to +7.3%, the long aperture 1.01 to 1.42 ns with -18.6 to -17.4%.
 
-- With LONG and HOLD defined in power-down, `make powerdown` on commit 0064336 ran pd, startup, wake and wake_abort at each process with 1.08 and 1.32 V and -20 and 85 C, 48 runs in all, and every one solved and met the rows that it reaches. The power-down current runs from 0.059 nA (ss, 1.08 V, -20 C) to 44.9 nA (ff, 1.32 V, 85 C), the bias outputs from 0.92 to 1.07 of their design values, and READY rises 5.894 us after the release everywhere, once in each aborted wake (doc/crossings.md).
+- With LONG and HOLD defined in power-down, `make powerdown` on commit 0064336 ran pd, startup, wake and wake_abort at each process with 1.08 and 1.32 V and -20 and 85 C, 48 runs in all, and every one solved and met the rows that it reaches. The power-down current runs from 0.059 nA (ss, 1.08 V, -20 C) to 44.9 nA (ff, 1.32 V, 85 C), the bias outputs from 0.92 to 1.07 of their design values, and READY rises 5.894 to 5.895 us after the release everywhere, once in each aborted wake (doc/crossings.md).
 
 ## Verification time
 
