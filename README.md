@@ -23,45 +23,46 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | 28.788 | dB | fast | 28.788 | 32.067 | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | 28.791 | dB | fast | 28.791 | 32.06 | met | extracted core |
 | S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | -16.828 | dB | fast | -24.974 | -16.828 | met | extracted core |
-| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | 81.103 | uA | typical | 81.103 | 81.103 | met | extracted core |
-| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | 46.688 | nA | fast | 46.688 | 46.688 | met | extracted core |
+| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | 81.164 | uA | typical | 81.164 | 81.164 | met | extracted core |
+| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | 44.86 | nA | fast | 44.86 | 44.86 | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | 5.8944 | us | slow | 5.8942 | 5.8944 | met | extracted core |
 | Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | 20.666 | dB | fast | 18.741 | 20.666 | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | -17.829 | % | typical apsel=1 | -17.829 | 6.9 | met | extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | -0.2906 | dB | fast | -0.2906 | -0.1496 | met | model fitted on the extracted core |
-| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | 30.657 | dB | typical | 30.657 | 30.657 | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | 28.565 | dB | fast | 28.565 | 31.479 | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | 30.95 | dB | typical sample 3 | 30.95 | 31.571 | met | extracted core |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | 0.42663 | us | slow | 0.39421 | 0.42663 | met | schematic bias |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | -20.988 | dB | typical | -24.814 | -20.988 | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | -17.82 | % | typical apsel=1 | -17.82 | 7.014 | met | extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | -0.2839 | dB | fast | -0.2839 | -0.1435 | met | model fitted on the extracted core |
+| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | 30.704 | dB | typical | 30.704 | 30.704 | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | 28.806 | dB | fast | 28.806 | 31.475 | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | 30.942 | dB | typical sample 3 | 30.942 | 31.555 | met | extracted core |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | 0.41434 | us | slow | 0.38806 | 0.41434 | met | schematic bias |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | -21 | dB | typical | -24.814 | -21 | met | extracted core |
 | Sequencer self-checking bench around the model, failures | at most 0 | 0 |  | typical | 0 | 0 | met | RTL and model |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | typical | 0 | 0 | met | RTL and model |
 | Sequencer through the stock flow, routing violations | at most 0 | 0 |  | typical | 0 | 0 | met | stock flow |
 | Sequencer worst slack at the slow library with 5% derate | at least 0 | 0.2998 | ns | typical | 0.2998 | 0.2998 | met | stock flow |
 | Sequencer worst slack at the fast library with 5% derate | at least 0 | 0.1255 | ns | typical | 0.1255 | 0.1255 | met | stock flow |
-| IF DC level, untrimmed | no limit | 439.99 | mV | typical | 362.87 | 499.8 | measured (stretch) | extracted core |
-| IF DC offset over mismatch, untrimmed, one sigma | no limit | 4.0032 | mV | typical, sigma of 10 samples | 4.0032 | 4.0032 | measured (stretch) | extracted core |
+| IF DC level, untrimmed | no limit | 440.13 | mV | typical | 362.78 | 499.88 | measured (stretch) | extracted core |
+| IF DC offset over mismatch, untrimmed, one sigma | no limit | 2.3624 | mV | typical, sigma of 10 samples | 2.3624 | 2.3624 | measured (stretch) | extracted core |
 | Noise figure, stretch | at most 16 | 20.666 | dB | fast | 18.741 | 20.666 | missed (stretch) | extracted core |
 | OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | -96.825 | dBm | typical | -96.825 | -96.825 | missed (stretch) | model |
 | IF DC within 5 mV of its final value before READY rises, margin | at least 0 | 4.3754 | us | slow | 4.3754 | 4.8753 | met | extracted core |
 | LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | 2.2504 | us | slow | 2.2504 | 4.1253 | met | extracted core |
-| Analog power-down current with the clock running, slow corner | at most 300 | 0.04233 | nA | slow | 0.04233 | 0.04233 | met | extracted core |
+| Analog power-down current with the clock running, slow corner | at most 300 | 0.05946 | nA | slow | 0.05946 | 0.05946 | met | extracted core |
+| Analog power-down current with the clock running, typical corner | at most 300 | 1.0005 | nA | typical | 1.0005 | 1.0005 | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | 0 |  | typical | 0 | 0 | met | extracted core |
 | Wake aborted by power-down mid-count, rising edges of READY over the run | at least 1, at most 1 | 1 |  | typical | 1 | 1 | met | extracted core |
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | 5.895 | us | typical | 5.895 | 5.895 | met | extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | 28.498 | dB | fast | 28.498 | 31.905 | met | model fitted on the extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | 28.508 | dB | fast | 28.508 | 31.9 | met | model fitted on the extracted core |
 | Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | 21.276 | dB | fast | 19.404 | 21.276 | met | model fitted on the extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | -22.828 | % | slow apsel=0 | -22.828 | 0.756 | missed | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | -23.06 | % | slow apsel=0 | -23.06 | 0.311 | missed | extracted core |
 | LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | 64.749 | deg | fast | 64.749 | 70.379 | met | extracted core |
 | LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | 66.887 | deg | typical sample 9 | 66.887 | 69.605 | met | extracted core |
 | Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | 0.92618 |  | slow | 0.92618 | 1.0306 | met | schematic bias |
 | Bias outputs after start-up from enable and from both supply ramps, highest ratio to the design value | at most 1.2 | 1.0437 |  | fast | 0.93522 | 1.0437 | met | schematic bias |
 | Bias outputs at the fast corner, lowest ratio to the design value | at least 0.9 | 1.0306 |  | fast | 1.0306 | 1.0306 | met | schematic bias |
 | Bias outputs at the fast corner, highest ratio to the design value | at most 1.1 | 1.0437 |  | fast | 1.0437 | 1.0437 | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | 0.92745 |  | typical sample 6 | 0.92745 | 0.96544 | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | 1.0676 |  | typical sample 2 | 1.0123 | 1.0676 | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | 0.92186 |  | typical sample 3 | 0.92186 | 0.99566 | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | 1.0716 |  | typical sample 8 | 1.0141 | 1.0716 | met | schematic bias |
 | Bias outputs at slow process and 1.08 V, 85 C, lowest ratio to the design value | at least 0.8 | 0.92406 |  | slow temp=85 | 0.92406 | 0.92406 | met | schematic bias |
 | Bias outputs at slow process and 1.08 V, 85 C, highest ratio to the design value | at most 1.2 | 0.93611 |  | slow temp=85 | 0.93611 | 0.93611 | met | schematic bias |
 | Bias outputs at fast process and 85 C, 1.08 V, lowest ratio to the design value | at least 0.8 | 0.99239 |  | fast vdd=1.08 | 0.99239 | 0.99239 | met | schematic bias |
@@ -70,9 +71,9 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 | Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | 67.757 | deg | typical sample 7 | 67.757 | 69.059 | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency by double injection at the gate of XMPA | at most -3 | -6.4428 | dB | fast | -6.6651 | -6.4428 | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | -6.0883 | dB | typical sample 7 | -6.762 | -6.0883 | met | schematic bias |
-| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | 91.187 | uA | fast | 69.463 | 91.187 | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | 84.656 | uA | typical sample 6 | 78.292 | 84.656 | met | extracted core |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | 0.39974 | us | typical sample 5 | 0.3745 | 0.39974 | met | schematic bias |
+| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | 91.255 | uA | fast | 69.479 | 91.255 | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | 84.508 | uA | typical sample 6 | 78.565 | 84.508 | met | extracted core |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | 0.40118 | us | typical sample 5 | 0.37919 | 0.40118 | met | schematic bias |
 | LNA, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 8.5 | um | typical | 8.5 | 8.5 | met | drawn GDS |
 | LNA, least space beside a wide metal line less the rule there | at least 0 | 0.36 | um | typical | 0.36 | 0.36 | met | drawn GDS |
 | Sampler, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 3.74 | um | typical | 3.74 | 3.74 | met | drawn GDS |
@@ -80,12 +81,14 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 | Hold buffer, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 0 | um | typical | 0 | 0 | met | drawn GDS |
 | Hold buffer, least space beside a wide metal line less the rule there | at least 0 | 99 | um | typical | 99 | 99 | met | drawn GDS |
 | LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | -15.83 | dB | fast | -17.807 | -15.83 | met | extracted lna |
-| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | 2.3947 | mV | fast | 1.6854 | 2.3947 | met | extracted sampler |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | 2.1309 | mV | fast | 1.5739 | 2.1309 | met | extracted sampler |
 | Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, IB_BUF from the bias cell | at least -1 | -0.22962 | dB | fast | -0.22962 | -0.19889 | met | extracted holdbuf |
 
 <!-- end of results summary -->
 
-Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit a0d50b6 on 2026-12-25, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py. The check on commit f7df513 gave the same figures, in 43 minutes of wall time and 316 CPU minutes, with four short nf runs sharing the machine in its first 5 minutes. The status column drops signoff's words "on the schematic", which its models kind prints for every simulated row whatever netlist it used. The last lines of the four signoff runs were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler, and the four planted faults of bobtrak and the layout fault of lna were caught. The one missed row that gates, the hold-drive power at slow and fast (-22.8% at slow with APSEL = 0), is a row of our own beside the specification's typical one; it stands in signoff/pending with its first three attempts in doc/attempts/, no longer marked out of reach because that analysis covered only the pairs tried, and the apertures' stretch at slow that keeps it open is in the datasheet. Two stretch rows, which gate nothing, are missed: the noise figure (20.7 dB at fast against 16 dB) and the OOK sensitivity (-96.8 dBm against -98 dBm, met at -98.2 dBm on the first release before R2 of the LNA's loop fell to 10 kOhm). The run took 44 minutes of wall time and 326 CPU minutes on 8 cores, with three short `signoff sim` and ngspice runs sharing the machine in its first 25 minutes, against the 30 minutes and 120 CPU minutes that CI aims at. The chip deck at three corners sets most of it, and the faults took 6 minutes after the benches.
+Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit 3cce3c4 on 2026-12-26, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py. The status column drops signoff's words "on the schematic", which its models kind prints for every simulated row whatever netlist it used. The last lines of the four signoff runs were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler, and the four planted faults of bobtrak and the layout fault of lna were caught. The one missed row that gates, the hold-drive power at slow and fast (-23.1% at slow with APSEL = 0), is a row of our own beside the specification's typical one. It stands in signoff/pending with its first three attempts in doc/attempts/, and the datasheet gives the apertures' stretch at slow that keeps it open. Two stretch rows, which gate nothing, are missed: the noise figure (20.7 dB at fast against 16 dB) and the OOK sensitivity (-96.8 dBm against -98 dBm, met at -98.2 dBm on the first release before R2 of the LNA's loop fell to 10 kOhm). The IF DC offset's sigma over mismatch reads 2.4 mV against 4.0 mV before, because the three devices added to the aperture generator shift the mismatch draws of every device after it in the netlist.
+
+The check took 25.0 minutes of wall time and 147.4 CPU minutes (user plus system) on 8 cores, with nothing else running. The same check of commit 8e55233, which differs from 3cce3c4 only in the design notes, took 77.9 minutes of wall time and 155.2 CPU minutes restricted to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone), with the `make powerdown` runs on the other six cores for its first 30 minutes. CI aims at 30 minutes on 8 cores and 120 CPU minutes. The design notes (Verification time) give each bench's share before and after the cuts.
 
 ## Layout
 

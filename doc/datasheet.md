@@ -50,7 +50,7 @@ APSEL chooses the aperture. The short aperture (APSEL = 0) is the one every gain
 
 ## Supply current by block
 
-Each block on a supply of its own, awake with the clock running and a -60 dBm tone, averaged over the 25 clock periods of conv's record (datasheet/block_current.sp, `signoff sim datasheet/datasheet.toml block_current` on the files of commit 8e5aaf6, extracted LNA, sampler and hold buffer). The bias's figure includes the 4 uA that it sources into the LNA's mirror, and the hold buffer's and the aperture generator's include the 2 uA that each sinks into the bias. The sequencer's VDDD comes from the chip deck of the landing check and is in the results table (supply_current_corners).
+Each block on a supply of its own, awake with the clock running and a -60 dBm tone, averaged over 25 clock periods (datasheet/block_current.sp, `signoff sim datasheet/datasheet.toml block_current` on the files of commit 8e5aaf6, extracted LNA, sampler and hold buffer). The bias's figure includes the 4 uA that it sources into the LNA's mirror, and the hold buffer's and the aperture generator's include the 2 uA that each sinks into the bias. The sequencer's VDDD comes from the chip deck of the landing check and is in the results table (supply_current_corners).
 
 | Block | typical, uA | slow, uA | fast, uA |
 | --- | --- | --- | --- |
@@ -67,58 +67,58 @@ Every row of the specification at every corner, with the netlists behind it. "Ex
 
 <!-- results table: written by scripts/datasheet_table.py -->
 
-From the landing check `bash .ci/run` on a clean clone of commit a0d50b6 on 2026-12-25 (signoff 1.6c), whose figures equal those of the check on f7df513.
+From the landing check `bash .ci/run` on a clean clone of commit 3cce3c4 on 2026-12-26 (signoff 1.6c).
 
 | Row | Limit | Corner | Value | Unit | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | typical | 31.09 | dB | met | extracted core |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | slow | 32.07 | dB | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | typical | 31.1 | dB | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | slow | 32.06 | dB | met | extracted core |
 | Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | fast | 28.79 | dB | met | extracted core |
 | S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | typical | -22.58 | dB | met | extracted core |
 | S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | slow | -24.97 | dB | met | extracted core |
 | S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | fast | -16.83 | dB | met | extracted core |
-| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | typical | 81.1 | uA | met | extracted core |
-| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | fast | 46.69 | nA | met | extracted core |
+| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | typical | 81.16 | uA | met | extracted core |
+| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | fast | 44.86 | nA | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | typical | 5.894 | us | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | slow | 5.894 | us | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | fast | 5.894 | us | met | extracted core |
 | Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | typical | 19.39 | dB | met | extracted core |
 | Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | slow | 18.74 | dB | met | extracted core |
 | Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | fast | 20.67 | dB | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=0 | 6.9 | % | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=1 | -17.83 | % | met | extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | typical | -0.1496 | dB | met | model fitted on the extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | slow | -0.162 | dB | met | model fitted on the extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | fast | -0.2906 | dB | met | model fitted on the extracted core |
-| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | typical | 30.66 | dB | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | typical | 30.66 | dB | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | slow | 31.48 | dB | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | fast | 28.57 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 1 | 31.51 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 2 | 31.24 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 3 | 30.95 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 4 | 31.57 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 5 | 31.04 | dB | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=0 | 7.014 | % | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=1 | -17.82 | % | met | extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | typical | -0.1435 | dB | met | model fitted on the extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | slow | -0.1601 | dB | met | model fitted on the extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | fast | -0.2839 | dB | met | model fitted on the extracted core |
+| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | typical | 30.7 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | typical | 30.7 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | slow | 31.47 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | fast | 28.81 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 1 | 31.52 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 2 | 31.25 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 3 | 30.94 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 4 | 31.55 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 5 | 31.03 | dB | met | extracted core |
 | Conversion gain over mismatch at the typical corner | at least 6 | typical sample 6 | 31.46 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 7 | 31.36 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 8 | 31.28 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 9 | 31.26 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 10 | 31.13 | dB | met | extracted core |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | typical | 0.3942 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | slow | 0.4266 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | fast | 0.4145 | us | met | schematic bias |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | typical | -20.99 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 7 | 31.31 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 8 | 31.26 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 9 | 31.24 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 10 | 31.14 | dB | met | extracted core |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | typical | 0.3881 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | slow | 0.4143 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | fast | 0.4093 | us | met | schematic bias |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | typical | -21 | dB | met | extracted core |
 | LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | slow | -24.81 | dB | met | extracted core |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | fast | -22.64 | dB | met | extracted core |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | fast | -22.61 | dB | met | extracted core |
 | Sequencer self-checking bench around the model, failures | at most 0 | typical | 0 |  | met | RTL and model |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | typical | 0 |  | met | RTL and model |
 | Sequencer through the stock flow, routing violations | at most 0 | typical | 0 |  | met | stock flow |
 | Sequencer worst slack at the slow library with 5% derate | at least 0 | typical | 0.2998 | ns | met | stock flow |
 | Sequencer worst slack at the fast library with 5% derate | at least 0 | typical | 0.1255 | ns | met | stock flow |
-| IF DC level, untrimmed | no limit | typical | 440 | mV | measured (stretch) | extracted core |
-| IF DC level, untrimmed | no limit | slow | 499.8 | mV | measured (stretch) | extracted core |
-| IF DC level, untrimmed | no limit | fast | 362.9 | mV | measured (stretch) | extracted core |
-| IF DC offset over mismatch, untrimmed, one sigma | no limit | typical, sigma of 10 samples | 4.003 | mV | measured (stretch) | extracted core |
+| IF DC level, untrimmed | no limit | typical | 440.1 | mV | measured (stretch) | extracted core |
+| IF DC level, untrimmed | no limit | slow | 499.9 | mV | measured (stretch) | extracted core |
+| IF DC level, untrimmed | no limit | fast | 362.8 | mV | measured (stretch) | extracted core |
+| IF DC offset over mismatch, untrimmed, one sigma | no limit | typical, sigma of 10 samples | 2.362 | mV | measured (stretch) | extracted core |
 | Noise figure, stretch | at most 16 | typical | 19.39 | dB | missed (stretch) | extracted core |
 | Noise figure, stretch | at most 16 | slow | 18.74 | dB | missed (stretch) | extracted core |
 | Noise figure, stretch | at most 16 | fast | 20.67 | dB | missed (stretch) | extracted core |
@@ -129,7 +129,8 @@ From the landing check `bash .ci/run` on a clean clone of commit a0d50b6 on 2026
 | LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | typical | 3.375 | us | met | extracted core |
 | LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | slow | 2.25 | us | met | extracted core |
 | LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | fast | 4.125 | us | met | extracted core |
-| Analog power-down current with the clock running, slow corner | at most 300 | slow | 0.04233 | nA | met | extracted core |
+| Analog power-down current with the clock running, slow corner | at most 300 | slow | 0.05946 | nA | met | extracted core |
+| Analog power-down current with the clock running, typical corner | at most 300 | typical | 1 | nA | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | typical | 0 |  | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | slow | 0 |  | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | fast | 0 |  | met | extracted core |
@@ -139,16 +140,16 @@ From the landing check `bash .ci/run` on a clean clone of commit a0d50b6 on 2026
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | typical | 5.895 | us | met | extracted core |
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | slow | 5.895 | us | met | extracted core |
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | fast | 5.895 | us | met | extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | typical | 30.94 | dB | met | model fitted on the extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | slow | 31.91 | dB | met | model fitted on the extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | fast | 28.5 | dB | met | model fitted on the extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | typical | 30.95 | dB | met | model fitted on the extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | slow | 31.9 | dB | met | model fitted on the extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | fast | 28.51 | dB | met | model fitted on the extracted core |
 | Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | typical | 20.01 | dB | met | model fitted on the extracted core |
 | Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | slow | 19.4 | dB | met | model fitted on the extracted core |
 | Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | fast | 21.28 | dB | met | model fitted on the extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=0 | -22.83 | % | missed | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=1 | -18.63 | % | missed | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=0 | 0.756 | % | missed | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=1 | -18.23 | % | missed | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=0 | -23.06 | % | missed | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=1 | -18.28 | % | missed | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=0 | 0.311 | % | missed | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=1 | -18.46 | % | missed | extracted core |
 | LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | typical | 67.79 | deg | met | extracted core |
 | LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | slow | 70.38 | deg | met | extracted core |
 | LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | fast | 64.75 | deg | met | extracted core |
@@ -170,26 +171,26 @@ From the landing check `bash .ci/run` on a clean clone of commit a0d50b6 on 2026
 | Bias outputs after start-up from enable and from both supply ramps, highest ratio to the design value | at most 1.2 | fast | 1.044 |  | met | schematic bias |
 | Bias outputs at the fast corner, lowest ratio to the design value | at least 0.9 | fast | 1.031 |  | met | schematic bias |
 | Bias outputs at the fast corner, highest ratio to the design value | at most 1.1 | fast | 1.044 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 1 | 0.9605 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 2 | 0.9654 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 3 | 0.9415 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 1 | 0.9765 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 2 | 0.9729 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 3 | 0.9219 |  | met | schematic bias |
 | Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 4 | 0.9331 |  | met | schematic bias |
 | Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 5 | 0.9644 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 6 | 0.9274 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 6 | 0.961 |  | met | schematic bias |
 | Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 7 | 0.9587 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 8 | 0.9585 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 9 | 0.9361 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 10 | 0.9435 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 8 | 0.9957 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 9 | 0.9421 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 10 | 0.9783 |  | met | schematic bias |
 | Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 1 | 1.05 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 2 | 1.068 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 3 | 1.064 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 4 | 1.05 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 5 | 1.028 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 2 | 1.052 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 3 | 1.047 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 4 | 1.027 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 5 | 1.014 |  | met | schematic bias |
 | Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 6 | 1.037 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 7 | 1.012 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 8 | 1.037 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 7 | 1.06 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 8 | 1.072 |  | met | schematic bias |
 | Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 9 | 1.017 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 10 | 1.016 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 10 | 1.036 |  | met | schematic bias |
 | Bias outputs at slow process and 1.08 V, 85 C, lowest ratio to the design value | at least 0.8 | slow temp=85 | 0.9241 |  | met | schematic bias |
 | Bias outputs at slow process and 1.08 V, 85 C, highest ratio to the design value | at most 1.2 | slow temp=85 | 0.9361 |  | met | schematic bias |
 | Bias outputs at fast process and 85 C, 1.08 V, lowest ratio to the design value | at least 0.8 | fast vdd=1.08 | 0.9924 |  | met | schematic bias |
@@ -220,29 +221,29 @@ From the landing check `bash .ci/run` on a clean clone of commit a0d50b6 on 2026
 | Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 8 | -6.544 | dB | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 9 | -6.488 | dB | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 10 | -6.568 | dB | met | schematic bias |
-| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | typical | 81.1 | uA | met | extracted core |
-| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | slow | 69.46 | uA | met | extracted core |
-| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | fast | 91.19 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 1 | 83.13 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 2 | 80.81 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 3 | 78.29 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 4 | 81.61 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 5 | 79.22 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 6 | 84.66 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 7 | 81.29 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 8 | 80.48 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 9 | 79.75 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 10 | 79.96 | uA | met | extracted core |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 1 | 0.3919 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 2 | 0.3788 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 3 | 0.3947 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 4 | 0.3935 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 5 | 0.3997 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 6 | 0.3924 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 7 | 0.386 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 8 | 0.3913 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 9 | 0.3745 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 10 | 0.3852 | us | met | schematic bias |
+| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | typical | 81.14 | uA | met | extracted core |
+| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | slow | 69.48 | uA | met | extracted core |
+| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | fast | 91.26 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 1 | 83.01 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 2 | 80.65 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 3 | 78.56 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 4 | 81.97 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 5 | 79.32 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 6 | 84.51 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 7 | 81.54 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 8 | 80.61 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 9 | 79.63 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 10 | 80.1 | uA | met | extracted core |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 1 | 0.3936 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 2 | 0.3822 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 3 | 0.3941 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 4 | 0.3792 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 5 | 0.4012 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 6 | 0.3939 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 7 | 0.3897 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 8 | 0.3973 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 9 | 0.3894 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 10 | 0.3848 | us | met | schematic bias |
 | LNA, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | typical | 8.5 | um | met | drawn GDS |
 | LNA, least space beside a wide metal line less the rule there | at least 0 | typical | 0.36 | um | met | drawn GDS |
 | Sampler, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | typical | 3.74 | um | met | drawn GDS |
@@ -252,9 +253,9 @@ From the landing check `bash .ci/run` on a clean clone of commit a0d50b6 on 2026
 | LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | typical | -17.81 | dB | met | extracted lna |
 | LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | slow | -16.37 | dB | met | extracted lna |
 | LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | fast | -15.83 | dB | met | extracted lna |
-| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | typical | 1.755 | mV | met | extracted sampler |
-| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | slow | 1.685 | mV | met | extracted sampler |
-| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | fast | 2.395 | mV | met | extracted sampler |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | typical | 1.807 | mV | met | extracted sampler |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | slow | 1.574 | mV | met | extracted sampler |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | fast | 2.131 | mV | met | extracted sampler |
 | Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, IB_BUF from the bias cell | at least -1 | typical | -0.2059 | dB | met | extracted holdbuf |
 | Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, IB_BUF from the bias cell | at least -1 | slow | -0.1989 | dB | met | extracted holdbuf |
 | Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, IB_BUF from the bias cell | at least -1 | fast | -0.2296 | dB | met | extracted holdbuf |
@@ -298,14 +299,14 @@ The layouts of the drawn core:
 ## Input range, power-down and offset
 
 - Input range: the gain falls 0.2 dB at -40 dBm at typical and 1.7 dB at -35 dBm (conv runs of the datasheet on the first release, not run again on the second). The crossing runs of the first release, before the conv deck moved to trapezoidal integration, found 1.6 dB at -40 dBm at fast, so the 1 dB point at fast lay between -50 and -40 dBm. Above about -35 dBm the hold is lost.
-- Power-down current: 46.7 nA at fast, 1.32 V and 85 C, under the 300 nA limit, and 0.042 nA at slow (pd bench, landing check). The clock may keep running in power-down.
+- Power-down current: 44.9 nA at fast, 1.32 V and 85 C, under the 300 nA limit, 1.00 nA at typical and 0.059 nA at slow (pd bench, landing check), and at most 44.9 nA at every process with each limit of the supply and the temperature (`make powerdown`, doc/crossings.md). The clock may keep running in power-down. In power-down the sampler tracks the tank, which the tank inductor holds at ground.
 - PD at power-up: PD must be high until both supplies are valid, because the sequencer has no power-on reset.
-- IF DC level, untrimmed: 440 mV at typical, 500 mV at slow and 363 mV at fast, with a sigma of 4.0 mV over mismatch at typical (conv, landing check). A host should take the IF AC-coupled or subtract a measured DC.
+- IF DC level, untrimmed: 440 mV at typical, 500 mV at slow and 363 mV at fast, with a sigma of 2.4 mV over ten mismatch samples at typical (conv, landing check; 4.0 mV on the samples that the previous release drew). A host should take the IF AC-coupled or subtract a measured DC.
 
 ## Not met and not run
 
-- Hold-drive power at slow and fast, a row of our own beside the specification's typical one, is missed: -22.8% at slow with APSEL = 0 against the 20% limit (landing check). Three recorded attempts on the first release did not meet it in a form that could be kept; doc/attempts/ and the design notes give them. The bias now holds, but the starved delay chain still stretches the apertures at slow (0.745 and 1.430 ns against 0.499 and 1.051 ns at typical) into the band of 0.65 to 1.3 ns where the measured power runs 18 to 23% under the closed form.
-- The apertures move from 0.381 ns at fast to 0.745 ns at slow for APSEL = 0, and from 0.895 to 1.430 ns for APSEL = 1 (aperture generator runs on the bias cell). They have no row of their own yet.
+- Hold-drive power at slow and fast, a row of our own beside the specification's typical one, is missed: -23.1% at slow with APSEL = 0 against the 20% limit (landing check). Three recorded attempts on the first release did not meet it in a form that could be kept; doc/attempts/ and the design notes give them. The bias now holds, but the starved delay chain still stretches the apertures at slow (0.747 and 1.425 ns against 0.500 and 1.049 ns at typical) into the band of 0.65 to 1.3 ns where the measured power runs 18 to 23% under the closed form.
+- The apertures move from 0.382 ns at fast to 0.747 ns at slow for APSEL = 0, and from 0.893 to 1.425 ns for APSEL = 1 (hdp, landing check). They have no row of their own yet.
 - The noise figure's stretch target of 16 dB is missed: 19.4 dB at typical, 18.7 dB at slow and 20.7 dB at fast, estimated (landing check). The LNA's self-bias loop now has R2 at 10 kOhm, which loads GP and costs about 1.4 dB of tank gain; the noise figure rose about 0.6 dB at typical with it.
 - The OOK sensitivity's stretch target of -98 dBm, met at -98.2 dBm on the first release, is missed at -96.8 dBm on the second (model, landing check), for the same loss of tank gain.
 - The aborted-wake bench passes only with a tightened absolute tolerance. With a hold capacitor of 80 fF the same deck stopped with a time step too small, so the case is a known numerical weakness of the bench.

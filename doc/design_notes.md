@@ -41,6 +41,8 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - The start-up bench found no operating point with EN low at ss, 1.32 V and -20 C. Case 1 alone failed the same way, and a 1 GOhm test resistor on LONG alone let it solve. LONG, the long-aperture capacitor's node, sits behind an off transmission gate whenever APSEL is low, so only femtoamperes set it (two solved points put it at 0.26 mV and 0.96 V). XM31K, a minimum PMOS gated by APSEL, now holds LONG at VDDA, DELAY1's idle level, and XC1 went from 1.77 to 1.74 um to give back the keeper's junction. The crossing starts in 0.316 us.
 - The pd deck stopped at typical on a falling clock edge at 1.583 us, at vddsamp#branch. In power-down HOLD sat behind the off switch and climbed from the deck's .ic of 0 V by 0.29 mV/us on about 33 fA of well leakage. In power-down the generator now holds AP high (XM37K pulls PULSEB low, XM34E cuts XM34's pull-up), so the NMOS switch ties HOLD to TANK, which the tank inductor grounds, and nothing is added on HOLD. The .ic on HOLD and LONG is gone from the deck. The deck then stopped at the same edge at vddbuf#branch, one of the separate supplies of the copy of every block that printed each block's share. Those supplies carried picoamperes through the 30 pF and 1.2 pF of MOS capacitance in the LNA and the buffer, and in the last steps before both stops their currents jumped by nanoamperes while no analog node moved by more than nanovolts. The copy is dropped, so the deck no longer splits the current by block, and pd runs at every corner: 1.00 nA at typical, 0.059 nA at slow and 44.9 nA at fast, against 0.042 nA at slow and 46.7 nA at fast with the .ic. With the copy still in place the new presets added 17 pA at slow, all of it in the aperture generator. hdp at typical reads +7.014% and -17.820% against +7.243% and -17.688% on the same deck before, with the long aperture at 1.0485 against 1.0500 ns, and wake and wake_abort at typical are unchanged.
 
+- The three devices added for the power-down states shift the mismatch draws of every device after the aperture generator in a netlist, so every mismatch row now reads other samples. In the start-up bench the enable case's bias, which comes first, reads the same ratios sample by sample, while the two supply-ramp cases read new ones. Over the new draws (landing check of 3cce3c4) the IF DC offset's sigma is 2.4 mV against 4.0 mV, the bias outputs span 0.922 to 1.072 against 0.927 to 1.068, and the analog supply peaks at 84.5 against 84.7 uA.
+
 ## Sampler and hold-drive power
 
 - Counting every positive step of the hold node over the whole record includes the carrier that still reaches HOLD through the off switch. That ripple is no hold drive, so the measurement counts only charge taken while the gate tracks, plus the jump into each track.
@@ -134,6 +136,27 @@ Each cut below keeps the bench's corners, samples and rows. The figures before a
 - The model's sampler decks fit the sample gain by least squares over 13 held samples, with the tank's phasor in a Hann window over the same span, instead of a DFT over 25. The model's error against the transistors reads -0.144, -0.160 and -0.284 dB at typical, slow and fast against -0.150, -0.162 and -0.291 dB. The OOK search receives with the short aperture only, so it no longer fits the long one.
 - The wake deck took its final values from 15 to 16 us. Taken from 11 to 12 us, 4 us after READY, they lie within 0.15 mV (IF) and 0.01% (LNA) of those at every corner, and every figure of the deck is unchanged. The deck now stops at 12 us.
 - The planted bias fault (one unit of the IB_LNA source) reran the model bench at three corners. It now aims at the noise figure's .noise, which it lifts to 25.1, 24.7 and 26.2 dB at typical, slow and fast against the 22 dB limit.
+
+The landing check of commit 8e55233 on a clean clone, restricted to two cores (`taskset -c 0,1 bash .ci/run`), took 155.2 CPU minutes and 77.9 minutes of wall time, with the same wrapper around ngspice and Icarus. The `make powerdown` runs shared the machine's other six cores for its first 30 minutes.
+
+| Bench | Before | After |
+| --- | --- | --- |
+| chip | 67.5 | 24.5 (8.4, 8.2, 7.9 at typical, slow, fast) |
+| conv | 33.7 | 23.6 |
+| hdp | 44.8 | 19.0 |
+| wake_abort | 18.7 | 18.3 |
+| model | 20.9 | 15.5 |
+| wake | 18.0 | 14.3 |
+| ook, ngspice and Icarus | 4.5 and about 14 | 1.8 and 13.0 |
+| sampler_hold | 5.3 | 5.7 |
+| startup | 5.5 | 5.3 |
+| idd | 13.7 | 4.0 |
+| stability | 2.5 | 2.5 |
+| pd | 5.2 (two corners) | 2.0 (three corners) |
+| the three faults | 22.6 | 1.4 |
+| everything else | about 2 | about 4 |
+
+The aborted wake and the OOK search's Icarus runs are now the largest items that no cut has reached.
 
 ## Sign-off observations
 
