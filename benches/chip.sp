@@ -13,7 +13,7 @@ Whole circuit from power-down to READY, then a -60 dBm tone at 433.92 MHz
 * The carrier starts after READY, so the time step stays long through the wake, and the
 * truncation-error tolerance sets the step once the carrier runs. Gear at trtol = 1 damped the tank
 * by 3.8 dB of gain in the conv deck, and gear at trtol = 0.25 held the whole wake to fine steps.
-* The trapezoidal rule does not damp the tank. At trtol = 1 its phase error leaves the gain 0.44 dB
+* The trapezoidal rule does not damp the tank. At trtol = 1 its phase error leaves the gain 0.45 dB
 * under the same rule at trtol = 0.25 and 0.08 dB over gear at 0.25 (typical), in half the time.
 .option method=trap trtol=1
 
