@@ -88,7 +88,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 
 Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit 3cce3c4 on 2026-12-26, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py. The status column drops signoff's words "on the schematic", which its models kind prints for every simulated row whatever netlist it used. The last lines of the four signoff runs were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler, and the four planted faults of bobtrak and the layout fault of lna were caught. The one missed row that gates, the hold-drive power at slow and fast (-23.1% at slow with APSEL = 0), is a row of our own beside the specification's typical one. It stands in signoff/pending with its first three attempts in doc/attempts/, and the datasheet gives the apertures' stretch at slow that keeps it open. Two stretch rows, which gate nothing, are missed: the noise figure (20.7 dB at fast against 16 dB) and the OOK sensitivity (-96.8 dBm against -98 dBm, met at -98.2 dBm on the first release before R2 of the LNA's loop fell to 10 kOhm). The IF DC offset's sigma over mismatch reads 2.4 mV against 4.0 mV before, because the three devices added to the aperture generator shift the mismatch draws of every device after it in the netlist.
 
-The check took 25.0 minutes of wall time and 147.4 CPU minutes (user plus system) on 8 cores, with nothing else running. The same check of commit 8e55233, which differs from 3cce3c4 only in the design notes, took 77.9 minutes of wall time and 155.2 CPU minutes restricted to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone), with the `make powerdown` runs on the other six cores for its first 30 minutes. CI aims at 30 minutes on 8 cores and 120 CPU minutes. The design notes (Verification time) give each bench's share before and after the cuts.
+The check took 25.0 minutes of wall time and 147.4 CPU minutes (user plus system) on 8 cores, with nothing else running. The same check of commit 8e55233, which differs from 3cce3c4 only in the design notes, took 77.9 minutes of wall time and 155.2 CPU minutes restricted to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone), with the `make powerdown` runs on the other six cores for its first 30 minutes. The check of commit 8600254, which differs from 3cce3c4 only in documents and a comment of the chip deck, gave the same tables in 25.9 minutes and 151.4 CPU minutes on 8 cores. CI aims at 30 minutes on 8 cores and 120 CPU minutes. The design notes (Verification time) give each bench's share before and after the cuts.
 
 ## Layout
 
