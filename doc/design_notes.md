@@ -38,8 +38,8 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - The second release gives every starving copy its diode's length (1 um) and builds each copy from fingers of exactly the diode's width. A first try with one 0.4 um diode finger against one 2.8 um copy gave ratios of 7.7, 9.5 and 6.5 at typical, slow and fast instead of 7, because narrow devices have their own threshold. With fingers the NMOS copy gives 7.07, 6.76 and 7.37 uA from an ideal 2 uA sink (the earlier 5 um diode gave 7.13, 9.66 and 5.69 uA).
 - Still open: with copies that track and a bias that holds, the apertures stretch at slow (0.745 and 1.430 ns against 0.499 and 1.051 ns at typical, 0.381 and 0.895 ns at fast, on the bias cell). In a starved chain each stage waits for the previous ramp to cross the next device's threshold, so the delay goes roughly as C Vth / I, and every stage slows 1.4 to 1.55 times at slow. The mismatched copy lengths had hidden this. An ideal sink 1.2 times typical at slow brings them to 1.26 and 1.12 times typical, so a starving current that rises with the threshold (the bias's CTAT share) is the likely mend. The long setting stays 1.9 to 2.4 times the short one.
 
-- The start-up bench found no operating point with EN low at ss, 1.32 V and -20 C. Case 1 alone failed the same way, and a 1 GOhm test resistor on LONG alone let it solve. LONG, the long-aperture capacitor's node, sits behind an off transmission gate whenever APSEL is low, so only femtoamperes set it (two solved points put it at 0.26 mV and 0.96 V). XM31K, a minimum PMOS gated by APSEL, now holds LONG at VDDA, DELAY1's idle level, and XC1 went from 1.77 to 1.74 um to give back the keeper's junction. The crossing starts in 0.316 us.
-- The pd deck stopped at typical on a falling clock edge at 1.583 us, at vddsamp#branch. In power-down HOLD sat behind the off switch and climbed from the deck's .ic of 0 V by 0.29 mV/us on about 33 fA of well leakage. In power-down the generator now holds AP high (XM37K pulls PULSEB low, XM34E cuts XM34's pull-up), so the NMOS switch ties HOLD to TANK, which the tank inductor grounds, and nothing is added on HOLD. The .ic on HOLD and LONG is gone from the deck. The deck then stopped at the same edge at vddbuf#branch, one of the separate supplies of the copy of every block that printed each block's share. Those supplies carried picoamperes through the 30 pF and 1.2 pF of MOS capacitance in the LNA and the buffer, and in the last steps before both stops their currents jumped by nanoamperes while no analog node moved by more than nanovolts. The copy is dropped, so the deck no longer splits the current by block, and pd runs at every corner: 1.00 nA at typical, 0.059 nA at slow and 44.9 nA at fast, against 0.042 nA at slow and 46.7 nA at fast with the .ic. With the copy still in place the new presets added 17 pA at slow, all of it in the aperture generator. hdp at typical reads +7.014% and -17.820% against +7.243% and -17.688% on the same deck before, with the long aperture at 1.0485 against 1.0500 ns, and wake and wake_abort at typical are unchanged.
+- The start-up bench found no operating point with EN low at ss, 1.32 V and -20 C. Case 1 alone failed the same way, and a 1 GOhm test resistor on LONG alone let it solve. LONG, the long-aperture capacitor's node, sits behind an off transmission gate whenever APSEL is low, so only femtoamperes set it (two solved points put it at 0.26 mV and 0.96 V). XM31K, a minimum PMOS gated by APSEL, now holds LONG at VDDA, DELAY1's idle level, and XC1 went from 1.77 to 1.74 um to give back the keeper's junction. The crossing starts in 0.316 us (`signoff sim` of startup on the extracted core; the test resistors went on op-only copies of its generated deck).
+- The pd deck stopped at typical on a falling clock edge at 1.583 us, at vddsamp#branch. In power-down HOLD sat behind the off switch and climbed from the deck's .ic of 0 V by 0.29 mV/us on about 33 fA of well leakage. In power-down the generator now holds AP high (XM37K pulls PULSEB low, XM34E cuts XM34's pull-up), so the NMOS switch ties HOLD to TANK, which the tank inductor grounds, and nothing is added on HOLD. The .ic on HOLD and LONG is gone from the deck. The deck then stopped at the same edge at vddbuf#branch, one of the separate supplies of the copy of every block that printed each block's share. Those supplies carried picoamperes through the 30 pF and 1.2 pF of MOS capacitance in the LNA and the buffer, and in the last steps before both stops their currents jumped by nanoamperes while no analog node moved by more than nanovolts. The copy is dropped, so the deck no longer splits the current by block, and pd runs at every corner: 1.00 nA at typical, 0.059 nA at slow and 44.9 nA at fast, against 0.042 nA at slow and 46.7 nA at fast with the .ic. With the copy still in place the new presets added 17 pA at slow, all of it in the aperture generator. hdp at typical reads +7.014% and -17.820% against +7.243% and -17.688% on the same deck before, with the long aperture at 1.0485 against 1.0500 ns, and wake and wake_abort at typical are unchanged (`signoff sim` runs of pd, hdp, wake and wake_abort on the extracted core, commit 4449c93).
 
 - The three devices added for the power-down states shift the mismatch draws of every device after the aperture generator in a netlist, so every mismatch row now reads other samples. In the start-up bench the enable case's bias, which comes first, reads the same ratios sample by sample, while the two supply-ramp cases read new ones. Over the new draws (landing check of 3cce3c4) the IF DC offset's sigma is 2.4 mV against 4.0 mV, the bias outputs span 0.922 to 1.072 against 0.927 to 1.068, and the analog supply peaks at 84.5 against 84.7 uA.
 
@@ -127,7 +127,7 @@ We timed the landing check of commit 9253970 on a clean clone (`bash .ci/run` on
 | fault bias_ctat_startup | startup at three corners | 1.1 |
 | nf, s11, lna_loop, bias_loop, lna_s11, holdbuf_gain, fault bypass_on_gate | every corner and sample of their rows | 1.8 in all |
 
-Each cut below keeps the bench's corners, samples and rows. The figures before and after come from `signoff sim` runs of the old and new deck at the same corner.
+Each cut below keeps the bench's corners, samples and rows. The figures before and after come from `signoff sim` runs of the old and new deck at the same corner, all on the extracted core except the model rows, which come from the model fitted on it.
 
 - The chip deck ran gear at trtol = 0.25 from start to end, because gear at a looser tolerance damps the tank. A copy that stopped where the tone starts took 11.4 CPU minutes at typical against 2.5 at the default tolerance, so half of the deck's time went to the wake, which needs no fine step. The deck now integrates by the trapezoidal rule at trtol = 1, which does not damp the tank, and takes its gain from three IF cycles (1.5625 us, 678 carrier cycles) in a Hann window instead of six, because the record holds no whole number of clock periods. On the old step control the window changed the gain by +0.005 dB at typical and -0.006 dB at fast. With both changes the gain reads 30.738, 31.531 and 28.832 dB at typical, slow and fast, against 30.657, 31.479 and 28.565 dB, and the supply current 81.140, 69.478 and 91.253 uA against 81.104, 69.463 and 91.187 uA. The same rule at trtol = 0.25 gave 31.184 dB at typical and conv gives 31.088 dB, so the new figures are the truer ones. 8.1 CPU minutes a corner.
 - The idd deck used chip's step control for a figure that needs no accurate tank. At the default tolerance gear read the digital supply 6% low (1.084 against 1.152 uA) and charge integrators on the supplies left the operating point unsolved at slow, so the deck integrates by the trapezoidal rule at the default tolerance: 81.159 uA at typical against 81.103 uA, and 69.465 and 91.327 uA at slow and fast against chip's 69.463 and 91.187 uA. About 4 CPU minutes.
