@@ -7,7 +7,7 @@ DRAWN := lna sampler holdbuf
 GDS := $(DRAWN:%=build/gds/%.gds)
 export TMPDIR := /tmp
 
-.PHONY: all sequencer layout flow test check receive crossings powerdown datasheet noise-check clean
+.PHONY: all sequencer layout flow test check receive crossings crossings-noise powerdown datasheet noise-check clean
 
 all: receive
 
@@ -37,6 +37,10 @@ crossings: $(SEQUENCER) $(GDS)
 # benches that start in power-down at each process and limit of supply and temperature, outside CI
 powerdown: $(SEQUENCER) $(GDS)
 	tclsh scripts/crossings.tcl 4 powerdown
+
+# the noise figure and the LNA's loop at the four crossings, outside CI; its own section of doc/crossings.md
+crossings-noise: $(SEQUENCER) $(GDS)
+	tclsh scripts/crossings.tcl 4 noise
 
 # datasheet curves, outside CI; runs into build/datasheet, writes doc/img/ds_*.png
 datasheet: $(SEQUENCER) $(GDS)

@@ -1,6 +1,7 @@
 * External parts of the receiver board: lumped, fixed over corners. Inductors have Q = 30 and
 * capacitors Q = 200 at 433.92 MHz, each as a series resistance. The values were solved on the
-* extracted core at typical, with the pad allowance below.
+* extracted core at typical, with the pad allowance below: the match for the least S11 with R_g at
+* 3 kOhm, the tank for the gain's centre on the carrier.
 .param w0=2.72641e9
 
 * Pad allowance on RFIN and TANK. The kit's bondpad model is an empty placeholder, so we estimate
@@ -9,17 +10,17 @@
 .param cpad=100f
 
 .subckt board_match PORT RFIN
-LM PORT LMX 134n  ; series L-match inductor, with the shunt C turns R_g into 50 ohm
+LM PORT LMX 134n  ; series L-match inductor, with the shunt C turns the input's real part into 50 ohm
 RLM LMX RFIN {w0*134n/30}
-CM RFIN CMX 0.46p  ; shunt L-match capacitor
-RCM CMX 0 {1/(w0*0.46p*200)}
+CM RFIN CMX 0.44p  ; shunt L-match capacitor
+RCM CMX 0 {1/(w0*0.44p*200)}
 CPAD RFIN 0 {cpad}  ; pad and ESD of the RFIN pin
 .ends board_match
 
 .subckt board_tank TANK
 LT TANK LTX 90n  ; returns TANK to ground at dc
 RLT LTX 0 {w0*90n/30}
-CT TANK CTX 1.22p  ; tunes the tank with the pad and the extracted core to 433.92 MHz
-RCT CTX 0 {1/(w0*1.22p*200)}
+CT TANK CTX 1.245p  ; centres the gain from the port to TANK on 433.92 MHz at typical, with the pad and the extracted core
+RCT CTX 0 {1/(w0*1.245p*200)}
 CPAD TANK 0 {cpad}  ; pad and ESD of the TANK pin
 .ends board_tank

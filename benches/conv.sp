@@ -9,6 +9,7 @@ Conversion gain, -60 dBm at 433.92 MHz, front end awake
 .param fin=433.92e6 fclk=8e6 fif=1.92e6
 .param trec=1u
 .param pin_dbm=-60
+.param apsel=0
 
 * Gear's error at the 50 ps step lifted the port's carrier amplitude 0.9 dB above the AC value, while a
 * 10 ps step and the trapezoidal rule both land within 0.15 dB of it, so this deck integrates by trap.
@@ -29,7 +30,7 @@ VCLK CLKS 0 PULSE(0 {vddd} 20n 0.2n 0.2n 62.3n 125n)
 RCLK CLKS CLK 100
 VEN ENS 0 {vddd}
 REN ENS EN 1k
-VSEL SELS 0 0
+VSEL SELS 0 {apsel*vddd}
 RSEL SELS APSEL 1k
 
 * front end, tank and load

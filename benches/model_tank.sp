@@ -66,6 +66,11 @@ meas ac f_z_high when zmag=half_z fall=last
 alter @itest[acmag] = 0
 alter @vrf[acmag] = 1
 
+* The source's noise at 290 K, whatever the circuit's temperature, as in the nf deck: dtemp altered
+* after the operating point (an instance temp= reads 27 K high in this ngspice's .noise).
+let source_dtemp = 16.85 - op1.kelvin + 273.15
+alter @rrf[dtemp] = source_dtemp
+
 * tank noise on the 0.32 MHz grid that holds every image k fs +/- 1.92 MHz up to 2 GHz
 noise v(tank) vrf lin 6250 0.32e6 2000e6
 setplot noise2
@@ -75,7 +80,7 @@ let image = (r eq 6) | (r eq 19)
 let wanted = n eq 1356
 let folded_psd = mean(onoise_spectrum^2 * image)*length(image)
 let gain2 = mean((onoise_spectrum/inoise_spectrum)^2 * wanted)*length(wanted)
-let source_psd = 4*1.380649e-23*op1.kelvin*50
+let source_psd = 4*1.380649e-23*290*50
 
 let tank_centre_hz = sqrt(ac2.f_z_low*ac2.f_z_high)
 let gain_centre_hz = sqrt(ac1.f_gain_low*ac1.f_gain_high)

@@ -1,4 +1,4 @@
-Noise figure estimate, .noise at TANK with the switch holding, folded over the sampling images
+Noise figure's terms: .noise at TANK with the switch holding, folded over the sampling images, on a 290 K source
 .include ../cells/bias.spice
 .include ../cells/lna.spice
 .include ../cells/aperture.spice
@@ -57,13 +57,24 @@ set num_threads=1
 op
 let kelvin = v(tempc) + 273.15
 let kb = 1.380649e-23
-let src_psd = 4*kb*kelvin*50
 let rppd_ohm = -1m/i(vrdc)
+echo "kelvin = $&kelvin"
+
+* The noise figure takes its source at 290 K whatever the circuit's temperature, so the port
+* resistors are set 16.85 C - T apart from it. An instance's temp= reads 27 K high in this ngspice's
+* .noise (a 50 ohm pair at 85 C gave 317 K for temp=16.85), dtemp altered after the operating point
+* gives the exact 4 k 290 K R.
+let source_dtemp = 16.85 - v(tempc)
+alter @rrf[dtemp] = source_dtemp
+alter @rrfh[dtemp] = source_dtemp
+let src_psd = 4*kb*290*50
+echo "source_psd = $&src_psd"
 
 * buffer at the IF, referred to HOLD
 noise v(ifoutb) vholdb lin 1 1.92e6 1.92e6
 setplot noise1
 let buf_psd = inoise_spectrum^2
+echo "buffer_psd = $&buf_psd"
 
 * tank noise on the 0.32 MHz grid that holds every image k fs +/- 1.92 MHz up to 2 GHz
 noise v(tank) vrf lin 6250 0.32e6 2000e6
@@ -74,27 +85,13 @@ let image = (r eq 6) | (r eq 19)
 let wanted = n eq 1356
 let folded = mean(onoise_spectrum^2 * image)*length(image)
 let gain2 = mean((onoise_spectrum/inoise_spectrum)^2 * wanted)*length(wanted)
-let source_out = op1.src_psd*gain2
-
-* kT/C_H over fs/2 and the buffer, both referred to TANK through the charge-sharing ratio
-let chold = 100e-15
-let ctank = 1.5e-12
-let share = ctank/(ctank + chold)
-let ktc_psd = op1.kb*op1.kelvin/chold/4e6/share^2
-let buf_tank = noise1.buf_psd/share^2
-let f_total = (folded + ktc_psd + buf_tank)/source_out
-let nf_db = 10*log10(f_total)
-let f_folded = folded/source_out
-let f_ktc = ktc_psd/source_out
-let f_buffer = buf_tank/source_out
 let gain_tank_db = 10*log10(gain2)
-echo "nf_db = $&nf_db"
-echo "f_folded = $&f_folded"
-echo "f_ktc = $&f_ktc"
-echo "f_buffer = $&f_buffer"
+echo "folded_psd = $&folded"
+echo "gain2 = $&gain2"
 echo "gain_tank_db = $&gain_tank_db"
 
-* switch held on, for information only
+* switch held on, for information only: C_H joins the tank, HOLD is TANK, and the buffer's noise
+* adds at TANK as it is
 noise v(tankh) vrfh lin 6250 0.32e6 2000e6
 setplot noise4
 let n = floor(frequency/0.32e6 + 0.5)
@@ -103,7 +100,7 @@ let image = (r eq 6) | (r eq 19)
 let wanted = n eq 1356
 let folded_h = mean(onoise_spectrum^2 * image)*length(image)
 let gain2_h = mean((onoise_spectrum/inoise_spectrum)^2 * wanted)*length(wanted)
-let nf_held_on_db = 10*log10((folded_h + noise2.buf_tank)/(op1.src_psd*gain2_h))
+let nf_held_on_db = 10*log10((folded_h + noise1.buf_psd)/(op1.src_psd*gain2_h))
 echo "nf_held_on_db = $&nf_held_on_db"
 
 * rppd noise over 4kTR at low frequency, near 1 when the resistor is noisy

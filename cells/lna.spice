@@ -6,7 +6,7 @@ XCIN RFIN GN cap_cmim w=57.7u l=57.7u  ; 5 pF, because the match's series induct
 XMB IB_LNA IB_LNA SB VSSA sg13_lv_nmos w=2u l=0.7u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; unit finger of the main device
 XSB SB EN VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; copies the footer drop, and cuts the diode in power-down
 XCB IB_LNA VSSA cap_cmim w=36.5u l=36.5u  ; 2 pF, makes the diode node an ac ground so R_g alone sets the input real part
-XRG GN IB_LNA VSSA rppd w=1u l=7.4u  ; R_g, 2 kOhm
+XRG GN IB_LNA VSSA rppd w=0.66u l=7.4u  ; R_g, 3 kOhm: less noise current into GN and more gate voltage per source volt than 2 kOhm, 1.3 dB of noise figure at typical with the match solved again for each
 
 * current-reuse pair
 XMN OUT GN SN VSSA sg13_lv_nmos w=24u l=0.7u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u  ; 12 diode fingers give 14 times IB_LNA, because the output sits higher than the diode

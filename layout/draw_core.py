@@ -271,9 +271,10 @@ def draw_lna(layout):
 
     # resistors: R_g upright beside the NMOS, bias pair lying side by side in one orientation, R2 beside R1's OUT end
     rg_x, rg_y = half_b.right + 1.7, 12.5
-    place(cell, "rppd", {"w": "1u", "l": "7.4u", "b": "0"}, rg_x, rg_y)
-    rg_bottom = (rg_x + 0.5, rg_y - 0.28)
-    rg_top = (rg_x + 0.5, rg_y + 7.68)
+    rg_width = 0.66
+    place(cell, "rppd", {"w": f"{rg_width}u", "l": "7.4u", "b": "0"}, rg_x, rg_y)
+    rg_bottom = (rg_x + rg_width/2, rg_y - 0.28)
+    rg_top = (rg_x + rg_width/2, rg_y + 7.68)
     rb_right = 145.41
     rb1_y, rb2_y = 14.0, 16.0
     place(cell, "rhigh", {"w": "0.5u", "l": "36u", "b": "0"}, rb_right, rb1_y, rotation=90)
@@ -334,7 +335,7 @@ def draw_lna(layout):
     half_b.gate_strap("top")
     gn_x = 64.5
     wire(cell, "Metal1", gn_x, gn_y, rg_bottom[0], gn_y, 0.2)
-    box(cell, "Metal1", rg_x + 0.02, gn_y - 0.1, rg_x + 0.98, rg_bottom[1])
+    box(cell, "Metal1", rg_x + 0.02, gn_y - 0.1, rg_x + rg_width - 0.02, rg_bottom[1])
     via(cell, "Metal1", "Metal5", gn_x, gn_y)
     box(cell, "Metal5", cin_m5.right - 0.5, gn_y - 0.8, gn_x + 0.5, gn_y + 0.8)
     gn_top_y = 40.0

@@ -30,7 +30,7 @@ module gain_tb;
   // SETTINGS
   real level_dbm  = -60.0;
   real record_us  = 3.125;
-  real kelvin     = 300.15;
+  real source_k   = 290.0;  // the noise figure's source temperature, whatever the circuit's
   int  noise_bins = 0;  // 0 skips the noise figure
   int  apsel      = 0;
 
@@ -95,7 +95,7 @@ module gain_tb;
     void'($value$plusargs("level_dbm=%f", level_dbm));
     void'($value$plusargs("frequency=%f", RF_FREQUENCY));
     void'($value$plusargs("record_us=%f", record_us));
-    void'($value$plusargs("kelvin=%f", kelvin));
+    void'($value$plusargs("source_k=%f", source_k));
     void'($value$plusargs("noise_bins=%d", noise_bins));
     void'($value$plusargs("apsel=%d", apsel));
     APSEL = apsel[0];
@@ -129,7 +129,7 @@ module gain_tb;
       RF_AMPLITUDE = 2.0*$sqrt(0.1*10.0**(level_dbm/10.0));
       record_held();
       tone_gain = 2.0*$sqrt(bin_power(if_frequency*CLOCK_NS*1.0e-9))/RECORD_SAMPLES/RF_AMPLITUDE;
-      nf_db = 10.0*$log10(noise_psd/(tone_gain*tone_gain*4.0*BOLTZMANN*kelvin*SOURCE_OHMS));
+      nf_db = 10.0*$log10(noise_psd/(tone_gain*tone_gain*4.0*BOLTZMANN*source_k*SOURCE_OHMS));
       $display("nf_db = %.3f", nf_db);
     end
 

@@ -1,12 +1,18 @@
-# tclsh scripts/crossings.tcl ?JOBS? ?table? ?powerdown?
+# tclsh scripts/crossings.tcl ?JOBS? ?table? ?powerdown|noise?
 # Runs each block's shortest benches at the crossings of the specification's ranges, the input-range
 # conv runs and the mismatch runs, outside CI, then writes doc/crossings.md from what they printed.
 # The powerdown set runs every bench that starts in power-down at each process with each supply and
-# temperature limit, and writes its own section of the same file.
+# temperature limit, and the noise set runs the noise figure and the LNA's loop gain at the four
+# crossings that the corners leave out; each writes its own section of the same file.
 
 set jobs [expr {$argc > 0 ? [lindex $argv 0] : 4}]
 set table_only [expr {"table" in [lrange $argv 1 end]}]
-set set_name [expr {"powerdown" in [lrange $argv 1 end] ? "powerdown" : "crossings"}]
+set set_name crossings
+foreach name {powerdown noise} {
+    if {$name in [lrange $argv 1 end]} {
+        set set_name $name
+    }
+}
 set out build/$set_name
 file mkdir $out
 
@@ -45,6 +51,19 @@ if {$set_name eq "crossings"} {
     foreach apsel {0 1} {
         lappend cases [list hdp.mismatch_$apsel $private hdp \
             [list --corner typical --samples 10 -j 3 --at apsel=$apsel] "typical, APSEL = $apsel, 10 samples"]
+    }
+} elseif {$set_name eq "noise"} {
+    set crossings {
+        slow_hot  {--corner slow --at temp=85}                      {ss, 1.08 V, 85 C, wcs passives}
+        fast_low  {--corner fast --at vdd=1.08 --at vddd=1.08}      {ff, 1.08 V, 85 C, bcs passives}
+        ss_bcs    {--corner ss_bcs}                                 {ss, 1.08 V, -20 C, bcs passives}
+        ff_wcs    {--corner ff_wcs}                                 {ff, 1.32 V, 85 C, wcs passives}
+    }
+    foreach bench {nf lna_loop} {
+        foreach {name arguments words} $crossings {
+            set config [expr {[string match *_?cs $name] ? $private : $main}]
+            lappend cases [list $bench.$name $config $bench [concat $arguments --samples 0] $words]
+        }
     }
 } else {
     # each case sweeps both temperature limits at one process and supply, so it takes two cores
@@ -125,6 +144,8 @@ set shown {
     wake_abort {ready_under_pd ready_rises t_ready_us}
     conv {gain_db if_dc_mv lna_ua}
     hdp {error_pct aperture_ns}
+    nf {nf_db_short nf_db_long f_folded_short f_ktc_short f_buffer_short f_ktc_long f_buffer_long gain_tank_db}
+    lna_loop {phase_margin_deg}
 }
 
 proc run_figures {folder bench} {
@@ -132,7 +153,7 @@ proc run_figures {folder bench} {
     set found {}
     foreach run [lsort [glob -nocomplain -type d $folder/spec/$bench/*]] {
         set text ""
-        foreach log {run.log post.log} {
+        foreach log {run.log post.log command.log} {
             if {[file exists $run/$log]} {
                 set handle [open $run/$log]
                 append text [read $handle] \n
@@ -174,46 +195,63 @@ foreach case $cases {
     lappend lines "| $label | [cell_text $words] | [cell_text [join $figures {<br>}]] | [cell_text [join $rows {<br>}]] |"
 }
 
-# The two sets share doc/crossings.md, and each keeps the other's section as it stands.
-set marker "## Power-down states at the limits of the range"
-set kept(crossings) ""
-set kept(powerdown) ""
+# The sets share doc/crossings.md, in this order, and each keeps the others' sections as they stand.
+set markers [dict create \
+    crossings "# Crossings and input range" \
+    noise "## Noise figure and the LNA's loop at the crossings" \
+    powerdown "## Power-down states at the limits of the range"]
+set kept [dict create crossings "" noise "" powerdown ""]
 if {[file exists doc/crossings.md]} {
     set handle [open doc/crossings.md]
     set text [read $handle]
     close $handle
-    set at [string first $marker $text]
-    if {$at >= 0} {
-        set kept(crossings) [string trimright [string range $text 0 [expr {$at - 1}]]]
-        set kept(powerdown) [string trimright [string range $text $at end]]
-    } else {
-        set kept(crossings) [string trimright $text]
+    set starts {}
+    dict for {name marker} $markers {
+        set at [string first $marker $text]
+        if {$at >= 0} {
+            lappend starts [list $at $name]
+        }
+    }
+    set starts [lsort -integer -index 0 $starts]
+    foreach start $starts next [concat [lrange $starts 1 end] [list [list [string length $text] {}]]] {
+        if {$start eq {}} continue
+        lassign $start at name
+        set end [expr {[lindex $next 0] - 1}]
+        dict set kept $name [string trimright [string range $text $at $end]]
     }
 }
 
-set section {}
+set target [dict get {crossings crossings powerdown powerdown noise crossings-noise} $set_name]
+set written "Written by scripts/crossings.tcl from the runs of `make $target` on $date at commit $commit (extracted LNA, sampler and hold buffer,\
+schematic bias and aperture generator, signoff [lindex [exec signoff --version] end])."
+set section [list [dict get $markers $set_name] ""]
 if {$set_name eq "crossings"} {
-    lappend section "# Crossings and input range" ""
-    lappend section "Written by scripts/crossings.tcl from the runs of `make crossings` on $date at commit $commit (extracted LNA, sampler and hold buffer,\
-schematic bias and aperture generator, signoff [lindex [exec signoff --version] end]). Each line is one `signoff sim` case, with the figures that its bench\
+    lappend section "$written Each line is one `signoff sim` case, with the figures that its bench\
 printed and the verdict of each row that the case reaches. Passives against transistors use the corners of\
 crossings/crossings.toml."
+} elseif {$set_name eq "noise"} {
+    lappend section "$written The noise figure on a 290 K source at both apertures, with its terms\
+for each (folded, kT/C_H and buffer, referred to TANK), and the LNA's loop gain, at the crossings of the range that the\
+three corners leave out. Each line is one `signoff sim` case, with the figures that its bench printed and the verdict of each\
+row that the case reaches."
 } else {
-    lappend section $marker ""
-    lappend section "Written by scripts/crossings.tcl from the runs of `make powerdown` on $date at commit $commit (extracted LNA, sampler and hold buffer,\
-schematic bias and aperture generator, signoff [lindex [exec signoff --version] end]). Every bench that starts in power-down runs at\
+    lappend section "$written Every bench that starts in power-down runs at\
 each process with each limit of the supply and the temperature, with the passives of that process's corner. Each line is one\
 `signoff sim` case over both temperatures, with the figures that its bench printed and the verdict of each row that the case\
 reaches; a run that gave no figure is named in the rows column."
 }
 lappend section "" "| Case | Crossing | Figures | Rows |" "| --- | --- | --- | --- |" {*}$lines
-set kept($set_name) [join $section \n]
+dict set kept $set_name [join $section \n]
 
 set table [open doc/crossings.md w]
-puts $table $kept(crossings)
-if {$kept(powerdown) ne ""} {
-    puts $table ""
-    puts $table $kept(powerdown)
+set first 1
+foreach name {crossings noise powerdown} {
+    if {[dict get $kept $name] eq ""} continue
+    if {!$first} {
+        puts $table ""
+    }
+    puts $table [dict get $kept $name]
+    set first 0
 }
 close $table
 puts "wrote the $set_name section of doc/crossings.md"
