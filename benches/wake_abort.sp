@@ -10,11 +10,8 @@ Wake aborted mid-count by power-down, then a full wake, no carrier
 .include board.spice
 
 * Over microseconds of clocked logic a relative tolerance of 1e-4 costs about three times the
-* time steps of ngspice's default, so this deck goes back to 1e-3.
-* With PD rising just after a clock edge, ngspice stopped with 'timestep too small' at node CLK at the
-* default absolute current tolerance, while reltol=1e-4 ran through, so the cause is numerical. An
-* absolute tolerance of 0.1 nA, far below every current this deck judges, lets it run at 1e-3.
-.option reltol=1e-3 abstol=1e-10 chgtol=1e-15
+* time steps of ngspice's default, so this deck goes back to 1e-3, as the wake deck does.
+.option reltol=1e-3
 
 * supplies
 VDDA VDDA 0 {vdd}
@@ -29,6 +26,7 @@ RCLK CLKS CLK 100
 CPAD CLK 0 0.2p  ; clock pad and its ESD
 VPD PDS 0 PWL(0 {vddd} 1u {vddd} 1.002u 0 3.96u 0 3.962u {vddd} 5u {vddd} 5.002u 0)
 RPD PDS PD 1k
+CPADPD PD 0 0.2p  ; PD pad and its ESD, as on CLK
 VSEL SELS 0 0
 RSEL SELS APSEL 1k
 

@@ -326,8 +326,8 @@ Review of the held bias and of the plan for the fourth release
 
 The landed release was read as netlists, benches and documents, and its landing check repeated on a
 clean clone. The plan for the fourth release was then read by one reviewer with no part in it. The
-rows below are the cases that the verification-time work and the power-down states answer. N1 to N5
-(the noise figure's method and margin) are not built yet.
+rows below are the cases that the noise figure's method and margin, the verification-time work and
+the power-down states answer.
 
 .. list-table::
    :header-rows: 1
@@ -338,6 +338,45 @@ rows below are the cases that the verification-time work and the power-down stat
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - N1
+     - The noise figure took the source's noise at the circuit's temperature. On a 290 K source the
+       estimate read about 21.5 dB at fast and 22.1 dB at ff, 1.08 V, 85 C, over the limit.
+     - serious
+     - The source's resistor sits at 290 K in every .noise (dtemp set after the operating point),
+       and the source's noise at the other images scales with it. Own rows hold the figure at
+       21 dB or less at every corner with each aperture, and R_g of 3 kOhm, the match solved again
+       and the tank centred on the carrier bring the worst case to 19.6 dB at ff, 1.08 V, 85 C.
+     - nf at every corner (noise_figure, noise_figure_margin_short, noise_figure_margin_long);
+       nf at the four crossings (`make crossings-noise`, doc/crossings.md)
+   * - N2
+     - kT/C_H and the buffer were referred to TANK through the charge-sharing ratio squared (0.88),
+       while the transistors' sample transfer (1 - rho) g is near 1.06; the buffer's term lacked
+       the hold's sinc squared.
+     - moderate
+     - Both terms are referred through the sample transfer that the sampler deck fits at each
+       aperture, and the buffer's also through sinc^2(f_IF/fs); the datasheet states the host's
+       filter ahead of its sampling. The tank capacitance no longer enters the estimate.
+     - nf (a command bench that runs the noise deck and the sampler deck at both apertures), the
+       model bench's noise, tests/test_noise_terms.py
+   * - N3
+     - The tank was tuned high on the extracted core: the gain's centre sat 3.3 to 4.2 MHz above
+       the carrier.
+     - moderate
+     - The tank's capacitor solved again on the extracted core (1.245 pF), and a row on the
+       centre of the gain from the port to TANK at typical.
+     - model (tank_centre)
+   * - N4
+     - A larger C_H fails the stability row's clocked case and the long aperture's hold-drive power.
+     - serious
+     - C_H stays at 100 fF. The margin comes from the gain ahead of the sampler at fixed current.
+     - stability and hdp at every corner
+   * - N5
+     - Gain ahead of the sampler by more LNA current or a higher-impedance tank breaks the supply
+       and stability rows.
+     - serious
+     - Neither is used. R_g of 3 kOhm and the centred tank carry no DC current; the LNA's current
+       and the tank's inductance are unchanged.
+     - idd, supply_current_corners, supply_current_mismatch, stability
    * - N6
      - CI took 280 to 326 CPU minutes, where two cores for 120 minutes allow 240 at most, and the
        chip deck was only about a quarter of them.
