@@ -75,7 +75,8 @@ MODEL_FIT = SignoffRun("model_typical", SIGNOFF, "model", "typical",
                        ("gain_db", "transistor_gain_db", "gain_error_db", "nf_db"), files=("fitted.svh",))
 S11_RUNS = [SignoffRun(f"s11_{corner}", TRACES, "s11_curve", corner, ("s11_max_db",), files=("s11_curve.dat",))
             for corner in CORNERS]
-NF_RUNS = [SignoffRun(f"nf_{corner}", SIGNOFF, "nf", corner, ("nf_db", "f_folded", "f_ktc", "f_buffer"))
+NF_RUNS = [SignoffRun(f"nf_{corner}", SIGNOFF, "nf", corner,
+                      ("nf_db_short", "f_folded_short", "f_ktc_short", "f_buffer_short"))
            for corner in CORNERS]
 CONV_RUNS = [SignoffRun(conv_folder(level), SIGNOFF, "conv", "typical", ("gain_db", "port_dbm"),
                         at=(("pin_dbm", level),))
@@ -447,7 +448,7 @@ def plot_gain_band(out):
 
 
 def plot_noise(out):
-    parts = [("f_folded", "folded tank noise"), ("f_ktc", "hold kT/C"), ("f_buffer", "hold buffer")]
+    parts = [("f_folded_short", "folded tank noise"), ("f_ktc_short", "hold kT/C"), ("f_buffer_short", "hold buffer")]
     figures = {run.corner: run_figures(out, run) for run in NF_RUNS}
 
     figure, axes = new_figure()
@@ -463,10 +464,10 @@ def plot_noise(out):
     axes.set_xticks(positions, CORNERS)
     axes.set_ylim(0, base.max()*1.15)
     axes.set_ylabel("Noise factor, parts (linear)")
-    axes.set_title("Noise figure's parts, referred to the source in the wanted band")
+    axes.set_title("Noise figure's parts on a 290 K source, short aperture")
     axes.grid(True, axis="y", linewidth=0.3)
     axes.legend(fontsize=7.5, loc="upper left")
-    logs = [case_folder(out, run) / "run.log" for run in NF_RUNS]
+    logs = [case_folder(out, run) / "command.log" for run in NF_RUNS]
     save(figure, "ds_noise.png",
          f"Source: {CORE}, signoff sim {SIGNOFF} nf; runs {relative(out)}/nf_typical, nf_slow, nf_fast, "
          f"{run_date(logs)}.")
@@ -474,10 +475,11 @@ def plot_noise(out):
     summary = {}
     for corner in CORNERS:
         values = figures[corner]
-        total = values["f_folded"] + values["f_ktc"] + values["f_buffer"]
-        summary[f"NF parts, {corner}"] = (
-            f"folded {values['f_folded']:.2f}, kT/C {values['f_ktc']:.2f}, buffer {values['f_buffer']:.2f}, "
-            f"total {total:.2f} = {10*math.log10(total):.2f} dB (bench nf_db {values['nf_db']:.2f})")
+        total = values["f_folded_short"] + values["f_ktc_short"] + values["f_buffer_short"]
+        summary[f"NF parts, {corner}, short aperture"] = (
+            f"folded {values['f_folded_short']:.2f}, kT/C {values['f_ktc_short']:.2f}, "
+            f"buffer {values['f_buffer_short']:.2f}, total {total:.2f} = {10*math.log10(total):.2f} dB "
+            f"(bench nf_db_short {values['nf_db_short']:.2f})")
     return summary
 
 

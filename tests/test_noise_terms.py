@@ -1,29 +1,19 @@
 """Known answers for measure/noise_terms.tcl, the noise figure's referral of each term to TANK."""
 import math
 import os
-import subprocess
 
 import pytest
+
+from tcl_call import call
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "measure", "noise_terms.tcl")
 BOLTZMANN = 1.380649e-23
 
 
 def refer(**inputs):
-    """Runs noise_terms::refer in tclsh and returns its result as a dict, or raises with its message."""
+    """Runs noise_terms::refer and returns its result as a dict, or raises with its message."""
     pairs = " ".join(f"{key} {{{value}}}" for key, value in inputs.items())
-    script = (
-        f"source {{{SCRIPT}}}\n"
-        f"if {{[catch {{noise_terms::refer [dict create {pairs}]}} result]}} {{\n"
-        "    puts stderr $result\n"
-        "    exit 1\n"
-        "}\n"
-        "puts $result\n"
-    )
-    done = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(done.stderr.strip())
-    words = done.stdout.split()
+    words = call(SCRIPT, f"noise_terms::refer [dict create {pairs}]").split()
     return {words[i]: float(words[i + 1]) for i in range(0, len(words), 2)}
 
 

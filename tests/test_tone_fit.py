@@ -1,26 +1,17 @@
 import math
 import os
-import subprocess
 
 import pytest
+
+from tcl_call import call
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "measure", "tone_fit.tcl")
 
 
 def fit(angles, values):
-    """Runs tone_fit::fit in tclsh and returns a and b, or raises with its message."""
-    script = (
-        f"source {{{SCRIPT}}}\n"
-        f"if {{[catch {{tone_fit::fit {{{' '.join(repr(x) for x in angles)}}} {{{' '.join(repr(x) for x in values)}}}}} result]}} {{\n"
-        "    puts stderr $result\n"
-        "    exit 1\n"
-        "}\n"
-        "puts $result\n"
-    )
-    done = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(done.stderr.strip())
-    return [float(x) for x in done.stdout.split()]
+    """Runs tone_fit::fit and returns a and b, or raises with its message."""
+    listed = [" ".join(repr(x) for x in series) for series in (angles, values)]
+    return [float(x) for x in call(SCRIPT, f"tone_fit::fit {{{listed[0]}}} {{{listed[1]}}}").split()]
 
 
 def sampler_angles(count, first=8):

@@ -92,7 +92,7 @@ The check took 25.0 minutes of wall time and 147.4 CPU minutes (user plus system
 
 ## Layout
 
-The LNA, the sampler with its hold capacitor and the hold buffer are drawn by layout/draw_core.py from the kit's PCells. Each has a configuration of kind analog of its own (signoff/lna.toml, signoff/sampler.toml, signoff/holdbuf.toml) that runs DRC, LVS, extraction and one row on that block. Every bench of the whole macro simulates their extraction, with the bias and the aperture generator on schematics. The board's match and tank were solved on the extracted core at typical, with 100 fF of pad allowance on RFIN and on TANK (benches/board.spice gives the estimate and its reason).
+The LNA, the sampler with its hold capacitor and the hold buffer are drawn by layout/draw_core.py from the kit's PCells. Each has a configuration of kind analog of its own (signoff/lna.toml, signoff/sampler.toml, signoff/holdbuf.toml) that runs DRC, LVS, extraction and one row on that block. Every bench of the whole macro simulates their extraction, with the bias and the aperture generator on schematics. The board's match and tank were solved on the extracted core at typical, with 100 fF of pad allowance on RFIN and on TANK (benches/board.spice gives the estimate and its reason): the match for the least S11, the tank for the gain's centre on the carrier.
 
 | Cell | Size |
 | --- | --- |
@@ -113,7 +113,7 @@ The LNA, the sampler with its hold capacitor and the hold buffer are drawn by la
 | RFIN | in | VDDA | LNA input, behind the external L-match |
 | TANK | inout | VDDA | LNA output after the coupling capacitor, external tank, sampler input |
 | CLK | in | VDDD | 8 MHz sampling clock, also the sequencer clock |
-| APSEL | in | VDDA | aperture select, static (0 about 0.5 ns, 1 about 1 ns) |
+| APSEL | in | VDDA | aperture select, static (0 about 0.5 ns, 1 about 1 ns, at typical) |
 | PD | in | VDDD | power-down, active high, the sequencer's only reset; its falling edge is the release |
 | READY | out | VDDD | high once the IF is settled |
 | IFOUT | out | VDDA | held IF samples into 1 pF |
@@ -132,6 +132,7 @@ make check      # unit tests, then signoff run on every configuration in signoff
 make layout     # draw the LNA, sampler and hold buffer into build/gds/ and their pictures into doc/img/
 make crossings  # the crossing, input-range and mismatch runs outside CI, into doc/crossings.md
 make powerdown  # pd, startup, wake and wake_abort at each process with each supply and temperature limit, outside CI, into doc/crossings.md
+make crossings-noise  # the noise figure at both apertures and the LNA's loop at the four crossings, outside CI, into doc/crossings.md
 make flow       # the sequencer through the stock OpenROAD flow, into build/flow
 make datasheet  # the datasheet's curves outside CI, into doc/img/ds_*.png
 make noise-check  # the seeded transient check of the noise estimate outside CI, about 100 minutes
@@ -149,8 +150,8 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | model/ | the real-number model of the macro and its gain and OOK testbenches |
 | tb/ | the sequencer's self-checking testbench around the model |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, and its script |
-| benches/ | ngspice decks, one a figure group, and the board's lumped parts |
-| measure/ | the hold-drive power measurement, the IF noise of the noise check, the double-injection loop gain that the loop benches call, and the model bench's tone fit |
+| benches/ | ngspice decks, one a figure group, the board's lumped parts, and the command benches that run several decks (model, nf, the loop benches, run_deck.tcl for a deck with a setting of its own) |
+| measure/ | the hold-drive power measurement, the IF noise of the noise check, the double-injection loop gain that the loop benches call, the model bench's tone fit, and the noise figure's referral of each term to TANK |
 | scripts/ | sequencer synthesis, its SPICE netlist writer, the crossings runner, and the datasheet's curves and tables |
 | crossings/ | the corners of passives against transistors, kept out of signoff/ so that CI does not run them |
 | datasheet/, noise/ | the trace benches of the datasheet and the noise check, each a configuration outside signoff/ |
