@@ -33,7 +33,6 @@ RCLK CLKS CLK 100
 CPAD CLK 0 0.2p  ; clock pad and its ESD
 VPD PDS 0 PWL(0 {vddd} 0.5u {vddd} 0.502u 0)
 RPD PDS PD 1k
-CPADPD PD 0 0.2p  ; PD pad and its ESD, as on CLK
 VSEL SELS 0 0
 RSEL SELS APSEL 1k
 

@@ -10,8 +10,11 @@ Wake aborted mid-count by power-down, then a full wake, no carrier
 .include board.spice
 
 * Over microseconds of clocked logic a relative tolerance of 1e-4 costs about three times the
-* time steps of ngspice's default, so this deck goes back to 1e-3, as the wake deck does.
-.option reltol=1e-3
+* time steps of ngspice's default, so this deck goes back to 1e-3. It integrates by the trapezoidal
+* rule, as the chip and idd decks do: with gear at 1e-3, READY and the count's top bit came out of
+* the second reset at 1 at ss, 1.32 V, -20 C with no clock edge, a state that the trapezoidal rule
+* does not give on the same circuit.
+.option reltol=1e-3 method=trap
 
 * supplies
 VDDA VDDA 0 {vdd}
@@ -26,7 +29,6 @@ RCLK CLKS CLK 100
 CPAD CLK 0 0.2p  ; clock pad and its ESD
 VPD PDS 0 PWL(0 {vddd} 1u {vddd} 1.002u 0 3.96u 0 3.962u {vddd} 5u {vddd} 5.002u 0)
 RPD PDS PD 1k
-CPADPD PD 0 0.2p  ; PD pad and its ESD, as on CLK
 VSEL SELS 0 0
 RSEL SELS APSEL 1k
 
