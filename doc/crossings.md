@@ -40,33 +40,48 @@ Written by scripts/crossings.tcl from the runs of `make crossings` on 2026-12-25
 | hdp.mismatch_0 | typical, APSEL = 0, 10 samples | typical_apsel_0.0: error_pct=5.271, aperture_ns=0.5089<br>typical_apsel_0.0_sample_1: error_pct=6.558, aperture_ns=0.5419<br>typical_apsel_0.0_sample_10: error_pct=4.694, aperture_ns=0.5115<br>typical_apsel_0.0_sample_2: error_pct=-11.441, aperture_ns=0.6461<br>typical_apsel_0.0_sample_3: error_pct=3.589, aperture_ns=0.4697<br>typical_apsel_0.0_sample_4: error_pct=4.789, aperture_ns=0.5055<br>typical_apsel_0.0_sample_5: error_pct=5.087, aperture_ns=0.5039<br>typical_apsel_0.0_sample_6: error_pct=3.720, aperture_ns=0.4907<br>typical_apsel_0.0_sample_7: error_pct=-4.256, aperture_ns=0.5961<br>typical_apsel_0.0_sample_8: error_pct=4.597, aperture_ns=0.5648<br>typical_apsel_0.0_sample_9: error_pct=7.313, aperture_ns=0.5349 | hold_drive_power met on the schematic: 5.271 % (at least -20, at most 20) at typical apsel=0.0<br>hdp_mismatch measured on the schematic: 6.558 % (no limit) at typical apsel=0.0 sample 1; 10 values from -11.441 to 7.313<br>aperture_mismatch measured on the schematic: 0.5419 ns (no limit) at typical apsel=0.0 sample 1; 10 values from 0.4697 to 0.6461 |
 | hdp.mismatch_1 | typical, APSEL = 1, 10 samples | typical_apsel_1.0: error_pct=-18.301, aperture_ns=1.0758<br>typical_apsel_1.0_sample_1: error_pct=-18.015, aperture_ns=1.1549<br>typical_apsel_1.0_sample_10: error_pct=-18.401, aperture_ns=1.0411<br>typical_apsel_1.0_sample_2: error_pct=-17.464, aperture_ns=1.4207<br>typical_apsel_1.0_sample_3: error_pct=-18.379, aperture_ns=1.0102<br>typical_apsel_1.0_sample_4: error_pct=-18.609, aperture_ns=1.0642<br>typical_apsel_1.0_sample_5: error_pct=-18.099, aperture_ns=1.0657<br>typical_apsel_1.0_sample_6: error_pct=-18.442, aperture_ns=1.0072<br>typical_apsel_1.0_sample_7: error_pct=-17.373, aperture_ns=1.3138<br>typical_apsel_1.0_sample_8: error_pct=-17.888, aperture_ns=1.2344<br>typical_apsel_1.0_sample_9: error_pct=-18.248, aperture_ns=1.1294 | hold_drive_power met on the schematic: -18.301 % (at least -20, at most 20) at typical apsel=1.0<br>hdp_mismatch measured on the schematic: -18.015 % (no limit) at typical apsel=1.0 sample 1; 10 values from -18.609 to -17.373<br>aperture_mismatch measured on the schematic: 1.1549 ns (no limit) at typical apsel=1.0 sample 1; 10 values from 1.0072 to 1.4207 |
 
-## Power-down states at the limits of the range
+## Noise figure and the LNA's loop at the crossings
 
-Written by scripts/crossings.tcl from the runs of `make powerdown` on 2026-12-26 at commit 0064336 (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). Every bench that starts in power-down runs at each process with each limit of the supply and the temperature, with the passives of that process's corner. Each line is one `signoff sim` case over both temperatures, with the figures that its bench printed and the verdict of each row that the case reaches; a run that gave no figure is named in the rows column.
+Written by scripts/crossings.tcl from the runs of `make crossings-noise` on 2026-12-26 at commit ef9ba11 (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). The noise figure on a 290 K source at both apertures, with its terms for each (folded, kT/C_H and buffer, referred to TANK), and the LNA's loop gain, at the crossings of the range that the three corners leave out. Each line is one `signoff sim` case, with the figures that its bench printed and the verdict of each row that the case reaches.
 
 | Case | Crossing | Figures | Rows |
 | --- | --- | --- | --- |
-| wake.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89441, if_margin_us=4.37545, lna_margin_us=2.25045<br>slow_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.8944, if_margin_us=4.50044, lna_margin_us=2.75044 | wake_time met on the schematic: 5.89441 us (at most 10) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8944 to 5.8944<br>wake_if_settled_at_ready met on the schematic: 4.37545 us (at least 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 4.3754 to 4.5004<br>wake_lna_settled_at_ready met on the schematic: 2.25045 us (at least 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 2.2504 to 2.7504 |
+| nf.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: nf_db_short=18.811936449803074, nf_db_long=18.937107390506295, f_folded_short=38.6523849250947, f_ktc_short=32.59293933528641, f_buffer_short=4.82121272846938, f_ktc_long=34.53058361165387, f_buffer_long=5.107832942509261, gain_tank_db=26.0512 | noise_figure met on the schematic: 18.93711 dB (at most 22) at slow temp=85.0<br>noise_figure_stretch missed on the schematic: 18.93711 dB (at most 16) at slow temp=85.0<br>noise_figure_margin_short met on the schematic: 18.81194 dB (at most 21) at slow temp=85.0<br>noise_figure_margin_long met on the schematic: 18.93711 dB (at most 21) at slow temp=85.0 |
+| nf.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: nf_db_short=19.52635222879506, nf_db_long=19.55562903927679, f_folded_short=44.380070600565354, f_ktc_short=37.59763214740135, f_buffer_short=7.689830580249054, f_ktc_long=38.101158077896876, f_buffer_long=7.792816563065543, gain_tank_db=25.6567 | noise_figure met on the schematic: 19.55563 dB (at most 22) at fast vdd=1.08 vddd=1.08<br>noise_figure_stretch missed on the schematic: 19.55563 dB (at most 16) at fast vdd=1.08 vddd=1.08<br>noise_figure_margin_short met on the schematic: 19.52635 dB (at most 21) at fast vdd=1.08 vddd=1.08<br>noise_figure_margin_long met on the schematic: 19.55563 dB (at most 21) at fast vdd=1.08 vddd=1.08 |
+| nf.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: nf_db_short=16.38057793644829, nf_db_long=16.459487023080626, f_folded_short=27.83917464572454, f_ktc_short=13.823670488579182, f_buffer_short=1.793959903073859, f_ktc_long=14.528948200536078, f_buffer_long=1.8854869643437047, gain_tank_db=27.8916 | noise_figure met on the schematic: 16.45949 dB (at most 22) at ss_bcs<br>noise_figure_stretch missed on the schematic: 16.45949 dB (at most 16) at ss_bcs<br>noise_figure_margin_short met on the schematic: 16.38058 dB (at most 21) at ss_bcs<br>noise_figure_margin_long met on the schematic: 16.45949 dB (at most 21) at ss_bcs |
+| nf.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: nf_db_short=18.36810532900722, nf_db_long=18.522869140465176, f_folded_short=35.52663063226303, f_ktc_short=28.62471586020174, f_buffer_short=4.525529715643228, f_ktc_long=30.776066711784534, f_buffer_long=4.86565543969098, gain_tank_db=26.9842 | noise_figure met on the schematic: 18.52287 dB (at most 22) at ff_wcs<br>noise_figure_stretch missed on the schematic: 18.52287 dB (at most 16) at ff_wcs<br>noise_figure_margin_short met on the schematic: 18.36811 dB (at most 21) at ff_wcs<br>noise_figure_margin_long met on the schematic: 18.52287 dB (at most 21) at ff_wcs |
+| lna_loop.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: phase_margin_deg=67.0082 | lna_loop_phase_margin met on the schematic: 67.0082 deg (at least 60) at slow temp=85.0 |
+| lna_loop.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: phase_margin_deg=67.6452 | lna_loop_phase_margin met on the schematic: 67.6452 deg (at least 60) at fast vdd=1.08 vddd=1.08 |
+| lna_loop.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: phase_margin_deg=71.4679 | lna_loop_phase_margin met on the schematic: 71.4679 deg (at least 60) at ss_bcs |
+| lna_loop.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: phase_margin_deg=62.8284 | lna_loop_phase_margin met on the schematic: 62.8284 deg (at least 60) at ff_wcs |
+
+## Power-down states at the limits of the range
+
+Written by scripts/crossings.tcl from the runs of `make powerdown` on 2026-12-26 at commit dc175c5 (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). Every bench that starts in power-down runs at each process with each limit of the supply and the temperature, with the passives of that process's corner. Each line is one `signoff sim` case over both temperatures, with the figures that its bench printed and the verdict of each row that the case reaches; a run that gave no figure is named in the rows column.
+
+| Case | Crossing | Figures | Rows |
+| --- | --- | --- | --- |
+| wake.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89442, if_margin_us=4.37545, lna_margin_us=2.25045<br>slow_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.8944, if_margin_us=4.50044, lna_margin_us=2.75044 | wake_time met on the schematic: 5.89442 us (at most 10) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8944 to 5.8944<br>wake_if_settled_at_ready met on the schematic: 4.37545 us (at least 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 4.3754 to 4.5004<br>wake_lna_settled_at_ready met on the schematic: 2.25045 us (at least 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 2.2504 to 2.7504 |
 | wake.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89429, if_margin_us=4.50033, lna_margin_us=2.75033<br>slow_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.89429, if_margin_us=4.62533, lna_margin_us=3.12533 | wake_time met on the schematic: 5.89429 us (at most 10) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.50033 us (at least 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.5003 to 4.6253<br>wake_lna_settled_at_ready met on the schematic: 2.75033 us (at least 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 2.7503 to 3.1253 |
-| wake.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89434, if_margin_us=4.62538, lna_margin_us=3.00038<br>typical_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89434, if_margin_us=4.75038, lna_margin_us=3.37538 | wake_time met on the schematic: 5.89434 us (at most 10) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.62538 us (at least 0) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 4.6254 to 4.7504<br>wake_lna_settled_at_ready met on the schematic: 3.00038 us (at least 0) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 3.0004 to 3.3754 |
+| wake.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=99, if_margin_us=Error:, lna_margin_us=ready_rises<br>typical_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89434, if_margin_us=4.75038, lna_margin_us=3.37538 | wake_time not measured: 1 of 2 runs gave no value: at typical temp=-20.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.52e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake.typical_1.08/spec/wake/typical_temp_-20.0_vdd_1.08_vddd_1.08/run.log<br>wake_if_settled_at_ready not measured: 1 of 2 runs gave no value: at typical temp=-20.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.52e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake.typical_1.08/spec/wake/typical_temp_-20.0_vdd_1.08_vddd_1.08/run.log<br>wake_lna_settled_at_ready not measured: 1 of 2 runs gave no value: at typical temp=-20.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.52e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake.typical_1.08/spec/wake/typical_temp_-20.0_vdd_1.08_vddd_1.08/run.log<br>exit: child process exited abnormally |
 | wake.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89425, if_margin_us=4.7503, lna_margin_us=3.3753<br>typical_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.89426, if_margin_us=4.7503, lna_margin_us=3.7503 | wake_time met on the schematic: 5.89426 us (at most 10) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.7503 us (at least 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.7503 to 4.7503<br>wake_lna_settled_at_ready met on the schematic: 3.3753 us (at least 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 3.3753 to 3.7503 |
-| wake.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89429, if_margin_us=4.87534, lna_margin_us=3.75034<br>fast_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89427, if_margin_us=4.87533, lna_margin_us=4.00033 | wake_time met on the schematic: 5.89429 us (at most 10) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.87533 us (at least 0) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 4.8753 to 4.8753<br>wake_lna_settled_at_ready met on the schematic: 3.75034 us (at least 0) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 3.7503 to 4.0003 |
-| wake.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89422, if_margin_us=4.87527, lna_margin_us=4.00027<br>fast_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.89422, if_margin_us=4.87527, lna_margin_us=4.12527 | wake_time met on the schematic: 5.89422 us (at most 10) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.8942 to 5.8942<br>wake_if_settled_at_ready met on the schematic: 4.87527 us (at least 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.8753 to 4.8753<br>wake_lna_settled_at_ready met on the schematic: 4.00027 us (at least 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.0003 to 4.1253 |
+| wake.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89429, if_margin_us=4.87533, lna_margin_us=3.62533<br>fast_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89428, if_margin_us=4.87533, lna_margin_us=4.00033 | wake_time met on the schematic: 5.89429 us (at most 10) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.87533 us (at least 0) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 4.8753 to 4.8753<br>wake_lna_settled_at_ready met on the schematic: 3.62533 us (at least 0) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 3.6253 to 4.0003 |
+| wake.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89422, if_margin_us=4.87527, lna_margin_us=4.00027<br>fast_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.89423, if_margin_us=4.87527, lna_margin_us=4.12527 | wake_time met on the schematic: 5.89423 us (at most 10) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 5.8942 to 5.8942<br>wake_if_settled_at_ready met on the schematic: 4.87527 us (at least 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.8753 to 4.8753<br>wake_lna_settled_at_ready met on the schematic: 4.00027 us (at least 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.0003 to 4.1253 |
 | wake_abort.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>slow_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.895 to 5.895 |
 | wake_abort.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>slow_temp_85.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.895 to 5.895 |
 | wake_abort.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>typical_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.895 to 5.895 |
 | wake_abort.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>typical_temp_85.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.895 to 5.895 |
-| wake_abort.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>fast_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.895 to 5.895 |
+| wake_abort.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.771<br>fast_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 5.771 to 5.895 |
 | wake_abort.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>fast_temp_85.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.895 to 5.895 |
-| pd.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=0.0594597<br>slow_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=1.01881 | powerdown_current met on the schematic: 1.01881 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.05946 to 1.0188<br>powerdown_current_slow met on the schematic: 1.01881 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.05946 to 1.0188<br>powerdown_current_typical met on the schematic: 1.01881 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.05946 to 1.0188 |
-| pd.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=0.173616<br>slow_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=1.34305 | powerdown_current met on the schematic: 1.34305 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.17362 to 1.3431<br>powerdown_current_slow met on the schematic: 1.34305 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.17362 to 1.3431<br>powerdown_current_typical met on the schematic: 1.34305 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.17362 to 1.3431 |
-| pd.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=0.244049<br>typical_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=7.39835 | powerdown_current met on the schematic: 7.39835 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.24405 to 7.3983<br>powerdown_current_slow met on the schematic: 7.39835 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.24405 to 7.3983<br>powerdown_current_typical met on the schematic: 7.39835 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.24405 to 7.3983 |
-| pd.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=0.656226<br>typical_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=8.84268 | powerdown_current met on the schematic: 8.84268 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.65623 to 8.8427<br>powerdown_current_slow met on the schematic: 8.84268 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.65623 to 8.8427<br>powerdown_current_typical met on the schematic: 8.84268 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.65623 to 8.8427 |
-| pd.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=1.12437<br>fast_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=38.3689 | powerdown_current met on the schematic: 38.3689 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.1244 to 38.369<br>powerdown_current_slow met on the schematic: 38.3689 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.1244 to 38.369<br>powerdown_current_typical met on the schematic: 38.3689 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.1244 to 38.369 |
-| pd.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=2.63072<br>fast_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=44.8599 | powerdown_current met on the schematic: 44.8599 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 2.6307 to 44.86<br>powerdown_current_slow met on the schematic: 44.8599 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 2.6307 to 44.86<br>powerdown_current_typical met on the schematic: 44.8599 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 2.6307 to 44.86 |
-| startup.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08: t_start_us=0.414337, ratio_min=0.926179, ratio_max=0.935217<br>slow_temp_85.0_vdd_1.08: t_start_us=0.567016, ratio_min=0.924063, ratio_max=0.936107 | bias_startup met on the schematic: 0.567016 us (at most 10) at slow temp=85.0 vdd=1.08; 2 values from 0.41434 to 0.56702<br>bias_outputs_low met on the schematic: 0.924063 (at least 0.8) at slow temp=85.0 vdd=1.08; 2 values from 0.92406 to 0.92618<br>bias_outputs_high met on the schematic: 0.936107 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93611<br>bias_outputs_fast_low met on the schematic: 0.924063 (at least 0.9) at slow temp=85.0 vdd=1.08; 2 values from 0.92406 to 0.92618<br>bias_outputs_fast_high met on the schematic: 0.936107 (at most 1.1) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93611<br>bias_outputs_slow_hot_low met on the schematic: 0.924063 (at least 0.8) at slow temp=85.0 vdd=1.08; 2 values from 0.92406 to 0.92618<br>bias_outputs_slow_hot_high met on the schematic: 0.936107 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93611<br>bias_outputs_fast_low_supply_low met on the schematic: 0.924063 (at least 0.8) at slow temp=85.0 vdd=1.08; 2 values from 0.92406 to 0.92618<br>bias_outputs_fast_low_supply_high met on the schematic: 0.936107 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93611 |
-| startup.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32: t_start_us=0.316209, ratio_min=0.973322, ratio_max=0.982165<br>slow_temp_85.0_vdd_1.32: t_start_us=0.440223, ratio_min=0.965009, ratio_max=0.975725 | bias_startup met on the schematic: 0.440223 us (at most 10) at slow temp=85.0 vdd=1.32; 2 values from 0.31621 to 0.44022<br>bias_outputs_low met on the schematic: 0.965009 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.96501 to 0.97332<br>bias_outputs_high met on the schematic: 0.982165 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97572 to 0.98216<br>bias_outputs_fast_low met on the schematic: 0.965009 (at least 0.9) at slow temp=85.0 vdd=1.32; 2 values from 0.96501 to 0.97332<br>bias_outputs_fast_high met on the schematic: 0.982165 (at most 1.1) at slow temp=-20.0 vdd=1.32; 2 values from 0.97572 to 0.98216<br>bias_outputs_slow_hot_low met on the schematic: 0.965009 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.96501 to 0.97332<br>bias_outputs_slow_hot_high met on the schematic: 0.982165 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97572 to 0.98216<br>bias_outputs_fast_low_supply_low met on the schematic: 0.965009 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.96501 to 0.97332<br>bias_outputs_fast_low_supply_high met on the schematic: 0.982165 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97572 to 0.98216 |
-| startup.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08: t_start_us=0.373726, ratio_min=0.966396, ratio_max=0.974507<br>typical_temp_85.0_vdd_1.08: t_start_us=0.529747, ratio_min=0.956579, ratio_max=0.967045 | bias_startup met on the schematic: 0.529747 us (at most 10) at typical temp=85.0 vdd=1.08; 2 values from 0.37373 to 0.52975<br>bias_outputs_low met on the schematic: 0.956579 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.95658 to 0.9664<br>bias_outputs_high met on the schematic: 0.974507 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96705 to 0.97451<br>bias_outputs_fast_low met on the schematic: 0.956579 (at least 0.9) at typical temp=85.0 vdd=1.08; 2 values from 0.95658 to 0.9664<br>bias_outputs_fast_high met on the schematic: 0.974507 (at most 1.1) at typical temp=-20.0 vdd=1.08; 2 values from 0.96705 to 0.97451<br>bias_outputs_slow_hot_low met on the schematic: 0.956579 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.95658 to 0.9664<br>bias_outputs_slow_hot_high met on the schematic: 0.974507 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96705 to 0.97451<br>bias_outputs_fast_low_supply_low met on the schematic: 0.956579 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.95658 to 0.9664<br>bias_outputs_fast_low_supply_high met on the schematic: 0.974507 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96705 to 0.97451 |
-| startup.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32: t_start_us=0.298239, ratio_min=1.01182, ratio_max=1.02285<br>typical_temp_85.0_vdd_1.32: t_start_us=0.419084, ratio_min=0.995552, ratio_max=1.0078 | bias_startup met on the schematic: 0.419084 us (at most 10) at typical temp=85.0 vdd=1.32; 2 values from 0.29824 to 0.41908<br>bias_outputs_low met on the schematic: 0.995552 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 0.99555 to 1.0118<br>bias_outputs_high met on the schematic: 1.02285 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_fast_low met on the schematic: 0.995552 (at least 0.9) at typical temp=85.0 vdd=1.32; 2 values from 0.99555 to 1.0118<br>bias_outputs_fast_high met on the schematic: 1.02285 (at most 1.1) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_slow_hot_low met on the schematic: 0.995552 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 0.99555 to 1.0118<br>bias_outputs_slow_hot_high met on the schematic: 1.02285 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_fast_low_supply_low met on the schematic: 0.995552 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 0.99555 to 1.0118<br>bias_outputs_fast_low_supply_high met on the schematic: 1.02285 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229 |
-| startup.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08: t_start_us=0.355963, ratio_min=1.01742, ratio_max=1.0264<br>fast_temp_85.0_vdd_1.08: t_start_us=0.475851, ratio_min=0.992388, ratio_max=1.00296 | bias_startup met on the schematic: 0.475851 us (at most 10) at fast temp=85.0 vdd=1.08; 2 values from 0.35596 to 0.47585<br>bias_outputs_low met on the schematic: 0.992388 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 0.99239 to 1.0174<br>bias_outputs_high met on the schematic: 1.0264 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_fast_low met on the schematic: 0.992388 (at least 0.9) at fast temp=85.0 vdd=1.08; 2 values from 0.99239 to 1.0174<br>bias_outputs_fast_high met on the schematic: 1.0264 (at most 1.1) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_slow_hot_low met on the schematic: 0.992388 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 0.99239 to 1.0174<br>bias_outputs_slow_hot_high met on the schematic: 1.0264 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_fast_low_supply_low met on the schematic: 0.992388 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 0.99239 to 1.0174<br>bias_outputs_fast_low_supply_high met on the schematic: 1.0264 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264 |
-| startup.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32: t_start_us=0.294839, ratio_min=1.0618, ratio_max=1.07495<br>fast_temp_85.0_vdd_1.32: t_start_us=0.409318, ratio_min=1.03058, ratio_max=1.04372 | bias_startup met on the schematic: 0.409318 us (at most 10) at fast temp=85.0 vdd=1.32; 2 values from 0.29484 to 0.40932<br>bias_outputs_low met on the schematic: 1.03058 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0306 to 1.0618<br>bias_outputs_high met on the schematic: 1.07495 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0437 to 1.075<br>bias_outputs_fast_low met on the schematic: 1.03058 (at least 0.9) at fast temp=85.0 vdd=1.32; 2 values from 1.0306 to 1.0618<br>bias_outputs_fast_high met on the schematic: 1.07495 (at most 1.1) at fast temp=-20.0 vdd=1.32; 2 values from 1.0437 to 1.075<br>bias_outputs_slow_hot_low met on the schematic: 1.03058 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0306 to 1.0618<br>bias_outputs_slow_hot_high met on the schematic: 1.07495 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0437 to 1.075<br>bias_outputs_fast_low_supply_low met on the schematic: 1.03058 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0306 to 1.0618<br>bias_outputs_fast_low_supply_high met on the schematic: 1.07495 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0437 to 1.075 |
+| pd.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=0.0595337<br>slow_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=1.01931 | powerdown_current met on the schematic: 1.01931 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.059534 to 1.0193<br>powerdown_current_slow met on the schematic: 1.01931 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.059534 to 1.0193<br>powerdown_current_typical met on the schematic: 1.01931 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.059534 to 1.0193 |
+| pd.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=0.17398<br>slow_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=1.34305 | powerdown_current met on the schematic: 1.34305 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.17398 to 1.3431<br>powerdown_current_slow met on the schematic: 1.34305 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.17398 to 1.3431<br>powerdown_current_typical met on the schematic: 1.34305 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.17398 to 1.3431 |
+| pd.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=0.244208<br>typical_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=7.3985 | powerdown_current met on the schematic: 7.3985 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.24421 to 7.3985<br>powerdown_current_slow met on the schematic: 7.3985 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.24421 to 7.3985<br>powerdown_current_typical met on the schematic: 7.3985 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.24421 to 7.3985 |
+| pd.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=0.656229<br>typical_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=8.84232 | powerdown_current met on the schematic: 8.84232 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.65623 to 8.8423<br>powerdown_current_slow met on the schematic: 8.84232 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.65623 to 8.8423<br>powerdown_current_typical met on the schematic: 8.84232 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.65623 to 8.8423 |
+| pd.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=1.12444<br>fast_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=38.3689 | powerdown_current met on the schematic: 38.3689 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.1244 to 38.369<br>powerdown_current_slow met on the schematic: 38.3689 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.1244 to 38.369<br>powerdown_current_typical met on the schematic: 38.3689 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.1244 to 38.369 |
+| pd.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=2.63092<br>fast_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=44.8598 | powerdown_current met on the schematic: 44.8598 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 2.6309 to 44.86<br>powerdown_current_slow met on the schematic: 44.8598 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 2.6309 to 44.86<br>powerdown_current_typical met on the schematic: 44.8598 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 2.6309 to 44.86 |
+| startup.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08: t_start_us=0.416838, ratio_min=0.926179, ratio_max=0.935217<br>slow_temp_85.0_vdd_1.08: t_start_us=0.570898, ratio_min=0.924063, ratio_max=0.936107 | bias_startup met on the schematic: 0.570898 us (at most 10) at slow temp=85.0 vdd=1.08; 2 values from 0.41684 to 0.5709<br>bias_outputs_low met on the schematic: 0.924063 (at least 0.8) at slow temp=85.0 vdd=1.08; 2 values from 0.92406 to 0.92618<br>bias_outputs_high met on the schematic: 0.936107 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93611<br>bias_outputs_fast_low met on the schematic: 0.924063 (at least 0.9) at slow temp=85.0 vdd=1.08; 2 values from 0.92406 to 0.92618<br>bias_outputs_fast_high met on the schematic: 0.936107 (at most 1.1) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93611<br>bias_outputs_slow_hot_low met on the schematic: 0.924063 (at least 0.8) at slow temp=85.0 vdd=1.08; 2 values from 0.92406 to 0.92618<br>bias_outputs_slow_hot_high met on the schematic: 0.936107 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93611<br>bias_outputs_fast_low_supply_low met on the schematic: 0.924063 (at least 0.8) at slow temp=85.0 vdd=1.08; 2 values from 0.92406 to 0.92618<br>bias_outputs_fast_low_supply_high met on the schematic: 0.936107 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93611 |
+| startup.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32: t_start_us=0.322361, ratio_min=0.973322, ratio_max=0.982165<br>slow_temp_85.0_vdd_1.32: t_start_us=0.455431, ratio_min=0.965009, ratio_max=0.975725 | bias_startup met on the schematic: 0.455431 us (at most 10) at slow temp=85.0 vdd=1.32; 2 values from 0.32236 to 0.45543<br>bias_outputs_low met on the schematic: 0.965009 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.96501 to 0.97332<br>bias_outputs_high met on the schematic: 0.982165 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97572 to 0.98216<br>bias_outputs_fast_low met on the schematic: 0.965009 (at least 0.9) at slow temp=85.0 vdd=1.32; 2 values from 0.96501 to 0.97332<br>bias_outputs_fast_high met on the schematic: 0.982165 (at most 1.1) at slow temp=-20.0 vdd=1.32; 2 values from 0.97572 to 0.98216<br>bias_outputs_slow_hot_low met on the schematic: 0.965009 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.96501 to 0.97332<br>bias_outputs_slow_hot_high met on the schematic: 0.982165 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97572 to 0.98216<br>bias_outputs_fast_low_supply_low met on the schematic: 0.965009 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.96501 to 0.97332<br>bias_outputs_fast_low_supply_high met on the schematic: 0.982165 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97572 to 0.98216 |
+| startup.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08: t_start_us=0.374797, ratio_min=0.966396, ratio_max=0.974507<br>typical_temp_85.0_vdd_1.08: t_start_us=0.516611, ratio_min=0.956579, ratio_max=0.967045 | bias_startup met on the schematic: 0.516611 us (at most 10) at typical temp=85.0 vdd=1.08; 2 values from 0.3748 to 0.51661<br>bias_outputs_low met on the schematic: 0.956579 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.95658 to 0.9664<br>bias_outputs_high met on the schematic: 0.974507 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96705 to 0.97451<br>bias_outputs_fast_low met on the schematic: 0.956579 (at least 0.9) at typical temp=85.0 vdd=1.08; 2 values from 0.95658 to 0.9664<br>bias_outputs_fast_high met on the schematic: 0.974507 (at most 1.1) at typical temp=-20.0 vdd=1.08; 2 values from 0.96705 to 0.97451<br>bias_outputs_slow_hot_low met on the schematic: 0.956579 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.95658 to 0.9664<br>bias_outputs_slow_hot_high met on the schematic: 0.974507 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96705 to 0.97451<br>bias_outputs_fast_low_supply_low met on the schematic: 0.956579 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.95658 to 0.9664<br>bias_outputs_fast_low_supply_high met on the schematic: 0.974507 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96705 to 0.97451 |
+| startup.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32: t_start_us=0.304931, ratio_min=1.01182, ratio_max=1.02285<br>typical_temp_85.0_vdd_1.32: t_start_us=0.430386, ratio_min=0.995552, ratio_max=1.0078 | bias_startup met on the schematic: 0.430386 us (at most 10) at typical temp=85.0 vdd=1.32; 2 values from 0.30493 to 0.43039<br>bias_outputs_low met on the schematic: 0.995552 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 0.99555 to 1.0118<br>bias_outputs_high met on the schematic: 1.02285 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_fast_low met on the schematic: 0.995552 (at least 0.9) at typical temp=85.0 vdd=1.32; 2 values from 0.99555 to 1.0118<br>bias_outputs_fast_high met on the schematic: 1.02285 (at most 1.1) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_slow_hot_low met on the schematic: 0.995552 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 0.99555 to 1.0118<br>bias_outputs_slow_hot_high met on the schematic: 1.02285 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_fast_low_supply_low met on the schematic: 0.995552 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 0.99555 to 1.0118<br>bias_outputs_fast_low_supply_high met on the schematic: 1.02285 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229 |
+| startup.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08: t_start_us=0.349205, ratio_min=1.01742, ratio_max=1.0264<br>fast_temp_85.0_vdd_1.08: t_start_us=0.473579, ratio_min=0.992388, ratio_max=1.00296 | bias_startup met on the schematic: 0.473579 us (at most 10) at fast temp=85.0 vdd=1.08; 2 values from 0.3492 to 0.47358<br>bias_outputs_low met on the schematic: 0.992388 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 0.99239 to 1.0174<br>bias_outputs_high met on the schematic: 1.0264 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_fast_low met on the schematic: 0.992388 (at least 0.9) at fast temp=85.0 vdd=1.08; 2 values from 0.99239 to 1.0174<br>bias_outputs_fast_high met on the schematic: 1.0264 (at most 1.1) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_slow_hot_low met on the schematic: 0.992388 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 0.99239 to 1.0174<br>bias_outputs_slow_hot_high met on the schematic: 1.0264 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_fast_low_supply_low met on the schematic: 0.992388 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 0.99239 to 1.0174<br>bias_outputs_fast_low_supply_high met on the schematic: 1.0264 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264 |
+| startup.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32: t_start_us=0.298759, ratio_min=1.0618, ratio_max=1.07495<br>fast_temp_85.0_vdd_1.32: t_start_us=0.400499, ratio_min=1.03058, ratio_max=1.04372 | bias_startup met on the schematic: 0.400499 us (at most 10) at fast temp=85.0 vdd=1.32; 2 values from 0.29876 to 0.4005<br>bias_outputs_low met on the schematic: 1.03058 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0306 to 1.0618<br>bias_outputs_high met on the schematic: 1.07495 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0437 to 1.075<br>bias_outputs_fast_low met on the schematic: 1.03058 (at least 0.9) at fast temp=85.0 vdd=1.32; 2 values from 1.0306 to 1.0618<br>bias_outputs_fast_high met on the schematic: 1.07495 (at most 1.1) at fast temp=-20.0 vdd=1.32; 2 values from 1.0437 to 1.075<br>bias_outputs_slow_hot_low met on the schematic: 1.03058 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0306 to 1.0618<br>bias_outputs_slow_hot_high met on the schematic: 1.07495 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0437 to 1.075<br>bias_outputs_fast_low_supply_low met on the schematic: 1.03058 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0306 to 1.0618<br>bias_outputs_fast_low_supply_high met on the schematic: 1.07495 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0437 to 1.075 |

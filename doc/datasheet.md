@@ -33,20 +33,20 @@ PD must be held high until both supplies are valid. The sequencer has no power-o
 
 ## Board parts
 
-The match and the tank are external. They were solved on the extracted core at typical with an allowance of 100 fF on each RF pin for its pad and ESD. Inductors are taken with Q = 30 and capacitors with Q = 200 at 433.92 MHz.
+The match and the tank are external. They were solved on the extracted core at typical with an allowance of 100 fF on each RF pin for its pad and ESD: the match for the least S11, the tank for the gain from the port to TANK centred on 433.92 MHz (0.08 MHz below it at typical in the landing check). Inductors are taken with Q = 30 and capacitors with Q = 200 at 433.92 MHz. The board's tolerances have not been simulated yet.
 
 | Part | Value | Q | Place |
 | --- | --- | --- | --- |
 | LM | 134 nH | 30 | series, port to RFIN |
-| CM | 0.46 pF | 200 | RFIN to ground |
+| CM | 0.44 pF | 200 | RFIN to ground |
 | LT | 90 nH | 30 | TANK to ground, which also sets TANK and HOLD at 0 V |
-| CT | 1.22 pF | 200 | TANK to ground |
+| CT | 1.245 pF | 200 | TANK to ground |
 
 ## Operation
 
-Release PD with CLK running. BIAS_EN follows two clocks later, the bias starts within about 0.6 us, and READY rises 46 clocks after BIAS_EN (5.9 us after the release). The IF's DC level is within 5 mV of its final value by then at every corner. The IF is the held sample sequence at 0.24 fs, so a host samples IFOUT once a clock between apertures, or filters it around 1.92 MHz.
+Release PD with CLK running. BIAS_EN follows two clocks later, the bias starts within about 0.6 us, and READY rises 46 clocks after BIAS_EN (5.9 us after the release). The IF's DC level is within 5 mV of its final value by then at every corner. The IF is the held sample sequence at 0.24 fs. A host filters IFOUT around 1.92 MHz ahead of its own sampling. The noise figure assumes that filter: a host that samples IFOUT once a clock without it folds the buffer's wideband noise, which the figure does not include.
 
-APSEL chooses the aperture. The short aperture (APSEL = 0) is the one every gain, noise and wake figure below uses.
+APSEL chooses the aperture. The conversion gain and the noise figure are given for both apertures; the wake, supply and model figures use the short one (APSEL = 0).
 
 ## Supply current by block
 
@@ -60,6 +60,18 @@ Each block on a supply of its own, awake with the clock running and a -60 dBm to
 | Aperture generator | 3.78 | 3.48 | 4.09 |
 | Sampler | under 0.001 | under 0.001 | under 0.001 |
 | Analog total (VDDA) | 80.0 | 68.5 | 89.4 |
+
+## Noise figure
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The nf bench takes .noise at TANK with the switch holding and sums it over every image k fs +/- 1.92 MHz up to 2 GHz, with the source's resistor at 290 K whatever the circuit's temperature. It adds kT/C_H over fs/2 and the buffer's density at 1.92 MHz, both referred to TANK through the sample transfer (1 - rho) |g| that the sampler deck fits on the transistors at each aperture, the buffer's also through the hold's sinc^2(0.24) = 0.824. The buffer's share assumes the host's filter ahead of its sampling (Operation). Terms as parts of the noise factor F, from the landing check:
+
+| Corner | Gain, source to TANK | F folded | F kT/C_H, short / long | F buffer, short / long | NF, short / long |
+| --- | --- | --- | --- | --- | --- |
+| typical | 27.80 dB | 30.14 | 17.34 / 18.21 | 2.35 / 2.46 | 16.97 / 17.06 dB |
+| slow | 28.36 dB | 24.10 | 13.30 / 13.76 | 1.37 / 1.42 | 15.89 / 15.94 dB |
+| fast | 26.50 dB | 41.58 | 30.49 / 31.21 | 6.25 / 6.39 | 18.94 / 18.99 dB |
+
+At the four crossings of the range that the corners leave out, the worst is 19.56 dB at ff, 1.08 V, 85 C with the long aperture (`make crossings-noise` on commit ef9ba11, doc/crossings.md). The folded term, the LNA's and R_g's noise at every image with the source's own, is the largest at every corner; kT/C_H is next.
 
 ## Results
 
@@ -307,10 +319,12 @@ The layouts of the drawn core:
 
 - Hold-drive power at slow and fast, a row of our own beside the specification's typical one, is missed: -23.1% at slow with APSEL = 0 against the 20% limit (landing check). Three recorded attempts on the first release did not meet it in a form that could be kept; doc/attempts/ and the design notes give them. The bias now holds, but the starved delay chain still stretches the apertures at slow (0.747 and 1.425 ns against 0.500 and 1.049 ns at typical) into the band of 0.65 to 1.3 ns where the measured power runs 18 to 23% under the closed form.
 - The apertures move from 0.382 ns at fast to 0.747 ns at slow for APSEL = 0, and from 0.893 to 1.425 ns for APSEL = 1 (hdp, landing check). They have no row of their own yet.
-- The noise figure's stretch target of 16 dB is missed: 19.4 dB at typical, 18.7 dB at slow and 20.7 dB at fast, estimated (landing check). The LNA's self-bias loop now has R2 at 10 kOhm, which loads GP and costs about 1.4 dB of tank gain; the noise figure rose about 0.6 dB at typical with it.
-- The OOK sensitivity's stretch target of -98 dBm, met at -98.2 dBm on the first release, is missed at -96.8 dBm on the second (model, landing check), for the same loss of tank gain.
-- The aborted-wake bench passes only with a tightened absolute tolerance. With a hold capacitor of 80 fF the same deck stopped with a time step too small, so the case is a known numerical weakness of the bench.
+- The noise figure's stretch target of 16 dB is met at slow only: 17.06 dB at typical, 15.94 dB at slow and 18.99 dB at fast with the long aperture, estimated on a 290 K source (landing check of 63aa866). The own rows hold it at 21 dB or less at every corner with each aperture.
+- The aborted-wake bench is a known numerical weakness: on the same circuit, ngspice stops it with a time step too small under some settings and runs it through under others, and gear at reltol = 1e-3 once left READY in a false state at the reset's release (design notes, Benches). It runs by the trapezoidal rule at reltol = 1e-3 with ngspice's default absolute tolerances.
 - The chip deck integrates by the trapezoidal rule at trtol = 1 to keep the wake on long steps. At typical this reads the conversion gain 0.45 dB under the same rule at trtol = 0.25 and 0.35 dB under the conv deck (design notes, Verification time).
-- `make crossings` has not run on the second release. Its new benches (the two loop benches and the start-up bench) and nf ran at the four crossings with `signoff sim`, and the design notes give those figures; the noise figure is at most 21.3 dB there (fast at 1.08 V).
+- `make crossings` has not run on the second release or since. The noise figure and the LNA's loop gain ran at the four crossings on this one (`make crossings-noise`, doc/crossings.md); the start-up and bias loop benches ran there on the second release with `signoff sim`, and the design notes give those figures.
+- The input range has not been simulated since the gain ahead of the sampler rose about 2 dB. The hold should be lost about 2 dB sooner than the curves above show, which no run has checked.
+- The board's tolerances (the capacitance on RFIN and TANK, the inductors) have not been simulated.
+- The benches drive PD through 1 kOhm with no pad capacitance. A trial with 0.2 pF on PD gave, in one aborted wake at ff, 1.32 V, -20 C on gear, a READY 24 clocks after the second BIAS_EN instead of 46, as if the count had kept its state through the reset; whether the solver or the circuit is at fault was not shown (design notes, Benches). The macro's pins and pads are not assembled yet.
 - The curves above, and the noise figure's seeded transient check, come from the first release. The check ran once, at typical, outside CI. It agrees with the folded part of the estimate within 0.16 dB, and it cannot check kT/C_H or the buffer's share, because the devices are silent in transient.
 - A differential sampler and a 2.4 GHz variant are not part of this release.

@@ -67,6 +67,9 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - The landing check of the held bias (commit 09cdc35) stopped the pd deck at slow with 'timestep too small' on the rising clock edge at 1.27 us, at vddbuf#branch, where the first release had run through. GATE_MID, between the clock gate's two NMOS, floats in power-down whenever CLK is low: each falling edge pumped it to 0.18 V under VSSA through XM10's gate overlap, and each rising edge snapped it back. A tighter abstol (1e-14) stopped the deck at its first step, so no tolerance was kept. A minimum keeper, XM10K with its gate on ENB, now holds GATE_MID at VSSA in power-down, where no node should float, and the deck runs through at the rows' corners: 0.042 nA at slow and 46.7 nA at fast (`signoff sim` runs of pd). The change was made because the deck stopped; awake, the keeper is off and adds about 0.1 fF to GATE_MID. The pumped node had also leaked: on copies of the typical deck at reltol = 1e-3 the aperture generator draws 0.41 nA in power-down with the keeper against 0.84 nA without it (0.88 and 1.31 nA for the whole macro). The deck itself stays fragile: with the keeper it stops at typical, which is no row's corner, on the falling clock edge at 1.58 us at vddsamp#branch, and runs through at reltol = 1e-3. Every node of the powered-down macro moves on femtoamperes, so a clock edge can leave Newton without convergence; the cause inside the solver was not found.
 - A wake aborted by PD 2.3 ns after a falling clock edge stopped ngspice with 'timestep too small' at node clk at typical, while the same run passed at reltol=1e-4, with a 10 ns PD edge, or with CLK high. With abstol at 0.1 nA it runs through at reltol=1e-3, and READY stays low under PD and rises once, 5.895 us after the second release, at every corner (wake_abort runs). That cure is not robust: with C_H at 80 fF the landing check stopped the same deck at typical at 3.96125 us. The deck passes as the circuit stands, so the case is no longer listed in signoff/pending, and the datasheet names it as a known weakness.
 
+- The landing check of commit 63aa866 (R_g of 3 kOhm, the match and the tank solved again) stopped wake_abort at fast with 'timestep too small' at node clk at 3.96087 us, 0.87 ns into PD's rising edge, on the deck's tolerances reltol = 1e-3, abstol = 1e-10 and chgtol = 1e-15 that had cleared the same stall at typical before. Copies of the deck at fast (`signoff sim` runs) showed that the stall comes and goes with the solver's settings on the same circuit: the project's reltol = 1e-4 stopped at a rising clock edge at 3.895 us, and the old tolerances with itl4 = 100 stopped at 3.96087 us again, while reltol = 1e-3 alone, the old tolerances with the trapezoidal rule, and the old tolerances with 0.2 pF on PD all ran through. The cause inside the solver was not found, and the tuned absolute tolerances are gone.
+- With reltol = 1e-3 alone (gear), the deck ran through at typical, slow, fast and ff, 1.32 V, -20 C, but at ss, 1.32 V, -20 C READY rose 1 ns after the second release. A run that saved the sequencer's nodes showed READY and count_5, both 0 through the reset, going to 1 as their reset released, 19 ns before the next rising clock edge, with CLK low; a flop cannot change state there. The same case by the trapezoidal rule gives READY 5.895 us after the release, as at every other corner, and so does gear with a 0.5 ns step limit instead of 2 ns. So gear at reltol = 1e-3 can leave a latch in a false state in this deck, and it now integrates by the trapezoidal rule at reltol = 1e-3, as the chip and idd decks do. It ran through with the right READY at typical, fast and ss, 1.32 V, -20 C (`signoff sim` runs) and at the combinations of `make powerdown` (doc/crossings.md). The wake deck keeps gear at 1e-3; its READY times agree at every combination, but the same false state is not ruled out there.
+- A pad of 0.2 pF on PD, as CLK has, was tried in every deck of the whole macro and taken back. With it, `make powerdown` on commit ef9ba11 stopped wake at ss, 1.32 V (both temperatures) at a rising clock edge at 5.395 us, where the same case at -20 C without the pad runs through, and stopped wake_abort at ss, 1.32 V, -20 C. In wake_abort at ff, 1.32 V, -20 C (gear, reltol = 1e-3) it ran through, but READY came 24 clocks after the second BIAS_EN, the count that the first wake had reached when PD rose, as if the count's flops had kept their state through 1 us of reset; BIAS_EN fell with PD and rose again. The rows passed (READY rose once, within 10 us). The same case without the pad gives 46 clocks. Like the false state above it is most likely the solver's, but that was not shown, and the macro's pins and pads are not assembled yet; the datasheet lists it.
 - The stability bench's clocked case had no aperture in its windows. Its clock now starts at 36 ns, so apertures fall at 36 and 161 ns inside windows one clock period apart. Each aperture stirs the tank by 4 to 5 mV of its own, which read -14.4 dB at typical on the first try, so a third clocked receiver without the kick is subtracted. The late window then shows the ring that HOLD sampled at 36 ns and gives back at 161 ns (-21.0, -29.4 and -22.6 dB at typical, slow and fast, `signoff sim` runs of stability).
 
 ## Model
@@ -99,11 +102,74 @@ The crossing runs are in doc/crossings.md, made by `make crossings` on the drawn
 
 - The hold-drive power is held at typical by the specification. Away from typical, apertures of 0.7 to 1.3 ns read 18 to 22% under the closed form: -21.8% at slow with the short setting, whose aperture stretches to 1.14 ns on the bias's low current there, -21.9% at slow and 85 C, -21.5% at fast and 1.08 V and at ff with wcs passives. We keep it as a row of our own at slow and fast (hold_drive_power_corners) in signoff/pending. The cause is the bias current's spread over corners (0.52 to 1.48 times typical), which also sets the aperture; it is not mended yet. We made one attempt. The switch drags the tank toward the held value by C_H/(C_H + C_tank) while it tracks, and a schematic trial at 75 fF moved every case up by 5 to 7 points. With C_H at 80 fF (commit 8273584) hdp on the extracted core gave +8.1% and -14.9% at typical, -17.9% and -8.6% at slow and -3.0% and -13.3% at fast, and the long aperture -18.4% at slow and 85 C, -18.3% at fast and 1.08 V and -18.6% at ff with wcs passives, for 0.43 dB more noise figure (19.99 dB at slow) and a held error of up to 4.4 mV in the sampler's own row (limit 5 mV). Its landing check stopped wake_abort at typical with 'timestep too small' at node clk at 3.96125 us, the stall that the deck's tolerance had cleared at 100 fF, so the change was taken back and the row stays in signoff/pending.
 - Two more attempts changed only the aperture generator, which stays schematic, and ran hdp at the three corners on a copy of the project. Halving both apertures (starving mirrors twice as wide, long-aperture capacitor 8.6 fF) gave 0.24 and 0.61 ns at typical with +1.5% and -3.9%, +6.9% and -20.6% at slow (0.48 and 1.18 ns) and -5.1% and +0.6% at fast. A shorter long aperture on top of that (1.7 fF) moved slow's to 0.78 ns and -22.9%. Measured over every run so far, apertures under about 0.62 ns and over 2 ns read within 11% of the closed form, and those from 0.65 to 1.3 ns read 18 to 23% under it, whatever the corner. The bias spreads the aperture 2.8 times from fast to slow, so no pair of apertures keeps all four cases out of that band, and neither attempt was kept. The row stood out of reach with these three attempts. The second release takes the mark off, because this analysis covers only the pairs tried: a pair outside 0.62 to 2.0 ns at every corner, or C_H of 80 fF with the aborted-wake deck mended, was not ruled out.
-- The second release (the held bias, the LNA loop's repair and the aperture generator's copies) has not had `make crossings` run on it. Its new benches ran at the four crossings with `signoff sim`: the LNA loop's phase margin is 67.0, 67.6, 71.3 and 62.8 degrees at slow and 85 C, fast and 1.08 V, ss with bcs passives and ff with wcs passives, and the bias's CTAT loop 73.1, 75.5, 63.9 and 78.4 degrees. The start-up bench's outputs run 0.92 to 0.94, 0.99 to 1.00, 1.15 to 1.17 and 0.81 to 0.82 times typical at the same four, inside the 0.8 to 1.2 of the bias rows, with the passives' spread (the rppd's) as nearly the whole of the last two. nf at the same four crossings, on the files of commit f7df513, gives 20.62, 21.26, 19.40 and 19.99 dB against the 22 dB limit; fast at 1.08 V is the thinnest, where the tank's gain falls to 23.4 dB and kT/C_H is the largest share. The source's noise there is still taken at the circuit's temperature.
+- The second release (the held bias, the LNA loop's repair and the aperture generator's copies) has not had `make crossings` run on it. Its new benches ran at the four crossings with `signoff sim`: the LNA loop's phase margin is 67.0, 67.6, 71.3 and 62.8 degrees at slow and 85 C, fast and 1.08 V, ss with bcs passives and ff with wcs passives, and the bias's CTAT loop 73.1, 75.5, 63.9 and 78.4 degrees. The start-up bench's outputs run 0.92 to 0.94, 0.99 to 1.00, 1.15 to 1.17 and 0.81 to 0.82 times typical at the same four, inside the 0.8 to 1.2 of the bias rows, with the passives' spread (the rppd's) as nearly the whole of the last two. nf at the same four crossings, on the files of commit f7df513, gives 20.62, 21.26, 19.40 and 19.99 dB against the 22 dB limit; fast at 1.08 V is the thinnest, where the tank's gain falls to 23.4 dB and kT/C_H is the largest share. The source's noise there is still taken at the circuit's temperature. These figures come before the 290 K source and the levers; the section on the noise figure's margin gives the present ones.
 - Input range: the gain falls 0.22 dB at -40 dBm at typical and 1.6 dB at fast, and the hold is lost at -30 dBm (8.0 dB at typical, -3.0 dB at fast), because negative tank swings open the switch's NMOS in hold. The 1 dB point at fast lies between -50 and -40 dBm.
 - Mismatch at typical over 10 samples: bias start-up 0.305 to 0.325 us; the short aperture 0.47 to 0.65 ns with hold-drive power errors of -11.4 to +7.3%, the long aperture 1.01 to 1.42 ns with -18.6 to -17.4%.
 
 - With LONG and HOLD defined in power-down, `make powerdown` on commit 0064336 ran pd, startup, wake and wake_abort at each process with 1.08 and 1.32 V and -20 and 85 C, 48 runs in all, and every one solved and met the rows that it reaches. The power-down current runs from 0.059 nA (ss, 1.08 V, -20 C) to 44.9 nA (ff, 1.32 V, 85 C), the bias outputs from 0.92 to 1.07 of their design values, and READY rises 5.894 to 5.895 us after the release everywhere, once in each aborted wake (doc/crossings.md).
+
+## Noise figure's margin
+
+The noise figure is the thinnest binding row. Its estimate changed in method first, and then three levers gave it margin. Each figure below names the runs it comes from; "the landing check" is that of commit 63aa866 (`bash .ci/run` on a clean clone, 2026-12-26).
+
+### Method
+
+- The source's noise is now taken at 290 K whatever the circuit's temperature. The port resistor's dtemp is set to 16.85 C less the circuit's after the operating point, in the nf deck and the model's tank deck, so its noise at every image scales with the source. An instance's temp= does not do it in this ngspice: a pair of 50 ohm resistors at 85 C, one at temp=16.85, gave 317 K for that one in .noise, 27 K high, while dtemp altered after the operating point gave 290 K within 1e-6 at -20, 27 and 85 C (hand runs of a two-resistor deck).
+- kT/C_H and the buffer are referred to TANK through the sample transfer (1 - rho) |g| that benches/model_sampler.sp fits on the transistors at each aperture, and no longer through C_tank/(C_tank + C_H) squared with C_tank of 1.5 pF (0.879). The transfer is 1.06 to 1.11 (short) and 1.05 to 1.09 (long) at the three corners, so the two terms fall to 0.71 to 0.78 of their old size. The tank capacitance no longer enters the estimate.
+- The buffer's noise comes after the hold, whose zero-order hold passes sinc^2(0.24) = 0.824 of the signal's power at the IF, so its term is divided by that. The datasheet states that the host filters the IF ahead of its own sampling, so the buffer's density at 1.92 MHz is the one that counts.
+- The referral is measure/noise_terms.tcl, shared by the nf bench and the model bench, with known-answer tests (tests/test_noise_terms.py: a kT/C term of known size through a transfer of 2, the transfer's square both ways, the sinc at fs/4, and inputs that are missing, garbled or out of range).
+- nf is now a command bench (benches/nf.tcl) that runs the noise deck and the sampler deck at both apertures side by side, and prints the figure and terms for each; nf_db, which the specification's row reads, is the larger. conv runs at APSEL = 1 as the bench conv_long.
+
+Each step at the three corners, short aperture, on the design as it stood (commit 11caf8a; the old figures from nf there, the others from nf with the new method before any lever, `signoff sim` runs):
+
+| Corner | Old method | Source at 290 K | Fitted transfer | Hold's sinc^2 (new method) |
+| --- | --- | --- | --- | --- |
+| typical | 19.39 dB | 19.53 dB | 18.86 dB | 18.90 dB |
+| slow | 18.74 dB | 18.21 dB | 17.65 dB | 17.68 dB |
+| fast | 20.67 dB | 21.52 dB | 20.97 dB | 21.03 dB |
+
+The new method read 21.09 dB at fast with the long aperture and 21.67 dB at ff, 1.08 V, 85 C, over the 21 dB that the own rows now hold.
+
+### Levers
+
+Per-device .noise at fast, with the centred tank and R_g still at 2 kOhm (a copy of the nf deck with a contribution summary, images from 394 to 474 MHz), put 21% of the folded noise in R_g, 14% in the source, 4% each in the match's and the tank's inductor losses, 5% in R2 and about half in the LNA's two devices. R_g is the input's real part, so with the match presenting about its value, R_g adds as much noise at the gate as the source does.
+
+- The tank centred on the extracted core. The gain from the port to TANK peaked at 437.49 MHz at typical (model bench's tank fit), 3.6 MHz high. CT went from 1.22 to 1.245 pF, and the centre now reads -0.08 MHz from the carrier at typical (tank_centre, landing check). At fast the noise figure fell from 21.09 to 20.44 dB with the long aperture (nf's noise deck on a copy, same transfer).
+- R_g from 2 to 3 kOhm (rppd 0.66 by 7.4 um in the same place, so the drawing only narrows). A larger R_g puts less noise current into GN and, with the match solved for it, steps the source up further, so each source volt gives more gate voltage. Sweeps of the match at typical on copies of the s11 and noise decks (extracted LNA, centred tank) gave, each with its own best match: 2 kOhm, 128 nH and 0.46 pF, S11 -19.9 dB and 18.26 dB; 3 kOhm, 134 nH and 0.44 pF, S11 -20.7 dB and 16.97 dB. At 3.5 and 4 kOhm the figure fell further (16.66 and 16.34 dB with 0.46 pF) but S11 at slow rose to -13.3 and -11.4 dB, and the board's tolerances (checked in a later release) move S11 by several dB, so 3 kOhm is kept.
+- The match solved again at typical for 3 kOhm: CM from 0.46 to 0.44 pF, LM unchanged.
+- Not used: more LNA current, a larger C_H and a higher-impedance tank, for the reasons in the plan; the buffer's current, because its term is now 2 to 6% of the total.
+
+Neither lever carries DC current: the LNA draws 59.5, 49.4 and 67.9 uA at typical, slow and fast in conv of the landing check, as before, and the supply rows read 81.17 uA (idd) and 69.48 to 91.24 uA (supply_current_corners), against 81.16 and 69.48 to 91.26 uA before.
+
+### Terms
+
+Landing check, both apertures (F is the noise factor's part, each referred to TANK; gain from the source to TANK):
+
+| Corner | Gain to TANK | F folded | F kT/C_H, short / long | F buffer, short / long | NF short | NF long |
+| --- | --- | --- | --- | --- | --- | --- |
+| typical | 27.80 dB | 30.14 | 17.34 / 18.21 | 2.35 / 2.46 | 16.97 dB | 17.06 dB |
+| slow | 28.36 dB | 24.10 | 13.30 / 13.76 | 1.37 / 1.42 | 15.89 dB | 15.94 dB |
+| fast | 26.50 dB | 41.58 | 30.49 / 31.21 | 6.25 / 6.39 | 18.94 dB | 18.99 dB |
+
+At the four crossings (`make crossings-noise` on commit ef9ba11, doc/crossings.md):
+
+| Crossing | Gain to TANK | F folded | F kT/C_H, short / long | F buffer, short / long | NF short | NF long |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss, 1.08 V, 85 C, wcs passives | 26.05 dB | 38.65 | 32.59 / 34.53 | 4.82 / 5.11 | 18.81 dB | 18.94 dB |
+| ff, 1.08 V, 85 C, bcs passives | 25.66 dB | 44.38 | 37.60 / 38.10 | 7.69 / 7.79 | 19.53 dB | 19.56 dB |
+| ss, 1.08 V, -20 C, bcs passives | 27.89 dB | 27.84 | 13.82 / 14.53 | 1.79 / 1.89 | 16.38 dB | 16.46 dB |
+| ff, 1.32 V, 85 C, wcs passives | 26.98 dB | 35.53 | 28.62 / 30.78 | 4.53 / 4.87 | 18.37 dB | 18.52 dB |
+
+The worst case anywhere is 19.56 dB at ff, 1.08 V, 85 C with the long aperture, 1.44 dB inside the own rows' 21 dB and 2.44 dB inside the specification's 22 dB (it read 21.67 dB there with the new method before the levers). The LNA loop's phase margin there is 67.0, 67.6, 71.5 and 62.8 degrees.
+
+### What moved with it
+
+- Conversion gain rose 2.4 to 2.8 dB (31.54 to 34.51 dB short, 31.27 to 33.91 dB long) and the OOK sensitivity on the model reads -99.5 dBm, which now meets its stretch row.
+- S11 reads -16.4 to -23.9 dB at the corners (landing check), against -16.8 to -25.0 dB.
+- The stability row holds: -20.88 dB at typical (its clocked case, -21.0 dB before), -21.75 dB at slow and -22.48 dB at fast, against -24.81 and -22.61 dB before. At slow the static ring now binds: R_g loads the input less, so the match and the tank ring longer after the kick.
+- The LNA loop's phase margin moved by 0.2 degree at most (64.7 to 70.5 degrees).
+- The model's error against the transistors reads +0.06 to +0.40 dB at the three corners (landing check), against -0.14 to -0.28 dB before, inside its 1 dB row. Its cause was not looked into.
+- The input range was not measured again. The gain ahead of the sampler rose 2.1 dB at typical, so the hold should be lost about 2 dB sooner than the -35 dBm that the first release's curves show, which no run has checked.
 
 ## Verification time
 
