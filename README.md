@@ -23,40 +23,44 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | 28.791 | dB | fast | 28.791 | 32.06 | met | extracted core |
-| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | -16.828 | dB | fast | -24.974 | -16.828 | met | extracted core |
-| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | 81.164 | uA | typical | 81.164 | 81.164 | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | 31.537 | dB | fast | 31.537 | 34.506 | met | extracted core |
+| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | -16.433 | dB | slow | -23.868 | -16.433 | met | extracted core |
+| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | 81.172 | uA | typical | 81.172 | 81.172 | met | extracted core |
 | Analog power-down current, 1.32 V, 85 C, fast | at most 300 | 44.86 | nA | fast | 44.86 | 44.86 | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | 5.8944 | us | slow | 5.8942 | 5.8944 | met | extracted core |
-| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | 20.666 | dB | fast | 18.741 | 20.666 | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | -17.82 | % | typical apsel=1 | -17.82 | 7.014 | met | extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | -0.2839 | dB | fast | -0.2839 | -0.1435 | met | model fitted on the extracted core |
-| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | 30.704 | dB | typical | 30.704 | 30.704 | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | 28.806 | dB | fast | 28.806 | 31.475 | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | 30.942 | dB | typical sample 3 | 30.942 | 31.555 | met | extracted core |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | 0.41434 | us | slow | 0.38806 | 0.41434 | met | schematic bias |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | -21 | dB | typical | -24.814 | -21 | met | extracted core |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | 18.986 | dB | fast | 15.941 | 18.986 | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | -17.838 | % | typical apsel=1 | -17.838 | 6.018 | met | extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | 0.403 | dB | slow | 0.0626 | 0.403 | met | model fitted on the extracted core |
+| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | 31.428 | dB | typical | 31.428 | 31.428 | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | 29.872 | dB | fast | 29.872 | 31.94 | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | 33.611 | dB | typical sample 3 | 33.611 | 34.127 | met | extracted core |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | 0.41684 | us | slow | 0.39656 | 0.41684 | met | schematic bias |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | -20.877 | dB | typical | -22.478 | -20.877 | met | extracted core |
 | Sequencer self-checking bench around the model, failures | at most 0 | 0 |  | typical | 0 | 0 | met | RTL and model |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | typical | 0 | 0 | met | RTL and model |
 | Sequencer through the stock flow, routing violations | at most 0 | 0 |  | typical | 0 | 0 | met | stock flow |
 | Sequencer worst slack at the slow library with 5% derate | at least 0 | 0.2998 | ns | typical | 0.2998 | 0.2998 | met | stock flow |
 | Sequencer worst slack at the fast library with 5% derate | at least 0 | 0.1255 | ns | typical | 0.1255 | 0.1255 | met | stock flow |
-| IF DC level, untrimmed | no limit | 440.13 | mV | typical | 362.78 | 499.88 | measured (stretch) | extracted core |
-| IF DC offset over mismatch, untrimmed, one sigma | no limit | 2.3624 | mV | typical, sigma of 10 samples | 2.3624 | 2.3624 | measured (stretch) | extracted core |
-| Noise figure, stretch | at most 16 | 20.666 | dB | fast | 18.741 | 20.666 | missed (stretch) | extracted core |
-| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | -96.825 | dBm | typical | -96.825 | -96.825 | missed (stretch) | model |
+| IF DC level, untrimmed | no limit | 440.12 | mV | typical | 362.77 | 499.89 | measured (stretch) | extracted core |
+| IF DC offset over mismatch, untrimmed, one sigma | no limit | 2.3588 | mV | typical, sigma of 10 samples | 2.3588 | 2.3588 | measured (stretch) | extracted core |
+| Noise figure, stretch | at most 16 | 18.986 | dB | fast | 15.941 | 18.986 | missed (stretch) | extracted core |
+| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | -99.462 | dBm | typical | -99.462 | -99.462 | met (stretch) | model |
+| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | 31.267 | dB | fast | 31.267 | 33.907 | met | extracted core |
+| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | 18.939 | dB | fast | 15.885 | 18.939 | met | extracted core |
+| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | 18.986 | dB | fast | 15.941 | 18.986 | met | extracted core |
+| Centre of the gain from the port to TANK, against 433.92 MHz, on the extracted core with the board | at least -1, at most 1 | -0.082 | MHz | typical | -0.082 | -0.082 | met | model fitted on the extracted core |
 | IF DC within 5 mV of its final value before READY rises, margin | at least 0 | 4.3754 | us | slow | 4.3754 | 4.8753 | met | extracted core |
 | LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | 2.2504 | us | slow | 2.2504 | 4.1253 | met | extracted core |
-| Analog power-down current with the clock running, slow corner | at most 300 | 0.05946 | nA | slow | 0.05946 | 0.05946 | met | extracted core |
-| Analog power-down current with the clock running, typical corner | at most 300 | 1.0005 | nA | typical | 1.0005 | 1.0005 | met | extracted core |
+| Analog power-down current with the clock running, slow corner | at most 300 | 0.059534 | nA | slow | 0.059534 | 0.059534 | met | extracted core |
+| Analog power-down current with the clock running, typical corner | at most 300 | 1.0007 | nA | typical | 1.0007 | 1.0007 | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | 0 |  | typical | 0 | 0 | met | extracted core |
 | Wake aborted by power-down mid-count, rising edges of READY over the run | at least 1, at most 1 | 1 |  | typical | 1 | 1 | met | extracted core |
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | 5.895 | us | typical | 5.895 | 5.895 | met | extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | 28.508 | dB | fast | 28.508 | 31.9 | met | model fitted on the extracted core |
-| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | 21.276 | dB | fast | 19.404 | 21.276 | met | model fitted on the extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | -23.06 | % | slow apsel=0 | -23.06 | 0.311 | missed | extracted core |
-| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | 64.749 | deg | fast | 64.749 | 70.379 | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | 66.887 | deg | typical sample 9 | 66.887 | 69.605 | met | extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | 31.6 | dB | fast | 31.6 | 34.909 | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | 19.547 | dB | fast | 16.551 | 19.547 | met | model fitted on the extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | -23.489 | % | slow apsel=0 | -23.489 | -1.22 | missed | extracted core |
+| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | 64.745 | deg | fast | 64.745 | 70.525 | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | 66.969 | deg | typical sample 9 | 66.969 | 69.691 | met | extracted core |
 | Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | 0.92618 |  | slow | 0.92618 | 1.0306 | met | schematic bias |
 | Bias outputs after start-up from enable and from both supply ramps, highest ratio to the design value | at most 1.2 | 1.0437 |  | fast | 0.93522 | 1.0437 | met | schematic bias |
 | Bias outputs at the fast corner, lowest ratio to the design value | at least 0.9 | 1.0306 |  | fast | 1.0306 | 1.0306 | met | schematic bias |
@@ -71,24 +75,35 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 | Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | 67.757 | deg | typical sample 7 | 67.757 | 69.059 | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency by double injection at the gate of XMPA | at most -3 | -6.4428 | dB | fast | -6.6651 | -6.4428 | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | -6.0883 | dB | typical sample 7 | -6.762 | -6.0883 | met | schematic bias |
-| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | 91.255 | uA | fast | 69.479 | 91.255 | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | 84.508 | uA | typical sample 6 | 78.565 | 84.508 | met | extracted core |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | 0.40118 | us | typical sample 5 | 0.37919 | 0.40118 | met | schematic bias |
+| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | 91.237 | uA | fast | 69.477 | 91.237 | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | 84.508 | uA | typical sample 6 | 78.564 | 84.508 | met | extracted core |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | 0.3936 | us | typical sample 8 | 0.36881 | 0.3936 | met | schematic bias |
 | LNA, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 8.5 | um | typical | 8.5 | 8.5 | met | drawn GDS |
 | LNA, least space beside a wide metal line less the rule there | at least 0 | 0.36 | um | typical | 0.36 | 0.36 | met | drawn GDS |
 | Sampler, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 3.74 | um | typical | 3.74 | 3.74 | met | drawn GDS |
 | Sampler, least space beside a wide metal line less the rule there | at least 0 | 99 | um | typical | 99 | 99 | met | drawn GDS |
 | Hold buffer, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 0 | um | typical | 0 | 0 | met | drawn GDS |
 | Hold buffer, least space beside a wide metal line less the rule there | at least 0 | 99 | um | typical | 99 | 99 | met | drawn GDS |
-| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | -15.83 | dB | fast | -17.807 | -15.83 | met | extracted lna |
+| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | -10.685 | dB | slow | -15.777 | -10.685 | met | extracted lna |
 | Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | 2.1309 | mV | fast | 1.5739 | 2.1309 | met | extracted sampler |
 | Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, IB_BUF from the bias cell | at least -1 | -0.22962 | dB | fast | -0.22962 | -0.19889 | met | extracted holdbuf |
 
 <!-- end of results summary -->
 
-Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit 3cce3c4 on 2026-12-26, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py. The status column drops signoff's words "on the schematic", which its models kind prints for every simulated row whatever netlist it used. The last lines of the four signoff runs were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler, and the four planted faults of bobtrak and the layout fault of lna were caught. The one missed row that gates, the hold-drive power at slow and fast (-23.1% at slow with APSEL = 0), is a row of our own beside the specification's typical one. It stands in signoff/pending with its first three attempts in doc/attempts/, and the datasheet gives the apertures' stretch at slow that keeps it open. Two stretch rows, which gate nothing, are missed: the noise figure (20.7 dB at fast against 16 dB) and the OOK sensitivity (-96.8 dBm against -98 dBm, met at -98.2 dBm on the first release before R2 of the LNA's loop fell to 10 kOhm). The IF DC offset's sigma over mismatch reads 2.4 mV against 4.0 mV before, because the three devices added to the aperture generator shift the mismatch draws of every device after it in the netlist.
+Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit 9baab0f on 2026-12-26, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py; the status column drops signoff's words "on the schematic", which its models kind prints for every simulated row.
 
-The check took 25.0 minutes of wall time and 147.4 CPU minutes (user plus system) on 8 cores, with nothing else running. The same check of commit 8e55233, which differs from 3cce3c4 only in the design notes, took 77.9 minutes of wall time and 155.2 CPU minutes restricted to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone), with the `make powerdown` runs on the other six cores for its first 30 minutes. The check of commit 8600254, which differs from 3cce3c4 only in documents and a comment of the chip deck, gave the same tables in 25.9 minutes and 151.4 CPU minutes on 8 cores. CI aims at 30 minutes on 8 cores and 120 CPU minutes. The design notes (Verification time) give each bench's share before and after the cuts.
+- The last lines were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler. The four planted faults of bobtrak and the layout fault of lna were caught.
+- The one missed row that gates is our own hold-drive power at slow and fast (-23.5% at slow with APSEL = 0). It stands in signoff/pending with three recorded attempts in doc/attempts/.
+- The noise figure is an estimate on a 290 K source, at most 18.99 dB at the corners and 19.56 dB at the four crossings (`make crossings-noise`), against 21 dB in our own rows and 22 dB in the specification's. It misses its 16 dB stretch row except at slow.
+- The OOK sensitivity on the model, -99.5 dBm, meets its stretch row.
+
+| Landing check | Cores | Wall time | CPU time (user and system) | Sharing the machine |
+| --- | --- | --- | --- | --- |
+| 9baab0f | 8 | 31.4 min | 191.9 min | three aborted-wake and wake runs of ours for its first 16 minutes |
+| 63aa866 (same circuits; the aborted-wake deck, on its old tolerances, stopped at fast and failed the check) | 8 | 28.0 min | 179.6 min | nothing |
+| TWO_CORE_COMMIT | 2 (`taskset -c 0,1 bash .ci/run`) | TWO_CORE_WALL | TWO_CORE_CPU | TWO_CORE_SHARING |
+
+CI aims at 30 minutes on 8 cores and at 120 CPU minutes; the design notes (Verification time) give each bench's share.
 
 ## Layout
 

@@ -79,49 +79,49 @@ Every row of the specification at every corner, with the netlists behind it. "Ex
 
 <!-- results table: written by scripts/datasheet_table.py -->
 
-From the landing check `bash .ci/run` on a clean clone of commit 3cce3c4 on 2026-12-26 (signoff 1.6c).
+From the landing check `bash .ci/run` on a clean clone of commit 9baab0f on 2026-12-26 (signoff 1.6c).
 
 | Row | Limit | Corner | Value | Unit | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | typical | 31.1 | dB | met | extracted core |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | slow | 32.06 | dB | met | extracted core |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | fast | 28.79 | dB | met | extracted core |
-| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | typical | -22.58 | dB | met | extracted core |
-| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | slow | -24.97 | dB | met | extracted core |
-| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | fast | -16.83 | dB | met | extracted core |
-| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | typical | 81.16 | uA | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | typical | 33.72 | dB | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | slow | 34.51 | dB | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | fast | 31.54 | dB | met | extracted core |
+| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | typical | -20.67 | dB | met | extracted core |
+| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | slow | -16.43 | dB | met | extracted core |
+| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | fast | -23.87 | dB | met | extracted core |
+| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | typical | 81.17 | uA | met | extracted core |
 | Analog power-down current, 1.32 V, 85 C, fast | at most 300 | fast | 44.86 | nA | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | typical | 5.894 | us | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | slow | 5.894 | us | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | fast | 5.894 | us | met | extracted core |
-| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | typical | 19.39 | dB | met | extracted core |
-| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | slow | 18.74 | dB | met | extracted core |
-| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | fast | 20.67 | dB | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=0 | 7.014 | % | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=1 | -17.82 | % | met | extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | typical | -0.1435 | dB | met | model fitted on the extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | slow | -0.1601 | dB | met | model fitted on the extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | fast | -0.2839 | dB | met | model fitted on the extracted core |
-| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | typical | 30.7 | dB | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | typical | 30.7 | dB | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | slow | 31.47 | dB | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | fast | 28.81 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 1 | 31.52 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 2 | 31.25 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 3 | 30.94 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 4 | 31.55 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 5 | 31.03 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 6 | 31.46 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 7 | 31.31 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 8 | 31.26 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 9 | 31.24 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 10 | 31.14 | dB | met | extracted core |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | typical | 0.3881 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | slow | 0.4143 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | fast | 0.4093 | us | met | schematic bias |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | typical | -21 | dB | met | extracted core |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | slow | -24.81 | dB | met | extracted core |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | fast | -22.61 | dB | met | extracted core |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | typical | 17.06 | dB | met | extracted core |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | slow | 15.94 | dB | met | extracted core |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | fast | 18.99 | dB | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=0 | 6.018 | % | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=1 | -17.84 | % | met | extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | typical | 0.3299 | dB | met | model fitted on the extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | slow | 0.403 | dB | met | model fitted on the extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | fast | 0.0626 | dB | met | model fitted on the extracted core |
+| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | typical | 31.43 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | typical | 31.43 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | slow | 31.94 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | fast | 29.87 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 1 | 34.09 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 2 | 33.87 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 3 | 33.61 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 4 | 34.13 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 5 | 33.63 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 6 | 34 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 7 | 33.88 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 8 | 33.86 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 9 | 33.89 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 10 | 33.76 | dB | met | extracted core |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | typical | 0.3966 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | slow | 0.4168 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | fast | 0.4005 | us | met | schematic bias |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | typical | -20.88 | dB | met | extracted core |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | slow | -21.75 | dB | met | extracted core |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | fast | -22.48 | dB | met | extracted core |
 | Sequencer self-checking bench around the model, failures | at most 0 | typical | 0 |  | met | RTL and model |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | typical | 0 |  | met | RTL and model |
 | Sequencer through the stock flow, routing violations | at most 0 | typical | 0 |  | met | stock flow |
@@ -130,19 +130,29 @@ From the landing check `bash .ci/run` on a clean clone of commit 3cce3c4 on 2026
 | IF DC level, untrimmed | no limit | typical | 440.1 | mV | measured (stretch) | extracted core |
 | IF DC level, untrimmed | no limit | slow | 499.9 | mV | measured (stretch) | extracted core |
 | IF DC level, untrimmed | no limit | fast | 362.8 | mV | measured (stretch) | extracted core |
-| IF DC offset over mismatch, untrimmed, one sigma | no limit | typical, sigma of 10 samples | 2.362 | mV | measured (stretch) | extracted core |
-| Noise figure, stretch | at most 16 | typical | 19.39 | dB | missed (stretch) | extracted core |
-| Noise figure, stretch | at most 16 | slow | 18.74 | dB | missed (stretch) | extracted core |
-| Noise figure, stretch | at most 16 | fast | 20.67 | dB | missed (stretch) | extracted core |
-| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | typical | -96.82 | dBm | missed (stretch) | model |
+| IF DC offset over mismatch, untrimmed, one sigma | no limit | typical, sigma of 10 samples | 2.359 | mV | measured (stretch) | extracted core |
+| Noise figure, stretch | at most 16 | typical | 17.06 | dB | missed (stretch) | extracted core |
+| Noise figure, stretch | at most 16 | slow | 15.94 | dB | missed (stretch) | extracted core |
+| Noise figure, stretch | at most 16 | fast | 18.99 | dB | missed (stretch) | extracted core |
+| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | typical | -99.46 | dBm | met (stretch) | model |
+| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | typical | 33.19 | dB | met | extracted core |
+| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | slow | 33.91 | dB | met | extracted core |
+| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | fast | 31.27 | dB | met | extracted core |
+| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | typical | 16.97 | dB | met | extracted core |
+| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | slow | 15.89 | dB | met | extracted core |
+| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | fast | 18.94 | dB | met | extracted core |
+| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | typical | 17.06 | dB | met | extracted core |
+| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | slow | 15.94 | dB | met | extracted core |
+| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | fast | 18.99 | dB | met | extracted core |
+| Centre of the gain from the port to TANK, against 433.92 MHz, on the extracted core with the board | at least -1, at most 1 | typical | -0.082 | MHz | met | model fitted on the extracted core |
 | IF DC within 5 mV of its final value before READY rises, margin | at least 0 | typical | 4.75 | us | met | extracted core |
 | IF DC within 5 mV of its final value before READY rises, margin | at least 0 | slow | 4.375 | us | met | extracted core |
 | IF DC within 5 mV of its final value before READY rises, margin | at least 0 | fast | 4.875 | us | met | extracted core |
 | LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | typical | 3.375 | us | met | extracted core |
 | LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | slow | 2.25 | us | met | extracted core |
 | LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | fast | 4.125 | us | met | extracted core |
-| Analog power-down current with the clock running, slow corner | at most 300 | slow | 0.05946 | nA | met | extracted core |
-| Analog power-down current with the clock running, typical corner | at most 300 | typical | 1 | nA | met | extracted core |
+| Analog power-down current with the clock running, slow corner | at most 300 | slow | 0.05953 | nA | met | extracted core |
+| Analog power-down current with the clock running, typical corner | at most 300 | typical | 1.001 | nA | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | typical | 0 |  | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | slow | 0 |  | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | fast | 0 |  | met | extracted core |
@@ -152,29 +162,29 @@ From the landing check `bash .ci/run` on a clean clone of commit 3cce3c4 on 2026
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | typical | 5.895 | us | met | extracted core |
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | slow | 5.895 | us | met | extracted core |
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | fast | 5.895 | us | met | extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | typical | 30.95 | dB | met | model fitted on the extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | slow | 31.9 | dB | met | model fitted on the extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | fast | 28.51 | dB | met | model fitted on the extracted core |
-| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | typical | 20.01 | dB | met | model fitted on the extracted core |
-| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | slow | 19.4 | dB | met | model fitted on the extracted core |
-| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | fast | 21.28 | dB | met | model fitted on the extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=0 | -23.06 | % | missed | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=1 | -18.28 | % | missed | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=0 | 0.311 | % | missed | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=1 | -18.46 | % | missed | extracted core |
-| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | typical | 67.79 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | slow | 70.38 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | fast | 64.75 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 1 | 69.61 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 2 | 68.14 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 3 | 68.2 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 4 | 67.33 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 5 | 67.19 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 6 | 67.03 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 7 | 68.6 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 8 | 67.64 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 9 | 66.89 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 10 | 67.46 | deg | met | extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | typical | 34.05 | dB | met | model fitted on the extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | slow | 34.91 | dB | met | model fitted on the extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | fast | 31.6 | dB | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | typical | 17.59 | dB | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | slow | 16.55 | dB | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | fast | 19.55 | dB | met | model fitted on the extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=0 | -23.49 | % | missed | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=1 | -17.98 | % | missed | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=0 | -1.22 | % | missed | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=1 | -18.64 | % | missed | extracted core |
+| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | typical | 67.86 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | slow | 70.52 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | fast | 64.74 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 1 | 69.69 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 2 | 68.22 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 3 | 68.28 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 4 | 67.41 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 5 | 67.26 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 6 | 67.11 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 7 | 68.67 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 8 | 67.71 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 9 | 66.97 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 10 | 67.54 | deg | met | extracted core |
 | Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | typical | 0.9905 |  | met | schematic bias |
 | Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | slow | 0.9262 |  | met | schematic bias |
 | Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | fast | 1.031 |  | met | schematic bias |
@@ -235,7 +245,7 @@ From the landing check `bash .ci/run` on a clean clone of commit 3cce3c4 on 2026
 | Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 10 | -6.568 | dB | met | schematic bias |
 | Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | typical | 81.14 | uA | met | extracted core |
 | Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | slow | 69.48 | uA | met | extracted core |
-| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | fast | 91.26 | uA | met | extracted core |
+| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | fast | 91.24 | uA | met | extracted core |
 | Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 1 | 83.01 | uA | met | extracted core |
 | Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 2 | 80.65 | uA | met | extracted core |
 | Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 3 | 78.56 | uA | met | extracted core |
@@ -246,25 +256,25 @@ From the landing check `bash .ci/run` on a clean clone of commit 3cce3c4 on 2026
 | Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 8 | 80.61 | uA | met | extracted core |
 | Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 9 | 79.63 | uA | met | extracted core |
 | Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 10 | 80.1 | uA | met | extracted core |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 1 | 0.3936 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 2 | 0.3822 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 3 | 0.3941 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 4 | 0.3792 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 5 | 0.4012 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 6 | 0.3939 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 7 | 0.3897 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 8 | 0.3973 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 9 | 0.3894 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 10 | 0.3848 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 1 | 0.3889 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 2 | 0.3688 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 3 | 0.3913 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 4 | 0.3896 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 5 | 0.3817 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 6 | 0.3921 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 7 | 0.3861 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 8 | 0.3936 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 9 | 0.3865 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 10 | 0.3847 | us | met | schematic bias |
 | LNA, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | typical | 8.5 | um | met | drawn GDS |
 | LNA, least space beside a wide metal line less the rule there | at least 0 | typical | 0.36 | um | met | drawn GDS |
 | Sampler, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | typical | 3.74 | um | met | drawn GDS |
 | Sampler, least space beside a wide metal line less the rule there | at least 0 | typical | 99 | um | met | drawn GDS |
 | Hold buffer, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | typical | 0 | um | met | drawn GDS |
 | Hold buffer, least space beside a wide metal line less the rule there | at least 0 | typical | 99 | um | met | drawn GDS |
-| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | typical | -17.81 | dB | met | extracted lna |
-| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | slow | -16.37 | dB | met | extracted lna |
-| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | fast | -15.83 | dB | met | extracted lna |
+| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | typical | -12.96 | dB | met | extracted lna |
+| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | slow | -10.68 | dB | met | extracted lna |
+| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | fast | -15.78 | dB | met | extracted lna |
 | Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | typical | 1.807 | mV | met | extracted sampler |
 | Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | slow | 1.574 | mV | met | extracted sampler |
 | Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | fast | 2.131 | mV | met | extracted sampler |
@@ -317,14 +327,15 @@ The layouts of the drawn core:
 
 ## Not met and not run
 
-- Hold-drive power at slow and fast, a row of our own beside the specification's typical one, is missed: -23.1% at slow with APSEL = 0 against the 20% limit (landing check). Three recorded attempts on the first release did not meet it in a form that could be kept; doc/attempts/ and the design notes give them. The bias now holds, but the starved delay chain still stretches the apertures at slow (0.747 and 1.425 ns against 0.500 and 1.049 ns at typical) into the band of 0.65 to 1.3 ns where the measured power runs 18 to 23% under the closed form.
+- Hold-drive power at slow and fast, a row of our own beside the specification's typical one, is missed: -23.5% at slow with APSEL = 0 against the 20% limit (landing check). Three recorded attempts on the first release did not meet it in a form that could be kept; doc/attempts/ and the design notes give them. The bias now holds, but the starved delay chain still stretches the apertures at slow (0.747 and 1.425 ns against 0.500 and 1.049 ns at typical) into the band of 0.65 to 1.3 ns where the measured power runs 18 to 23% under the closed form.
 - The apertures move from 0.382 ns at fast to 0.747 ns at slow for APSEL = 0, and from 0.893 to 1.425 ns for APSEL = 1 (hdp, landing check). They have no row of their own yet.
-- The noise figure's stretch target of 16 dB is met at slow only: 17.06 dB at typical, 15.94 dB at slow and 18.99 dB at fast with the long aperture, estimated on a 290 K source (landing check of 63aa866). The own rows hold it at 21 dB or less at every corner with each aperture.
+- The noise figure's stretch target of 16 dB is met at slow only: 17.06 dB at typical, 15.94 dB at slow and 18.99 dB at fast with the long aperture, estimated on a 290 K source (landing check). The own rows hold it at 21 dB or less at every corner with each aperture.
 - The aborted-wake bench is a known numerical weakness: on the same circuit, ngspice stops it with a time step too small under some settings and runs it through under others, and gear at reltol = 1e-3 once left READY in a false state at the reset's release (design notes, Benches). It runs by the trapezoidal rule at reltol = 1e-3 with ngspice's default absolute tolerances.
 - The chip deck integrates by the trapezoidal rule at trtol = 1 to keep the wake on long steps. At typical this reads the conversion gain 0.45 dB under the same rule at trtol = 0.25 and 0.35 dB under the conv deck (design notes, Verification time).
 - `make crossings` has not run on the second release or since. The noise figure and the LNA's loop gain ran at the four crossings on this one (`make crossings-noise`, doc/crossings.md); the start-up and bias loop benches ran there on the second release with `signoff sim`, and the design notes give those figures.
 - The input range has not been simulated since the gain ahead of the sampler rose about 2 dB. The hold should be lost about 2 dB sooner than the curves above show, which no run has checked.
 - The board's tolerances (the capacitance on RFIN and TANK, the inductors) have not been simulated.
+- At the limits of supply and temperature (`make powerdown`, doc/crossings.md), 46 of 48 runs solved with every row met. The wake bench stopped at tt, 1.08 V, -20 C with a time step too small, and the aborted-wake bench gave READY one clock early at ff, 1.08 V, -20 C; both cases run right with other solver settings (design notes, Benches), so they are weaknesses of the benches, not shown in the circuit.
 - The benches drive PD through 1 kOhm with no pad capacitance. A trial with 0.2 pF on PD gave, in one aborted wake at ff, 1.32 V, -20 C on gear, a READY 24 clocks after the second BIAS_EN instead of 46, as if the count had kept its state through the reset; whether the solver or the circuit is at fault was not shown (design notes, Benches). The macro's pins and pads are not assembled yet.
 - The curves above, and the noise figure's seeded transient check, come from the first release. The check ran once, at typical, outside CI. It agrees with the folded part of the estimate within 0.16 dB, and it cannot check kT/C_H or the buffer's share, because the devices are silent in transient.
 - A differential sampler and a 2.4 GHz variant are not part of this release.

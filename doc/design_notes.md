@@ -68,7 +68,7 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - A wake aborted by PD 2.3 ns after a falling clock edge stopped ngspice with 'timestep too small' at node clk at typical, while the same run passed at reltol=1e-4, with a 10 ns PD edge, or with CLK high. With abstol at 0.1 nA it runs through at reltol=1e-3, and READY stays low under PD and rises once, 5.895 us after the second release, at every corner (wake_abort runs). That cure is not robust: with C_H at 80 fF the landing check stopped the same deck at typical at 3.96125 us. The deck passes as the circuit stands, so the case is no longer listed in signoff/pending, and the datasheet names it as a known weakness.
 
 - The landing check of commit 63aa866 (R_g of 3 kOhm, the match and the tank solved again) stopped wake_abort at fast with 'timestep too small' at node clk at 3.96087 us, 0.87 ns into PD's rising edge, on the deck's tolerances reltol = 1e-3, abstol = 1e-10 and chgtol = 1e-15 that had cleared the same stall at typical before. Copies of the deck at fast (`signoff sim` runs) showed that the stall comes and goes with the solver's settings on the same circuit: the project's reltol = 1e-4 stopped at a rising clock edge at 3.895 us, and the old tolerances with itl4 = 100 stopped at 3.96087 us again, while reltol = 1e-3 alone, the old tolerances with the trapezoidal rule, and the old tolerances with 0.2 pF on PD all ran through. The cause inside the solver was not found, and the tuned absolute tolerances are gone.
-- With reltol = 1e-3 alone (gear), the deck ran through at typical, slow, fast and ff, 1.32 V, -20 C, but at ss, 1.32 V, -20 C READY rose 1 ns after the second release. A run that saved the sequencer's nodes showed READY and count_5, both 0 through the reset, going to 1 as their reset released, 19 ns before the next rising clock edge, with CLK low; a flop cannot change state there. The same case by the trapezoidal rule gives READY 5.895 us after the release, as at every other corner, and so does gear with a 0.5 ns step limit instead of 2 ns. So gear at reltol = 1e-3 can leave a latch in a false state in this deck, and it now integrates by the trapezoidal rule at reltol = 1e-3, as the chip and idd decks do. It ran through with the right READY at typical, fast and ss, 1.32 V, -20 C (`signoff sim` runs) and at the combinations of `make powerdown` (doc/crossings.md). The wake deck keeps gear at 1e-3; its READY times agree at every combination, but the same false state is not ruled out there.
+- With reltol = 1e-3 alone (gear), the deck ran through at typical, slow, fast and ff, 1.32 V, -20 C, but at ss, 1.32 V, -20 C READY rose 1 ns after the second release. A run that saved the sequencer's nodes showed READY and count_5, both 0 through the reset, going to 1 as their reset released, 19 ns before the next rising clock edge, with CLK low; a flop cannot change state there. The same case by the trapezoidal rule gives READY 5.895 us after the release, as at every other corner, and so does gear with a 0.5 ns step limit instead of 2 ns. So gear at reltol = 1e-3 can leave a latch in a false state in this deck, and it now integrates by the trapezoidal rule at reltol = 1e-3, as the chip and idd decks do. It ran through with the right READY at typical, fast and ss, 1.32 V, -20 C (`signoff sim` runs) and at eleven of the twelve combinations of `make powerdown` on commit dc175c5 (doc/crossings.md). At ff, 1.08 V, -20 C READY came 5.771 us after the release, one clock early, while the same case with a 0.5 ns step limit gives 5.895 us; a 2 ns step can still carry a latch into a false state across the reset's edges. A 0.5 ns limit throughout would about double the deck's time, and is left to the release that takes up the aborted-wake deck. The wake deck keeps gear at 1e-3. It stopped at tt, 1.08 V, -20 C at a rising clock edge at 4.52 us in the same set (twice), where the trapezoidal rule runs through with READY 5.894 us after the release (a copy of the deck); its other READY times agree at every combination.
 - A pad of 0.2 pF on PD, as CLK has, was tried in every deck of the whole macro and taken back. With it, `make powerdown` on commit ef9ba11 stopped wake at ss, 1.32 V (both temperatures) at a rising clock edge at 5.395 us, where the same case at -20 C without the pad runs through, and stopped wake_abort at ss, 1.32 V, -20 C. In wake_abort at ff, 1.32 V, -20 C (gear, reltol = 1e-3) it ran through, but READY came 24 clocks after the second BIAS_EN, the count that the first wake had reached when PD rose, as if the count's flops had kept their state through 1 us of reset; BIAS_EN fell with PD and rose again. The rows passed (READY rose once, within 10 us). The same case without the pad gives 46 clocks. Like the false state above it is most likely the solver's, but that was not shown, and the macro's pins and pads are not assembled yet; the datasheet lists it.
 - The stability bench's clocked case had no aperture in its windows. Its clock now starts at 36 ns, so apertures fall at 36 and 161 ns inside windows one clock period apart. Each aperture stirs the tank by 4 to 5 mV of its own, which read -14.4 dB at typical on the first try, so a third clocked receiver without the kick is subtracted. The late window then shows the ring that HOLD sampled at 36 ns and gives back at 161 ns (-21.0, -29.4 and -22.6 dB at typical, slow and fast, `signoff sim` runs of stability).
 
@@ -106,11 +106,12 @@ The crossing runs are in doc/crossings.md, made by `make crossings` on the drawn
 - Input range: the gain falls 0.22 dB at -40 dBm at typical and 1.6 dB at fast, and the hold is lost at -30 dBm (8.0 dB at typical, -3.0 dB at fast), because negative tank swings open the switch's NMOS in hold. The 1 dB point at fast lies between -50 and -40 dBm.
 - Mismatch at typical over 10 samples: bias start-up 0.305 to 0.325 us; the short aperture 0.47 to 0.65 ns with hold-drive power errors of -11.4 to +7.3%, the long aperture 1.01 to 1.42 ns with -18.6 to -17.4%.
 
+- `make powerdown` on commit dc175c5 (R_g of 3 kOhm, the board solved again, the aborted-wake deck on the trapezoidal rule) solved 46 of its 48 runs with every row met. Two are wrong for numerical reasons (Benches, above): wake stopped at tt, 1.08 V, -20 C, and wake_abort gave READY a clock early at ff, 1.08 V, -20 C. Power-down current runs from 0.060 to 44.9 nA and the bias outputs from 0.92 to 1.07 of their design values.
 - With LONG and HOLD defined in power-down, `make powerdown` on commit 0064336 ran pd, startup, wake and wake_abort at each process with 1.08 and 1.32 V and -20 and 85 C, 48 runs in all, and every one solved and met the rows that it reaches. The power-down current runs from 0.059 nA (ss, 1.08 V, -20 C) to 44.9 nA (ff, 1.32 V, 85 C), the bias outputs from 0.92 to 1.07 of their design values, and READY rises 5.894 to 5.895 us after the release everywhere, once in each aborted wake (doc/crossings.md).
 
 ## Noise figure's margin
 
-The noise figure is the thinnest binding row. Its estimate changed in method first, and then three levers gave it margin. Each figure below names the runs it comes from; "the landing check" is that of commit 63aa866 (`bash .ci/run` on a clean clone, 2026-12-26).
+The noise figure is the thinnest binding row. Its estimate changed in method first, and then three levers gave it margin. Each figure below names the runs it comes from; "the landing check" is that of commit 63aa866 (`bash .ci/run` on a clean clone, 2026-12-26), whose figures for every row below are the same in the check of 9baab0f.
 
 ### Method
 
@@ -165,7 +166,7 @@ The worst case anywhere is 19.56 dB at ff, 1.08 V, 85 C with the long aperture, 
 ### What moved with it
 
 - Conversion gain rose 2.4 to 2.8 dB (31.54 to 34.51 dB short, 31.27 to 33.91 dB long) and the OOK sensitivity on the model reads -99.5 dBm, which now meets its stretch row.
-- S11 reads -16.4 to -23.9 dB at the corners (landing check), against -16.8 to -25.0 dB.
+- S11 reads -16.4 to -23.9 dB at the corners (landing check), against -16.8 to -25.0 dB. In the LNA's own configuration, whose TANK carries the board's tank without the rest of the core, S11 reads -15.8 to -10.7 dB (slow the worst) against -17.8 to -15.8 dB; its tank now sits further from the centred core's, and S11 follows the tank's phase through the gate-drain capacitance (LNA, above). That cause was not checked by a run.
 - The stability row holds: -20.88 dB at typical (its clocked case, -21.0 dB before), -21.75 dB at slow and -22.48 dB at fast, against -24.81 and -22.61 dB before. At slow the static ring now binds: R_g loads the input less, so the match and the tank ring longer after the kick.
 - The LNA loop's phase margin moved by 0.2 degree at most (64.7 to 70.5 degrees).
 - The model's error against the transistors reads +0.06 to +0.40 dB at the three corners (landing check), against -0.14 to -0.28 dB before, inside its 1 dB row. Its cause was not looked into.
@@ -223,6 +224,23 @@ The landing check of commit 8e55233 on a clean clone, restricted to two cores (`
 | everything else | about 2 | about 4 |
 
 The aborted wake and the OOK search's Icarus runs are now the largest items that no cut has reached.
+
+The noise figure's release added benches and so time. The landing check of commit 9baab0f on 8 cores (a clean clone, the same wrapper) took 191.9 CPU minutes, three runs of ours sharing its first 16 minutes; that of 63aa866 alone took 179.6. In CPU minutes, from the check of 9baab0f against the two-core check of 8e55233 above:
+
+| Bench | 8e55233 | 9baab0f |
+| --- | --- | --- |
+| chip | 24.5 | 26.9 |
+| conv | 23.6 | 24.1 |
+| hdp | 19.0 | 21.3 |
+| wake_abort | 18.3 | 20.1 (the trapezoidal rule) |
+| wake | 14.3 | 17.9 |
+| model | 15.5 | 17.0 |
+| nf | under 0.5 | 10.9 (two sampler decks a corner) |
+| fault bias_lna_one_unit | under 0.5 | 10.1 (nf at three corners) |
+| conv_long | none | 5.1 |
+| Icarus (OOK search and the model's gain run) | 13.0 | 10.8 |
+
+The nf bench's two sampler decks, and the same decks again under the planted bias fault, are the new cost. They repeat the model bench's sampler decks, which no result may be shared from.
 
 ## Sign-off observations
 
