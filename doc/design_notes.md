@@ -116,7 +116,7 @@ The noise figure is the thinnest binding row. Its estimate changed in method fir
 ### Method
 
 - The source's noise is now taken at 290 K whatever the circuit's temperature. The port resistor's dtemp is set to 16.85 C less the circuit's after the operating point, in the nf deck and the model's tank deck, so its noise at every image scales with the source. An instance's temp= does not do it in this ngspice: a pair of 50 ohm resistors at 85 C, one at temp=16.85, gave 317 K for that one in .noise, 27 K high, while dtemp altered after the operating point gave 290 K within 1e-6 at -20, 27 and 85 C (hand runs of a two-resistor deck).
-- kT/C_H and the buffer are referred to TANK through the sample transfer (1 - rho) |g| that benches/model_sampler.sp fits on the transistors at each aperture, and no longer through C_tank/(C_tank + C_H) squared with C_tank of 1.5 pF (0.879). The transfer is 1.06 to 1.11 (short) and 1.05 to 1.09 (long) at the three corners, so the two terms fall to 0.71 to 0.78 of their old size. The tank capacitance no longer enters the estimate.
+- kT/C_H and the buffer are referred to TANK through the sample transfer (1 - rho) |g| that benches/model_sampler.sp fits on the transistors at each aperture, and no longer through C_tank/(C_tank + C_H) squared with C_tank of 1.5 pF (0.879). The transfer is 1.06 to 1.11 (short) and 1.05 to 1.09 (long) at the three corners, so the two terms fall to 0.71 to 0.78 of their old size. The tank capacitance no longer enters the estimate. C_H is taken at its drawn 100 fF at every corner, not at the MIM corner's value. The nf bench's sampler decks drive the tank at the deck's own 15 mV, where the model bench drives it at what a -60 dBm tone gives; both give a transfer of 1.1127 at typical in the landing check.
 - The buffer's noise comes after the hold, whose zero-order hold passes sinc^2(0.24) = 0.824 of the signal's power at the IF, so its term is divided by that. The datasheet states that the host filters the IF ahead of its own sampling, so the buffer's density at 1.92 MHz is the one that counts.
 - The referral is measure/noise_terms.tcl, shared by the nf bench and the model bench, with known-answer tests (tests/test_noise_terms.py: a kT/C term of known size through a transfer of 2, the transfer's square both ways, the sinc at fs/4, and inputs that are missing, garbled or out of range).
 - nf is now a command bench (benches/nf.tcl) that runs the noise deck and the sampler deck at both apertures side by side, and prints the figure and terms for each; nf_db, which the specification's row reads, is the larger. conv runs at APSEL = 1 as the bench conv_long.
