@@ -320,7 +320,7 @@ The layouts of the drawn core:
 
 ## Input range, power-down and offset
 
-- Input range: the gain falls 0.2 dB at -40 dBm at typical and 1.7 dB at -35 dBm (conv runs of the datasheet on the first release, not run again on the second). The crossing runs of the first release, before the conv deck moved to trapezoidal integration, found 1.6 dB at -40 dBm at fast, so the 1 dB point at fast lay between -50 and -40 dBm. Above about -35 dBm the hold is lost.
+- Input range (conv at -60 to -30 dBm, `signoff sim` runs on commit bc9e42e, extracted core): against -60 dBm the gain falls 0.30 dB at -40 dBm and 2.3 dB at -35 dBm at typical, and 0.27 dB at -45 dBm and 1.1 dB at -40 dBm at fast, so the 1 dB point lies between -40 and -35 dBm at typical and near -40 dBm at fast. At -30 dBm the hold is lost (7.2 dB of gain at typical, -0.1 dB at fast, the IF's DC level down from 440 to 145 mV at typical), because negative tank swings open the switch's NMOS in hold.
 - Power-down current: 44.9 nA at fast, 1.32 V and 85 C, under the 300 nA limit, 1.00 nA at typical and 0.059 nA at slow (pd bench, landing check), and at most 44.9 nA at every process with each limit of the supply and the temperature (`make powerdown`, doc/crossings.md). The clock may keep running in power-down. In power-down the sampler tracks the tank, which the tank inductor holds at ground.
 - PD at power-up: PD must be high until both supplies are valid, because the sequencer has no power-on reset.
 - IF DC level, untrimmed: 440 mV at typical, 500 mV at slow and 363 mV at fast, with a sigma of 2.4 mV over ten mismatch samples at typical (conv, landing check; 4.0 mV on the samples that the previous release drew). A host should take the IF AC-coupled or subtract a measured DC.
@@ -333,7 +333,6 @@ The layouts of the drawn core:
 - The aborted-wake bench is a known numerical weakness: on the same circuit, ngspice stops it with a time step too small under some settings and runs it through under others, and gear at reltol = 1e-3 once left READY in a false state at the reset's release (design notes, Benches). It runs by the trapezoidal rule at reltol = 1e-3 with ngspice's default absolute tolerances.
 - The chip deck integrates by the trapezoidal rule at trtol = 1 to keep the wake on long steps. At typical this reads the conversion gain 0.45 dB under the same rule at trtol = 0.25 and 0.35 dB under the conv deck (design notes, Verification time).
 - `make crossings` has not run on the second release or since. The noise figure and the LNA's loop gain ran at the four crossings on this one (`make crossings-noise`, doc/crossings.md); the start-up and bias loop benches ran there on the second release with `signoff sim`, and the design notes give those figures.
-- The input range has not been simulated since the gain ahead of the sampler rose about 2 dB. The hold should be lost about 2 dB sooner than the curves above show, which no run has checked.
 - The board's tolerances (the capacitance on RFIN and TANK, the inductors) have not been simulated.
 - At the limits of supply and temperature (`make powerdown`, doc/crossings.md), 46 of 48 runs solved with every row met. The wake bench stopped at tt, 1.08 V, -20 C with a time step too small, and the aborted-wake bench gave READY one clock early at ff, 1.08 V, -20 C; both cases run right with other solver settings (design notes, Benches), so they are weaknesses of the benches, not shown in the circuit.
 - The benches drive PD through 1 kOhm with no pad capacitance. A trial with 0.2 pF on PD gave, in one aborted wake at ff, 1.32 V, -20 C on gear, a READY 24 clocks after the second BIAS_EN instead of 46, as if the count had kept its state through the reset; whether the solver or the circuit is at fault was not shown (design notes, Benches). The macro's pins and pads are not assembled yet.

@@ -170,7 +170,7 @@ The worst case anywhere is 19.56 dB at ff, 1.08 V, 85 C with the long aperture, 
 - The stability row holds: -20.88 dB at typical (its clocked case, -21.0 dB before), -21.75 dB at slow and -22.48 dB at fast, against -24.81 and -22.61 dB before. At slow the static ring now binds: R_g loads the input less, so the match and the tank ring longer after the kick.
 - The LNA loop's phase margin moved by 0.2 degree at most (64.7 to 70.5 degrees).
 - The model's error against the transistors reads +0.06 to +0.40 dB at the three corners (landing check), against -0.14 to -0.28 dB before, inside its 1 dB row. Its cause was not looked into.
-- The input range was not measured again. The gain ahead of the sampler rose 2.1 dB at typical, so the hold should be lost about 2 dB sooner than the -35 dBm that the first release's curves show, which no run has checked.
+- The gain ahead of the sampler rose 2.1 dB at typical, and the input range shrank with it: against -60 dBm the gain falls 0.30 and 2.3 dB at -40 and -35 dBm at typical (0.2 and 1.7 dB on the first release's curves) and 1.1 dB at -40 dBm at fast, and the hold is lost at -30 dBm at both (conv at -60 to -30 dBm, `signoff sim` runs on commit bc9e42e).
 
 ## Verification time
 
