@@ -240,7 +240,7 @@ The noise figure's release added benches and so time. The landing check of commi
 | conv_long | none | 5.1 |
 | Icarus (OOK search and the model's gain run) | 13.0 | 10.8 |
 
-The nf bench's two sampler decks, and the same decks again under the planted bias fault, are the new cost. They repeat the model bench's sampler decks, which no result may be shared from.
+The same check restricted to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) took 90.9 minutes of wall time and 181.3 CPU minutes, with the same verdicts and tables. The nf bench's two sampler decks, and the same decks again under the planted bias fault, are the new cost. They repeat the model bench's sampler decks, which no result may be shared from.
 
 ## Sign-off observations
 
