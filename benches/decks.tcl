@@ -1,7 +1,7 @@
 # Deck handling shared by the command benches: a bench deck composed for the corner that signoff
-# gives, run in the background on one thread, its echoed figures read back, and the sampler deck's
-# held samples fitted to the sample transfer. Sourced by benches/model.tcl, nf.tcl and run_deck.tcl,
-# each of which defines fail.
+# gives, run in the background on one thread, its echoed figures read back, the sampler deck's held
+# samples fitted to the sample transfer, and the noise figure's terms. Sourced by benches/model.tcl,
+# nf.tcl and run_deck.tcl, each of which defines fail.
 
 set root [pwd]
 set run_dir $env(SIGNOFF_DIR)
@@ -11,8 +11,11 @@ set blocks {bias lna aperture sampler holdbuf}
 set pi 3.14159265358979
 set fclk 8e6
 set fin 433.92e6
+set f_if 1.92e6
+set hold_capacitance 100e-15
 
 source [file join $root measure tone_fit.tcl]
+source [file join $root measure noise_terms.tcl]
 
 # the kit's ngspice set-up, as signoff gives it to a deck
 set env(PDK) ihp-sg13g2
@@ -138,4 +141,20 @@ proc fit_sampler {job apsel} {
 
     return [dict create gain $gain end_ns $end_ns retention $retention pedestal $pedestal \
         transfer [expr {(1 - $retention)*$gain}]]
+}
+
+# NOISE
+# The noise figure's terms (measure/noise_terms.tcl) from a tank deck's folded_psd, gain2,
+# source_psd and kelvin, the buffer's density at the IF referred to HOLD, and a sample transfer.
+proc noise_figure {tank buffer_psd transfer} {
+    global fclk f_if hold_capacitance
+    set inputs [dict create fs $fclk f_if $f_if hold_f $hold_capacitance \
+        buffer_psd $buffer_psd transfer $transfer]
+    foreach key {folded_psd gain2 source_psd kelvin} {
+        dict set inputs $key [dict get $tank $key]
+    }
+    if {[catch {noise_terms::refer $inputs} terms]} {
+        fail $terms
+    }
+    return $terms
 }

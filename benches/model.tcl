@@ -9,7 +9,6 @@ proc fail {message} {
 }
 
 source [file join [pwd] benches decks.tcl]
-source [file join $root measure noise_terms.tcl]
 
 # TRANSISTORS
 # The OOK search receives with the short aperture alone, so it fits neither conv nor the long one.
@@ -47,12 +46,7 @@ set buffer_offset [expr {[dict get $buffer if_level] - $buffer_gain*[dict get $s
 # NOISE
 # The nf bench's terms on a 290 K source, referred to TANK through the short aperture's sample
 # transfer (measure/noise_terms.tcl). One sample's variance is the sum over fs/2.
-set inputs [dict create folded_psd [dict get $tank folded_psd] gain2 [dict get $tank gain2] \
-    source_psd [dict get $tank source_psd] kelvin [dict get $tank kelvin] hold_f 100e-15 \
-    fs $fclk f_if 1.92e6 buffer_psd [dict get $buffer buffer_psd] transfer [dict get $short transfer]]
-if {[catch {noise_terms::refer $inputs} terms]} {
-    fail $terms
-}
+set terms [noise_figure $tank [dict get $buffer buffer_psd] [dict get $short transfer]]
 set noise_rms [expr {sqrt([dict get $terms tank_psd]*$fclk/2)}]
 
 # MODEL

@@ -11,10 +11,6 @@ proc fail {message} {
 }
 
 source [file join [pwd] benches decks.tcl]
-source [file join $root measure noise_terms.tcl]
-
-set hold_capacitance 100e-15
-set f_if 1.92e6
 
 set noise_job [start nf.sp noise {}]
 set sampler_jobs {}
@@ -31,13 +27,7 @@ foreach name {kelvin gain_tank_db nf_held_on_db rppd_noise_ratio} {
 set worst {}
 foreach apsel {0 1} job $sampler_jobs suffix {short long} {
     set sampler [fit_sampler $job $apsel]
-    set inputs [dict create folded_psd [dict get $noise folded_psd] gain2 [dict get $noise gain2] \
-        source_psd [dict get $noise source_psd] kelvin [dict get $noise kelvin] \
-        hold_f $hold_capacitance fs $fclk f_if $f_if buffer_psd [dict get $noise buffer_psd] \
-        transfer [dict get $sampler transfer]]
-    if {[catch {noise_terms::refer $inputs} terms]} {
-        fail $terms
-    }
+    set terms [noise_figure $noise [dict get $noise buffer_psd] [dict get $sampler transfer]]
     puts "transfer_$suffix = [dict get $sampler transfer]"
     foreach name {f_folded f_ktc f_buffer nf_db} {
         puts "${name}_$suffix = [dict get $terms $name]"

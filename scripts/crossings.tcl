@@ -21,14 +21,15 @@ file mkdir $out
 set main signoff/bobtrak.toml
 set private crossings/crossings.toml
 set cases {}
+# the slow corner, then the four crossings that the three corners leave out
+set crossings {
+    slow      {--corner slow}                                   {ss, 1.08 V, -20 C, wcs passives (slow corner)}
+    slow_hot  {--corner slow --at temp=85}                      {ss, 1.08 V, 85 C, wcs passives}
+    fast_low  {--corner fast --at vdd=1.08 --at vddd=1.08}      {ff, 1.08 V, 85 C, bcs passives}
+    ss_bcs    {--corner ss_bcs}                                 {ss, 1.08 V, -20 C, bcs passives}
+    ff_wcs    {--corner ff_wcs}                                 {ff, 1.32 V, 85 C, wcs passives}
+}
 if {$set_name eq "crossings"} {
-    set crossings {
-        slow      {--corner slow}                                   {ss, 1.08 V, -20 C, wcs passives (slow corner)}
-        slow_hot  {--corner slow --at temp=85}                      {ss, 1.08 V, 85 C, wcs passives}
-        fast_low  {--corner fast --at vdd=1.08 --at vddd=1.08}      {ff, 1.08 V, 85 C, bcs passives}
-        ss_bcs    {--corner ss_bcs}                                 {ss, 1.08 V, -20 C, bcs passives}
-        ff_wcs    {--corner ff_wcs}                                 {ff, 1.32 V, 85 C, wcs passives}
-    }
     foreach bench {s11 stability startup pd conv hdp lna_loop bias_loop} {
         foreach {name arguments words} $crossings {
             set config [expr {[string match *_?cs $name] ? $private : $main}]
@@ -53,14 +54,8 @@ if {$set_name eq "crossings"} {
             [list --corner typical --samples 10 -j 3 --at apsel=$apsel] "typical, APSEL = $apsel, 10 samples"]
     }
 } elseif {$set_name eq "noise"} {
-    set crossings {
-        slow_hot  {--corner slow --at temp=85}                      {ss, 1.08 V, 85 C, wcs passives}
-        fast_low  {--corner fast --at vdd=1.08 --at vddd=1.08}      {ff, 1.08 V, 85 C, bcs passives}
-        ss_bcs    {--corner ss_bcs}                                 {ss, 1.08 V, -20 C, bcs passives}
-        ff_wcs    {--corner ff_wcs}                                 {ff, 1.32 V, 85 C, wcs passives}
-    }
     foreach bench {nf lna_loop} {
-        foreach {name arguments words} $crossings {
+        foreach {name arguments words} [lrange $crossings 3 end] {
             set config [expr {[string match *_?cs $name] ? $private : $main}]
             lappend cases [list $bench.$name $config $bench [concat $arguments --samples 0] $words]
         }
