@@ -99,11 +99,12 @@ Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of com
 
 | Landing check | Cores | Wall time | CPU time (user and system) | Sharing the machine |
 | --- | --- | --- | --- | --- |
+| e7f7043 (the noise terms built in one place, the same figures) | 8 | 28.3 min | 186.9 min | nothing |
 | 9baab0f | 8 | 31.4 min | 191.9 min | three aborted-wake and wake runs of ours for its first 16 minutes |
 | 63aa866 (same circuits; the aborted-wake deck, on its old tolerances, stopped at fast and failed the check) | 8 | 28.0 min | 179.6 min | nothing |
 | 9baab0f | 2 (`taskset -c 0,1 bash .ci/run`) | 90.9 min | 181.3 min | conv runs of ours at the input's range on the other six cores for its first 14 minutes |
 
-The two-core check gave the same verdicts, faults and table.md files as the check on 8 cores. Later commits change only documents and a comment of signoff/bobtrak.toml. CI aims at 30 minutes on 8 cores and at 120 CPU minutes, and is above the latter; the design notes (Verification time) give each bench's share.
+The two-core check and the check of e7f7043 gave the same verdicts, caught faults and table.md files as the check of 9baab0f on 8 cores. Commits after e7f7043 change only documents. CI aims at 30 minutes on 8 cores and at 120 CPU minutes, and is above the latter; the design notes (Verification time) give each bench's share.
 
 ## Layout
 
