@@ -7,7 +7,7 @@ DRAWN := lna sampler holdbuf
 GDS := $(DRAWN:%=build/gds/%.gds)
 export TMPDIR := /tmp
 
-.PHONY: all sequencer layout flow test check receive crossings crossings-noise powerdown datasheet noise-check clean
+.PHONY: all sequencer layout flow test check receive crossings crossings-noise board powerdown datasheet noise-check clean
 
 all: receive
 
@@ -41,6 +41,10 @@ powerdown: $(SEQUENCER) $(GDS)
 # the noise figure and the LNA's loop at the four crossings, outside CI; its own section of doc/crossings.md
 crossings-noise: $(SEQUENCER) $(GDS)
 	tclsh scripts/crossings.tcl 4 noise
+
+# S11, gain and noise figure with each board part at either end of its tolerance, outside CI; its own section of doc/crossings.md
+board: $(SEQUENCER) $(GDS)
+	tclsh scripts/crossings.tcl 4 board
 
 # datasheet curves, outside CI; runs into build/datasheet, writes doc/img/ds_*.png
 datasheet: $(SEQUENCER) $(GDS)

@@ -9,18 +9,25 @@
 * diode pair for ESD.
 .param cpad=100f
 
+* Board tolerances, zero spread unless a run sets them: the pins' extra shunt capacitance, which
+* adds to the pad allowance, and a scale on each inductor that its Q-setting resistance follows.
+.param c_rfin_extra=0  ; on RFIN, F
+.param c_tank_extra=0  ; on TANK, F
+.param l_match_scale=1  ; LM
+.param l_tank_scale=1  ; LT
+
 .subckt board_match PORT RFIN
-LM PORT LMX 134n  ; series L-match inductor, with the shunt C turns the input's real part into 50 ohm
-RLM LMX RFIN {w0*134n/30}
+LM PORT LMX {134n*l_match_scale}  ; series L-match inductor, with the shunt C turns the input's real part into 50 ohm
+RLM LMX RFIN {w0*134n*l_match_scale/30}
 CM RFIN CMX 0.44p  ; shunt L-match capacitor
 RCM CMX 0 {1/(w0*0.44p*200)}
-CPAD RFIN 0 {cpad}  ; pad and ESD of the RFIN pin
+CPAD RFIN 0 {cpad + c_rfin_extra}  ; pad and ESD of the RFIN pin, and the board's spread
 .ends board_match
 
 .subckt board_tank TANK
-LT TANK LTX 90n  ; returns TANK to ground at dc
-RLT LTX 0 {w0*90n/30}
+LT TANK LTX {90n*l_tank_scale}  ; returns TANK to ground at dc
+RLT LTX 0 {w0*90n*l_tank_scale/30}
 CT TANK CTX 1.245p  ; centres the gain from the port to TANK on 433.92 MHz at typical, with the pad and the extracted core
 RCT CTX 0 {1/(w0*1.245p*200)}
-CPAD TANK 0 {cpad}  ; pad and ESD of the TANK pin
+CPAD TANK 0 {cpad + c_tank_extra}  ; pad and ESD of the TANK pin, and the board's spread
 .ends board_tank

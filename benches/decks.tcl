@@ -23,15 +23,22 @@ file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spicein
 
 # A bench deck's own copies of the cells give way to the netlist that signoff made for this corner,
 # its other includes are made absolute, and the given values follow its own .param defaults.
+# The header's parameters are repeated there too: the last .param of a name wins, so a value given
+# by --at would otherwise fall to a default of the deck or of benches/board.spice.
 proc compose {template name params} {
     global root run_dir header netlist blocks
     set handle [open [file join $root benches $template]]
     set lines [split [read $handle] \n]
     close $handle
 
+    set handle [open $header]
+    set corner_params [regexp -all -inline -line -nocase {^\.param\s.*$} [read $handle]]
+    close $handle
+
     set deck [list [lindex $lines 0] ".include $header" ".include $netlist"]
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\.control} $line]} {
+            lappend deck {*}$corner_params
             foreach {key value} $params {
                 lappend deck ".param $key=$value"
             }

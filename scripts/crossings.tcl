@@ -1,14 +1,16 @@
-# tclsh scripts/crossings.tcl ?JOBS? ?table? ?powerdown|noise?
+# tclsh scripts/crossings.tcl ?JOBS? ?table? ?powerdown|noise|board?
 # Runs each block's shortest benches at the crossings of the specification's ranges, the input-range
 # conv runs and the mismatch runs, outside CI, then writes doc/crossings.md from what they printed.
 # The powerdown set runs every bench that starts in power-down at each process with each supply and
 # temperature limit, and the noise set runs the noise figure and the LNA's loop gain at the four
-# crossings that the corners leave out; each writes its own section of the same file.
+# crossings that the corners leave out. The board set runs S11, the conversion gain and the noise
+# figure with one board part at a time at either end of its tolerance, at typical and slow. Each set
+# writes its own section of the same file.
 
 set jobs [expr {$argc > 0 ? [lindex $argv 0] : 4}]
 set table_only [expr {"table" in [lrange $argv 1 end]}]
 set set_name crossings
-foreach name {powerdown noise} {
+foreach name {powerdown noise board} {
     if {$name in [lrange $argv 1 end]} {
         set set_name $name
     }
@@ -58,6 +60,26 @@ if {$set_name eq "crossings"} {
         foreach {name arguments words} [lrange $crossings 3 end] {
             set config [expr {[string match *_?cs $name] ? $private : $main}]
             lappend cases [list $bench.$name $config $bench [concat $arguments --samples 0] $words]
+        }
+    }
+} elseif {$set_name eq "board"} {
+    # one part at a time, with the parameters of benches/board.spice
+    set tolerances {
+        crfin_low  c_rfin_extra=-50e-15  {C on RFIN -50 fF}
+        crfin_high c_rfin_extra=50e-15   {C on RFIN +50 fF}
+        ctank_low  c_tank_extra=-50e-15  {C on TANK -50 fF}
+        ctank_high c_tank_extra=50e-15   {C on TANK +50 fF}
+        lm_low     l_match_scale=0.98    {LM -2%}
+        lm_high    l_match_scale=1.02    {LM +2%}
+        lt_low     l_tank_scale=0.98     {LT -2%}
+        lt_high    l_tank_scale=1.02     {LT +2%}
+    }
+    foreach bench {s11 conv nf} {
+        foreach corner {typical slow} {
+            foreach {name setting words} $tolerances {
+                lappend cases [list $bench.${corner}_$name $main $bench \
+                    [list --corner $corner --samples 0 --at $setting] "$corner, $words"]
+            }
         }
     }
 } else {
@@ -142,6 +164,10 @@ set shown {
     nf {nf_db_short nf_db_long f_folded_short f_ktc_short f_buffer_short f_ktc_long f_buffer_long gain_tank_db}
     lna_loop {phase_margin_deg}
 }
+if {$set_name eq "board"} {
+    dict set shown conv {gain_db}
+    dict set shown nf {nf_db_short nf_db_long}
+}
 
 proc run_figures {folder bench} {
     global shown
@@ -194,8 +220,9 @@ foreach case $cases {
 set markers [dict create \
     crossings "# Crossings and input range" \
     noise "## Noise figure and the LNA's loop at the crossings" \
-    powerdown "## Power-down states at the limits of the range"]
-set kept [dict create crossings "" noise "" powerdown ""]
+    powerdown "## Power-down states at the limits of the range" \
+    board "## S11, gain and noise figure over the board's tolerances"]
+set kept [dict create crossings "" noise "" powerdown "" board ""]
 if {[file exists doc/crossings.md]} {
     set handle [open doc/crossings.md]
     set text [read $handle]
@@ -216,7 +243,7 @@ if {[file exists doc/crossings.md]} {
     }
 }
 
-set target [dict get {crossings crossings powerdown powerdown noise crossings-noise} $set_name]
+set target [dict get {crossings crossings powerdown powerdown noise crossings-noise board board} $set_name]
 set written "Written by scripts/crossings.tcl from the runs of `make $target` on $date at commit $commit (extracted LNA, sampler and hold buffer,\
 schematic bias and aperture generator, signoff [lindex [exec signoff --version] end])."
 set section [list [dict get $markers $set_name] ""]
@@ -229,18 +256,25 @@ crossings/crossings.toml."
 for each (folded, kT/C_H and buffer, referred to TANK), and the LNA's loop gain, at the crossings of the range that the\
 three corners leave out. Each line is one `signoff sim` case, with the figures that its bench printed and the verdict of each\
 row that the case reaches."
+} elseif {$set_name eq "board"} {
+    lappend section "$written S11, the conversion gain and the noise figure at typical and at the\
+slow corner, with one board part of benches/board.spice at a time at either end of its tolerance: the capacitance on RFIN\
+and on TANK by 50 fF, the inductors LM and LT by 2%, each with its Q-setting resistance. The figures are recorded, and\
+nothing is tuned to them. Each line is one `signoff sim` case, with the figures that its bench printed and the verdict\
+of each row that the case reaches."
 } else {
     lappend section "$written Every bench that starts in power-down runs at\
 each process with each limit of the supply and the temperature, with the passives of that process's corner. Each line is one\
 `signoff sim` case over both temperatures, with the figures that its bench printed and the verdict of each row that the case\
 reaches; a run that gave no figure is named in the rows column."
 }
-lappend section "" "| Case | Crossing | Figures | Rows |" "| --- | --- | --- | --- |" {*}$lines
+set column [expr {$set_name eq "board" ? "Corner and part" : "Crossing"}]
+lappend section "" "| Case | $column | Figures | Rows |" "| --- | --- | --- | --- |" {*}$lines
 dict set kept $set_name [join $section \n]
 
 set table [open doc/crossings.md w]
 set first 1
-foreach name {crossings noise powerdown} {
+foreach name {crossings noise powerdown board} {
     if {[dict get $kept $name] eq ""} continue
     if {!$first} {
         puts $table ""

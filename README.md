@@ -108,7 +108,7 @@ The two-core check and the check of e7f7043 gave the same verdicts, caught fault
 
 ## Layout
 
-The LNA, the sampler with its hold capacitor and the hold buffer are drawn by layout/draw_core.py from the kit's PCells. Each has a configuration of kind analog of its own (signoff/lna.toml, signoff/sampler.toml, signoff/holdbuf.toml) that runs DRC, LVS, extraction and one row on that block. Every bench of the whole macro simulates their extraction, with the bias and the aperture generator on schematics. The board's match and tank were solved on the extracted core at typical, with 100 fF of pad allowance on RFIN and on TANK (benches/board.spice gives the estimate and its reason): the match for the least S11, the tank for the gain's centre on the carrier.
+The LNA, the sampler with its hold capacitor and the hold buffer are drawn by layout/draw_core.py from the kit's PCells. Each has a configuration of kind analog of its own (signoff/lna.toml, signoff/sampler.toml, signoff/holdbuf.toml) that runs DRC, LVS, extraction and one row on that block. Every bench of the whole macro simulates their extraction, with the bias and the aperture generator on schematics. The board's match and tank were solved on the extracted core at typical, with 100 fF of pad allowance on RFIN and on TANK (benches/board.spice gives the estimate and its reason): the match for the least S11, the tank for the gain's centre on the carrier. The file also takes c_rfin_extra and c_tank_extra (shunt capacitance added to each pin's allowance, 0 by default) and l_match_scale and l_tank_scale (on LM and LT with their series resistance, 1 by default), which `make board` sets through `--at` to the parts' tolerances.
 
 | Cell | Size |
 | --- | --- |
@@ -149,6 +149,7 @@ make layout     # draw the LNA, sampler and hold buffer into build/gds/ and thei
 make crossings  # the crossing, input-range and mismatch runs outside CI, into doc/crossings.md
 make powerdown  # pd, startup, wake and wake_abort at each process with each supply and temperature limit, outside CI, into doc/crossings.md
 make crossings-noise  # the noise figure at both apertures and the LNA's loop at the four crossings, outside CI, into doc/crossings.md
+make board      # s11, conv and nf at typical and slow with each board part at either end of its tolerance, outside CI, into doc/crossings.md
 make flow       # the sequencer through the stock OpenROAD flow, into build/flow
 make datasheet  # the datasheet's curves outside CI, into doc/img/ds_*.png
 make noise-check  # the seeded transient check of the noise estimate outside CI, about 100 minutes
