@@ -63,8 +63,8 @@ puts $handle [join [edit_bias [loop_gain::read_netlist $env(SIGNOFF_NETLIST)] $b
 close $handle
 
 # DECK
-# IB_LNA sinks into a copy of the LNA's mirror diode, IB_BUF and IB_AP into PMOS diodes as in the
-# hold buffer and the aperture generator. The sense sources only confirm that both branches run.
+# IB_LNA sinks into a copy of the LNA's mirror diode and IB_BUF into a PMOS diode as in the hold
+# buffer. The sense sources only confirm that both branches run.
 set circuit [join [list \
     "Bias self-bias loops" \
     ".include $env(SIGNOFF_HEADER)" \
@@ -77,11 +77,10 @@ set circuit [join [list \
     "REN ENS EN 1k" \
     "" \
     "* bias and its loads" \
-    "XBIAS EN IB_LNA IB_BUF IB_AP VDDA VSSA bias" \
+    "XBIAS EN IB_LNA IB_BUF VDDA VSSA bias" \
     "VSENSEL IB_LNA LNA_DIODE 0" \
     "XLOADL LNA_DIODE LNA_DIODE VSSA VSSA sg13_lv_nmos w=2u l=0.7u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u" \
-    "XLOADB IB_BUF IB_BUF VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u" \
-    "XLOADA IB_AP IB_AP VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"] \n]
+    "XLOADB IB_BUF IB_BUF VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"] \n]
 
 # OPERATING POINT
 # The core has a second, dead operating point and the CTAT branch one of its own. A loop measured

@@ -8,7 +8,7 @@ Hold-drive power, 100 mV carrier on TANK, hold-node waveform for the measurement
 .include board.spice
 .param apsel=0
 .param fin=433.92e6
-.param vport=2.1m
+.param vport=2.23m
 
 * supplies
 VDDA VDDA 0 {vdd}

@@ -9,9 +9,8 @@ VSSA VSSA 0 0
 * bias with its other outputs into their consumers' mirror diodes
 VEN ENS 0 {vddd}
 REN ENS EN 1k
-XBIAS EN IB_LNA IB_BUF IB_AP VDDA VSSA bias
+XBIAS EN IB_LNA IB_BUF VDDA VSSA bias
 XLNADIODE IB_LNA IB_LNA VSSA VSSA sg13_lv_nmos w=2u l=0.7u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XAPDIODE IB_AP IB_AP VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=2 as=0.17p ad=0.095p ps=2.36u pd=1.26u
 
 * held sample at 0 V through 50 ohm
 VHOLD SRC 0 DC 0 AC 1

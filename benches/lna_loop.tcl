@@ -88,9 +88,8 @@ set circuit [join [list \
     "REN ENS EN 1k" \
     "" \
     "* bias and its other loads" \
-    "XBIAS EN IB_LNA IB_BUF IB_AP VDDA VSSA bias" \
+    "XBIAS EN IB_LNA IB_BUF VDDA VSSA bias" \
     "XLOADB IB_BUF IB_BUF VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u" \
-    "XLOADA IB_AP IB_AP VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u" \
     "" \
     "* port, match, LNA and tank" \
     "RRF 0 PORT 50" \

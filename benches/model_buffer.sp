@@ -10,9 +10,8 @@ VEN ENS 0 {vddd}
 REN ENS EN 1k
 
 * buffer driven at its gate, loaded as in the conv deck
-XBIAS EN IB_LNA IB_BUF IB_AP VDDA VSSA bias
+XBIAS EN IB_LNA IB_BUF VDDA VSSA bias
 XLOAD1 IB_LNA IB_LNA VSSA VSSA sg13_lv_nmos w=2u l=0.7u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLOAD2 IB_AP IB_AP VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 VHOLD HOLD 0 dc {hold_level} ac 1
 XHOLDBUF HOLD IFOUT IB_BUF VDDA VSSA holdbuf
 CLOAD IFOUT 0 1p

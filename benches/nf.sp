@@ -27,9 +27,8 @@ XTANK TANK board_tank
 CLOAD IFOUT 0 1p
 
 * hold buffer alone, its noise referred to its gate
-XBIASB ENS IB_LNAB IB_BUFB IB_APB VDDA VSSA bias
+XBIASB ENS IB_LNAB IB_BUFB VDDA VSSA bias
 XLOADB1 IB_LNAB IB_LNAB VSSA VSSA sg13_lv_nmos w=2u l=0.7u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLOADB2 IB_APB IB_APB VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 VHOLDB HOLDB 0 dc 0 ac 1
 XBUFB HOLDB IFOUTB IB_BUFB VDDA VSSA holdbuf
 CLOADB IFOUTB 0 1p
@@ -45,12 +44,11 @@ XRDC RDCA 0 VSSA rppd w=1u l=7.4u
 VRFH SRCH 0 dc 0 ac 1
 RRFH SRCH PORTH 50
 XMATCHH PORTH RFINH board_match
-XBIASH ENS IB_LNAH IB_BUFH IB_APH VDDA VSSA bias
+XBIASH ENS IB_LNAH IB_BUFH VDDA VSSA bias
 XLNAH RFINH TANKH IB_LNAH ENS VDDA VSSA lna
 XSAMPLERH TANKH HOLDH VDDA VSSA VDDA VSSA sampler
 XTANKH TANKH board_tank
 XLOADH1 IB_BUFH IB_BUFH VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLOADH2 IB_APH IB_APH VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
 set num_threads=1

@@ -1,5 +1,4 @@
 Sampler held error, 100 mV tone at 1.92 MHz, aperture generator at 8 MHz
-.include ../cells/bias.spice
 .include ../cells/aperture.spice
 .param fif=1.92e6
 .param apsel=1
@@ -21,17 +20,14 @@ REN ENS EN 1k
 VSEL SELS 0 {apsel*vddd}
 RSEL SELS APSEL 1k
 
-* bias, aperture generator and device under test
-XBIAS EN IB_LNA IB_BUF IB_AP VDDA VSSA bias
-XAPERTURE CLK APSEL EN IB_AP AP APB VDDA VSSA aperture
+* aperture generator and device under test
+XAPERTURE CLK APSEL EN AP APB VDDA VSSA aperture
 XDUT TANK HOLD AP APB VDDA VSSA sampler
 
 * loads
 CAP AP VSSA 8f  ; wire between the blocks, estimated
 CAPB APB VSSA 8f  ; wire between the blocks, estimated
 CGATE HOLD VSSA 10f  ; follower gate
-XLNADIODE IB_LNA IB_LNA VSSA VSSA sg13_lv_nmos w=2u l=0.7u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; LNA mirror diode
-XBUFDIODE IB_BUF IB_BUF VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; buffer mirror diode
 
 * The sampling instant is AP's fall through half supply, measured per period, and APB's lag is
 * printed beside it because the pedestal cancellation rests on it.

@@ -1,89 +1,113 @@
-.subckt aperture CLK APSEL EN IB_AP AP APB VDDA VSSA
-* starving bias
-* Every copy has its diode's length and a whole number of its fingers, so the ratios hold at every corner.
-XM1 IB_AP IB_AP VDDA VDDA sg13_lv_pmos w=0.5u l=1u ng=2 as=0.17p ad=0.095p ps=2.36u pd=1.26u  ; two 0.25 um fingers, the PMOS unit, in moderate inversion at 2 uA
-XM2 NBIAS IB_AP VDDA VDDA sg13_lv_pmos w=0.25u l=1u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  ; one PMOS unit, 1 uA into the NMOS diode
-XM3 NBIAS NBIAS VSSA VSSA sg13_lv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; NMOS unit, 1 uA in moderate inversion, 0.44 V at slow leaves XM2 0.6 V
-XM4 NBIAS ENB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, only holds NBIAS at VSSA in power-down
-
+.subckt aperture CLK APSEL EN AP APB VDDA VSSA
 * enable inverter
-XM5 ENB EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static, minimum
-XM6 ENB EN VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; static, minimum
+XM2 ENB EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static, minimum
+XM3 ENB EN VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; static, minimum
 
 * clock gate
-XM7 CLKGB CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small input load on the clock pin
-XM8 CLKGB EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static input, minimum
-XM9 CLKGB EN GATE_MID VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; EN next to the output, so the running clock never charges GATE_MID from VDDA in power-down
-XM10 GATE_MID CLK VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; stack of two, twice the PMOS width per device
-XM10K GATE_MID ENB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum keeper, holds GATE_MID at VSSA in power-down, where the running clock pumped it 0.18 V under VSSA through XM10
-XM11 CLKG CLKGB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; sharp rising edge, it starts AP
-XM12 CLKG CLKGB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; half the PMOS for equal edges
+XM4 CLKGB CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small input load on the clock pin
+XM5 CLKGB EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static input, minimum
+XM6 CLKGB EN GATE_MID VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; EN next to the output, so the running clock never charges GATE_MID from VDDA in power-down
+XM7 GATE_MID CLK VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; stack of two, twice the PMOS width per device
+XM7K GATE_MID ENB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum keeper, holds GATE_MID at VSSA in power-down, where the running clock pumped it 0.18 V under VSSA through XM7
+XM8 CLKG CLKGB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; sharp rising edge, it starts AP
+XM9 CLKG CLKGB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; half the PMOS for equal edges
 
-* starved delay chain
-* Only the falling edge of DELAY1, the rising edge of DELAY2 and the falling edge of DELAYB set the
-* aperture, and the chain recovers in the clock's low half.
-XM13 RAILP1 IB_AP VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=10 as=0.55p ad=0.475p ps=7.4u pd=6.3u  ; ten PMOS units, about 10 uA into the rising edge of DELAY2
-XM14 DELAY1 CLKG RAILP1 VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, the node capacitance and the copied current set the delay
-XM15 DELAY1 CLKG RAILN1 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
-XM16 RAILN1 NBIAS VSSA VSSA sg13_lv_nmos w=2.8u l=1u ng=7 as=0.592p ad=0.592p ps=6.16u pd=6.16u  ; seven NMOS units, about 7 uA, sets the short aperture to 0.5 ns at typical
-XM17 RAILP2 IB_AP VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=10 as=0.55p ad=0.475p ps=7.4u pd=6.3u  ; as XM13
-XM18 DELAY2 DELAY1 RAILP2 VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; as XM14
-XM19 DELAY2 DELAY1 RAILN2 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; as XM15
-XM20 RAILN2 NBIAS VSSA VSSA sg13_lv_nmos w=2.8u l=1u ng=7 as=0.592p ad=0.592p ps=6.16u pd=6.16u  ; as XM16
-XM21 RAILP3 IB_AP VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=10 as=0.55p ad=0.475p ps=7.4u pd=6.3u  ; as XM13
-XM22 DELAYB DELAY2 RAILP3 VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; as XM14
-XM23 DELAYB DELAY2 RAILN3 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; as XM15
-XM24 RAILN3 NBIAS VSSA VSSA sg13_lv_nmos w=2.8u l=1u ng=7 as=0.592p ad=0.592p ps=6.16u pd=6.16u  ; as XM16
+* start of the pulse
+* The start passes eleven inverters against the three that follow RAMP. At ss and cold their delay
+* grows by about as much as the threshold inverter's slower crossing of the ramp, so the short width
+* keeps to the R C spread of the passives (five inverters left it 1.33 times typical at slow).
+XM8C CLKG_DB CLKG VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; as XM8
+XM9C CLKG_DB CLKG VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; half the PMOS
+XM8D CLKG_D CLKG_DB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; as XM8
+XM9D CLKG_D CLKG_DB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; half the PMOS
+XM8E0 CLKG_E0 CLKG_D VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; start delay, as XM8
+XM9E0 CLKG_E0 CLKG_D VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; half the PMOS
+XM8E1 CLKG_E1 CLKG_E0 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; start delay, as XM8
+XM9E1 CLKG_E1 CLKG_E0 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; half the PMOS
+XM8E2 CLKG_E2 CLKG_E1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; start delay, as XM8
+XM9E2 CLKG_E2 CLKG_E1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; half the PMOS
+XM8E3 CLKG_E3 CLKG_E2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; start delay, as XM8
+XM9E3 CLKG_E3 CLKG_E2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; half the PMOS
+XM8E4 CLKG_E4 CLKG_E3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; start delay, as XM8
+XM9E4 CLKG_E4 CLKG_E3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; half the PMOS
+XM8E5 CLKG_E5 CLKG_E4 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; start delay, as XM8
+XM9E5 CLKG_E5 CLKG_E4 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; half the PMOS
+XM8A START_B CLKG_E5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; as XM8, drives the NOR
+XM9A START_B CLKG_E5 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; half the PMOS
+XM8B START START_B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; as XM8, drives the NAND
+XM9B START START_B VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; half the PMOS
 
-* power-down presets
-XM25 DELAY1 EN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, cut starving rails would otherwise leave DELAY1 floating
-XM26 DELAY2 ENB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, same for DELAY2
-XM27 DELAYB EN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, keeps the NAND input off mid-rail
+* RC DELAY
+* The delay stage is an inverter starved by an rppd rather than a current mirror. RAMP follows CLKG
+* through XR, and the threshold inverter ends the aperture where RAMP crosses a steady fraction of
+* VDDA (0.51 to 0.53 at every corner), so the width goes as R C and not with the thresholds.
+XM10 RC_IN CLKGB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; a twentieth of XR, so its spread barely moves the width
+XM11 RC_IN CLKGB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; resets RAMP in the clock's low half
+XR RC_IN RAMP VSSA rppd w=0.5u l=77.6u  ; 40 kOhm, with its own capacitance and the gates on RAMP
+XC1 RAMP VSSA cap_cmim w=2.11u l=2.11u  ; 7 fF, with the gates and the resistor body sets the short aperture, 0.43 ns at typical
+
+* threshold inverters
+XM12 TRIP_B RAMP VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; twice the NMOS, switches near VDDA/2
+XM13 TRIP_B RAMP VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; wide, so TRIP_B swings fast while RAMP creeps through the threshold
+XM14 TRIP TRIP_B VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; small load on TRIP_B
+XM15 TRIP TRIP_B VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XM14A DELAYB TRIP VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; as XM8B
+XM15A DELAYB TRIP VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; half the PMOS
 
 * long aperture
-XM28 SELECTB APSEL VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static, minimum
-XM29 SELECTB APSEL VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; static, minimum
-XM30 LONG APSEL DELAY1 VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; low resistance against 4 fF
-XM31 LONG SELECTB DELAY1 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; PMOS half of the gate, so LONG charges to VDDA
-XM31K LONG APSEL VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum keeper, holds LONG at DELAY1's idle level while APSEL is low, where only leakage set it
-XC1 LONG VSSA cap_cmim w=1.74u l=1.74u  ; 4.6 fF, adds about 0.55 ns at typical, trimmed from 1.77 um for the junction of XM31K
+XM16 SELECTB APSEL VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static, minimum
+XM17 SELECTB APSEL VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; static, minimum
+XM18 LONG APSEL RAMP VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2 um, so that the long capacitor still follows RAMP at ss; 1 um left the long width 0.86 times typical at ss and typical passives
+XM19 LONG SELECTB RAMP VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; PMOS half of the gate, as XM18
+XM19K LONG SELECTB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum keeper, holds LONG at RAMP's idle level while APSEL is low, where only leakage would set it
+XC2 LONG VSSA cap_cmim w=6.48u l=6.48u  ; 64 fF, sets the long aperture alone, 2.6 ns at typical
 
 * pulse
 * The NOR copy of the pulse starts one inverter earlier and ends one later than the NAND, so APB
 * encloses AP by 30 to 100 ps and the dummy on HOLD takes its charge after the switch has turned off.
-XM32 DELAYD DELAYB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; small load on the slow DELAYB
-XM33 DELAYD DELAYB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
-XM34 PULSE_UP CLKG VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; drives 3 fF of driver gate
-XM34E PULSEB ENB PULSE_UP VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; cuts XM34 in power-down, next to the output so that PULSE_UP stays at VDDA
-XM35 PULSEB DELAYB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; ends the pulse, same as XM34
-XM36 PULSEB CLKG NAND_MID VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; CLKG arrives last, so it sits next to the output
-XM37 NAND_MID DELAYB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; stack of two, as XM36
-XM37K PULSEB ENB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, holds AP high in power-down, so the switch ties HOLD to the grounded tank
-XM38 PULSE CLKGB NOR_MID VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; PMOS stack of two at twice the NAND width
-XM39 NOR_MID DELAYD VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as XM38
-XM40 PULSE CLKGB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; parallel, small
-XM41 PULSE DELAYD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; parallel, small
+XM20 DELAYD DELAYB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; small load on DELAYB
+XM21 DELAYD DELAYB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
+XM22 PULSE_UP START VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; drives 3 fF of driver gate
+XM22E PULSEB ENB PULSE_UP VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; cuts XM22 in power-down, next to the output so that PULSE_UP stays at VDDA
+XM23 PULSEB DELAYB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; ends the pulse, same as XM22
+XM24 PULSEB START NAND_MID VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; START arrives last, so it sits next to the output
+XM25 NAND_MID DELAYB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; stack of two, as XM24
+XM25K PULSEB ENB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, holds AP high in power-down, so the switch ties HOLD to the grounded tank
+XM26 PULSE START_B NOR_MID VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; PMOS stack of two at twice the NAND width
+XM27 NOR_MID DELAYD VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as XM26
+XM28 PULSE START_B VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; parallel, small
+XM29 PULSE DELAYD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; parallel, small
 
 * drivers
-XM42 AP PULSEB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; about 15 fF of switch gate and wire
-XM43 AP PULSEB VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half the PMOS for equal edges
-XM44 APB PULSE VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; switch PMOS and dummy, about 20 fF
-XM45 APB PULSE VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half the PMOS for equal edges
+XM30 AP PULSEB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; about 15 fF of switch gate and wire
+XM31 AP PULSEB VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half the PMOS for equal edges
+XM32 APB PULSE VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; switch PMOS and dummy, about 20 fF
+XM33 APB PULSE VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half the PMOS for equal edges
 
 * wire loads, estimated
-CW1 NBIAS VSSA 3f
-CW2 IB_AP VSSA 4f
-CW3 ENB VSSA 3f
-CW4 CLKGB VSSA 2f
-CW5 CLKG VSSA 2f
-CW6 DELAY1 VSSA 1f
-CW7 DELAY2 VSSA 1f
-CW8 DELAYB VSSA 1f
-CW9 DELAYD VSSA 1f
-CW10 LONG VSSA 1f
-CW11 SELECTB VSSA 2f
-CW12 PULSEB VSSA 1f
-CW13 PULSE VSSA 1f
-CW14 AP VSSA 2f
-CW15 APB VSSA 2f
+CW2 ENB VSSA 3f
+CW3 CLKGB VSSA 2f
+CW4 CLKG VSSA 1f
+CW4C CLKG_DB VSSA 1f
+CW4D CLKG_D VSSA 1f
+CW4E0 CLKG_E0 VSSA 1f
+CW4E1 CLKG_E1 VSSA 1f
+CW4E2 CLKG_E2 VSSA 1f
+CW4E3 CLKG_E3 VSSA 1f
+CW4E4 CLKG_E4 VSSA 1f
+CW4E5 CLKG_E5 VSSA 1f
+CW4A START_B VSSA 2f
+CW4B START VSSA 2f
+CW5 RC_IN VSSA 1f
+CW6 RAMP VSSA 1f
+CW7 DELAYB VSSA 1f
+CW7A TRIP_B VSSA 1f
+CW7B TRIP VSSA 1f
+CW8 DELAYD VSSA 1f
+CW9 LONG VSSA 1f
+CW10 SELECTB VSSA 2f
+CW11 PULSEB VSSA 1f
+CW12 PULSE VSSA 1f
+CW13 AP VSSA 2f
+CW14 APB VSSA 2f
 .ends

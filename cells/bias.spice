@@ -1,4 +1,4 @@
-.subckt bias EN IB_LNA IB_BUF IB_AP VDDA VSSA
+.subckt bias EN IB_LNA IB_BUF VDDA VSSA
 * enable inverter
 XINP ENB EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small, drives only switch gates
 XINN ENB EN VSSA VSSA sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; longer than minimum to cut its leakage with EN low
@@ -82,12 +82,6 @@ XOB2 DB NSUM VSSA VSSA sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XSWF IB_BUF EN DB VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum L
 XCB IB_BUF EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; buffer mirror off in power-down
 
-* IB_AP, 2 uA sink
-XOA1 DP NSUM VSSA VSSA sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; two units of XNS
-XOA2 DP NSUM VSSA VSSA sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSWP IB_AP EN DP VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum L
-XCA IB_AP EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; aperture mirrors off in power-down
-
 * wire loads, estimated
 CW1 PG VSSA 6f
 CW2 NG VSSA 6f
@@ -100,7 +94,6 @@ CW8 SI VSSA 1f
 CW9 ENB VSSA 8f
 CW10 DL VSSA 3f
 CW11 DB VSSA 2f
-CW12 DP VSSA 2f
 CW13 PC VSSA 5f
 CW14 D VSSA 3f
 CW15 A VSSA 12f

@@ -32,16 +32,15 @@ VSEL SELS 0 0
 RSEL SELS APSEL 1k
 
 * blocks
-XBIAS EN IB_LNA IB_BUF IB_AP VDDBIAS VSSA bias
+XBIAS EN IB_LNA IB_BUF VDDBIAS VSSA bias
 XLNA RFIN TANK IB_LNA EN VDDLNA VSSA lna
-XAPERTURE CLK APSEL EN IB_AP AP APB VDDAP VSSA aperture
+XAPERTURE CLK APSEL EN AP APB VDDAP VSSA aperture
 XSAMPLER TANK HOLD AP APB VDDSAMP VSSA sampler
 XHOLDBUF HOLD IFOUT IB_BUF VDDBUF VSSA holdbuf
 
 * wire loads between blocks, estimated as in frontend_core
 CW1 IB_LNA VSSA 10f
 CW2 IB_BUF VSSA 10f
-CW3 IB_AP VSSA 10f
 CW4 AP VSSA 8f
 CW5 APB VSSA 8f
 CW6 HOLD VSSA 3f

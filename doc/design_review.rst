@@ -229,13 +229,10 @@ come from that review.
        0.7 to 1.3 ns away from typical: -21.8% at slow with the short setting (1.14 ns there),
        -21.9% at slow and 85 C, -21.5% at fast and 1.08 V and at ff with wcs passives.
      - moderate
-     - Not mended yet. The aperture follows the bias current, which runs from 0.52 to 1.48
-       times typical over the corners; the mend is a bias whose current holds. The specification
-       holds the row at typical, where it is met; our own row at slow and fast stands in
-       signoff/pending; it was marked out of reach after three attempts: C_H of 80 fF (met, but
-       the aborted-wake deck then stalled, so taken back), and two shorter aperture pairs (-20.6%
-       and -22.9% at slow with APSEL = 1; design notes). The second release takes the mark off,
-       because that analysis covered only the pairs tried.
+     - The aperture followed the bias current, which ran from 0.52 to 1.48 times typical over the
+       corners. The second release held the bias, and the fourth places both apertures outside the
+       band at every corner (T6 below). Our own row at slow and fast (hold_drive_power_corners) is
+       met and has left signoff/pending.
      - hold_drive_power_corners; `make crossings` (doc/crossings.md)
 
 Review of the drawn core and of the plan for the second release
@@ -245,8 +242,8 @@ The landed macro was read as netlists, benches, measurement code and documents, 
 check repeated on a clean clone. Extra runs on copies of the extracted LNA probed its self-bias loop
 by double injection and by a current step into GP. The plan for the second release was then read by
 one reviewer with no part in it. The rows below are the cases that the bias and the LNA's loop
-answer. T6 and T9 to T15 (apertures, hold-drive power away from typical, the noise figure's method,
-the project's own measurements and CI's time) are not built yet.
+answer, and T6, which the fourth release answers. T9 to T15 (the noise figure's method, the project's
+own measurements and CI's time) are answered in the tables below or not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -304,6 +301,20 @@ the project's own measurements and CI's time) are not built yet.
      - A row over ten samples at typical on the front end's analog supply, held 2 uA under the
        limit for the sequencer's VDDD, which mismatch does not move.
      - conv (supply_current_mismatch)
+   * - T6
+     - The hold-drive power at slow and fast stood as out of reach, and the long setting sat in the
+       0.65 to 1.3 ns band where apertures read 18 to 23% under the closed form, even with the bias
+       held.
+     - serious
+     - The band's cause was taken apart (design notes): the closed form's jump term, a quarter to
+       a third of the power there, loses about a third to the tank's charge sharing, and the
+       closed form rises 1 to 3% for every 10 ps of aperture, so the edges' shape moves it too.
+       Both settings now sit outside 0.55 to 2.2 ns at every corner (0.43 and 2.6 ns at typical),
+       from an inverter starved through an rppd whose width follows the passives only, so
+       hold_drive_power_corners is met and has left signoff/pending. C_H stays at 100 fF.
+     - hdp at every corner (hold_drive_power, hold_drive_power_corners); aperture at every corner
+       (aperture_short, aperture_long, aperture_ratio); the aperture and hdp runs of `make
+       crossings` (doc/crossings.md); studies/hdp_cause
    * - T7
      - The start-up bench drove stand-in loads and judged only IB_LNA above 0.5 uA, so a CTAT branch
        stuck at zero passed. The block benches of the LNA, sampler and buffer put ideal current
@@ -318,8 +329,9 @@ the project's own measurements and CI's time) are not built yet.
      - The aperture's starving NMOS copies were 1 um long against a 5 um diode, so their ratio held
        only where it was trimmed.
      - moderate
-     - Every starving copy has its diode's length and scales by width.
-     - hdp at typical, sampler_hold; the aperture rows at every corner are not built yet
+     - Every starving copy has its diode's length and scales by width. The fourth release
+       replaces the starved chain by an inverter starved through an rppd (see T6).
+     - aperture at every corner (aperture_short, aperture_long, aperture_ratio), sampler_hold
 
 Review of the held bias and of the plan for the fourth release
 --------------------------------------------------------------
@@ -368,7 +380,8 @@ the power-down states answer.
    * - N4
      - A larger C_H fails the stability row's clocked case and the long aperture's hold-drive power.
      - serious
-     - C_H stays at 100 fF. The margin comes from the gain ahead of the sampler at fixed current.
+     - C_H stays at 100 fF. The margin comes from the gain ahead of the sampler at fixed current,
+       and the hold-drive power from the apertures' place (T6).
      - stability and hdp at every corner
    * - N5
      - Gain ahead of the sampler by more LNA current or a higher-impedance tank breaks the supply

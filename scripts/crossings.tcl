@@ -32,7 +32,7 @@ set crossings {
     ff_wcs    {--corner ff_wcs}                                 {ff, 1.32 V, 85 C, wcs passives}
 }
 if {$set_name eq "crossings"} {
-    foreach bench {s11 stability startup pd conv hdp lna_loop bias_loop} {
+    foreach bench {s11 stability startup pd conv hdp aperture idd lna_loop bias_loop} {
         foreach {name arguments words} $crossings {
             set config [expr {[string match *_?cs $name] ? $private : $main}]
             if {$bench eq "hdp"} {
@@ -161,6 +161,8 @@ set shown {
     wake_abort {ready_under_pd ready_rises t_ready_us}
     conv {gain_db if_dc_mv lna_ua}
     hdp {error_pct aperture_ns}
+    aperture {aperture_short_ns aperture_long_ns aperture_ratio apb_lead_min_ps apb_lag_min_ps}
+    idd {idd_ua}
     nf {nf_db_short nf_db_long f_folded_short f_ktc_short f_buffer_short f_ktc_long f_buffer_long gain_tank_db}
     lna_loop {phase_margin_deg}
 }

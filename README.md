@@ -9,7 +9,6 @@ Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a har
                                      IB_LNA          90 nH || C  AP,APB  C_H 100 fF   IB_BUF
                                        |                        |                    |
                                        |                aperture generator <- CLK, APSEL
-                                       |                        ^ IB_AP              |
                                        +------ bias (beta multiplier + CTAT) --------+
                                                             ^ BIAS_EN
                                     CLK, PD -> sequencer -> BIAS_EN, READY

@@ -36,7 +36,16 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - The 1:4 branch to the NMOS bias diode cost 0.6 uA, so it was cut to 0.14 uA with wider starving NMOS devices.
 
 - The second release gives every starving copy its diode's length (1 um) and builds each copy from fingers of exactly the diode's width. A first try with one 0.4 um diode finger against one 2.8 um copy gave ratios of 7.7, 9.5 and 6.5 at typical, slow and fast instead of 7, because narrow devices have their own threshold. With fingers the NMOS copy gives 7.07, 6.76 and 7.37 uA from an ideal 2 uA sink (the earlier 5 um diode gave 7.13, 9.66 and 5.69 uA).
-- Still open: with copies that track and a bias that holds, the apertures stretch at slow (0.745 and 1.430 ns against 0.499 and 1.051 ns at typical, 0.381 and 0.895 ns at fast, on the bias cell). In a starved chain each stage waits for the previous ramp to cross the next device's threshold, so the delay goes roughly as C Vth / I, and every stage slows 1.4 to 1.55 times at slow. The mismatched copy lengths had hidden this. An ideal sink 1.2 times typical at slow brings them to 1.26 and 1.12 times typical, so a starving current that rises with the threshold (the bias's CTAT share) is the likely mend. The long setting stays 1.9 to 2.4 times the short one.
+- With copies that track and a bias that holds, the apertures still stretched at slow (0.745 and 1.430 ns against 0.499 and 1.051 ns at typical, 0.381 and 0.895 ns at fast). In a starved chain each stage waits for the previous ramp to cross the next device's threshold, so the delay goes roughly as C Vth / I, and every stage slowed 1.4 to 1.55 times at slow.
+- The third release starves one inverter through an rppd (40 kOhm) into RAMP and ends the aperture with a threshold inverter that switches at 0.51 to 0.53 of VDDA at every corner, so the widths follow R C. The bias's IB_AP output and the generator's starving mirrors are gone. Each step below is an `aperture` run (benches/aperture.sp, both settings side by side) at typical, slow and fast on the schematic generator; the figures are short and long width and their ratio to typical.
+  1. A cap_cmim charged by a 10 uA copy of IB_AP and ended by the threshold inverter: the short width 1.53 times typical at slow. The bias current goes roughly as 1/R, so this is an R C delay with a threshold term added.
+  2. The RC stage with five inverters on the start path against three after RAMP: 0.473 and 2.608 ns at typical, 1.33 and 1.05 at slow, 0.84 and 0.88 at fast.
+  3. Two matched RC lines, the start line with 8 fF and the end line with 8 fF plus the aperture's capacitance, so that the inverter delays and the threshold crossings cancel: 1.32 at slow for the short width, and the operating point failed at ss, -20 C.
+  4. Threshold inverters skewed towards the PMOS (1.6/0.3 um) on step 2: 0.85 at fast, still 1.33 at slow.
+  5. Runs at one corner of each kind on the circuit of step 6 with a 1 um gate on the long capacitor: the passives alone at wcs (tt, 1.2 V, 27 C) give 1.18 and 1.20, and the transistors alone at slow (ss, 1.08 V, -20 C, typical passives) 1.02 and 0.865. The passives' +/-10% in R and in C set most of the spread, and the long width fell at ss because the 1 um gate no longer let the 64 fF follow RAMP. The gate is now 2 um.
+  6. Eleven inverters on the start path. At ss and cold their delay grows by about as much as the threshold inverter's slower crossing of the ramp, so the short width keeps to the passives' spread. With 7 fF and 64 fF on RAMP: 0.432 and 2.592 ns at typical, 1.17 and 1.06 at slow, 0.90 and 0.86 at fast, a ratio of 5.4 to 6.0, APB ahead of AP by 32 to 67 ps and after it by 38 to 94 ps. The generator draws 1.5 and 2.4 uA at typical for the two settings, and 2.0 and 3.5 uA at fast, against 3.8 uA for the starved chain. The own rows aperture_short, aperture_long and aperture_ratio hold these widths within 0.75 to 1.25 of typical at every corner.
+- The crossings of passives against transistors move the widths the other way, 0.80 and 0.75 at ss, 1.08 V, -20 C with bcs passives and 1.21 and 1.22 at ff, 1.32 V, 85 C with wcs passives on step 6 before its last trim. doc/crossings.md holds the runs.
+- With the RC stage, the operating point at ss and -20 C failed in most decks that hold the generator, and which ones failed changed with unrelated edits (a resistor's length by 0.1 um, a second copy of the block). There the direct Newton pass, the gmin steps and the source steps each fail within ngspice's default of 100 iterations, and the solution ends in NaN. The same ten failing decks all solve with itl1 = 2000, which bounds the iterations only, so every configuration that simulates the generator sets it in its [spice] options.
 
 - The start-up bench found no operating point with EN low at ss, 1.32 V and -20 C. Case 1 alone failed the same way, and a 1 GOhm test resistor on LONG alone let it solve. LONG, the long-aperture capacitor's node, sits behind an off transmission gate whenever APSEL is low, so only femtoamperes set it (two solved points put it at 0.26 mV and 0.96 V). XM31K, a minimum PMOS gated by APSEL, now holds LONG at VDDA, DELAY1's idle level, and XC1 went from 1.77 to 1.74 um to give back the keeper's junction. The crossing starts in 0.316 us (`signoff sim` of startup on the extracted core; the test resistors went on op-only copies of its generated deck).
 - The pd deck stopped at typical on a falling clock edge at 1.583 us, at vddsamp#branch. In power-down HOLD sat behind the off switch and climbed from the deck's .ic of 0 V by 0.29 mV/us on about 33 fA of well leakage. In power-down the generator now holds AP high (XM37K pulls PULSEB low, XM34E cuts XM34's pull-up), so the NMOS switch ties HOLD to TANK, which the tank inductor grounds, and nothing is added on HOLD. The .ic on HOLD and LONG is gone from the deck. The deck then stopped at the same edge at vddbuf#branch, one of the separate supplies of the copy of every block that printed each block's share. Those supplies carried picoamperes through the 30 pF and 1.2 pF of MOS capacitance in the LNA and the buffer, and in the last steps before both stops their currents jumped by nanoamperes while no analog node moved by more than nanovolts. The copy is dropped, so the deck no longer splits the current by block, and pd runs at every corner: 1.00 nA at typical, 0.059 nA at slow and 44.9 nA at fast, against 0.042 nA at slow and 46.7 nA at fast with the .ic. With the copy still in place the new presets added 17 pA at slow, all of it in the aperture generator. hdp at typical reads +7.014% and -17.820% against +7.243% and -17.688% on the same deck before, with the long aperture at 1.0485 against 1.0500 ns, and wake and wake_abort at typical are unchanged (`signoff sim` runs of pd, hdp, wake and wake_abort on the extracted core, commit 4449c93).
@@ -51,6 +60,9 @@ The block figures below come from each block's own decks, run with `signoff sim`
   2. Dummy 1.2 um and PMOS 2 um, which brings that pedestal within about 1 mV over TANK = -100 to +100 mV: -0.8% and -26.4%. The pedestal was not the cause. Splitting the measured charge showed that the jump into each track is lost. The switch drags the tank toward the held value by C_H/(C_H + C_tank) while HOLD slews, and the opposing motions net out. An ideal track/hold fed with the simulated TANK is already 10% low for the long aperture.
   3. A trial with aperture drivers three times stronger gave -24.0% and -22.2%, with the apertures stretched to 0.77 and 1.32 ns, so it was not kept. A wider switch (12 um) gave -1.2% and -24.0%.
   4. C_H of 100 fF, with 100 mV on TANK: +6.6% and -18.4%, met. This costs about 0.4 dB of noise figure through kT/C_H.
+- Apertures of about 0.65 to 1.3 ns read 18 to 23% under the closed form at every corner. We took the cause apart at typical with the decks of studies/hdp_cause on the extracted core (commit 13f0c9b, `signoff sim` with the same measurement as hdp). With the aperture generator of that release, a stiff 100 mV source on TANK gave +10.4% and -7.8% for the 0.50 and 1.05 ns apertures, against +6.0% and -17.8% with the board's tank. With ideal 30 ps gate pulses the stiff source gave +29.9%, +2.9% and +3.3% at 0.5, 1.05 and 2.0 ns, and the board's tank +27.7%, -8.0% and -6.2%. Over a sweep of the ideal pulses from 0.3 to 3.2 ns the tank costs 2 to 5 points at 0.3 to 0.5 ns and at 2.4 to 2.8 ns, and 9 to 11 points from 0.8 to 2.0 ns.
+- Two effects add in the band. The closed form's jump term, the step from the held value to the value where the next track begins, is 23 to 32% of the power from 0.8 to 2.0 ns and 10% or less near 0.5 ns and from 2.6 to 2.9 ns, where the time from one aperture's end to the next one's start is close to a whole number of carrier cycles. The switch drags the tank toward the held value by C_H/(C_H + C_tank) when it closes, so about a third of that jump is lost. The closed form also rises by 1 to 3% for every 10 ps of aperture from 0.55 to 1.6 ns, against almost nothing from 0.3 to 0.55 ns and from 2.2 to 2.85 ns, so the difference between the switch's own window and AP's width at half supply, which the edges' shape sets, moves the figure by about 10 points in the band. The switch itself settles in about 15 ps, so its settling is not the cause.
+- The lever is therefore the apertures' place: both settings outside 0.55 to 2.2 ns at every corner, which needs the apertures to hold over the corners (see the aperture generator). With 0.432 and 2.592 ns at typical, hdp read +5.6% and -1.7% at typical, +7.5% and -0.6% at slow and +2.8% and -7.4% at fast (`signoff sim` of hdp on the extracted core with the final generator, before the port tone went from 2.1 to 2.23 mV to bring TANK from 94 back to 100 mV at typical).
 - The hdp bench first drove about 150 mV onto TANK. The port tone is now sized for 100 mV at typical, as the row asks.
 - The operating points of conv, s11, nf and stability converge through ngspice's dynamic gmin stepping (see each run.log). The sign-off prints this as a transient fallback note. The supply current at that point (s11 prints it: 90.8 uA at typical on the first release's bias, 79.1, 67.7 and 88.4 uA at typical, slow and fast on the second's) is the awake current.
 
