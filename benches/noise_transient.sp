@@ -26,7 +26,9 @@ RRF SRC PORT 50
 XMATCH PORT RFIN board_match
 
 * clock and controls
-VCLK CLKS 0 PULSE(0 {vddd} 20n 0.2n 0.2n 62.3n 125n)
+* The clock's edges sit 25 ps off the 50 ps grid of the noise source's breakpoints. Where an edge and a
+* breakpoint fell at the same instant, ngspice cut the step to 2.5e-23 s at the first edge and stopped.
+VCLK CLKS 0 PULSE(0 {vddd} 20.025n 0.2n 0.2n 62.3n 125n)
 RCLK CLKS CLK 100
 VEN ENS 0 {vddd}
 REN ENS EN 1k
@@ -110,8 +112,7 @@ echo "tank_band_nv = $&tank_band_nv"
 * TANK TO IF GAIN
 
 * tone at the port and no noise, 25 samples after 1 us as in the conv bench
-* Each transient starts from a reset circuit, because a second run in the same circuit has stopped
-* with a time step too small at the first clock edge.
+* Each transient starts from a reset circuit.
 reset
 save v(port) v(tank) v(ifout)
 tran 20p 4.125u 1u 20p

@@ -165,6 +165,7 @@ set shown {
     idd {idd_ua}
     nf {nf_db_short nf_db_long f_folded_short f_ktc_short f_buffer_short f_ktc_long f_buffer_long gain_tank_db}
     lna_loop {phase_margin_deg}
+    bias_loop {ctat_phase_margin_deg core_loop_peak_db}
 }
 if {$set_name eq "board"} {
     dict set shown conv {gain_db}

@@ -128,7 +128,7 @@ The LNA, the sampler with its hold capacitor and the hold buffer are drawn by la
 | RFIN | in | VDDA | LNA input, behind the external L-match |
 | TANK | inout | VDDA | LNA output after the coupling capacitor, external tank, sampler input |
 | CLK | in | VDDD | 8 MHz sampling clock, also the sequencer clock |
-| APSEL | in | VDDA | aperture select, static (0 about 0.5 ns, 1 about 1 ns, at typical) |
+| APSEL | in | VDDA | aperture select, static (0 about 0.43 ns, 1 about 2.6 ns, at typical) |
 | PD | in | VDDD | power-down, active high, the sequencer's only reset; its falling edge is the release |
 | READY | out | VDDD | high once the IF is settled |
 | IFOUT | out | VDDA | held IF samples into 1 pF |

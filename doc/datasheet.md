@@ -21,7 +21,7 @@ Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a har
 | RFIN | in | VDDA | LNA input, behind the external L-match |
 | TANK | inout | VDDA | LNA output after its coupling capacitor, the external tank and the sampler's input |
 | CLK | in | VDDD | 8 MHz sampling clock, also the sequencer's clock |
-| APSEL | in | VDDA | aperture select, static (0 about 0.5 ns, 1 about 1 ns at typical) |
+| APSEL | in | VDDA | aperture select, static (0 about 0.43 ns, 1 about 2.6 ns at typical) |
 | PD | in | VDDD | power-down, active high, the sequencer's only reset; its falling edge is the release |
 | READY | out | VDDD | high once the IF is settled |
 | IFOUT | out | VDDA | held IF samples into 1 pF |
@@ -32,7 +32,7 @@ PD must be held high until both supplies are valid. The sequencer has no power-o
 
 ## Board parts
 
-The match and the tank are external. They were solved on the extracted core at typical with an allowance of 100 fF on each RF pin for its pad and ESD: the match for the least S11, the tank for the gain from the port to TANK centred on 433.92 MHz (0.08 MHz below it at typical in the landing check). Inductors are taken with Q = 30 and capacitors with Q = 200 at 433.92 MHz. The board's tolerances have not been simulated yet.
+The match and the tank are external. They were solved on the extracted core at typical with an allowance of 100 fF on each RF pin for its pad and ESD: the match for the least S11, the tank for the gain from the port to TANK centred on 433.92 MHz (0.08 MHz below it at typical in the landing check). Inductors are taken with Q = 30 and capacitors with Q = 200 at 433.92 MHz. The board's tolerances are under Board tolerances below.
 
 | Part | Value | Q | Place |
 | --- | --- | --- | --- |
@@ -40,6 +40,23 @@ The match and the tank are external. They were solved on the extracted core at t
 | CM | 0.44 pF | 200 | RFIN to ground |
 | LT | 90 nH | 30 | TANK to ground, which also sets TANK and HOLD at 0 V |
 | CT | 1.245 pF | 200 | TANK to ground |
+
+## Board tolerances
+
+Each board part alone at either end of its usual tolerance: the capacitance on RFIN and on TANK by 50 fF, the inductors LM and LT by 2% with their Q kept (`make board` on commit 3528479, extracted core, doc/crossings.md gives every case). S11 is the worst over 433.05 to 434.79 MHz, the gain is the conversion gain at -60 dBm with the short aperture, and the noise figure is the worse of the two apertures.
+
+| Part | S11, typical, dB | S11, slow, dB | Gain, typical, dB | Gain, slow, dB | NF, typical, dB | NF, slow, dB |
+| --- | --- | --- | --- | --- | --- | --- |
+| C on RFIN -50 fF | -12.4 | -11.2 | 33.2 | 34.0 | 17.10 | 15.99 |
+| C on RFIN +50 fF | -12.3 | -11.6 | 32.9 | 33.7 | 17.24 | 16.16 |
+| C on TANK -50 fF | -9.3 | -7.8 | 32.3 | 33.3 | 18.96 | 17.77 |
+| C on TANK +50 fF | -11.4 | -12.0 | 28.8 | 29.1 | 19.28 | 18.41 |
+| LM -2% | -16.7 | -14.1 | 33.8 | 34.6 | 17.03 | 15.92 |
+| LM +2% | -17.2 | -16.3 | 33.4 | 34.2 | 17.10 | 15.99 |
+| LT -2% | -11.5 | -9.5 | 33.8 | 35.0 | 17.82 | 16.61 |
+| LT +2% | -14.0 | -14.9 | 31.0 | 31.4 | 17.99 | 17.06 |
+
+Every case meets the specification's limits (S11 at most -7 dB, gain at least 6 dB, noise figure at most 22 dB). The thinnest is S11 at slow with 50 fF less on TANK, -7.8 dB. The tank's parts move S11 as much as the match's, since at the carrier the pair's gate-drain capacitance carries the tank's voltage back to the LNA's input, and the gain falls by up to 4.9 dB with 50 fF more on TANK. Parts at their tolerances together were not simulated.
 
 ## Operation
 
@@ -49,16 +66,16 @@ APSEL chooses the aperture. The conversion gain and the noise figure are given f
 
 ## Supply current by block
 
-Each block on a supply of its own, awake with the clock running and a -60 dBm tone, averaged over 25 clock periods (datasheet/block_current.sp, `signoff sim datasheet/datasheet.toml block_current` on the files of commit 8e5aaf6, extracted LNA, sampler and hold buffer). The bias's figure includes the 4 uA that it sources into the LNA's mirror, and the hold buffer's and the aperture generator's include the 2 uA that each sinks into the bias. The sequencer's VDDD comes from the chip deck of the landing check and is in the results table (supply_current_corners).
+Each block on a supply of its own, awake with the clock running and a -60 dBm tone, averaged over 25 clock periods (datasheet/block_current.sp, `signoff sim datasheet/datasheet.toml block_current` on the files of commit 3528479, extracted LNA, sampler and hold buffer). The bias's figure includes the 4 uA that it sources into the LNA's mirror, and the hold buffer's includes the 2 uA that it sinks into the bias. The aperture generator takes no bias current. The sequencer's VDDD comes from the chip deck of the landing check and is in the results table (supply_current_corners).
 
 | Block | typical, uA | slow, uA | fast, uA |
 | --- | --- | --- | --- |
 | LNA | 59.5 | 49.4 | 67.9 |
 | Bias | 8.55 | 8.05 | 8.85 |
 | Hold buffer | 8.10 | 7.50 | 8.49 |
-| Aperture generator | 3.78 | 3.48 | 4.09 |
+| Aperture generator | 1.52 | 1.31 | 1.98 |
 | Sampler | under 0.001 | under 0.001 | under 0.001 |
-| Analog total (VDDA) | 80.0 | 68.5 | 89.4 |
+| Analog total (VDDA) | 77.7 | 66.3 | 87.3 |
 
 ## Noise figure
 
@@ -70,7 +87,7 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis.
 | slow | 28.36 dB | 24.10 | 13.30 / 13.76 | 1.37 / 1.42 | 15.89 / 15.94 dB |
 | fast | 26.50 dB | 41.58 | 30.49 / 31.21 | 6.25 / 6.39 | 18.94 / 18.99 dB |
 
-At the four crossings of the range that the corners leave out, the worst is 19.56 dB at ff, 1.08 V, 85 C with the long aperture (`make crossings-noise` on commit ef9ba11, doc/crossings.md). The folded term, the LNA's and R_g's noise at every image with the source's own, is the largest at every corner; kT/C_H is next.
+At the four crossings of the range that the corners leave out, the worst is 19.60 dB at ff, 1.08 V, 85 C with the short aperture (`make crossings-noise` on commit 3528479, doc/crossings.md). The folded term, the LNA's and R_g's noise at every image with the source's own, is the largest at every corner; kT/C_H is next.
 
 ## Results
 

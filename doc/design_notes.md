@@ -66,6 +66,13 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - The hdp bench first drove about 150 mV onto TANK. The port tone is now sized for 100 mV at typical, as the row asks.
 - The operating points of conv, s11, nf and stability converge through ngspice's dynamic gmin stepping (see each run.log). The sign-off prints this as a transient fallback note. The supply current at that point (s11 prints it: 90.8 uA at typical on the first release's bias, 79.1, 67.7 and 88.4 uA at typical, slow and fast on the second's) is the awake current.
 
+## Board tolerances
+
+- `make board` (commit 3528479) ran S11, conv and nf at typical and slow with each board part alone at either end of its tolerance: 50 fF on RFIN and on TANK, 2% on LM and LT. Every case meets the specification's limits, and the datasheet gives the table. We report them and tuned nothing to them.
+- The thinnest case is S11 at slow with 50 fF less on TANK, -7.8 dB against -7 dB. The match is sharp on its own (50 fF on RFIN takes S11 from -20.7 to -12.4 dB at typical), because R_g sets the LNA's input near 3 kOhm behind an L-match from 50 ohm, whose Q is near 8.
+- The tank's parts move S11 as far as the match's do. The LNA has no path from TANK back to its input at the carrier except the pair's own capacitances (its self-bias loop passes only up to tens of kHz), so we take the gate-drain capacitance, multiplied by the LNA's gain at the carrier, as the path by which the tank's tuning reaches the match. This was reasoned from the circuit and not separated by a run.
+- With 50 fF more on TANK the conversion gain falls by 4.9 dB at typical, with 50 fF less by 1.4 dB. The gain from the port to TANK has a -3 dB bandwidth of 10.5 MHz (Q 41) at typical, against the tank impedance's own Q of 25 (studies/tank on commit 13f0c9b, `signoff sim` of tank_bandwidth), because the match's response and the Miller path narrow it. A 50 fF step moves the tank by about 3.6 MHz, a third of that bandwidth. Parts at their tolerances together were not run.
+
 ## Benches
 
 - In a landing check before the fix, chip at typical gave 28.7 dB where conv, on the same circuit, gave 32.5 dB. chip lets the step grow through the wake and relies on the truncation-error tolerance once the carrier starts, and at trtol=1 with reltol=1e-3 gear's numerical damping lowers the tank's Q. A conv deck with chip's step control gave 28.6 dB at trtol=1, 31.1 dB at 0.5 and 32.4 dB at 0.25, against 32.5 dB with its own fixed 50 ps step, so chip and idd now use trtol=0.25.
@@ -109,6 +116,16 @@ The noise figure estimate's folded term was checked in transient at typical on t
 - The crossings runner passed `--at vddd` to the bias start-up bench, which has no sequencer supply, and signoff refused the case. The runner now gives vddd only to benches that use it.
 
 ## Crossings
+
+`make crossings` ran again on the fourth release (commit 3528479, the RC aperture generator), with the aperture and idd benches added to its set. doc/crossings.md holds every case. Every block works at every crossing. What the crossings miss:
+
+- The aperture rows at the two crossings of passives against transistors: the short width reads 0.295 ns (0.68 of typical) and the long 1.89 ns (0.73) at ss, 1.08 V, -20 C with bcs passives, and the short 0.550 ns (1.27) at ff, 1.32 V, 85 C with wcs passives. The widths follow R C, and the passives' corners move R and C by 10% each whatever the transistors do, while the start path's inverters, which keep the short width steady at the corners, pull the other way at these two. The hold-drive power stays within 20% there (+5.6% and -10.8% at ss with bcs passives, -12.4% worst at ff with wcs passives), which is what the apertures' place is for, so we list them and keep the rows at the three corners.
+- The bias outputs at ff with wcs passives, 0.82 of design at 1.32 V and 0.79 at 1.08 V, under the fast rows' 0.9 and the 1.08 V row's 0.8. The rppd's spread is nearly the whole of it, as in the second release's runs below, and the aperture generator no longer takes a bias current.
+- At the five cases (the slow corner and the four crossings): S11 -15.5 to -21.8 dB, conversion gain 30.4 to 34.6 dB, the supply current 67.2 to 81.8 uA, the hold-drive power -8.5 to +6.9%, the LNA loop's phase margin 62.8 to 71.5 degrees, the bias's CTAT loop 63.9 to 78.4 degrees and its core loop at most -6.4 dB, the ring-down at most -21.8 dB, and the power-down current at most 67.4 nA (ff, 1.32 V, 85 C, wcs passives).
+- Mismatch at typical over ten samples: the hold-drive power +3.9 to +5.8% with the short aperture at 0.40 to 0.46 ns and -3.1 to -0.4% with the long one at 2.51 to 2.71 ns, and the bias's start-up 0.35 to 0.44 us with its outputs at 0.94 to 1.06 of design.
+- `make crossings-noise` on the same commit: the noise figure, the worse aperture, is 18.88, 19.60, 16.46 and 18.41 dB at slow and 85 C, fast and 1.08 V, ss with bcs passives and ff with wcs passives, against the own rows' 21 dB, and the LNA loop's phase margin 62.8 to 71.5 degrees.
+
+The sections below come from earlier releases.
 
 The crossing runs are in doc/crossings.md, made by `make crossings` on the drawn core (commit b20311f, before the hold buffer's gate filter; the pd cases again on f02b046 after the power-down deck was mended). Every block works at every crossing, and every row that the crossings reach is met except the hold-drive power.
 
