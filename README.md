@@ -22,88 +22,91 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | 31.537 | dB | fast | 31.537 | 34.506 | met | extracted core |
-| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | -16.433 | dB | slow | -23.868 | -16.433 | met | extracted core |
-| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | 81.172 | uA | typical | 81.172 | 81.172 | met | extracted core |
-| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | 44.86 | nA | fast | 44.86 | 44.86 | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | 31.514 | dB | fast | 31.514 | 34.556 | met | extracted core |
+| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | -16.433 | dB | slow | -23.867 | -16.433 | met | extracted core |
+| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | 78.968 | uA | typical | 78.968 | 78.968 | met | extracted core |
+| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | 67.403 | nA | fast | 67.403 | 67.403 | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | 5.8944 | us | slow | 5.8942 | 5.8944 | met | extracted core |
-| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | 18.986 | dB | fast | 15.941 | 18.986 | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | -17.838 | % | typical apsel=1 | -17.838 | 6.018 | met | extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | 0.403 | dB | slow | 0.0626 | 0.403 | met | model fitted on the extracted core |
-| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | 31.428 | dB | typical | 31.428 | 31.428 | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | 29.872 | dB | fast | 29.872 | 31.94 | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | 33.611 | dB | typical sample 3 | 33.611 | 34.127 | met | extracted core |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | 0.41684 | us | slow | 0.39656 | 0.41684 | met | schematic bias |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | -20.877 | dB | typical | -22.478 | -20.877 | met | extracted core |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | 18.989 | dB | fast | 15.933 | 18.989 | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | 4.986 | % | typical apsel=0 | -1.756 | 4.986 | met | extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | 0.4166 | dB | slow | 0.0202 | 0.4166 | met | model fitted on the extracted core |
+| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | 31.431 | dB | typical | 31.431 | 31.431 | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | 29.855 | dB | fast | 29.855 | 32.012 | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | 33.378 | dB | typical sample 4 | 33.378 | 34.354 | met | extracted core |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | 0.40978 | us | slow | 0.35864 | 0.40978 | met | schematic bias |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | -21.785 | dB | slow | -23.006 | -21.785 | met | extracted core |
 | Sequencer self-checking bench around the model, failures | at most 0 | 0 |  | typical | 0 | 0 | met | RTL and model |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | typical | 0 | 0 | met | RTL and model |
 | Sequencer through the stock flow, routing violations | at most 0 | 0 |  | typical | 0 | 0 | met | stock flow |
 | Sequencer worst slack at the slow library with 5% derate | at least 0 | 0.2998 | ns | typical | 0.2998 | 0.2998 | met | stock flow |
 | Sequencer worst slack at the fast library with 5% derate | at least 0 | 0.1255 | ns | typical | 0.1255 | 0.1255 | met | stock flow |
-| IF DC level, untrimmed | no limit | 440.12 | mV | typical | 362.77 | 499.89 | measured (stretch) | extracted core |
-| IF DC offset over mismatch, untrimmed, one sigma | no limit | 2.3588 | mV | typical, sigma of 10 samples | 2.3588 | 2.3588 | measured (stretch) | extracted core |
-| Noise figure, stretch | at most 16 | 18.986 | dB | fast | 15.941 | 18.986 | missed (stretch) | extracted core |
-| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | -99.462 | dBm | typical | -99.462 | -99.462 | met (stretch) | model |
-| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | 31.267 | dB | fast | 31.267 | 33.907 | met | extracted core |
-| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | 18.939 | dB | fast | 15.885 | 18.939 | met | extracted core |
-| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | 18.986 | dB | fast | 15.941 | 18.986 | met | extracted core |
+| IF DC level, untrimmed | no limit | 439.67 | mV | typical | 361.99 | 500.45 | measured (stretch) | extracted core |
+| IF DC offset over mismatch, untrimmed, one sigma | no limit | 2.9257 | mV | typical, sigma of 10 samples | 2.9257 | 2.9257 | measured (stretch) | extracted core |
+| Noise figure, stretch | at most 16 | 18.989 | dB | fast | 15.933 | 18.989 | missed (stretch) | extracted core |
+| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | -100.1 | dBm | typical | -100.1 | -100.1 | met (stretch) | model |
+| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | 31.227 | dB | fast | 31.227 | 34.048 | met | extracted core |
+| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | 18.989 | dB | fast | 15.903 | 18.989 | met | extracted core |
+| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | 18.936 | dB | fast | 15.933 | 18.936 | met | extracted core |
 | Centre of the gain from the port to TANK, against 433.92 MHz, on the extracted core with the board | at least -1, at most 1 | -0.082 | MHz | typical | -0.082 | -0.082 | met | model fitted on the extracted core |
-| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | 4.3754 | us | slow | 4.3754 | 4.8753 | met | extracted core |
-| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | 2.2504 | us | slow | 2.2504 | 4.1253 | met | extracted core |
-| Analog power-down current with the clock running, slow corner | at most 300 | 0.059534 | nA | slow | 0.059534 | 0.059534 | met | extracted core |
-| Analog power-down current with the clock running, typical corner | at most 300 | 1.0007 | nA | typical | 1.0007 | 1.0007 | met | extracted core |
+| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | 4.5005 | us | slow | 4.5005 | 4.8753 | met | extracted core |
+| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | 2.2505 | us | slow | 2.2505 | 4.2503 | met | extracted core |
+| Analog power-down current with the clock running, slow corner | at most 300 | 0.074294 | nA | slow | 0.074294 | 0.074294 | met | extracted core |
+| Analog power-down current with the clock running, typical corner | at most 300 | 1.3325 | nA | typical | 1.3325 | 1.3325 | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | 0 |  | typical | 0 | 0 | met | extracted core |
 | Wake aborted by power-down mid-count, rising edges of READY over the run | at least 1, at most 1 | 1 |  | typical | 1 | 1 | met | extracted core |
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | 5.895 | us | typical | 5.895 | 5.895 | met | extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | 31.6 | dB | fast | 31.6 | 34.909 | met | model fitted on the extracted core |
-| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | 19.547 | dB | fast | 16.551 | 19.547 | met | model fitted on the extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | -23.489 | % | slow apsel=0 | -23.489 | -1.22 | missed | extracted core |
-| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | 64.745 | deg | fast | 64.745 | 70.525 | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | 66.969 | deg | typical sample 9 | 66.969 | 69.691 | met | extracted core |
-| Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | 0.92618 |  | slow | 0.92618 | 1.0306 | met | schematic bias |
-| Bias outputs after start-up from enable and from both supply ramps, highest ratio to the design value | at most 1.2 | 1.0437 |  | fast | 0.93522 | 1.0437 | met | schematic bias |
-| Bias outputs at the fast corner, lowest ratio to the design value | at least 0.9 | 1.0306 |  | fast | 1.0306 | 1.0306 | met | schematic bias |
-| Bias outputs at the fast corner, highest ratio to the design value | at most 1.1 | 1.0437 |  | fast | 1.0437 | 1.0437 | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | 0.92186 |  | typical sample 3 | 0.92186 | 0.99566 | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | 1.0716 |  | typical sample 8 | 1.0141 | 1.0716 | met | schematic bias |
-| Bias outputs at slow process and 1.08 V, 85 C, lowest ratio to the design value | at least 0.8 | 0.92406 |  | slow temp=85 | 0.92406 | 0.92406 | met | schematic bias |
-| Bias outputs at slow process and 1.08 V, 85 C, highest ratio to the design value | at most 1.2 | 0.93611 |  | slow temp=85 | 0.93611 | 0.93611 | met | schematic bias |
-| Bias outputs at fast process and 85 C, 1.08 V, lowest ratio to the design value | at least 0.8 | 0.99239 |  | fast vdd=1.08 | 0.99239 | 0.99239 | met | schematic bias |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | 31.535 | dB | fast | 31.535 | 34.972 | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | 19.6 | dB | fast | 16.509 | 19.6 | met | model fitted on the extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | -7.514 | % | fast apsel=1 | -7.514 | 6.936 | met | extracted core |
+| Short aperture (APSEL = 0), AP above half supply, within 0.75 to 1.25 of its typical 0.432 ns | at least 0.324, at most 0.54 | 0.50685 | ns | slow | 0.38712 | 0.50685 | met | extracted core |
+| Long aperture (APSEL = 1), AP above half supply, within 0.75 to 1.25 of its typical 2.592 ns | at least 1.944, at most 3.24 | 2.2238 | ns | fast | 2.2238 | 2.7411 | met | extracted core |
+| Long aperture over short aperture at the same corner | at least 1.6 | 5.4081 |  | slow | 5.4081 | 6.001 | met | extracted core |
+| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | 64.746 | deg | fast | 64.746 | 70.525 | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | 67.362 | deg | typical sample 5 | 67.362 | 69.563 | met | extracted core |
+| Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | 0.93123 |  | slow | 0.93123 | 1.0369 | met | schematic bias |
+| Bias outputs after start-up from enable and from both supply ramps, highest ratio to the design value | at most 1.2 | 1.0438 |  | fast | 0.93522 | 1.0438 | met | schematic bias |
+| Bias outputs at the fast corner, lowest ratio to the design value | at least 0.9 | 1.0369 |  | fast | 1.0369 | 1.0369 | met | schematic bias |
+| Bias outputs at the fast corner, highest ratio to the design value | at most 1.1 | 1.0438 |  | fast | 1.0438 | 1.0438 | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | 0.93645 |  | typical sample 1 | 0.93645 | 1.0085 | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | 1.064 |  | typical sample 1 | 0.98508 | 1.064 | met | schematic bias |
+| Bias outputs at slow process and 1.08 V, 85 C, lowest ratio to the design value | at least 0.8 | 0.93327 |  | slow temp=85 | 0.93327 | 0.93327 | met | schematic bias |
+| Bias outputs at slow process and 1.08 V, 85 C, highest ratio to the design value | at most 1.2 | 0.93612 |  | slow temp=85 | 0.93612 | 0.93612 | met | schematic bias |
+| Bias outputs at fast process and 85 C, 1.08 V, lowest ratio to the design value | at least 0.8 | 1.0012 |  | fast vdd=1.08 | 1.0012 | 1.0012 | met | schematic bias |
 | Bias outputs at fast process and 85 C, 1.08 V, highest ratio to the design value | at most 1.2 | 1.003 |  | fast vdd=1.08 | 1.003 | 1.003 | met | schematic bias |
-| Bias CTAT loop through XMA and the follower XMB, phase margin by double injection at the gate of XMB | at least 60 | 67.341 | deg | slow | 67.341 | 74.664 | met | schematic bias |
-| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | 67.757 | deg | typical sample 7 | 67.757 | 69.059 | met | schematic bias |
+| Bias CTAT loop through XMA and the follower XMB, phase margin by double injection at the gate of XMB | at least 60 | 67.345 | deg | slow | 67.345 | 74.674 | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | 67.768 | deg | typical sample 7 | 67.768 | 69.069 | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency by double injection at the gate of XMPA | at most -3 | -6.4428 | dB | fast | -6.6651 | -6.4428 | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | -6.0883 | dB | typical sample 7 | -6.762 | -6.0883 | met | schematic bias |
-| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | 91.237 | uA | fast | 69.477 | 91.237 | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | 84.508 | uA | typical sample 6 | 78.564 | 84.508 | met | extracted core |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | 0.3936 | us | typical sample 8 | 0.36881 | 0.3936 | met | schematic bias |
+| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | 89.121 | uA | fast | 67.305 | 89.121 | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | 83.657 | uA | typical sample 9 | 74.018 | 83.657 | met | extracted core |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | 0.37892 | us | typical sample 8 | 0.35173 | 0.37892 | met | schematic bias |
 | LNA, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 8.5 | um | typical | 8.5 | 8.5 | met | drawn GDS |
 | LNA, least space beside a wide metal line less the rule there | at least 0 | 0.36 | um | typical | 0.36 | 0.36 | met | drawn GDS |
 | Sampler, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 3.74 | um | typical | 3.74 | 3.74 | met | drawn GDS |
 | Sampler, least space beside a wide metal line less the rule there | at least 0 | 99 | um | typical | 99 | 99 | met | drawn GDS |
 | Hold buffer, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 0 | um | typical | 0 | 0 | met | drawn GDS |
 | Hold buffer, least space beside a wide metal line less the rule there | at least 0 | 99 | um | typical | 99 | 99 | met | drawn GDS |
-| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | -10.685 | dB | slow | -15.777 | -10.685 | met | extracted lna |
-| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | 2.1309 | mV | fast | 1.5739 | 2.1309 | met | extracted sampler |
-| Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, IB_BUF from the bias cell | at least -1 | -0.22962 | dB | fast | -0.22962 | -0.19889 | met | extracted holdbuf |
+| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | -10.685 | dB | slow | -15.778 | -10.685 | met | extracted lna |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, long aperture from the aperture generator | at most 5 | 2.0315 | mV | slow | 1.4793 | 2.0315 | met | extracted sampler |
+| Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, IB_BUF from the bias cell | at least -1 | -0.22961 | dB | fast | -0.22961 | -0.19889 | met | extracted holdbuf |
 
 <!-- end of results summary -->
 
-Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit 9baab0f on 2026-12-26, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py; the status column drops signoff's words "on the schematic", which its models kind prints for every simulated row.
+Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit 1b503b7 on 2026-12-26, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py; the status column drops signoff's words "on the schematic", which its models kind prints for every simulated row.
 
-- The last lines were SIGNOFF OPEN for bobtrak and SIGNOFF PASS for holdbuf, lna and sampler. The four planted faults of bobtrak and the layout fault of lna were caught.
-- The one missed row that gates is our own hold-drive power at slow and fast (-23.5% at slow with APSEL = 0). It stands in signoff/pending with three recorded attempts in doc/attempts/.
-- The noise figure is an estimate on a 290 K source, at most 18.99 dB at the corners and 19.56 dB at the four crossings (`make crossings-noise`), against 21 dB in our own rows and 22 dB in the specification's. It misses its 16 dB stretch row except at slow.
-- The OOK sensitivity on the model, -99.5 dBm, meets its stretch row.
+- The last lines were SIGNOFF PASS for bobtrak, holdbuf, lna and sampler, and signoff/pending is empty. The four planted faults of bobtrak and the layout fault of lna were caught.
+- The hold-drive power is within 8% of its closed form at every corner with both apertures (0.43 and 2.6 ns at typical), and the apertures hold within 0.86 to 1.17 of their typical widths at the corners.
+- The noise figure is an estimate on a 290 K source, at most 18.99 dB at the corners and 19.60 dB at the four crossings (`make crossings-noise`), against 21 dB in our own rows and 22 dB in the specification's. It misses its 16 dB stretch row except at slow.
+- The OOK sensitivity on the model, -100.1 dBm, meets its stretch row.
 
 | Landing check | Cores | Wall time | CPU time (user and system) | Sharing the machine |
 | --- | --- | --- | --- | --- |
-| e7f7043 (the noise terms built in one place, the same figures) | 8 | 28.3 min | 186.9 min | nothing |
-| 9baab0f | 8 | 31.4 min | 191.9 min | three aborted-wake and wake runs of ours for its first 16 minutes |
-| 63aa866 (same circuits; the aborted-wake deck, on its old tolerances, stopped at fast and failed the check) | 8 | 28.0 min | 179.6 min | nothing |
-| 9baab0f | 2 (`taskset -c 0,1 bash .ci/run`) | 90.9 min | 181.3 min | conv runs of ours at the input's range on the other six cores for its first 14 minutes |
+| 1b503b7 | 8 | 31.9 min | 207.3 min | the noise check of ours on one core throughout |
+| 3528479 (the same circuits and CI; later commits add the crossing set's benches and the noise check's clock) | 2 (`taskset -c 0,1 bash .ci/run`) | 106.1 min | 206.3 min | crossing, board-tolerance and datasheet runs of ours on five of the other cores and the noise check on the sixth, throughout |
+| e7f7043 (the previous release) | 8 | 28.3 min | 186.9 min | nothing |
+| 9baab0f (the previous release) | 2 (`taskset -c 0,1 bash .ci/run`) | 90.9 min | 181.3 min | conv runs of ours at the input's range on the other six cores for its first 14 minutes |
 
-The two-core check and the check of e7f7043 gave the same verdicts, caught faults and table.md files as the check of 9baab0f on 8 cores. Commits after e7f7043 change only documents. CI aims at 30 minutes on 8 cores and at 120 CPU minutes, and is above the latter; the design notes (Verification time) give each bench's share.
+The check of 3528479 on two cores gave the same verdicts, caught faults and table.md files as the check of 1b503b7 on 8 cores. Commits after 1b503b7 change only documents. CI aims at 30 minutes on 8 cores and at 120 CPU minutes, and is above both; the design notes (Verification time) give each bench's share.
 
 ## Layout
 
@@ -171,6 +174,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | scripts/ | sequencer synthesis, its SPICE netlist writer, the crossings runner, and the datasheet's curves and tables |
 | crossings/ | the corners of passives against transistors, kept out of signoff/ so that CI does not run them |
 | datasheet/, noise/ | the trace benches of the datasheet and the noise check, each a configuration outside signoff/ |
+| studies/ | studies run by hand outside CI, each with its configuration: the hold-drive power's error taken apart (hdp_cause) and the tank's bandwidth (tank) |
 | signoff/ | the configuration of the whole macro, one configuration a drawn block, the copy of the locked limits, the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review table, the design notes, the crossings table and the pictures |

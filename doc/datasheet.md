@@ -62,7 +62,7 @@ Every case meets the specification's limits (S11 at most -7 dB, gain at least 6 
 
 Release PD with CLK running. BIAS_EN follows two clocks later, the bias starts within about 0.6 us, and READY rises 46 clocks after BIAS_EN (5.9 us after the release). The IF's DC level is within 5 mV of its final value by then at every corner. The IF is the held sample sequence at 0.24 fs. A host filters IFOUT around 1.92 MHz ahead of its own sampling. The noise figure assumes that filter: a host that samples IFOUT once a clock without it folds the buffer's wideband noise, which the figure does not include.
 
-APSEL chooses the aperture. The conversion gain and the noise figure are given for both apertures; the wake, supply and model figures use the short one (APSEL = 0).
+APSEL chooses the aperture, AP's width above half supply: 0.432 ns with APSEL low and 2.592 ns with APSEL high at typical, 0.387 to 0.507 ns and 2.224 to 2.741 ns over the three corners (aperture bench, landing check). An inverter starved through an rppd into cap_cmim sets both, so they follow the passives' corners. Both stay outside 0.55 to 2.2 ns at the corners, where the hold-drive power's closed form is steep and the tank's charge sharing takes a third of the step into each track. The long aperture gives 0.45, 0.51 and 0.28 dB less conversion gain than the short one at typical, slow and fast, and the same noise figure within 0.05 dB. The conversion gain and the noise figure are given for both apertures; the wake, supply and model figures use the short one (APSEL = 0).
 
 ## Supply current by block
 
@@ -83,9 +83,9 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis.
 
 | Corner | Gain, source to TANK | F folded | F kT/C_H, short / long | F buffer, short / long | NF, short / long |
 | --- | --- | --- | --- | --- | --- |
-| typical | 27.80 dB | 30.14 | 17.34 / 18.21 | 2.35 / 2.46 | 16.97 / 17.06 dB |
-| slow | 28.36 dB | 24.10 | 13.30 / 13.76 | 1.37 / 1.42 | 15.89 / 15.94 dB |
-| fast | 26.50 dB | 41.58 | 30.49 / 31.21 | 6.25 / 6.39 | 18.94 / 18.99 dB |
+| typical | 27.80 dB | 30.14 | 17.69 / 17.95 | 2.46 / 2.49 | 17.01 / 17.04 dB |
+| slow | 28.36 dB | 24.10 | 13.43 / 13.68 | 1.40 / 1.43 | 15.90 / 15.93 dB |
+| fast | 26.50 dB | 41.58 | 30.98 / 30.18 | 6.68 / 6.51 | 18.99 / 18.94 dB |
 
 At the four crossings of the range that the corners leave out, the worst is 19.60 dB at ff, 1.08 V, 85 C with the short aperture (`make crossings-noise` on commit 3528479, doc/crossings.md). The folded term, the LNA's and R_g's noise at every image with the source's own, is the largest at every corner; kT/C_H is next.
 
@@ -95,80 +95,80 @@ Every row of the specification at every corner, with the netlists behind it. "Ex
 
 <!-- results table: written by scripts/datasheet_table.py -->
 
-From the landing check `bash .ci/run` on a clean clone of commit 9baab0f on 2026-12-26 (signoff 1.6c).
+From the landing check `bash .ci/run` on a clean clone of commit 1b503b7 on 2026-12-26 (signoff 1.6c).
 
 | Row | Limit | Corner | Value | Unit | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | typical | 33.72 | dB | met | extracted core |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | slow | 34.51 | dB | met | extracted core |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | fast | 31.54 | dB | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | typical | 33.69 | dB | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | slow | 34.56 | dB | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | fast | 31.51 | dB | met | extracted core |
 | S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | typical | -20.67 | dB | met | extracted core |
 | S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | slow | -16.43 | dB | met | extracted core |
 | S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | fast | -23.87 | dB | met | extracted core |
-| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | typical | 81.17 | uA | met | extracted core |
-| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | fast | 44.86 | nA | met | extracted core |
+| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | typical | 78.97 | uA | met | extracted core |
+| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | fast | 67.4 | nA | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | typical | 5.894 | us | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | slow | 5.894 | us | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | fast | 5.894 | us | met | extracted core |
-| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | typical | 17.06 | dB | met | extracted core |
-| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | slow | 15.94 | dB | met | extracted core |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | typical | 17.04 | dB | met | extracted core |
+| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | slow | 15.93 | dB | met | extracted core |
 | Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | fast | 18.99 | dB | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=0 | 6.018 | % | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=1 | -17.84 | % | met | extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | typical | 0.3299 | dB | met | model fitted on the extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | slow | 0.403 | dB | met | model fitted on the extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | fast | 0.0626 | dB | met | model fitted on the extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=0 | 4.986 | % | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=1 | -1.756 | % | met | extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | typical | 0.2989 | dB | met | model fitted on the extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | slow | 0.4166 | dB | met | model fitted on the extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | fast | 0.0202 | dB | met | model fitted on the extracted core |
 | Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | typical | 31.43 | dB | met | extracted core |
 | Whole circuit with its sequencer, every corner, conversion gain | at least 6 | typical | 31.43 | dB | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | slow | 31.94 | dB | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | fast | 29.87 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 1 | 34.09 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 2 | 33.87 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 3 | 33.61 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 4 | 34.13 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 5 | 33.63 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 6 | 34 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 7 | 33.88 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 8 | 33.86 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 9 | 33.89 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 10 | 33.76 | dB | met | extracted core |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | typical | 0.3966 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | slow | 0.4168 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | fast | 0.4005 | us | met | schematic bias |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | typical | -20.88 | dB | met | extracted core |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | slow | -21.75 | dB | met | extracted core |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | fast | -22.48 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | slow | 32.01 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | fast | 29.85 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 1 | 33.99 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 2 | 33.81 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 3 | 33.87 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 4 | 33.38 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 5 | 33.7 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 6 | 33.46 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 7 | 33.68 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 8 | 33.42 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 9 | 34.22 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 10 | 34.35 | dB | met | extracted core |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | typical | 0.3586 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | slow | 0.4098 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | fast | 0.3891 | us | met | schematic bias |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | typical | -22.56 | dB | met | extracted core |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | slow | -21.79 | dB | met | extracted core |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | fast | -23.01 | dB | met | extracted core |
 | Sequencer self-checking bench around the model, failures | at most 0 | typical | 0 |  | met | RTL and model |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | typical | 0 |  | met | RTL and model |
 | Sequencer through the stock flow, routing violations | at most 0 | typical | 0 |  | met | stock flow |
 | Sequencer worst slack at the slow library with 5% derate | at least 0 | typical | 0.2998 | ns | met | stock flow |
 | Sequencer worst slack at the fast library with 5% derate | at least 0 | typical | 0.1255 | ns | met | stock flow |
-| IF DC level, untrimmed | no limit | typical | 440.1 | mV | measured (stretch) | extracted core |
-| IF DC level, untrimmed | no limit | slow | 499.9 | mV | measured (stretch) | extracted core |
-| IF DC level, untrimmed | no limit | fast | 362.8 | mV | measured (stretch) | extracted core |
-| IF DC offset over mismatch, untrimmed, one sigma | no limit | typical, sigma of 10 samples | 2.359 | mV | measured (stretch) | extracted core |
-| Noise figure, stretch | at most 16 | typical | 17.06 | dB | missed (stretch) | extracted core |
-| Noise figure, stretch | at most 16 | slow | 15.94 | dB | missed (stretch) | extracted core |
+| IF DC level, untrimmed | no limit | typical | 439.7 | mV | measured (stretch) | extracted core |
+| IF DC level, untrimmed | no limit | slow | 500.5 | mV | measured (stretch) | extracted core |
+| IF DC level, untrimmed | no limit | fast | 362 | mV | measured (stretch) | extracted core |
+| IF DC offset over mismatch, untrimmed, one sigma | no limit | typical, sigma of 10 samples | 2.926 | mV | measured (stretch) | extracted core |
+| Noise figure, stretch | at most 16 | typical | 17.04 | dB | missed (stretch) | extracted core |
+| Noise figure, stretch | at most 16 | slow | 15.93 | dB | missed (stretch) | extracted core |
 | Noise figure, stretch | at most 16 | fast | 18.99 | dB | missed (stretch) | extracted core |
-| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | typical | -99.46 | dBm | met (stretch) | model |
-| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | typical | 33.19 | dB | met | extracted core |
-| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | slow | 33.91 | dB | met | extracted core |
-| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | fast | 31.27 | dB | met | extracted core |
-| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | typical | 16.97 | dB | met | extracted core |
-| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | slow | 15.89 | dB | met | extracted core |
-| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | fast | 18.94 | dB | met | extracted core |
-| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | typical | 17.06 | dB | met | extracted core |
-| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | slow | 15.94 | dB | met | extracted core |
-| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | fast | 18.99 | dB | met | extracted core |
+| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | typical | -100.1 | dBm | met (stretch) | model |
+| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | typical | 33.24 | dB | met | extracted core |
+| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | slow | 34.05 | dB | met | extracted core |
+| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | fast | 31.23 | dB | met | extracted core |
+| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | typical | 17.01 | dB | met | extracted core |
+| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | slow | 15.9 | dB | met | extracted core |
+| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | fast | 18.99 | dB | met | extracted core |
+| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | typical | 17.04 | dB | met | extracted core |
+| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | slow | 15.93 | dB | met | extracted core |
+| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | fast | 18.94 | dB | met | extracted core |
 | Centre of the gain from the port to TANK, against 433.92 MHz, on the extracted core with the board | at least -1, at most 1 | typical | -0.082 | MHz | met | model fitted on the extracted core |
 | IF DC within 5 mV of its final value before READY rises, margin | at least 0 | typical | 4.75 | us | met | extracted core |
-| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | slow | 4.375 | us | met | extracted core |
+| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | slow | 4.5 | us | met | extracted core |
 | IF DC within 5 mV of its final value before READY rises, margin | at least 0 | fast | 4.875 | us | met | extracted core |
 | LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | typical | 3.375 | us | met | extracted core |
 | LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | slow | 2.25 | us | met | extracted core |
-| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | fast | 4.125 | us | met | extracted core |
-| Analog power-down current with the clock running, slow corner | at most 300 | slow | 0.05953 | nA | met | extracted core |
-| Analog power-down current with the clock running, typical corner | at most 300 | typical | 1.001 | nA | met | extracted core |
+| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | fast | 4.25 | us | met | extracted core |
+| Analog power-down current with the clock running, slow corner | at most 300 | slow | 0.07429 | nA | met | extracted core |
+| Analog power-down current with the clock running, typical corner | at most 300 | typical | 1.333 | nA | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | typical | 0 |  | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | slow | 0 |  | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | fast | 0 |  | met | extracted core |
@@ -178,74 +178,83 @@ From the landing check `bash .ci/run` on a clean clone of commit 9baab0f on 2026
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | typical | 5.895 | us | met | extracted core |
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | slow | 5.895 | us | met | extracted core |
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | fast | 5.895 | us | met | extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | typical | 34.05 | dB | met | model fitted on the extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | slow | 34.91 | dB | met | model fitted on the extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | fast | 31.6 | dB | met | model fitted on the extracted core |
-| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | typical | 17.59 | dB | met | model fitted on the extracted core |
-| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | slow | 16.55 | dB | met | model fitted on the extracted core |
-| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | fast | 19.55 | dB | met | model fitted on the extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=0 | -23.49 | % | missed | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=1 | -17.98 | % | missed | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=0 | -1.22 | % | missed | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=1 | -18.64 | % | missed | extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | typical | 33.98 | dB | met | model fitted on the extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | slow | 34.97 | dB | met | model fitted on the extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | fast | 31.53 | dB | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | typical | 17.63 | dB | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | slow | 16.51 | dB | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | fast | 19.6 | dB | met | model fitted on the extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=0 | 6.936 | % | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=1 | -0.674 | % | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=0 | 1.905 | % | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=1 | -7.514 | % | met | extracted core |
+| Short aperture (APSEL = 0), AP above half supply, within 0.75 to 1.25 of its typical 0.432 ns | at least 0.324, at most 0.54 | typical | 0.4319 | ns | met | extracted core |
+| Short aperture (APSEL = 0), AP above half supply, within 0.75 to 1.25 of its typical 0.432 ns | at least 0.324, at most 0.54 | slow | 0.5069 | ns | met | extracted core |
+| Short aperture (APSEL = 0), AP above half supply, within 0.75 to 1.25 of its typical 0.432 ns | at least 0.324, at most 0.54 | fast | 0.3871 | ns | met | extracted core |
+| Long aperture (APSEL = 1), AP above half supply, within 0.75 to 1.25 of its typical 2.592 ns | at least 1.944, at most 3.24 | typical | 2.592 | ns | met | extracted core |
+| Long aperture (APSEL = 1), AP above half supply, within 0.75 to 1.25 of its typical 2.592 ns | at least 1.944, at most 3.24 | slow | 2.741 | ns | met | extracted core |
+| Long aperture (APSEL = 1), AP above half supply, within 0.75 to 1.25 of its typical 2.592 ns | at least 1.944, at most 3.24 | fast | 2.224 | ns | met | extracted core |
+| Long aperture over short aperture at the same corner | at least 1.6 | typical | 6.001 |  | met | extracted core |
+| Long aperture over short aperture at the same corner | at least 1.6 | slow | 5.408 |  | met | extracted core |
+| Long aperture over short aperture at the same corner | at least 1.6 | fast | 5.744 |  | met | extracted core |
 | LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | typical | 67.86 | deg | met | extracted core |
 | LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | slow | 70.52 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | fast | 64.74 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 1 | 69.69 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 2 | 68.22 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 3 | 68.28 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 4 | 67.41 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 5 | 67.26 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 6 | 67.11 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 7 | 68.67 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 8 | 67.71 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 9 | 66.97 | deg | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 10 | 67.54 | deg | met | extracted core |
-| Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | typical | 0.9905 |  | met | schematic bias |
-| Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | slow | 0.9262 |  | met | schematic bias |
-| Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | fast | 1.031 |  | met | schematic bias |
+| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | fast | 64.75 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 1 | 68.68 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 2 | 69.56 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 3 | 68.42 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 4 | 68.04 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 5 | 67.36 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 6 | 68.14 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 7 | 67.59 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 8 | 67.79 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 9 | 67.7 | deg | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | typical sample 10 | 68.21 | deg | met | extracted core |
+| Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | typical | 0.9984 |  | met | schematic bias |
+| Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | slow | 0.9312 |  | met | schematic bias |
+| Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | fast | 1.037 |  | met | schematic bias |
 | Bias outputs after start-up from enable and from both supply ramps, highest ratio to the design value | at most 1.2 | typical | 1.001 |  | met | schematic bias |
 | Bias outputs after start-up from enable and from both supply ramps, highest ratio to the design value | at most 1.2 | slow | 0.9352 |  | met | schematic bias |
 | Bias outputs after start-up from enable and from both supply ramps, highest ratio to the design value | at most 1.2 | fast | 1.044 |  | met | schematic bias |
-| Bias outputs at the fast corner, lowest ratio to the design value | at least 0.9 | fast | 1.031 |  | met | schematic bias |
+| Bias outputs at the fast corner, lowest ratio to the design value | at least 0.9 | fast | 1.037 |  | met | schematic bias |
 | Bias outputs at the fast corner, highest ratio to the design value | at most 1.1 | fast | 1.044 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 1 | 0.9765 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 2 | 0.9729 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 3 | 0.9219 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 4 | 0.9331 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 5 | 0.9644 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 6 | 0.961 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 7 | 0.9587 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 8 | 0.9957 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 9 | 0.9421 |  | met | schematic bias |
-| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 10 | 0.9783 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 1 | 1.05 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 2 | 1.052 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 1 | 0.9365 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 2 | 0.9742 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 3 | 0.9867 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 4 | 0.9374 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 5 | 0.9509 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 6 | 0.9858 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 7 | 0.9584 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 8 | 0.9573 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 9 | 1.009 |  | met | schematic bias |
+| Bias outputs over mismatch, lowest ratio to the design value | at least 0.8 | typical sample 10 | 0.9863 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 1 | 1.064 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 2 | 1.038 |  | met | schematic bias |
 | Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 3 | 1.047 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 4 | 1.027 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 5 | 1.014 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 6 | 1.037 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 7 | 1.06 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 8 | 1.072 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 9 | 1.017 |  | met | schematic bias |
-| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 10 | 1.036 |  | met | schematic bias |
-| Bias outputs at slow process and 1.08 V, 85 C, lowest ratio to the design value | at least 0.8 | slow temp=85 | 0.9241 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 4 | 1.039 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 5 | 1.029 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 6 | 1.03 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 7 | 0.9851 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 8 | 1.018 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 9 | 1.043 |  | met | schematic bias |
+| Bias outputs over mismatch, highest ratio to the design value | at most 1.2 | typical sample 10 | 1.016 |  | met | schematic bias |
+| Bias outputs at slow process and 1.08 V, 85 C, lowest ratio to the design value | at least 0.8 | slow temp=85 | 0.9333 |  | met | schematic bias |
 | Bias outputs at slow process and 1.08 V, 85 C, highest ratio to the design value | at most 1.2 | slow temp=85 | 0.9361 |  | met | schematic bias |
-| Bias outputs at fast process and 85 C, 1.08 V, lowest ratio to the design value | at least 0.8 | fast vdd=1.08 | 0.9924 |  | met | schematic bias |
+| Bias outputs at fast process and 85 C, 1.08 V, lowest ratio to the design value | at least 0.8 | fast vdd=1.08 | 1.001 |  | met | schematic bias |
 | Bias outputs at fast process and 85 C, 1.08 V, highest ratio to the design value | at most 1.2 | fast vdd=1.08 | 1.003 |  | met | schematic bias |
-| Bias CTAT loop through XMA and the follower XMB, phase margin by double injection at the gate of XMB | at least 60 | typical | 68.48 | deg | met | schematic bias |
+| Bias CTAT loop through XMA and the follower XMB, phase margin by double injection at the gate of XMB | at least 60 | typical | 68.49 | deg | met | schematic bias |
 | Bias CTAT loop through XMA and the follower XMB, phase margin by double injection at the gate of XMB | at least 60 | slow | 67.34 | deg | met | schematic bias |
-| Bias CTAT loop through XMA and the follower XMB, phase margin by double injection at the gate of XMB | at least 60 | fast | 74.66 | deg | met | schematic bias |
-| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 1 | 69.06 | deg | met | schematic bias |
-| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 2 | 69.03 | deg | met | schematic bias |
-| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 3 | 67.93 | deg | met | schematic bias |
-| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 4 | 68.57 | deg | met | schematic bias |
+| Bias CTAT loop through XMA and the follower XMB, phase margin by double injection at the gate of XMB | at least 60 | fast | 74.67 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 1 | 69.07 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 2 | 69.04 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 3 | 67.94 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 4 | 68.58 | deg | met | schematic bias |
 | Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 5 | 68.45 | deg | met | schematic bias |
-| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 6 | 67.84 | deg | met | schematic bias |
-| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 7 | 67.76 | deg | met | schematic bias |
-| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 8 | 68.33 | deg | met | schematic bias |
-| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 9 | 67.86 | deg | met | schematic bias |
-| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 10 | 68.16 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 6 | 67.85 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 7 | 67.77 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 8 | 68.34 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 9 | 67.87 | deg | met | schematic bias |
+| Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | typical sample 10 | 68.17 | deg | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency by double injection at the gate of XMPA | at most -3 | typical | -6.572 | dB | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency by double injection at the gate of XMPA | at most -3 | slow | -6.665 | dB | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency by double injection at the gate of XMPA | at most -3 | fast | -6.443 | dB | met | schematic bias |
@@ -259,29 +268,29 @@ From the landing check `bash .ci/run` on a clean clone of commit 9baab0f on 2026
 | Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 8 | -6.544 | dB | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 9 | -6.488 | dB | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | typical sample 10 | -6.568 | dB | met | schematic bias |
-| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | typical | 81.14 | uA | met | extracted core |
-| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | slow | 69.48 | uA | met | extracted core |
-| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | fast | 91.24 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 1 | 83.01 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 2 | 80.65 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 3 | 78.56 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 4 | 81.97 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 5 | 79.32 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 6 | 84.51 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 7 | 81.54 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 8 | 80.61 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 9 | 79.63 | uA | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 10 | 80.1 | uA | met | extracted core |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 1 | 0.3889 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 2 | 0.3688 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 3 | 0.3913 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 4 | 0.3896 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 5 | 0.3817 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 6 | 0.3921 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 7 | 0.3861 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 8 | 0.3936 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 9 | 0.3865 | us | met | schematic bias |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 10 | 0.3847 | us | met | schematic bias |
+| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | typical | 78.89 | uA | met | extracted core |
+| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | slow | 67.3 | uA | met | extracted core |
+| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | fast | 89.12 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 1 | 78.46 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 2 | 79.09 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 3 | 80.33 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 4 | 74.86 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 5 | 75.91 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 6 | 75.38 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 7 | 77.06 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 8 | 74.02 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 9 | 83.66 | uA | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | typical sample 10 | 83.38 | uA | met | extracted core |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 1 | 0.3725 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 2 | 0.3655 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 3 | 0.3604 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 4 | 0.3697 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 5 | 0.3741 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 6 | 0.3737 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 7 | 0.3711 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 8 | 0.3789 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 9 | 0.3517 | us | met | schematic bias |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | typical sample 10 | 0.3713 | us | met | schematic bias |
 | LNA, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | typical | 8.5 | um | met | drawn GDS |
 | LNA, least space beside a wide metal line less the rule there | at least 0 | typical | 0.36 | um | met | drawn GDS |
 | Sampler, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | typical | 3.74 | um | met | drawn GDS |
@@ -291,9 +300,9 @@ From the landing check `bash .ci/run` on a clean clone of commit 9baab0f on 2026
 | LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | typical | -12.96 | dB | met | extracted lna |
 | LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | slow | -10.68 | dB | met | extracted lna |
 | LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | fast | -15.78 | dB | met | extracted lna |
-| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | typical | 1.807 | mV | met | extracted sampler |
-| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | slow | 1.574 | mV | met | extracted sampler |
-| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, 1 ns aperture from the aperture generator on the bias cell | at most 5 | fast | 2.131 | mV | met | extracted sampler |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, long aperture from the aperture generator | at most 5 | typical | 1.833 | mV | met | extracted sampler |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, long aperture from the aperture generator | at most 5 | slow | 2.031 | mV | met | extracted sampler |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, long aperture from the aperture generator | at most 5 | fast | 1.479 | mV | met | extracted sampler |
 | Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, IB_BUF from the bias cell | at least -1 | typical | -0.2059 | dB | met | extracted holdbuf |
 | Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, IB_BUF from the bias cell | at least -1 | slow | -0.1989 | dB | met | extracted holdbuf |
 | Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, IB_BUF from the bias cell | at least -1 | fast | -0.2296 | dB | met | extracted holdbuf |
@@ -302,29 +311,29 @@ From the landing check `bash .ci/run` on a clean clone of commit 9baab0f on 2026
 
 ## Curves
 
-The curves come from `make datasheet` (scripts/datasheet_plots.py) on 2026-12-25, on the files of commit e8b8acf, with its runs in build/datasheet. Each picture names its source and runs. They were made on the first release, before the bias summed a CTAT current and before the LNA's self-bias loop was mended, and have not been made again since, so their figures differ from the results table.
+The curves come from `make datasheet` (scripts/datasheet_plots.py) on 2026-12-26, on the files of commit 3528479, the circuits of the landing check, with its own runs in build/datasheet. Each picture names its source and runs.
 
 ![S11](img/ds_s11.png)
 
-S11 on the extracted core stays under -14.1 dB across the band at every corner (-18.05, -15.55 and -14.10 dB at typical, slow and fast).
+S11 on the extracted core stays under -16.4 dB across the band at every corner (-20.67, -16.43 and -23.87 dB at typical, slow and fast).
 
 ![Gain against level](img/ds_gain_level.png)
 
-The model is linear. The transistors follow it within 0.25 dB up to -40 dBm at typical, part from it by 1 dB near -37 dBm, and lose the hold at -30 dBm, where negative tank swings open the switch's NMOS in hold and the IF's DC level falls from 440 to 144 mV.
+The model is linear. The transistors follow it within 0.52 dB up to -40 dBm at typical, part from it by 1 dB near -37.9 dBm, and lose the hold at -30 dBm (7.7 dB of gain), where negative tank swings open the switch's NMOS in hold.
 
 ![Gain across the band](img/ds_gain_band.png)
 
-Across 433.05 to 434.79 MHz the model's gain moves by 0.55 dB (33.39 to 33.95 dB), following the tank, which is centred near 436.4 MHz at typical. Only the carrier's point is checked on transistors.
+Across 433.05 to 434.79 MHz the model's gain moves by 0.15 dB (33.84 to 33.98 dB), with the tank centred on the carrier. Only the carrier's point is checked on transistors (33.69 dB, 0.30 dB under the model).
 
 ![Noise figure](img/ds_noise.png)
 
-The noise figure is an estimate: .noise at TANK with the switch holding, folded over every image k fs +/- 1.92 MHz, plus kT/C_H and the buffer referred to TANK. The folded tank noise and kT/C_H are the two large parts. At slow the bias's lower current lowers the tank's gain, and kT/C_H grows to the largest share.
+The noise figure is an estimate: .noise at TANK with the switch holding, folded over every image k fs +/- 1.92 MHz, plus kT/C_H and the buffer referred to TANK. The folded tank noise is the largest part at every corner and kT/C_H the next (short aperture, as parts of the noise factor: 30.1 and 17.7 at typical, 24.1 and 13.4 at slow, 41.6 and 31.0 at fast).
 
 ![Wake](img/ds_wake.png)
 
 ![Sensitivity](img/ds_sensitivity.png)
 
-The sensitivity curve runs the model with its typical fit, the folded noise as one seeded Gaussian sample a clock, 10 kb/s OOK and a detector that takes each bit's IF energy at 1.92 MHz against the record's mean energy. Bit error rates from 20,000 bits cross 1e-3 at -98.2 dBm in this run. The ook bench of the sign-off searches the same crossing with 2,000 bits a level first, and its figure is in the table.
+The sensitivity curve runs the model with its typical fit, the folded noise as one seeded Gaussian sample a clock, 10 kb/s OOK and a detector that takes each bit's IF energy at 1.92 MHz against the record's mean energy. Bit error rates from 20,000 bits cross 1e-3 at -100.1 dBm in this run. The ook bench of the sign-off searches the same crossing with 2,000 bits a level first, and its figure is in the table.
 
 The layouts of the drawn core:
 
@@ -336,21 +345,21 @@ The layouts of the drawn core:
 
 ## Input range, power-down and offset
 
-- Input range (conv at -60 to -30 dBm, `signoff sim` runs on commit bc9e42e, extracted core): against -60 dBm the gain falls 0.30 dB at -40 dBm and 2.3 dB at -35 dBm at typical, and 0.27 dB at -45 dBm and 1.1 dB at -40 dBm at fast, so the 1 dB point lies between -40 and -35 dBm at typical and near -40 dBm at fast. At -30 dBm the hold is lost (7.2 dB of gain at typical, -0.1 dB at fast, the IF's DC level down from 440 to 145 mV at typical), because negative tank swings open the switch's NMOS in hold.
-- Power-down current: 44.9 nA at fast, 1.32 V and 85 C, under the 300 nA limit, 1.00 nA at typical and 0.059 nA at slow (pd bench, landing check), and at most 44.9 nA at every process with each limit of the supply and the temperature (`make powerdown`, doc/crossings.md). The clock may keep running in power-down. In power-down the sampler tracks the tank, which the tank inductor holds at ground.
+- Input range (conv at -60 to -30 dBm, `make crossings` on commit 3528479, extracted core): against -60 dBm the gain falls 0.22 dB at -40 dBm at typical and 1.33 dB at fast, so the 1 dB point lies between -40 and -35 dBm at typical (1.39 dB down at -35 dBm on the datasheet's curve) and between -50 and -40 dBm at fast. At -30 dBm the hold is lost (7.7 dB of gain at typical, -0.4 dB at fast, the IF's DC level down from 440 to 145 mV at typical), because negative tank swings open the switch's NMOS in hold.
+- Power-down current: 67.4 nA at fast, 1.32 V and 85 C, under the 300 nA limit, 1.33 nA at typical and 0.074 nA at slow (pd bench, landing check), and at most 67.4 nA at the crossings (`make crossings`). The clock may keep running in power-down. In power-down the sampler tracks the tank, which the tank inductor holds at ground.
 - PD at power-up: PD must be high until both supplies are valid, because the sequencer has no power-on reset.
-- IF DC level, untrimmed: 440 mV at typical, 500 mV at slow and 363 mV at fast, with a sigma of 2.4 mV over ten mismatch samples at typical (conv, landing check; 4.0 mV on the samples that the previous release drew). A host should take the IF AC-coupled or subtract a measured DC.
+- IF DC level, untrimmed: 440 mV at typical, 500 mV at slow and 362 mV at fast, with a sigma of 2.9 mV over ten mismatch samples at typical (conv, landing check). A host should take the IF AC-coupled or subtract a measured DC.
 
 ## Not met and not run
 
-- Hold-drive power at slow and fast, a row of our own beside the specification's typical one, is missed: -23.5% at slow with APSEL = 0 against the 20% limit (landing check). Three recorded attempts on the first release did not meet it in a form that could be kept; doc/attempts/ and the design notes give them. The bias now holds, but the starved delay chain still stretches the apertures at slow (0.747 and 1.425 ns against 0.500 and 1.049 ns at typical) into the band of 0.65 to 1.3 ns where the measured power runs 18 to 23% under the closed form.
-- The apertures move from 0.382 ns at fast to 0.747 ns at slow for APSEL = 0, and from 0.893 to 1.425 ns for APSEL = 1 (hdp, landing check). They have no row of their own yet.
-- The noise figure's stretch target of 16 dB is met at slow only: 17.06 dB at typical, 15.94 dB at slow and 18.99 dB at fast with the long aperture, estimated on a 290 K source (landing check). The own rows hold it at 21 dB or less at every corner with each aperture.
-- The aborted-wake bench is a known numerical weakness: on the same circuit, ngspice stops it with a time step too small under some settings and runs it through under others, and gear at reltol = 1e-3 once left READY in a false state at the reset's release (design notes, Benches). It runs by the trapezoidal rule at reltol = 1e-3 with ngspice's default absolute tolerances.
+- The aperture rows hold each width within 0.75 to 1.25 of its typical value at the three corners, but the crossings of passives against transistors leave them: 0.295 and 1.89 ns (0.68 and 0.73 of typical) at ss, 1.08 V, -20 C with bcs passives, and a short width of 0.550 ns (1.27) at ff, 1.32 V, 85 C with wcs passives (`make crossings`, doc/crossings.md). The widths follow the passives' R C. The hold-drive power stays within 20% at both, -10.8% and -12.4% at worst.
+- The bias outputs at ff with wcs passives read 0.82 of design at 1.32 V and 0.79 at 1.08 V, under the 0.9 and 0.8 that our own rows hold at the fast corner, from the rppd's spread (`make crossings`).
+- The noise figure's stretch target of 16 dB is met at slow only (Results). The own rows hold it at 21 dB or less at every corner with each aperture.
+- The aborted-wake bench is a known numerical weakness: on the same circuit, ngspice stops it with a time step too small under some settings and runs it through under others, and gear at reltol = 1e-3 once left READY in a false state at the reset's release (design notes, Benches). It runs by the trapezoidal rule at reltol = 1e-3 with ngspice's default absolute tolerances, and runs through at every corner on this release's aperture generator.
+- Every configuration that simulates the aperture generator raises ngspice's iteration limit (itl1 = 2000), because the operating point at ss and -20 C otherwise fails through the generator's inverter chains (design notes, Aperture generator).
 - The chip deck integrates by the trapezoidal rule at trtol = 1 to keep the wake on long steps. At typical this reads the conversion gain 0.45 dB under the same rule at trtol = 0.25 and 0.35 dB under the conv deck (design notes, Verification time).
-- `make crossings` has not run on the second release or since. The noise figure and the LNA's loop gain ran at the four crossings on this one (`make crossings-noise`, doc/crossings.md); the start-up and bias loop benches ran there on the second release with `signoff sim`, and the design notes give those figures.
-- The board's tolerances (the capacitance on RFIN and TANK, the inductors) have not been simulated.
-- At the limits of supply and temperature (`make powerdown`, doc/crossings.md), 46 of 48 runs solved with every row met. The wake bench stopped at tt, 1.08 V, -20 C with a time step too small, and the aborted-wake bench gave READY one clock early at ff, 1.08 V, -20 C; both cases run right with other solver settings (design notes, Benches), so they are weaknesses of the benches, not shown in the circuit.
+- The board's tolerances were run one part at a time; parts at their tolerances together were not.
+- `make powerdown` last ran on commit dc175c5, before this release's aperture generator, and was not run again. There 46 of 48 runs solved with every row met. The wake bench stopped at tt, 1.08 V, -20 C with a time step too small, and the aborted-wake bench gave READY one clock early at ff, 1.08 V, -20 C; both cases run right with other solver settings (design notes, Benches), so they are weaknesses of the benches, not shown in the circuit.
 - The benches drive PD through 1 kOhm with no pad capacitance. A trial with 0.2 pF on PD gave, in one aborted wake at ff, 1.32 V, -20 C on gear, a READY 24 clocks after the second BIAS_EN instead of 46, as if the count had kept its state through the reset; whether the solver or the circuit is at fault was not shown (design notes, Benches). The macro's pins and pads are not assembled yet.
-- The curves above, and the noise figure's seeded transient check, come from the first release. The check ran once, at typical, outside CI. It agrees with the folded part of the estimate within 0.16 dB, and it cannot check kT/C_H or the buffer's share, because the devices are silent in transient.
+- NOISE_CHECK_LINE
 - A differential sampler and a 2.4 GHz variant are not part of this release.

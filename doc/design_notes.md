@@ -44,7 +44,8 @@ The block figures below come from each block's own decks, run with `signoff sim`
   4. Threshold inverters skewed towards the PMOS (1.6/0.3 um) on step 2: 0.85 at fast, still 1.33 at slow.
   5. Runs at one corner of each kind on the circuit of step 6 with a 1 um gate on the long capacitor: the passives alone at wcs (tt, 1.2 V, 27 C) give 1.18 and 1.20, and the transistors alone at slow (ss, 1.08 V, -20 C, typical passives) 1.02 and 0.865. The passives' +/-10% in R and in C set most of the spread, and the long width fell at ss because the 1 um gate no longer let the 64 fF follow RAMP. The gate is now 2 um.
   6. Eleven inverters on the start path. At ss and cold their delay grows by about as much as the threshold inverter's slower crossing of the ramp, so the short width keeps to the passives' spread. With 7 fF and 64 fF on RAMP: 0.432 and 2.592 ns at typical, 1.17 and 1.06 at slow, 0.90 and 0.86 at fast, a ratio of 5.4 to 6.0, APB ahead of AP by 32 to 67 ps and after it by 38 to 94 ps. The generator draws 1.5 and 2.4 uA at typical for the two settings, and 2.0 and 3.5 uA at fast, against 3.8 uA for the starved chain. The own rows aperture_short, aperture_long and aperture_ratio hold these widths within 0.75 to 1.25 of typical at every corner.
-- The crossings of passives against transistors move the widths the other way, 0.80 and 0.75 at ss, 1.08 V, -20 C with bcs passives and 1.21 and 1.22 at ff, 1.32 V, 85 C with wcs passives on step 6 before its last trim. doc/crossings.md holds the runs.
+- In the landing check of commit 3528479 the power-down current at fast is 67.4 nA against 44.9 nA with the starved chain, under the 300 nA limit. The RC generator has more gates held in power-down (the start path's eleven inverters and the 2 um gate on the long capacitor), and no run split the 22 nA between them. The awake supply current fell from 81.2 to 79.0 uA at typical, because the generator takes no bias current.
+- The crossings of passives against transistors move the widths the other way, 0.68 and 0.73 of typical at ss, 1.08 V, -20 C with bcs passives and 1.27 for the short width at ff, 1.32 V, 85 C with wcs passives (`make crossings`; the Crossings section below).
 - With the RC stage, the operating point at ss and -20 C failed in most decks that hold the generator, and which ones failed changed with unrelated edits (a resistor's length by 0.1 um, a second copy of the block). There the direct Newton pass, the gmin steps and the source steps each fail within ngspice's default of 100 iterations, and the solution ends in NaN. The same ten failing decks all solve with itl1 = 2000, which bounds the iterations only, so every configuration that simulates the generator sets it in its [spice] options.
 
 - The start-up bench found no operating point with EN low at ss, 1.32 V and -20 C. Case 1 alone failed the same way, and a 1 GOhm test resistor on LONG alone let it solve. LONG, the long-aperture capacitor's node, sits behind an off transmission gate whenever APSEL is low, so only femtoamperes set it (two solved points put it at 0.26 mV and 0.96 V). XM31K, a minimum PMOS gated by APSEL, now holds LONG at VDDA, DELAY1's idle level, and XC1 went from 1.77 to 1.74 um to give back the keeper's junction. The crossing starts in 0.316 us (`signoff sim` of startup on the extracted core; the test resistors went on op-only copies of its generated deck).
@@ -270,6 +271,24 @@ The noise figure's release added benches and so time. The landing check of commi
 | Icarus (OOK search and the model's gain run) | 13.0 | 10.8 |
 
 The same check restricted to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) took 90.9 minutes of wall time and 181.3 CPU minutes, with the same verdicts and tables. The nf bench's two sampler decks, and the same decks again under the planted bias fault, are the new cost. They repeat the model bench's sampler decks, which no result may be shared from.
+
+
+The fourth release's aperture generator adds about 10% to every transient bench that holds it: eleven inverters on its start path, the RC stage and its threshold inverters, and the finer steps around its edges. The landing check of commit 1b503b7 on 8 cores (a clean clone, the same wrapper around ngspice and vvp) took 207.3 CPU minutes and 31.9 minutes of wall time, with the noise check of ours on one core throughout. The two-core check of 3528479 (the same circuits and CI) took 206.3 CPU minutes and 106.1 minutes. In CPU minutes from the wrapper, against the check of 9baab0f above:
+
+| Bench | 9baab0f | 1b503b7 |
+| --- | --- | --- |
+| chip | 26.9 | 30.5 (9.9 to 10.4 a corner) |
+| conv | 24.1 | 27.0 |
+| hdp | 21.3 | 23.4 (3.7 to 4.1 a run) |
+| wake_abort | 20.1 | 21.4 |
+| wake | 17.9 | 17.8 |
+| model, nf, conv_long and ook's decks, run from their command benches | about 35 | 37.4 |
+| fault bias_lna_one_unit (nf at three corners) | 10.1 | 12.7 |
+| startup | 5.3 | 7.6 |
+| Icarus (vvp) | 10.8 | 8.1 |
+| aperture | none | 0.5 |
+
+The chip deck at about 10 CPU minutes a corner and the aborted wake at about 7 set the wall time on 8 cores, and the 207 CPU minutes are far above the 120 aimed at.
 
 ## Sign-off observations
 
