@@ -361,5 +361,5 @@ The layouts of the drawn core:
 - The board's tolerances were run one part at a time; parts at their tolerances together were not.
 - `make powerdown` last ran on commit dc175c5, before this release's aperture generator, and was not run again. There 46 of 48 runs solved with every row met. The wake bench stopped at tt, 1.08 V, -20 C with a time step too small, and the aborted-wake bench gave READY one clock early at ff, 1.08 V, -20 C; both cases run right with other solver settings (design notes, Benches), so they are weaknesses of the benches, not shown in the circuit.
 - The benches drive PD through 1 kOhm with no pad capacitance. A trial with 0.2 pF on PD gave, in one aborted wake at ff, 1.32 V, -20 C on gear, a READY 24 clocks after the second BIAS_EN instead of 46, as if the count had kept its state through the reset; whether the solver or the circuit is at fault was not shown (design notes, Benches). The macro's pins and pads are not assembled yet.
-- NOISE_CHECK_LINE
+- The noise figure's seeded transient check ran again on this release (`make noise-check` on commit 1b503b7), once, at typical, outside CI. It agrees with the folded part of the estimate within 0.39 dB, about one sigma of its mean, and it cannot check kT/C_H or the buffer's share, because the devices are silent in transient.
 - A differential sampler and a 2.4 GHz variant are not part of this release.

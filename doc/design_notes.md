@@ -37,7 +37,7 @@ The block figures below come from each block's own decks, run with `signoff sim`
 
 - The second release gives every starving copy its diode's length (1 um) and builds each copy from fingers of exactly the diode's width. A first try with one 0.4 um diode finger against one 2.8 um copy gave ratios of 7.7, 9.5 and 6.5 at typical, slow and fast instead of 7, because narrow devices have their own threshold. With fingers the NMOS copy gives 7.07, 6.76 and 7.37 uA from an ideal 2 uA sink (the earlier 5 um diode gave 7.13, 9.66 and 5.69 uA).
 - With copies that track and a bias that holds, the apertures still stretched at slow (0.745 and 1.430 ns against 0.499 and 1.051 ns at typical, 0.381 and 0.895 ns at fast). In a starved chain each stage waits for the previous ramp to cross the next device's threshold, so the delay goes roughly as C Vth / I, and every stage slowed 1.4 to 1.55 times at slow.
-- The third release starves one inverter through an rppd (40 kOhm) into RAMP and ends the aperture with a threshold inverter that switches at 0.51 to 0.53 of VDDA at every corner, so the widths follow R C. The bias's IB_AP output and the generator's starving mirrors are gone. Each step below is an `aperture` run (benches/aperture.sp, both settings side by side) at typical, slow and fast on the schematic generator; the figures are short and long width and their ratio to typical.
+- The fourth release starves one inverter through an rppd (40 kOhm) into RAMP and ends the aperture with a threshold inverter that switches at 0.51 to 0.53 of VDDA at every corner, so the widths follow R C. The bias's IB_AP output and the generator's starving mirrors are gone. Each step below is an `aperture` run (benches/aperture.sp, both settings side by side) at typical, slow and fast on the schematic generator; the figures are short and long width and their ratio to typical.
   1. A cap_cmim charged by a 10 uA copy of IB_AP and ended by the threshold inverter: the short width 1.53 times typical at slow. The bias current goes roughly as 1/R, so this is an R C delay with a threshold term added.
   2. The RC stage with five inverters on the start path against three after RAMP: 0.473 and 2.608 ns at typical, 1.33 and 1.05 at slow, 0.84 and 0.88 at fast.
   3. Two matched RC lines, the start line with 8 fF and the end line with 8 fF plus the aperture's capacitance, so that the inverter delays and the threshold crossings cancel: 1.32 at slow for the short width, and the operating point failed at ss, -20 C.
@@ -103,10 +103,13 @@ The model (model/bobtrak_model.sv) is fitted by the model bench at each corner f
 
 ## Noise check
 
+`make noise-check` ran again on the fourth release (commit 1b503b7, the RC aperture generator; about 133 CPU minutes on one thread, on 2026-12-26). The seeded current into TANK is 8.17 pA/sqrt(Hz) (sigma 0.580 uA) to reproduce the hold-state .noise at the carrier. This white current folds 0.17 dB more noise than the estimate sums, and the tank's transient noise from 424 to 444 MHz lands 0.15 dB under its AC prediction. Over the 50 us record the IF noise averages 119.6 nV/sqrt(Hz) over 101 bins from 1 to 3 MHz, against 114.4 nV/sqrt(Hz) from the folded term, the tank-to-IF gain of -0.37 dB and the hold's droop. The ratio is +0.39 dB with 0.36 dB of uncertainty in the mean, so the folding still agrees with the estimate within about one sigma. The run of the previous release follows.
+
 The noise figure estimate's folded term was checked in transient at typical on the extracted core, with the match, LNA, bias and tank in place (`make noise-check`, 100 minutes on one thread, run on 2026-12-25 on cells unchanged since commit 0d9b315). A seeded Gaussian current into TANK (trrandom, 0.1 ns steps, sigma 0.635 uA, 8.95 pA/sqrt(Hz)) reproduces the hold-state .noise at the carrier. Over every image up to 2 GHz this white current folds 0.19 dB more noise than the estimate sums, and the tank's transient noise from 424 to 444 MHz lands 0.05 dB under its AC prediction. Over a 50 us record the IF noise averages 122.9 nV/sqrt(Hz) over 101 bins from 1 to 3 MHz, against 120.7 nV/sqrt(Hz) from the folded term and the tank-to-IF gain of -0.34 dB. The ratio is +0.16 dB with 0.39 dB of scatter (one sigma of the mean), so the folding agrees with the estimate. The devices are silent in transient, so kT/C_H and the buffer's share are not part of this check.
 
 - With the trrandom values changing on the clock's grid, the first transient stopped with a time step too small at 20 ns. The values now change half a step away from the clock's edges.
 - A second transient in the same circuit stopped the same way, so each transient of the deck starts after a reset, which also keeps the noise sequence repeatable.
+- With the RC aperture generator the deck's second transient stopped again at the first clock edge, even after a reset, and it also stopped with the edge moved by 50 ps: the noise source's breakpoints lie on a 50 ps grid. The clock's edges now sit 25 ps off that grid.
 
 ## Drawn core
 
@@ -273,7 +276,7 @@ The noise figure's release added benches and so time. The landing check of commi
 The same check restricted to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) took 90.9 minutes of wall time and 181.3 CPU minutes, with the same verdicts and tables. The nf bench's two sampler decks, and the same decks again under the planted bias fault, are the new cost. They repeat the model bench's sampler decks, which no result may be shared from.
 
 
-The fourth release's aperture generator adds about 10% to every transient bench that holds it: eleven inverters on its start path, the RC stage and its threshold inverters, and the finer steps around its edges. The landing check of commit 1b503b7 on 8 cores (a clean clone, the same wrapper around ngspice and vvp) took 207.3 CPU minutes and 31.9 minutes of wall time, with the noise check of ours on one core throughout. The two-core check of 3528479 (the same circuits and CI) took 206.3 CPU minutes and 106.1 minutes. In CPU minutes from the wrapper, against the check of 9baab0f above:
+Every transient bench that holds the fourth release's aperture generator takes about 10% more CPU time. We put it down to the generator's extra devices (eleven inverters on its start path, the RC stage and its threshold inverters) and the steps around its edges, which no run separated. The landing check of commit 1b503b7 on 8 cores (a clean clone, the same wrapper around ngspice and vvp) took 207.3 CPU minutes and 31.9 minutes of wall time, with the noise check of ours on one core throughout. The two-core check of 3528479 (the same circuits and CI) took 206.3 CPU minutes and 106.1 minutes. In CPU minutes from the wrapper, against the check of 9baab0f above:
 
 | Bench | 9baab0f | 1b503b7 |
 | --- | --- | --- |
