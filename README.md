@@ -101,12 +101,13 @@ Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of com
 
 | Landing check | Cores | Wall time | CPU time (user and system) | Sharing the machine |
 | --- | --- | --- | --- | --- |
+| 02f958c (documents only after 1b503b7) | 8 | 32.1 min | 215.9 min | the noise check of ours on one core for its first 19 minutes |
 | 1b503b7 | 8 | 31.9 min | 207.3 min | the noise check of ours on one core throughout |
 | 3528479 (the same circuits and CI; later commits add the crossing set's benches and the noise check's clock) | 2 (`taskset -c 0,1 bash .ci/run`) | 106.1 min | 206.3 min | crossing, board-tolerance and datasheet runs of ours on five of the other cores and the noise check on the sixth, throughout |
 | e7f7043 (the previous release) | 8 | 28.3 min | 186.9 min | nothing |
 | 9baab0f (the previous release) | 2 (`taskset -c 0,1 bash .ci/run`) | 90.9 min | 181.3 min | conv runs of ours at the input's range on the other six cores for its first 14 minutes |
 
-The check of 3528479 on two cores gave the same verdicts, caught faults and table.md files as the check of 1b503b7 on 8 cores. Commits after 1b503b7 change only documents. CI aims at 30 minutes on 8 cores and at 120 CPU minutes, and is above both; the design notes (Verification time) give each bench's share.
+The checks of 3528479 on two cores and of 02f958c on 8 gave the same verdicts, caught faults and table.md files as the check of 1b503b7. Commits after 1b503b7 change only documents. CI aims at 30 minutes on 8 cores and at 120 CPU minutes, and is above both; the design notes (Verification time) give each bench's share.
 
 ## Layout
 
