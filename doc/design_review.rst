@@ -310,8 +310,10 @@ own measurements and CI's time) are answered in the tables below or not built ye
        a third of the power there, loses about a third to the tank's charge sharing, and the
        closed form rises 1 to 3% for every 10 ps of aperture, so the edges' shape moves it too.
        Both settings now sit outside 0.55 to 2.2 ns at every corner (0.43 and 2.6 ns at typical),
-       from an inverter starved through an rppd whose width follows the passives only, so
-       hold_drive_power_corners is met and has left signoff/pending. C_H stays at 100 fF.
+       from an inverter starved through an rppd whose widths follow mostly the passives, so
+       hold_drive_power_corners is met and has left signoff/pending. The crossings of passives
+       against transistors leave the aperture rows (0.68 to 1.27 of typical), with the hold-drive
+       power still within 20% there; the design notes list them. C_H stays at 100 fF.
      - hdp at every corner (hold_drive_power, hold_drive_power_corners); aperture at every corner
        (aperture_short, aperture_long, aperture_ratio); the aperture and hdp runs of `make
        crossings` (doc/crossings.md); studies/hdp_cause
