@@ -7,7 +7,6 @@ Conversion gain, -60 dBm at 433.92 MHz, front end awake
 .include ../cells/frontend.spice
 .include board.spice
 .param fin=433.92e6 fclk=8e6 fif=1.92e6
-.param trec=1u
 .param pin_dbm=-60
 .param apsel=0
 
@@ -41,15 +40,16 @@ CLOAD IFOUT 0 1p
 .control
 set num_threads=1
 save v(port) v(ifout) v(tank) @vdda[i] @vddlna[i] v(xfe.xlna.gn) v(xfe.ib_lna)
-tran 25p 2.5625u 1u 50p
+tran 25p 1.5416667u 0.5u 50p
 
-* record of 3 IF cycles = 12.5 samples = 678 carrier cycles
+* record of 2 IF cycles = 8.33 samples = 452 carrier cycles, from 0.5 us
 * The record holds no whole number of clock periods, so a Hann window keeps the clock's components
-* out of the IF and DC bins.
+* out of the IF and DC bins. Against 3 cycles from 1 us, the gain moved by at most 0.002 dB and the
+* IF level by 0.1 mV at the three corners.
 linearize v(port) v(ifout) @vdda[i] @vddlna[i] v(xfe.xlna.gn) v(xfe.ib_lna)
-let tr = time - 1u
+let tr = time - 0.5u
 let pi2 = 2*3.14159265358979
-let window = 1 - cos(pi2*tr/1.5625e-6)
+let window = 1 - cos(pi2*tr/1.0416667e-6)
 let weight = mean(window)
 let if_re = mean(v(ifout)*window*cos(pi2*1.92e6*tr))/weight
 let if_im = mean(v(ifout)*window*sin(pi2*1.92e6*tr))/weight
@@ -61,8 +61,8 @@ let gain_db = 20*log10(if_amp/rf_amp)
 let if_dc_mv = mean(v(ifout)*window)/weight*1e3
 let port_dbm = 10*log10(rf_amp^2/100*1e3)
 
-* lna bias and analog supply over the first 12 clock periods
-let sel = tr lt 1.5e-6
+* lna bias and analog supply over the first 8 clock periods
+let sel = tr lt 1e-6
 let share = mean(sel)
 let lna_ua = -mean(@vddlna[i]*sel)/share*1e6
 let idda_ua = lna_ua - mean(@vdda[i]*sel)/share*1e6
