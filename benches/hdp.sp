@@ -38,7 +38,9 @@ save v(tank) v(xfe.xcore.hold) v(xfe.xcore.ap)
 * The edges of each aperture set their own fine steps. Between apertures a 50 ps limit holds the
 * carrier to 46 points a cycle, and moved the typical figures by +0.34 and +0.14 points against 20 ps
 * for 42% of the time.
-tran 10p 4.125u 1u 50p
+* The record is 25 clock periods from 0.5 us. Started at 1 us, the figures differ by at most 0.24
+* points at the three corners, while a start anywhere from 0.5 to 1 us moves them by up to 1.8.
+tran 10p 3.625u 0.5u 50p
 let hold = v(xfe.xcore.hold)
 let ap = v(xfe.xcore.ap)
 let tank = v(tank)
