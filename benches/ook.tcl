@@ -2,13 +2,25 @@
 # level find the first level, in 2 dB steps down, whose bit error rate is over 1e-3. The two levels
 # that bracket it then run 20,000 bits each, and the sensitivity is interpolated in log(BER).
 
-set image [compile ook_tb]
+# VERILATOR BUILD
+# The search runs the testbench compiled by Verilator, whose bit runs take about a fifteenth of the
+# CPU time of vvp. No delay of the testbench or model is ever zero, so Verilator's zero-delay
+# scheduling is left out.
+set build_dir [file join $run_dir ook_tb.verilator]
+set log [file join $run_dir ook_tb.verilator.log]
+set sources [list [file join $root model ook_tb.sv] [file join $root model bobtrak_model.sv] \
+    [file join $root rtl sequencer.sv]]
+if {[catch {exec verilator --binary --timing --no-sched-zero-delay -j 1 -DFITTED -I$run_dir \
+        --Mdir $build_dir --top-module ook_tb {*}$sources >& $log}]} {
+    fail "verilator failed on ook_tb, see $log"
+}
+set image [file join $build_dir Vook_tb]
 set target 1e-3
 
 proc bit_errors {level bits} {
     global image run_dir
     set log [file join $run_dir [format "ook_%.1f_%d.log" $level $bits]]
-    if {[catch {exec vvp -n $image +level_dbm=$level +bits=$bits >& $log}]} {
+    if {[catch {exec $image +level_dbm=$level +bits=$bits >& $log}]} {
         fail "the OOK run at $level dBm failed, see $log"
     }
     set figures [read_figures $log {bits errors}]

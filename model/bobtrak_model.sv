@@ -93,33 +93,36 @@ module bobtrak_model #(
   real hold;
   real tank_sample;
   real noise_sample;
-  int  noise_state = NOISE_SEED;
+  int  noise_state;
 
   real gain;
   real aperture_end;
   real retention;
   real pedestal;
 
+  // The noise seed is set by the process that draws from it. Verilator 5.046 treats the seed of
+  // $dist_normal as written only, so a seed given anywhere else is lost and the draws start from 0.
   initial begin
-    hold  = 0.0;
-    IFOUT = 0.0;
-  end
+    hold        = 0.0;
+    IFOUT       = 0.0;
+    noise_state = NOISE_SEED;
 
-  always @(posedge CLK) begin
-    if (BIAS_EN) begin
-      gain         = APSEL ? SAMPLE_GAIN_LONG : SAMPLE_GAIN;
-      aperture_end = APSEL ? APERTURE_END_LONG_NS : APERTURE_END_NS;
-      retention    = APSEL ? RETENTION_LONG : RETENTION;
-      pedestal     = APSEL ? PEDESTAL_LONG_V : PEDESTAL_V;
-
-      #(aperture_end);
+    forever @(posedge CLK) begin
       if (BIAS_EN) begin
-        awake        = wake_factor($realtime);
-        noise_sample = NOISE_ON ? NOISE_RMS_V*$dist_normal(noise_state, 0, 1000000)/1.0e6 : 0.0;
-        tank_sample  = RF_AMPLITUDE*tank_magnitude(RF_FREQUENCY)
-                       *$cos(carrier_angle(RF_FREQUENCY, $realtime) + tank_phase(RF_FREQUENCY));
-        hold  = retention*hold + (1.0 - retention)*(gain*(tank_sample + noise_sample) + pedestal);
-        IFOUT = awake*(BUFFER_OFFSET_V + BUFFER_GAIN*hold);
+        gain         = APSEL ? SAMPLE_GAIN_LONG : SAMPLE_GAIN;
+        aperture_end = APSEL ? APERTURE_END_LONG_NS : APERTURE_END_NS;
+        retention    = APSEL ? RETENTION_LONG : RETENTION;
+        pedestal     = APSEL ? PEDESTAL_LONG_V : PEDESTAL_V;
+
+        #(aperture_end);
+        if (BIAS_EN) begin
+          awake        = wake_factor($realtime);
+          noise_sample = NOISE_ON ? NOISE_RMS_V*$dist_normal(noise_state, 0, 1000000)/1.0e6 : 0.0;
+          tank_sample  = RF_AMPLITUDE*tank_magnitude(RF_FREQUENCY)
+                         *$cos(carrier_angle(RF_FREQUENCY, $realtime) + tank_phase(RF_FREQUENCY));
+          hold  = retention*hold + (1.0 - retention)*(gain*(tank_sample + noise_sample) + pedestal);
+          IFOUT = awake*(BUFFER_OFFSET_V + BUFFER_GAIN*hold);
+        end
       end
     end
   end

@@ -30,7 +30,7 @@ module ook_tb;
 
   real level_dbm = -100.0;
   int  bits      = 2000;
-  int  data_seed = 7;
+  int  data_seed;
 
   real carrier;
   real cosine [IF_PERIOD];
@@ -45,7 +45,7 @@ module ook_tb;
   initial begin
     void'($value$plusargs("level_dbm=%f", level_dbm));
     void'($value$plusargs("bits=%d", bits));
-    void'($value$plusargs("data_seed=%d", data_seed));
+    if (!$value$plusargs("data_seed=%d", data_seed)) data_seed = 7;
     if (bits > MAX_BITS) $fatal(1, "at most %0d bits", MAX_BITS);
     carrier = 2.0*$sqrt(0.1*10.0**(level_dbm/10.0));
 
@@ -55,16 +55,17 @@ module ook_tb;
     end
 
     // wake, then settle well past READY
+    // The 20 us are counted in clock edges because a delay would end on a rising edge and race it.
     #1000 PD = 1'b0;
     @(posedge READY);
-    #20000;
+    repeat (160) @(posedge CLK);
 
     // RECEIVE
     // Each bit's IF energy is its quadrature correlation at 0.24 fs, read from the held output
-    // between clock edges.
-    @(posedge CLK);
+    // between clock edges. The data comes from $dist_uniform over the whole int range, which is the
+    // sequence that $random gives in Icarus. Verilator's $random has a generator of its own.
     for (int bit_index = 0; bit_index < bits; bit_index++) begin
-      sent[bit_index] = $random(data_seed) & 1;
+      sent[bit_index] = 1'($dist_uniform(data_seed, -2147483648, 2147483647));
       RF_AMPLITUDE = sent[bit_index] ? carrier : 0.0;
       in_phase   = 0.0;
       quadrature = 0.0;

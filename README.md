@@ -143,7 +143,7 @@ PD must be held high until both supplies are valid. The sequencer has no power-o
 
 ## Using it
 
-The project needs these tools on the path: `signoff` (the project's sign-off command), ngspice, Yosys with read_slang, Icarus Verilog, KLayout, tclsh and Python 3 with NumPy, pytest and the klayout module, OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `make datasheet` also needs matplotlib.
+The project needs these tools on the path: `signoff` (the project's sign-off command), ngspice, Yosys with read_slang, Icarus Verilog, Verilator 5.046 or later (for the OOK search), KLayout, tclsh and Python 3 with NumPy, pytest and the klayout module, OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `make datasheet` also needs matplotlib.
 
 ```
 make            # synthesise the sequencer, draw the core, then the front end receiving a -60 dBm tone at typical
