@@ -98,12 +98,13 @@ proc finish {job expected} {
 # SAMPLER AND APERTURE GENERATOR
 # benches/model_sampler.sp drives a carrier current into the tank behind the silent LNA. The first
 # four held samples recover from a 100 mV offset with no carrier, which gives the retention rho and
-# the pedestal. The last 13 samples then give the complex gain g of
+# the pedestal. Samples 5 to 17, from one clock after the carrier starts, then give the complex
+# gain g of
 # v[n] = rho v[n-1] + (1 - rho) (Re{g V_TANK e^(j w t_n)} + pedestal), against the tank's phasor, by
 # a least-squares fit of the carrier's phase at each sample and an offset. The sample transfer, from
 # the tank's amplitude to a new sample's step, is (1 - rho) |g|.
 set held_names {hold_initial tank_re tank_im}
-for {set n 0} {$n < 21} {incr n} { lappend held_names held_$n }
+for {set n 0} {$n < 18} {incr n} { lappend held_names held_$n }
 
 proc start_sampler {apsel params} {
     return [start model_sampler.sp sampler_apsel$apsel [concat $params [list apsel $apsel]]]
@@ -113,7 +114,7 @@ proc fit_sampler {job apsel} {
     global held_names pi fin
     set run [finish $job $held_names]
     set initial [dict get $run hold_initial]
-    for {set n 0} {$n < 21} {incr n} { set held($n) [dict get $run held_$n] }
+    for {set n 0} {$n < 18} {incr n} { set held($n) [dict get $run held_$n] }
 
     set first_step [expr {$held(0) - $initial}]
     if {abs($first_step) < 0.02} {
@@ -124,7 +125,7 @@ proc fit_sampler {job apsel} {
 
     set angles {}
     set drives {}
-    for {set n 8} {$n < 21} {incr n} {
+    for {set n 5} {$n < 18} {incr n} {
         lappend drives [expr {($held($n) - $retention*$held([expr {$n - 1}]))/(1 - $retention) - $pedestal}]
         set turns [expr {$fin*(20.1e-9 + $n*125e-9)}]
         lappend angles [expr {2*$pi*($turns - floor($turns))}]

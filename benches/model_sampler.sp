@@ -45,13 +45,13 @@ ITANK 0 TANK SIN(0 {tank_amplitude/tank_r} {fin} {carrier_start})
 .control
 set num_threads=1
 save v(tank) v(xfe.hold) v(ifout)
-tran 25p 2.7u 0 50p
+tran 25p 2.3u 0 50p
 
 * held samples, 90 ns after each clock edge
 let hold_initial = v(xfe.hold)[0]
 echo "hold_initial = $&hold_initial"
 let n = 0
-while n < 21
+while n < 18
   let t_at = 20.1e-9 + n*125e-9 + 90e-9
   meas tran held find v(xfe.hold) at=$&t_at
   echo "held_$&n = $&held"
@@ -62,8 +62,8 @@ end
 linearize v(tank)
 let tr = time
 let pi2 = 2*3.14159265358979
-let span = (time ge 1.0201e-6) & (time lt 2.6451e-6)
-let window = span*(1 - cos(pi2*(time - 1.0201e-6)/1.625e-6))
+let span = (time ge 0.6451e-6) & (time lt 2.2701e-6)
+let window = span*(1 - cos(pi2*(time - 0.6451e-6)/1.625e-6))
 let tank_re = 2*mean(v(tank)*cos(pi2*433.92e6*tr)*window)/mean(window)
 let tank_im = -2*mean(v(tank)*sin(pi2*433.92e6*tr)*window)/mean(window)
 echo "tank_re = $&tank_re"
