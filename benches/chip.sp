@@ -49,22 +49,22 @@ CLOAD IFOUT 0 1p
 .control
 set num_threads=1
 save v(vddd) v(ready) v(port) v(ifout) @vdda[i] @vddd[i]
-tran 10p 8.4u 6u 2n
+tran 10p 7.75u 6u 2n
 let half = mean(v(vddd))/2
 meas tran t_ready when v(ready)=$&half rise=1
 let t_start = t_ready + 0.25e-6
-let t_stop = t_start + 1.5625e-6
+let t_stop = t_start + 1.0416667e-6
 let t_ready_us = t_ready*1e6
 echo "t_ready_abs_us = $&t_ready_us"
 
-* record of 3 IF cycles from 0.25 us after READY, in a Hann window as in the conv deck
+* record of 2 IF cycles from 0.25 us after READY, in a Hann window as in the conv deck
 linearize v(port) v(ifout) @vdda[i] @vddd[i]
 let t_start = tran1.t_start
 let t_stop = tran1.t_stop
 let sel = (time ge t_start) & (time le t_stop)
 let tr = time - t_start
 let pi2 = 2*3.14159265358979
-let window = sel*(1 - cos(pi2*tr/1.5625e-6))
+let window = sel*(1 - cos(pi2*tr/1.0416667e-6))
 let weight = mean(window)
 let if_re = mean(v(ifout)*window*cos(pi2*1.92e6*tr))/weight
 let if_im = mean(v(ifout)*window*sin(pi2*1.92e6*tr))/weight
@@ -84,7 +84,7 @@ let iddd_ua = -mean(@vddd[i]*sel8)*length(sel8)/points8*1e6
 let idd_ua = idda_ua + iddd_ua
 
 * a record cut short by the end of the run gives no gain
-if record_us gt 1.56
+if record_us gt 1.04
   echo "gain_db = $&gain_db"
   echo "if_dc_mv = $&if_dc_mv"
 end
