@@ -39,17 +39,18 @@ CLOAD IFOUT 0 1p
 .control
 set num_threads=1
 save v(vddd) v(pd) v(ready) v(ifout) v(xdut.xfrontend.xcore.xlna.out) v(xdut.xfrontend.xcore.xlna.gn) v(xdut.xfrontend.xcore.xlna.fb) v(xdut.xfrontend.xcore.xlna.gp)
-* Final values from 4 us after READY. At every corner they lay within 0.15 mV (IF) and 0.01% (LNA)
-* of those taken from 15 to 16 us.
-tran 2n 12u 0 2n
+* Final values from 1 us after READY. In runs to 15.5 us at every corner, the IF's mean over one
+* microsecond starting 1 to 4 us after READY lay within 0.3 mV of its mean from 14.5 to 15.5 us,
+* and the LNA's within 0.001%.
+tran 2n 8.9u 0 2n
 let half = mean(v(vddd))/2
 meas tran t_release when v(pd)=$&half fall=1
 meas tran t_ready when v(ready)=$&half rise=1
-meas tran if_final avg v(ifout) from=11u to=12u
-meas tran out_final avg v(xdut.xfrontend.xcore.xlna.out) from=11u to=12u
-meas tran gate_final avg v(xdut.xfrontend.xcore.xlna.gn) from=11u to=12u
-meas tran fb_final avg v(xdut.xfrontend.xcore.xlna.fb) from=11u to=12u
-meas tran gp_final avg v(xdut.xfrontend.xcore.xlna.gp) from=11u to=12u
+meas tran if_final avg v(ifout) from=7.9u to=8.9u
+meas tran out_final avg v(xdut.xfrontend.xcore.xlna.out) from=7.9u to=8.9u
+meas tran gate_final avg v(xdut.xfrontend.xcore.xlna.gn) from=7.9u to=8.9u
+meas tran fb_final avg v(xdut.xfrontend.xcore.xlna.fb) from=7.9u to=8.9u
+meas tran gp_final avg v(xdut.xfrontend.xcore.xlna.gp) from=7.9u to=8.9u
 
 * per-period means, last period outside the bands
 linearize v(ready) v(ifout) v(xdut.xfrontend.xcore.xlna.out) v(xdut.xfrontend.xcore.xlna.gn) v(xdut.xfrontend.xcore.xlna.fb) v(xdut.xfrontend.xcore.xlna.gp)
@@ -67,7 +68,7 @@ let last_lna = 0
 let rises = 0
 let was_high = 0
 let k = 0
-while k < 95
+while k < 71
   let t1 = 0.02e-6 + k*125e-9
   let t2 = t1 + 125e-9
   let sel = (time ge t1) & (time lt t2)

@@ -43,7 +43,7 @@ CLOAD IFOUT 0 1p
 .control
 set num_threads=1
 save v(vddd) v(ready)
-tran 2n 13u 0 2n
+tran 2n 12u 0 2n
 
 * edges from the waveform itself, no measure that can fail
 linearize v(vddd) v(ready)
