@@ -77,34 +77,34 @@ Written by scripts/crossings.tcl from the runs of `make crossings-noise` on 2026
 
 ## Power-down states at the limits of the range
 
-Written by scripts/crossings.tcl from the runs of `make powerdown` on 2026-12-26 at commit dc175c5 (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). Every bench that starts in power-down runs at each process with each limit of the supply and the temperature, with the passives of that process's corner. Each line is one `signoff sim` case over both temperatures, with the figures that its bench printed and the verdict of each row that the case reaches; a run that gave no figure is named in the rows column.
+Written by scripts/crossings.tcl from the runs of `make powerdown` on 2026-12-26 at commit 047cd52 (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). Every bench that starts in power-down runs at each process with each limit of the supply and the temperature, with the passives of that process's corner. Each line is one `signoff sim` case over both temperatures, with the figures that its bench printed and the verdict of each row that the case reaches; a run that gave no figure is named in the rows column.
 
 | Case | Crossing | Figures | Rows |
 | --- | --- | --- | --- |
-| wake.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89442, if_margin_us=4.37545, lna_margin_us=2.25045<br>slow_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.8944, if_margin_us=4.50044, lna_margin_us=2.75044 | wake_time met on the schematic: 5.89442 us (at most 10) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8944 to 5.8944<br>wake_if_settled_at_ready met on the schematic: 4.37545 us (at least 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 4.3754 to 4.5004<br>wake_lna_settled_at_ready met on the schematic: 2.25045 us (at least 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 2.2504 to 2.7504 |
-| wake.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89429, if_margin_us=4.50033, lna_margin_us=2.75033<br>slow_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.89429, if_margin_us=4.62533, lna_margin_us=3.12533 | wake_time met on the schematic: 5.89429 us (at most 10) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.50033 us (at least 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.5003 to 4.6253<br>wake_lna_settled_at_ready met on the schematic: 2.75033 us (at least 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 2.7503 to 3.1253 |
-| wake.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=99, if_margin_us=Error:, lna_margin_us=ready_rises<br>typical_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89434, if_margin_us=4.75038, lna_margin_us=3.37538 | wake_time not measured: 1 of 2 runs gave no value: at typical temp=-20.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.52e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake.typical_1.08/spec/wake/typical_temp_-20.0_vdd_1.08_vddd_1.08/run.log<br>wake_if_settled_at_ready not measured: 1 of 2 runs gave no value: at typical temp=-20.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.52e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake.typical_1.08/spec/wake/typical_temp_-20.0_vdd_1.08_vddd_1.08/run.log<br>wake_lna_settled_at_ready not measured: 1 of 2 runs gave no value: at typical temp=-20.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.52e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake.typical_1.08/spec/wake/typical_temp_-20.0_vdd_1.08_vddd_1.08/run.log<br>exit: child process exited abnormally |
-| wake.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89425, if_margin_us=4.7503, lna_margin_us=3.3753<br>typical_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.89426, if_margin_us=4.7503, lna_margin_us=3.7503 | wake_time met on the schematic: 5.89426 us (at most 10) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.7503 us (at least 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.7503 to 4.7503<br>wake_lna_settled_at_ready met on the schematic: 3.3753 us (at least 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 3.3753 to 3.7503 |
-| wake.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89429, if_margin_us=4.87533, lna_margin_us=3.62533<br>fast_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89428, if_margin_us=4.87533, lna_margin_us=4.00033 | wake_time met on the schematic: 5.89429 us (at most 10) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.87533 us (at least 0) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 4.8753 to 4.8753<br>wake_lna_settled_at_ready met on the schematic: 3.62533 us (at least 0) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 3.6253 to 4.0003 |
-| wake.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89422, if_margin_us=4.87527, lna_margin_us=4.00027<br>fast_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.89423, if_margin_us=4.87527, lna_margin_us=4.12527 | wake_time met on the schematic: 5.89423 us (at most 10) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 5.8942 to 5.8942<br>wake_if_settled_at_ready met on the schematic: 4.87527 us (at least 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.8753 to 4.8753<br>wake_lna_settled_at_ready met on the schematic: 4.00027 us (at least 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.0003 to 4.1253 |
-| wake_abort.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>slow_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.895 to 5.895 |
+| wake.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89443, if_margin_us=4.50046, lna_margin_us=2.25046<br>slow_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89441, if_margin_us=4.50045, lna_margin_us=2.75045 | wake_time met on the schematic: 5.89443 us (at most 10) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8944 to 5.8944<br>wake_if_settled_at_ready met on the schematic: 4.50045 us (at least 0) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 4.5004 to 4.5005<br>wake_lna_settled_at_ready met on the schematic: 2.25046 us (at least 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 2.2505 to 2.7504 |
+| wake.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89429, if_margin_us=4.50033, lna_margin_us=2.75033<br>slow_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.8943, if_margin_us=4.62534, lna_margin_us=3.25034 | wake_time met on the schematic: 5.8943 us (at most 10) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.50033 us (at least 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.5003 to 4.6253<br>wake_lna_settled_at_ready met on the schematic: 2.75033 us (at least 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 2.7503 to 3.2503 |
+| wake.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89435, if_margin_us=4.75039, lna_margin_us=3.00039<br>typical_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89434, if_margin_us=4.75038, lna_margin_us=3.37538 | wake_time met on the schematic: 5.89435 us (at most 10) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8943 to 5.8944<br>wake_if_settled_at_ready met on the schematic: 4.75038 us (at least 0) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 4.7504 to 4.7504<br>wake_lna_settled_at_ready met on the schematic: 3.00039 us (at least 0) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 3.0004 to 3.3754 |
+| wake.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89425, if_margin_us=4.7503, lna_margin_us=3.3753<br>typical_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.76926, if_margin_us=4.7503, lna_margin_us=3.7503 | wake_time met on the schematic: 5.89425 us (at most 10) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.7693 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.7503 us (at least 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.7503 to 4.7503<br>wake_lna_settled_at_ready met on the schematic: 3.3753 us (at least 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 3.3753 to 3.7503 |
+| wake.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89429, if_margin_us=4.87534, lna_margin_us=3.75034<br>fast_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89428, if_margin_us=4.87533, lna_margin_us=4.00033 | wake_time met on the schematic: 5.89429 us (at most 10) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.87533 us (at least 0) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 4.8753 to 4.8753<br>wake_lna_settled_at_ready met on the schematic: 3.75034 us (at least 0) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 3.7503 to 4.0003 |
+| wake.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89422, if_margin_us=4.87527, lna_margin_us=4.00027<br>fast_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.89423, if_margin_us=4.87527, lna_margin_us=4.25027 | wake_time met on the schematic: 5.89423 us (at most 10) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 5.8942 to 5.8942<br>wake_if_settled_at_ready met on the schematic: 4.87527 us (at least 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.8753 to 4.8753<br>wake_lna_settled_at_ready met on the schematic: 4.00027 us (at least 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.0003 to 4.2503 |
+| wake_abort.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>slow_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=0, t_ready_us=99 | wake_abort_ready_under_pd not measured: 1 of 2 runs gave no value: at slow temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.0006e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.slow_1.08/spec/wake_abort/slow_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>wake_abort_ready_rises not measured: 1 of 2 runs gave no value: at slow temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.0006e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.slow_1.08/spec/wake_abort/slow_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>wake_abort_ready_time not measured: 1 of 2 runs gave no value: at slow temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.0006e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.slow_1.08/spec/wake_abort/slow_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>exit: child process exited abnormally |
 | wake_abort.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>slow_temp_85.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.895 to 5.895 |
-| wake_abort.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>typical_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.895 to 5.895 |
+| wake_abort.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>typical_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=0, t_ready_us=99 | wake_abort_ready_under_pd not measured: 1 of 2 runs gave no value: at typical temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.96115e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.typical_1.08/spec/wake_abort/typical_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>wake_abort_ready_rises not measured: 1 of 2 runs gave no value: at typical temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.96115e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.typical_1.08/spec/wake_abort/typical_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>wake_abort_ready_time not measured: 1 of 2 runs gave no value: at typical temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.96115e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.typical_1.08/spec/wake_abort/typical_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>exit: child process exited abnormally |
 | wake_abort.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>typical_temp_85.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.895 to 5.895 |
-| wake_abort.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.771<br>fast_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 5.771 to 5.895 |
+| wake_abort.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=0, t_ready_us=99<br>fast_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd not measured: 1 of 2 runs gave no value: at fast temp=-20.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.00208e-05, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.fast_1.08/spec/wake_abort/fast_temp_-20.0_vdd_1.08_vddd_1.08/run.log<br>wake_abort_ready_rises not measured: 1 of 2 runs gave no value: at fast temp=-20.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.00208e-05, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.fast_1.08/spec/wake_abort/fast_temp_-20.0_vdd_1.08_vddd_1.08/run.log<br>wake_abort_ready_time not measured: 1 of 2 runs gave no value: at fast temp=-20.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.00208e-05, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.fast_1.08/spec/wake_abort/fast_temp_-20.0_vdd_1.08_vddd_1.08/run.log<br>exit: child process exited abnormally |
 | wake_abort.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>fast_temp_85.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.895 to 5.895 |
-| pd.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=0.0595337<br>slow_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=1.01931 | powerdown_current met on the schematic: 1.01931 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.059534 to 1.0193<br>powerdown_current_slow met on the schematic: 1.01931 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.059534 to 1.0193<br>powerdown_current_typical met on the schematic: 1.01931 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.059534 to 1.0193 |
-| pd.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=0.17398<br>slow_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=1.34305 | powerdown_current met on the schematic: 1.34305 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.17398 to 1.3431<br>powerdown_current_slow met on the schematic: 1.34305 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.17398 to 1.3431<br>powerdown_current_typical met on the schematic: 1.34305 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.17398 to 1.3431 |
-| pd.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=0.244208<br>typical_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=7.3985 | powerdown_current met on the schematic: 7.3985 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.24421 to 7.3985<br>powerdown_current_slow met on the schematic: 7.3985 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.24421 to 7.3985<br>powerdown_current_typical met on the schematic: 7.3985 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.24421 to 7.3985 |
-| pd.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=0.656229<br>typical_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=8.84232 | powerdown_current met on the schematic: 8.84232 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.65623 to 8.8423<br>powerdown_current_slow met on the schematic: 8.84232 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.65623 to 8.8423<br>powerdown_current_typical met on the schematic: 8.84232 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.65623 to 8.8423 |
-| pd.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=1.12444<br>fast_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=38.3689 | powerdown_current met on the schematic: 38.3689 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.1244 to 38.369<br>powerdown_current_slow met on the schematic: 38.3689 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.1244 to 38.369<br>powerdown_current_typical met on the schematic: 38.3689 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.1244 to 38.369 |
-| pd.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=2.63092<br>fast_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=44.8598 | powerdown_current met on the schematic: 44.8598 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 2.6309 to 44.86<br>powerdown_current_slow met on the schematic: 44.8598 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 2.6309 to 44.86<br>powerdown_current_typical met on the schematic: 44.8598 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 2.6309 to 44.86 |
-| startup.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08: t_start_us=0.416838, ratio_min=0.926179, ratio_max=0.935217<br>slow_temp_85.0_vdd_1.08: t_start_us=0.570898, ratio_min=0.924063, ratio_max=0.936107 | bias_startup met on the schematic: 0.570898 us (at most 10) at slow temp=85.0 vdd=1.08; 2 values from 0.41684 to 0.5709<br>bias_outputs_low met on the schematic: 0.924063 (at least 0.8) at slow temp=85.0 vdd=1.08; 2 values from 0.92406 to 0.92618<br>bias_outputs_high met on the schematic: 0.936107 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93611<br>bias_outputs_fast_low met on the schematic: 0.924063 (at least 0.9) at slow temp=85.0 vdd=1.08; 2 values from 0.92406 to 0.92618<br>bias_outputs_fast_high met on the schematic: 0.936107 (at most 1.1) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93611<br>bias_outputs_slow_hot_low met on the schematic: 0.924063 (at least 0.8) at slow temp=85.0 vdd=1.08; 2 values from 0.92406 to 0.92618<br>bias_outputs_slow_hot_high met on the schematic: 0.936107 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93611<br>bias_outputs_fast_low_supply_low met on the schematic: 0.924063 (at least 0.8) at slow temp=85.0 vdd=1.08; 2 values from 0.92406 to 0.92618<br>bias_outputs_fast_low_supply_high met on the schematic: 0.936107 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93611 |
-| startup.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32: t_start_us=0.322361, ratio_min=0.973322, ratio_max=0.982165<br>slow_temp_85.0_vdd_1.32: t_start_us=0.455431, ratio_min=0.965009, ratio_max=0.975725 | bias_startup met on the schematic: 0.455431 us (at most 10) at slow temp=85.0 vdd=1.32; 2 values from 0.32236 to 0.45543<br>bias_outputs_low met on the schematic: 0.965009 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.96501 to 0.97332<br>bias_outputs_high met on the schematic: 0.982165 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97572 to 0.98216<br>bias_outputs_fast_low met on the schematic: 0.965009 (at least 0.9) at slow temp=85.0 vdd=1.32; 2 values from 0.96501 to 0.97332<br>bias_outputs_fast_high met on the schematic: 0.982165 (at most 1.1) at slow temp=-20.0 vdd=1.32; 2 values from 0.97572 to 0.98216<br>bias_outputs_slow_hot_low met on the schematic: 0.965009 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.96501 to 0.97332<br>bias_outputs_slow_hot_high met on the schematic: 0.982165 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97572 to 0.98216<br>bias_outputs_fast_low_supply_low met on the schematic: 0.965009 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.96501 to 0.97332<br>bias_outputs_fast_low_supply_high met on the schematic: 0.982165 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97572 to 0.98216 |
-| startup.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08: t_start_us=0.374797, ratio_min=0.966396, ratio_max=0.974507<br>typical_temp_85.0_vdd_1.08: t_start_us=0.516611, ratio_min=0.956579, ratio_max=0.967045 | bias_startup met on the schematic: 0.516611 us (at most 10) at typical temp=85.0 vdd=1.08; 2 values from 0.3748 to 0.51661<br>bias_outputs_low met on the schematic: 0.956579 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.95658 to 0.9664<br>bias_outputs_high met on the schematic: 0.974507 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96705 to 0.97451<br>bias_outputs_fast_low met on the schematic: 0.956579 (at least 0.9) at typical temp=85.0 vdd=1.08; 2 values from 0.95658 to 0.9664<br>bias_outputs_fast_high met on the schematic: 0.974507 (at most 1.1) at typical temp=-20.0 vdd=1.08; 2 values from 0.96705 to 0.97451<br>bias_outputs_slow_hot_low met on the schematic: 0.956579 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.95658 to 0.9664<br>bias_outputs_slow_hot_high met on the schematic: 0.974507 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96705 to 0.97451<br>bias_outputs_fast_low_supply_low met on the schematic: 0.956579 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.95658 to 0.9664<br>bias_outputs_fast_low_supply_high met on the schematic: 0.974507 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96705 to 0.97451 |
-| startup.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32: t_start_us=0.304931, ratio_min=1.01182, ratio_max=1.02285<br>typical_temp_85.0_vdd_1.32: t_start_us=0.430386, ratio_min=0.995552, ratio_max=1.0078 | bias_startup met on the schematic: 0.430386 us (at most 10) at typical temp=85.0 vdd=1.32; 2 values from 0.30493 to 0.43039<br>bias_outputs_low met on the schematic: 0.995552 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 0.99555 to 1.0118<br>bias_outputs_high met on the schematic: 1.02285 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_fast_low met on the schematic: 0.995552 (at least 0.9) at typical temp=85.0 vdd=1.32; 2 values from 0.99555 to 1.0118<br>bias_outputs_fast_high met on the schematic: 1.02285 (at most 1.1) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_slow_hot_low met on the schematic: 0.995552 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 0.99555 to 1.0118<br>bias_outputs_slow_hot_high met on the schematic: 1.02285 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_fast_low_supply_low met on the schematic: 0.995552 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 0.99555 to 1.0118<br>bias_outputs_fast_low_supply_high met on the schematic: 1.02285 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229 |
-| startup.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08: t_start_us=0.349205, ratio_min=1.01742, ratio_max=1.0264<br>fast_temp_85.0_vdd_1.08: t_start_us=0.473579, ratio_min=0.992388, ratio_max=1.00296 | bias_startup met on the schematic: 0.473579 us (at most 10) at fast temp=85.0 vdd=1.08; 2 values from 0.3492 to 0.47358<br>bias_outputs_low met on the schematic: 0.992388 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 0.99239 to 1.0174<br>bias_outputs_high met on the schematic: 1.0264 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_fast_low met on the schematic: 0.992388 (at least 0.9) at fast temp=85.0 vdd=1.08; 2 values from 0.99239 to 1.0174<br>bias_outputs_fast_high met on the schematic: 1.0264 (at most 1.1) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_slow_hot_low met on the schematic: 0.992388 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 0.99239 to 1.0174<br>bias_outputs_slow_hot_high met on the schematic: 1.0264 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_fast_low_supply_low met on the schematic: 0.992388 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 0.99239 to 1.0174<br>bias_outputs_fast_low_supply_high met on the schematic: 1.0264 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264 |
-| startup.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32: t_start_us=0.298759, ratio_min=1.0618, ratio_max=1.07495<br>fast_temp_85.0_vdd_1.32: t_start_us=0.400499, ratio_min=1.03058, ratio_max=1.04372 | bias_startup met on the schematic: 0.400499 us (at most 10) at fast temp=85.0 vdd=1.32; 2 values from 0.29876 to 0.4005<br>bias_outputs_low met on the schematic: 1.03058 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0306 to 1.0618<br>bias_outputs_high met on the schematic: 1.07495 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0437 to 1.075<br>bias_outputs_fast_low met on the schematic: 1.03058 (at least 0.9) at fast temp=85.0 vdd=1.32; 2 values from 1.0306 to 1.0618<br>bias_outputs_fast_high met on the schematic: 1.07495 (at most 1.1) at fast temp=-20.0 vdd=1.32; 2 values from 1.0437 to 1.075<br>bias_outputs_slow_hot_low met on the schematic: 1.03058 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0306 to 1.0618<br>bias_outputs_slow_hot_high met on the schematic: 1.07495 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0437 to 1.075<br>bias_outputs_fast_low_supply_low met on the schematic: 1.03058 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0306 to 1.0618<br>bias_outputs_fast_low_supply_high met on the schematic: 1.07495 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0437 to 1.075 |
+| pd.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=0.0742944<br>slow_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=1.3112 | powerdown_current met on the schematic: 1.3112 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.074294 to 1.3112<br>powerdown_current_slow met on the schematic: 1.3112 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.074294 to 1.3112<br>powerdown_current_typical met on the schematic: 1.3112 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.074294 to 1.3112 |
+| pd.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=0.211559<br>slow_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=1.74291 | powerdown_current met on the schematic: 1.74291 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.21156 to 1.7429<br>powerdown_current_slow met on the schematic: 1.74291 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.21156 to 1.7429<br>powerdown_current_typical met on the schematic: 1.74291 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.21156 to 1.7429 |
+| pd.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=0.308866<br>typical_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=10.1026 | powerdown_current met on the schematic: 10.1026 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.30887 to 10.103<br>powerdown_current_slow met on the schematic: 10.1026 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.30887 to 10.103<br>powerdown_current_typical met on the schematic: 10.1026 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.30887 to 10.103 |
+| pd.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=0.801844<br>typical_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=12.2266 | powerdown_current met on the schematic: 12.2266 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.80184 to 12.227<br>powerdown_current_slow met on the schematic: 12.2266 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.80184 to 12.227<br>powerdown_current_typical met on the schematic: 12.2266 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.80184 to 12.227 |
+| pd.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=1.54273<br>fast_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=56.9074 | powerdown_current met on the schematic: 56.9074 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.5427 to 56.907<br>powerdown_current_slow met on the schematic: 56.9074 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.5427 to 56.907<br>powerdown_current_typical met on the schematic: 56.9074 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.5427 to 56.907 |
+| pd.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=3.36386<br>fast_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=67.403 | powerdown_current met on the schematic: 67.403 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 3.3639 to 67.403<br>powerdown_current_slow met on the schematic: 67.403 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 3.3639 to 67.403<br>powerdown_current_typical met on the schematic: 67.403 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 3.3639 to 67.403 |
+| startup.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08: t_start_us=0.409776, ratio_min=0.931234, ratio_max=0.935223<br>slow_temp_85.0_vdd_1.08: t_start_us=0.549284, ratio_min=0.933265, ratio_max=0.936119 | bias_startup met on the schematic: 0.549284 us (at most 10) at slow temp=85.0 vdd=1.08; 2 values from 0.40978 to 0.54928<br>bias_outputs_low met on the schematic: 0.931234 (at least 0.8) at slow temp=-20.0 vdd=1.08; 2 values from 0.93123 to 0.93327<br>bias_outputs_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93612<br>bias_outputs_fast_low met on the schematic: 0.931234 (at least 0.9) at slow temp=-20.0 vdd=1.08; 2 values from 0.93123 to 0.93327<br>bias_outputs_fast_high met on the schematic: 0.936119 (at most 1.1) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93612<br>bias_outputs_slow_hot_low met on the schematic: 0.931234 (at least 0.8) at slow temp=-20.0 vdd=1.08; 2 values from 0.93123 to 0.93327<br>bias_outputs_slow_hot_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93612<br>bias_outputs_fast_low_supply_low met on the schematic: 0.931234 (at least 0.8) at slow temp=-20.0 vdd=1.08; 2 values from 0.93123 to 0.93327<br>bias_outputs_fast_low_supply_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93612 |
+| startup.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32: t_start_us=0.297752, ratio_min=0.979227, ratio_max=0.982172<br>slow_temp_85.0_vdd_1.32: t_start_us=0.428427, ratio_min=0.972899, ratio_max=0.975738 | bias_startup met on the schematic: 0.428427 us (at most 10) at slow temp=85.0 vdd=1.32; 2 values from 0.29775 to 0.42843<br>bias_outputs_low met on the schematic: 0.972899 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.9729 to 0.97923<br>bias_outputs_high met on the schematic: 0.982172 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97574 to 0.98217<br>bias_outputs_fast_low met on the schematic: 0.972899 (at least 0.9) at slow temp=85.0 vdd=1.32; 2 values from 0.9729 to 0.97923<br>bias_outputs_fast_high met on the schematic: 0.982172 (at most 1.1) at slow temp=-20.0 vdd=1.32; 2 values from 0.97574 to 0.98217<br>bias_outputs_slow_hot_low met on the schematic: 0.972899 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.9729 to 0.97923<br>bias_outputs_slow_hot_high met on the schematic: 0.982172 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97574 to 0.98217<br>bias_outputs_fast_low_supply_low met on the schematic: 0.972899 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.9729 to 0.97923<br>bias_outputs_fast_low_supply_high met on the schematic: 0.982172 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97574 to 0.98217 |
+| startup.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08: t_start_us=0.358443, ratio_min=0.973596, ratio_max=0.974524<br>typical_temp_85.0_vdd_1.08: t_start_us=0.500659, ratio_min=0.966734, ratio_max=0.967081 | bias_startup met on the schematic: 0.500659 us (at most 10) at typical temp=85.0 vdd=1.08; 2 values from 0.35844 to 0.50066<br>bias_outputs_low met on the schematic: 0.966734 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.96673 to 0.9736<br>bias_outputs_high met on the schematic: 0.974524 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96708 to 0.97452<br>bias_outputs_fast_low met on the schematic: 0.966734 (at least 0.9) at typical temp=85.0 vdd=1.08; 2 values from 0.96673 to 0.9736<br>bias_outputs_fast_high met on the schematic: 0.974524 (at most 1.1) at typical temp=-20.0 vdd=1.08; 2 values from 0.96708 to 0.97452<br>bias_outputs_slow_hot_low met on the schematic: 0.966734 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.96673 to 0.9736<br>bias_outputs_slow_hot_high met on the schematic: 0.974524 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96708 to 0.97452<br>bias_outputs_fast_low_supply_low met on the schematic: 0.966734 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.96673 to 0.9736<br>bias_outputs_fast_low_supply_high met on the schematic: 0.974524 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96708 to 0.97452 |
+| startup.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32: t_start_us=0.280111, ratio_min=1.01718, ratio_max=1.02286<br>typical_temp_85.0_vdd_1.32: t_start_us=0.40361, ratio_min=1.0028, ratio_max=1.00784 | bias_startup met on the schematic: 0.40361 us (at most 10) at typical temp=85.0 vdd=1.32; 2 values from 0.28011 to 0.40361<br>bias_outputs_low met on the schematic: 1.0028 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 1.0028 to 1.0172<br>bias_outputs_high met on the schematic: 1.02286 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_fast_low met on the schematic: 1.0028 (at least 0.9) at typical temp=85.0 vdd=1.32; 2 values from 1.0028 to 1.0172<br>bias_outputs_fast_high met on the schematic: 1.02286 (at most 1.1) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_slow_hot_low met on the schematic: 1.0028 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 1.0028 to 1.0172<br>bias_outputs_slow_hot_high met on the schematic: 1.02286 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_fast_low_supply_low met on the schematic: 1.0028 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 1.0028 to 1.0172<br>bias_outputs_fast_low_supply_high met on the schematic: 1.02286 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229 |
+| startup.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08: t_start_us=0.333855, ratio_min=1.02429, ratio_max=1.02644<br>fast_temp_85.0_vdd_1.08: t_start_us=0.455808, ratio_min=1.00125, ratio_max=1.00305 | bias_startup met on the schematic: 0.455808 us (at most 10) at fast temp=85.0 vdd=1.08; 2 values from 0.33386 to 0.45581<br>bias_outputs_low met on the schematic: 1.00125 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 1.0012 to 1.0243<br>bias_outputs_high met on the schematic: 1.02644 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_fast_low met on the schematic: 1.00125 (at least 0.9) at fast temp=85.0 vdd=1.08; 2 values from 1.0012 to 1.0243<br>bias_outputs_fast_high met on the schematic: 1.02644 (at most 1.1) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_slow_hot_low met on the schematic: 1.00125 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 1.0012 to 1.0243<br>bias_outputs_slow_hot_high met on the schematic: 1.02644 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_fast_low_supply_low met on the schematic: 1.00125 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 1.0012 to 1.0243<br>bias_outputs_fast_low_supply_high met on the schematic: 1.02644 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264 |
+| startup.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32: t_start_us=0.281232, ratio_min=1.06638, ratio_max=1.075<br>fast_temp_85.0_vdd_1.32: t_start_us=0.389134, ratio_min=1.03687, ratio_max=1.04382 | bias_startup met on the schematic: 0.389134 us (at most 10) at fast temp=85.0 vdd=1.32; 2 values from 0.28123 to 0.38913<br>bias_outputs_low met on the schematic: 1.03687 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0369 to 1.0664<br>bias_outputs_high met on the schematic: 1.075 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0438 to 1.075<br>bias_outputs_fast_low met on the schematic: 1.03687 (at least 0.9) at fast temp=85.0 vdd=1.32; 2 values from 1.0369 to 1.0664<br>bias_outputs_fast_high met on the schematic: 1.075 (at most 1.1) at fast temp=-20.0 vdd=1.32; 2 values from 1.0438 to 1.075<br>bias_outputs_slow_hot_low met on the schematic: 1.03687 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0369 to 1.0664<br>bias_outputs_slow_hot_high met on the schematic: 1.075 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0438 to 1.075<br>bias_outputs_fast_low_supply_low met on the schematic: 1.03687 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0369 to 1.0664<br>bias_outputs_fast_low_supply_high met on the schematic: 1.075 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0438 to 1.075 |
 
 ## S11, gain and noise figure over the board's tolerances
 

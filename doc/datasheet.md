@@ -359,7 +359,7 @@ The layouts of the drawn core:
 - Every configuration that simulates the aperture generator raises ngspice's iteration limit (itl1 = 2000), because the operating point at ss and -20 C otherwise fails through the generator's inverter chains (design notes, Aperture generator).
 - The chip deck integrates by the trapezoidal rule at trtol = 1 to keep the wake on long steps. At typical this reads the conversion gain 0.45 dB under the same rule at trtol = 0.25 and 0.35 dB under the conv deck (design notes, Verification time).
 - The board's tolerances were run one part at a time; parts at their tolerances together were not.
-- `make powerdown` last ran on commit dc175c5, before this release's aperture generator, and was not run again. There 46 of 48 runs solved with every row met. The wake bench stopped at tt, 1.08 V, -20 C with a time step too small, and the aborted-wake bench gave READY one clock early at ff, 1.08 V, -20 C; both cases run right with other solver settings (design notes, Benches), so they are weaknesses of the benches, not shown in the circuit.
+- `make powerdown` ran on commit 047cd52, the first run on the fourth release's aperture generator (doc/crossings.md). 44 of its 48 runs solved with READY on the right clock and every row met. The aborted-wake bench stopped with a time step too small at node clk at ss, 1.08 V, 85 C (1.0006 us, on PD's release), at tt, 1.08 V, 85 C (3.96115 us, on PD's return) and at ff, 1.08 V, -20 C (10.02 us), and the wake bench gave READY 5.769 us after the release, one clock early, at tt, 1.32 V, 85 C. The decks of the previous release stop and err in the same four cases. By the trapezoidal rule the wake bench gives READY on the right clock there, but its IF then wanders by 4 mV from one clock period to the next, so it stays on gear (design notes, Benches). signoff/pending lists the four cases.
 - The benches drive PD through 1 kOhm with no pad capacitance. A trial with 0.2 pF on PD gave, in one aborted wake at ff, 1.32 V, -20 C on gear, a READY 24 clocks after the second BIAS_EN instead of 46, as if the count had kept its state through the reset; whether the solver or the circuit is at fault was not shown (design notes, Benches). The macro's pins and pads are not assembled yet.
 - The noise figure's seeded transient check ran again on this release (`make noise-check` on commit 1b503b7), once, at typical, outside CI. It agrees with the folded part of the estimate within 0.39 dB, about one sigma of its mean, and it cannot check kT/C_H or the buffer's share, because the devices are silent in transient.
 - A differential sampler and a 2.4 GHz variant are not part of this release.

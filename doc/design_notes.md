@@ -90,6 +90,7 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - The landing check of commit 63aa866 (R_g of 3 kOhm, the match and the tank solved again) stopped wake_abort at fast with 'timestep too small' at node clk at 3.96087 us, 0.87 ns into PD's rising edge, on the deck's tolerances reltol = 1e-3, abstol = 1e-10 and chgtol = 1e-15 that had cleared the same stall at typical before. Copies of the deck at fast (`signoff sim` runs) showed that the stall comes and goes with the solver's settings on the same circuit: the project's reltol = 1e-4 stopped at a rising clock edge at 3.895 us, and the old tolerances with itl4 = 100 stopped at 3.96087 us again, while reltol = 1e-3 alone, the old tolerances with the trapezoidal rule, and the old tolerances with 0.2 pF on PD all ran through. The cause inside the solver was not found, and the tuned absolute tolerances are gone.
 - With reltol = 1e-3 alone (gear), the deck ran through at typical, slow, fast and ff, 1.32 V, -20 C, but at ss, 1.32 V, -20 C READY rose 1 ns after the second release. A run that saved the sequencer's nodes showed READY and count_5, both 0 through the reset, going to 1 as their reset released, 19 ns before the next rising clock edge, with CLK low; a flop cannot change state there. The same case by the trapezoidal rule gives READY 5.895 us after the release, as at every other corner, and so does gear with a 0.5 ns step limit instead of 2 ns. So gear at reltol = 1e-3 can leave a latch in a false state in this deck, and it now integrates by the trapezoidal rule at reltol = 1e-3, as the chip and idd decks do. It ran through with the right READY at typical, fast and ss, 1.32 V, -20 C (`signoff sim` runs) and at eleven of the twelve combinations of `make powerdown` on commit dc175c5 (doc/crossings.md). At ff, 1.08 V, -20 C READY came 5.771 us after the release, one clock early, while the same case with a 0.5 ns step limit gives 5.895 us; a 2 ns step can still carry a latch into a false state across the reset's edges. A 0.5 ns limit throughout would about double the deck's time, and is left to the release that takes up the aborted-wake deck. The wake deck keeps gear at 1e-3. It stopped at tt, 1.08 V, -20 C at a rising clock edge at 4.52 us in the same set (twice), where the trapezoidal rule runs through with READY 5.894 us after the release (a copy of the deck); its other READY times agree at every combination.
 - A pad of 0.2 pF on PD, as CLK has, was tried in every deck of the whole macro and taken back. With it, `make powerdown` on commit ef9ba11 stopped wake at ss, 1.32 V (both temperatures) at a rising clock edge at 5.395 us, where the same case at -20 C without the pad runs through, and stopped wake_abort at ss, 1.32 V, -20 C. In wake_abort at ff, 1.32 V, -20 C (gear, reltol = 1e-3) it ran through, but READY came 24 clocks after the second BIAS_EN, the count that the first wake had reached when PD rose, as if the count's flops had kept their state through 1 us of reset; BIAS_EN fell with PD and rose again. The rows passed (READY rose once, within 10 us). The same case without the pad gives 46 clocks. Like the false state above it is most likely the solver's, but that was not shown, and the macro's pins and pads are not assembled yet; the datasheet lists it.
+- `make powerdown` on commit 047cd52, the first run on the fourth release's aperture generator, solved 44 of its 48 runs with READY on the right clock. wake_abort stopped with 'timestep too small' at node clk at ss, 1.08 V, 85 C (1.0006 us, on PD's release), tt, 1.08 V, 85 C (3.96115 us, on PD's return) and ff, 1.08 V, -20 C (10.02 us), and wake gave READY 5.769 us after the release, one clock early, at tt, 1.32 V, 85 C. Copies with the previous release's wake and wake_abort decks (commit be0733b) stop at the same instants and give the same early READY (`signoff sim` runs), so the shorter records of this release are not the cause; the case at tt, 1.08 V, -20 C that stopped wake on commit dc175c5 now runs through. By the trapezoidal rule, wake gives READY on the right clock at tt, 1.32 V, 85 C, but the IF's mean over each clock period then wanders between 404.6 and 412.1 mV long after the wake, where gear holds it within a few tenths of a millivolt, and the IF's margin at slow and fast falls to 0.25 us; the ringing that each aperture leaves on the tank is gone by the next sample in the circuit, so the wander is the rule's own, and wake stays on gear. The four cases stay open in signoff/pending; no tolerance was changed for them.
 - The stability bench's clocked case had no aperture in its windows. Its clock now starts at 36 ns, so apertures fall at 36 and 161 ns inside windows one clock period apart. Each aperture stirs the tank by 4 to 5 mV of its own, which read -14.4 dB at typical on the first try, so a third clocked receiver without the kick is subtracted. The late window then shows the ring that HOLD sampled at 36 ns and gives back at 161 ns (-21.0, -29.4 and -22.6 dB at typical, slow and fast, `signoff sim` runs of stability).
 
 ## Model
