@@ -17,13 +17,29 @@ set run_dir [loop_gain::prepare]
 # and its gain there is well above unity. The core is broken at the gate of XMPA, because every
 # core loop returns to the PMOS side through XMPA.
 set breaks {
-    ctat {instance xmb net d gate ctat_gate vsource vctat isource ictat}
-    core {instance xmpa net pg gate core_gate vsource vcore isource icore}
+    ctat {gate d channel pc node ctat_gate vsource vctat isource ictat}
+    core {gate pg channel da0 node core_gate vsource vcore isource icore}
+}
+
+# Inside the bias the device to break is the MOSFET with its gate on the break's gate net and one
+# channel end on its channel net, whatever extraction named it. Magic orders drain and source by
+# position, so either end may match. A break device drawn as several fingers extracts as several
+# matches and fails the bench, because breaking one finger would leave the loop closed.
+proc is_break {line split} {
+    set fields [regexp -all -inline {\S+} [string tolower $line]]
+    if {[llength $fields] < 6 || ![string match {[mx]*} [lindex $fields 0]]} {
+        return 0
+    }
+    lassign $fields name drain gate source body model
+    if {![string match sg13_*mos $model] || $gate ne [dict get $split gate]} {
+        return 0
+    }
+    return [expr {[dict get $split channel] in [list $drain $source]}]
 }
 
 proc edit_bias {lines breaks} {
     set inside 0
-    set found {}
+    set found [dict create]
     set edited {}
     foreach line $lines {
         if {[regexp -nocase {^\s*\.subckt\s+bias\s} $line]} {
@@ -31,27 +47,32 @@ proc edit_bias {lines breaks} {
         } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
             dict for {loop split} $breaks {
                 dict with split {
-                    lappend edited "[string toupper $vsource] $gate $net dc 0 ac 0" "[string toupper $isource] 0 $gate dc 0 ac 0"
+                    lappend edited "[string toupper $vsource] $node $gate dc 0 ac 0" "[string toupper $isource] 0 $node dc 0 ac 0"
                 }
             }
             set inside 0
         } elseif {$inside} {
-            set fields [regexp -all -inline {\S+} $line]
             dict for {loop split} $breaks {
-                if {[string tolower [lindex $fields 0]] ne [dict get $split instance]} continue
-                if {[string tolower [lindex $fields 2]] ne [dict get $split net]} {
-                    fail "[lindex $fields 0]'s gate is on [lindex $fields 2], not [dict get $split net]"
-                }
-                lset fields 2 [dict get $split gate]
+                if {![is_break $line $split]} continue
+                dict lappend found $loop $line
+                set fields [regexp -all -inline {\S+} $line]
+                lset fields 2 [dict get $split node]
                 set line [join $fields " "]
-                lappend found $loop
             }
         }
         lappend edited $line
     }
-    foreach loop [dict keys $breaks] {
-        if {[llength [lsearch -all $found $loop]] != 1} {
-            fail "found [llength [lsearch -all $found $loop]] instances [dict get $breaks $loop instance] in the bias cell, not one"
+    dict for {loop split} $breaks {
+        set matches {}
+        if {[dict exists $found $loop]} {
+            set matches [dict get $found $loop]
+        }
+        if {[llength $matches] != 1} {
+            set message "found [llength $matches] MOSFETs in the bias cell with the gate on [string toupper [dict get $split gate]] and a channel end on [string toupper [dict get $split channel]], not one, for the $loop break"
+            if {[llength $matches]} {
+                append message ": [join $matches {; }]"
+            }
+            fail $message
         }
     }
     return $edited

@@ -16,7 +16,7 @@ Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a har
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner with its curves. The table below gives each row's worst case. The benches of the whole macro simulate the extraction of the drawn LNA, sampler and hold buffer (Magic, capacitance only) with the bias, the aperture generator and the sequencer's kit cells on schematics with junction areas and estimated wire loads, which the last column calls the extracted core. The bias start-up bench loads the bias's schematic with the LNA, the aperture generator and the hold buffer. The two loop benches break their loops inside a copy of the netlist, the LNA's self-bias loop on its extraction and the bias's CTAT and core loops on its schematic. The model rows come from the real-number model fitted by the model bench at each corner, the sequencer's rows from its Icarus bench and the stock OpenROAD flow. The three drawn blocks also pass DRC and LVS in configurations of their own, whose rows close the table.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner with its curves. The table below gives each row's worst case. The benches of the whole macro simulate the extraction of the drawn LNA, sampler and hold buffer (Magic, capacitance only) with the bias, the aperture generator and the sequencer's kit cells on schematics with junction areas and estimated wire loads, which the last column calls the extracted core. The bias start-up bench loads the bias's schematic with the LNA, the aperture generator and the hold buffer. The two loop benches break their loops inside a copy of the netlist, the LNA's self-bias loop on its extraction and the bias's CTAT and core loops on its schematic. Both find the device to break by the nets on its terminals, not by its instance name, which extraction does not keep. The model rows come from the real-number model fitted by the model bench at each corner, the sequencer's rows from its Icarus bench and the stock OpenROAD flow. The three drawn blocks also pass DRC and LVS in configurations of their own, whose rows close the table.
 
 <!-- results summary: written by scripts/datasheet_table.py -->
 
@@ -111,7 +111,7 @@ The checks of 3528479 on two cores and of 02f958c on 8 gave the same verdicts, c
 
 ## Layout
 
-The LNA, the sampler with its hold capacitor and the hold buffer are drawn by layout/draw_core.py from the kit's PCells. Each has a configuration of kind analog of its own (signoff/lna.toml, signoff/sampler.toml, signoff/holdbuf.toml) that runs DRC, LVS, extraction and one row on that block. Every bench of the whole macro simulates their extraction, with the bias and the aperture generator on schematics. The board's match and tank were solved on the extracted core at typical, with 100 fF of pad allowance on RFIN and on TANK (benches/board.spice gives the estimate and its reason): the match for the least S11, the tank for the gain's centre on the carrier. The file also takes c_rfin_extra and c_tank_extra (shunt capacitance added to each pin's allowance, 0 by default) and l_match_scale and l_tank_scale (on LM and LT with their series resistance, 1 by default), which `make board` sets through `--at` to the parts' tolerances.
+The LNA, the sampler with its hold capacitor and the hold buffer are drawn by layout/draw_core.py from the kit's PCells. Each has a configuration of kind analog of its own (signoff/lna.toml, signoff/sampler.toml, signoff/holdbuf.toml) that runs DRC, LVS, extraction and one row on that block. Every bench of the whole macro simulates their extraction, with the bias and the aperture generator on schematics. When the bias is drawn, its layout must label the nets that its benches reach by name: D, PC, PG and DA0 (the bias loop bench's breaks), A, RC, NS and RB (that bench's operating point) and PSUM (a probe of the start-up bench). The board's match and tank were solved on the extracted core at typical, with 100 fF of pad allowance on RFIN and on TANK (benches/board.spice gives the estimate and its reason): the match for the least S11, the tank for the gain's centre on the carrier. The file also takes c_rfin_extra and c_tank_extra (shunt capacitance added to each pin's allowance, 0 by default) and l_match_scale and l_tank_scale (on LM and LT with their series resistance, 1 by default), which `make board` sets through `--at` to the parts' tolerances.
 
 | Cell | Size |
 | --- | --- |
