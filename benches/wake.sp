@@ -28,6 +28,15 @@ RPD PDS PD 1k
 VSEL SELS 0 0
 RSEL SELS APSEL 1k
 
+* STEP CONTROL AT THE RESET'S EDGES
+* A step that spans the reset's release can leave a flop's slave latch in the wrong state: at tt,
+* 1.32 V, 85 C the first synchroniser flop came out of reset at 1 with CLK low, so READY rose a clock
+* early. Each corner of a PULSE source is a breakpoint, on which ngspice lands a step and restarts
+* its order, so the source below puts one every 25 ps from 1 ns before PD's edge to 3 ns after it.
+* It drives 1 MOhm and touches no node of the macro.
+VSTEP STEP 0 PULSE(0 1 0.999u 25p 25p 25p 100p 40)
+RSTEP STEP 0 1meg
+
 * macro with its board, port silent
 VRF SRC 0 0
 RRF SRC PORT 50

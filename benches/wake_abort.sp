@@ -32,6 +32,19 @@ RPD PDS PD 1k
 VSEL SELS 0 0
 RSEL SELS APSEL 1k
 
+* STEP CONTROL AT THE RESET'S EDGES
+* A step that spans a reset's edge can leave a flop's latch in the wrong state or stop the run
+* with 'timestep too small' at node clk (ss, 1.08 V, 85 C at the first release, tt, 1.08 V, 85 C at
+* PD's return). Each corner of a PULSE source is a breakpoint, on which ngspice lands a step and
+* restarts its order, so each source below puts one every 25 ps from 1 ns before a PD edge to 3 ns
+* after it. They drive 1 MOhm and touch no node of the macro.
+VSTEP1 STEP1 0 PULSE(0 1 0.999u 25p 25p 25p 100p 40)
+RSTEP1 STEP1 0 1meg
+VSTEP2 STEP2 0 PULSE(0 1 3.959u 25p 25p 25p 100p 40)
+RSTEP2 STEP2 0 1meg
+VSTEP3 STEP3 0 PULSE(0 1 4.999u 25p 25p 25p 100p 40)
+RSTEP3 STEP3 0 1meg
+
 * macro with its board, port silent
 VRF SRC 0 0
 RRF SRC PORT 50
