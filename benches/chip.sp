@@ -49,8 +49,15 @@ CLOAD IFOUT 0 1p
 .control
 set num_threads=1
 save v(vddd) v(ready) v(port) v(ifout) @vdda[i] @vddd[i]
-tran 10p 7.75u 6u 2n
+tran 10p 7.75u 0 2n
 let half = mean(v(vddd))/2
+
+* READY must rise exactly once, or the run gives no figure
+let high = v(ready) gt half
+let points = length(high)
+let ready_rises = mean(high[1,points-1]*(1 - high[0,points-2]))*(points - 1)
+let woken = (ready_rises gt 0.5) & (ready_rises lt 1.5)
+echo "ready_rises = $&ready_rises"
 meas tran t_ready when v(ready)=$&half rise=1
 let t_start = t_ready + 0.25e-6
 let t_stop = t_start + 1.0416667e-6
@@ -61,6 +68,7 @@ echo "t_ready_abs_us = $&t_ready_us"
 linearize v(port) v(ifout) @vdda[i] @vddd[i]
 let t_start = tran1.t_start
 let t_stop = tran1.t_stop
+let woken = tran1.woken
 let sel = (time ge t_start) & (time le t_stop)
 let tr = time - t_start
 let pi2 = 2*3.14159265358979
@@ -84,13 +92,15 @@ let iddd_ua = -mean(@vddd[i]*sel8)*length(sel8)/points8*1e6
 let idd_ua = idda_ua + iddd_ua
 
 * a record cut short by the end of the run gives no gain
-if record_us gt 1.04
-  echo "gain_db = $&gain_db"
-  echo "if_dc_mv = $&if_dc_mv"
-end
 echo "record_us = $&record_us"
-echo "idd_ua = $&idd_ua"
-echo "idda_ua = $&idda_ua"
-echo "iddd_ua = $&iddd_ua"
+if woken
+  if record_us gt 1.04
+    echo "gain_db = $&gain_db"
+    echo "if_dc_mv = $&if_dc_mv"
+  end
+  echo "idd_ua = $&idd_ua"
+  echo "idda_ua = $&idda_ua"
+  echo "iddd_ua = $&iddd_ua"
+end
 .endc
 .end

@@ -48,8 +48,14 @@ CLOAD IFOUT 0 1p
 .control
 set num_threads=1
 save v(vddd) v(ready) @vdda[i] @vddd[i]
-tran 10p 7.6u 6u 2n
+tran 10p 7.6u 0 2n
 let half = mean(v(vddd))/2
+
+* READY must rise exactly once, or the run gives no figure
+let high = v(ready) gt half
+let points = length(high)
+let ready_rises = mean(high[1,points-1]*(1 - high[0,points-2]))*(points - 1)
+echo "ready_rises = $&ready_rises"
 meas tran t_ready when v(ready)=$&half rise=1
 meas tran ia avg @vdda[i] from=6.52u to=7.52u
 meas tran id avg @vddd[i] from=6.52u to=7.52u
@@ -57,9 +63,11 @@ let idda_ua = -ia*1e6
 let iddd_ua = -id*1e6
 let idd_ua = idda_ua + iddd_ua
 let t_ready_us = t_ready*1e6
-echo "idd_ua = $&idd_ua"
-echo "idda_ua = $&idda_ua"
-echo "iddd_ua = $&iddd_ua"
+if (ready_rises gt 0.5) & (ready_rises lt 1.5)
+  echo "idd_ua = $&idd_ua"
+  echo "idda_ua = $&idda_ua"
+  echo "iddd_ua = $&iddd_ua"
+end
 echo "t_ready_abs_us = $&t_ready_us"
 .endc
 .end
