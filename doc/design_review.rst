@@ -412,3 +412,39 @@ the power-down states answer.
      - pd at the three corners (powerdown_current, powerdown_current_slow,
        powerdown_current_typical); pd, startup, wake and wake_abort at each process with each
        supply and temperature limit (`make powerdown`, doc/crossings.md)
+   * - V1
+     - The landing check of 1b503b7 took 207 CPU minutes, and that of 3528479, on the same
+       circuits, 106 minutes on two cores, where a check past 120 minutes there does not land. The
+       logic's numerics and the drawn bias and generator add more.
+     - serious
+     - Cuts where the time was (design notes, Verification time): the planted bias fault on the LNA
+       loop's phase margin, two-cycle records in conv and chip, hdp's and the sampler deck's
+       records started earlier, wake's final values 1 us after READY, the aborted wake ending 1 us
+       after it, and the OOK search on Verilator with the model's seeds set where they are drawn.
+       Every row keeps its corners, samples and limits.
+     - the landing check's per-bench table, on two cores and on six (README, design notes)
+   * - V2
+     - A deck that reads the power-down current after a wake reads the LNA's nodes settling in
+       weak inversion, not leakage.
+     - serious
+     - pd stays its own deck from the power-down operating point, and the aborted wake stays its
+       own deck too.
+     - pd at every corner
+   * - V5
+     - The bias loop bench names the schematic's instances XMB and XMPA, which extraction
+       renumbers.
+     - moderate
+     - The bench finds each break device by the nets on its gate and channel and fails where none
+       or more than one matches; the start-up bench reaches the bias only by its nets PG, PC and
+       PSUM. The README lists the nets that the drawn bias must label.
+     - bias_loop at every corner and over mismatch, figures unchanged; a renamed copy of the bias
+       with drain and source swapped (the bench's own run on a scratch copy)
+   * - V6
+     - The wake deck at tt, 1.32 V, 85 C gives READY one clock early, and the aborted-wake deck
+       stops with 'timestep too small' at three combinations at 1.08 V.
+     - serious
+     - The first synchroniser flop came out of reset at 1 with CLK low, where one step spanned the
+       reset's release. wake and wake_abort land a step every 25 ps around each PD edge through a
+       PULSE source of their own, at no tolerance changed. chip and idd print READY's rising
+       edges and give no figure unless there is exactly one.
+     - wake, wake_abort, chip and idd at every corner; `make powerdown` (doc/crossings.md)

@@ -77,21 +77,21 @@ Written by scripts/crossings.tcl from the runs of `make crossings-noise` on 2026
 
 ## Power-down states at the limits of the range
 
-Written by scripts/crossings.tcl from the runs of `make powerdown` on 2026-12-26 at commit 047cd52 (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). Every bench that starts in power-down runs at each process with each limit of the supply and the temperature, with the passives of that process's corner. Each line is one `signoff sim` case over both temperatures, with the figures that its bench printed and the verdict of each row that the case reaches; a run that gave no figure is named in the rows column.
+Written by scripts/crossings.tcl from the runs of `make powerdown` on 2026-12-26 at commit 8b54915 (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). Every bench that starts in power-down runs at each process with each limit of the supply and the temperature, with the passives of that process's corner. Each line is one `signoff sim` case over both temperatures, with the figures that its bench printed and the verdict of each row that the case reaches; a run that gave no figure is named in the rows column.
 
 | Case | Crossing | Figures | Rows |
 | --- | --- | --- | --- |
-| wake.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89443, if_margin_us=4.50046, lna_margin_us=2.25046<br>slow_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89441, if_margin_us=4.50045, lna_margin_us=2.75045 | wake_time met on the schematic: 5.89443 us (at most 10) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8944 to 5.8944<br>wake_if_settled_at_ready met on the schematic: 4.50045 us (at least 0) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 4.5004 to 4.5005<br>wake_lna_settled_at_ready met on the schematic: 2.25046 us (at least 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 2.2505 to 2.7504 |
+| wake.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89443, if_margin_us=4.50046, lna_margin_us=2.25046<br>slow_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89442, if_margin_us=4.50045, lna_margin_us=2.75045 | wake_time met on the schematic: 5.89443 us (at most 10) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8944 to 5.8944<br>wake_if_settled_at_ready met on the schematic: 4.50045 us (at least 0) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 4.5004 to 4.5005<br>wake_lna_settled_at_ready met on the schematic: 2.25046 us (at least 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 2.2505 to 2.7504 |
 | wake.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89429, if_margin_us=4.50033, lna_margin_us=2.75033<br>slow_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.8943, if_margin_us=4.62534, lna_margin_us=3.25034 | wake_time met on the schematic: 5.8943 us (at most 10) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.50033 us (at least 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.5003 to 4.6253<br>wake_lna_settled_at_ready met on the schematic: 2.75033 us (at least 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 2.7503 to 3.2503 |
 | wake.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89435, if_margin_us=4.75039, lna_margin_us=3.00039<br>typical_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89434, if_margin_us=4.75038, lna_margin_us=3.37538 | wake_time met on the schematic: 5.89435 us (at most 10) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8943 to 5.8944<br>wake_if_settled_at_ready met on the schematic: 4.75038 us (at least 0) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 4.7504 to 4.7504<br>wake_lna_settled_at_ready met on the schematic: 3.00039 us (at least 0) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 3.0004 to 3.3754 |
-| wake.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89425, if_margin_us=4.7503, lna_margin_us=3.3753<br>typical_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.76926, if_margin_us=4.7503, lna_margin_us=3.7503 | wake_time met on the schematic: 5.89425 us (at most 10) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.7693 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.7503 us (at least 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.7503 to 4.7503<br>wake_lna_settled_at_ready met on the schematic: 3.3753 us (at least 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 3.3753 to 3.7503 |
+| wake.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89425, if_margin_us=4.7503, lna_margin_us=3.3753<br>typical_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.89425, if_margin_us=4.7503, lna_margin_us=3.7503 | wake_time met on the schematic: 5.89425 us (at most 10) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.7503 us (at least 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.7503 to 4.7503<br>wake_lna_settled_at_ready met on the schematic: 3.3753 us (at least 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 3.3753 to 3.7503 |
 | wake.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89429, if_margin_us=4.87534, lna_margin_us=3.75034<br>fast_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89428, if_margin_us=4.87533, lna_margin_us=4.00033 | wake_time met on the schematic: 5.89429 us (at most 10) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.87533 us (at least 0) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 4.8753 to 4.8753<br>wake_lna_settled_at_ready met on the schematic: 3.75034 us (at least 0) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 3.7503 to 4.0003 |
-| wake.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89422, if_margin_us=4.87527, lna_margin_us=4.00027<br>fast_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.89423, if_margin_us=4.87527, lna_margin_us=4.25027 | wake_time met on the schematic: 5.89423 us (at most 10) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 5.8942 to 5.8942<br>wake_if_settled_at_ready met on the schematic: 4.87527 us (at least 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.8753 to 4.8753<br>wake_lna_settled_at_ready met on the schematic: 4.00027 us (at least 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.0003 to 4.2503 |
-| wake_abort.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>slow_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=0, t_ready_us=99 | wake_abort_ready_under_pd not measured: 1 of 2 runs gave no value: at slow temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.0006e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.slow_1.08/spec/wake_abort/slow_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>wake_abort_ready_rises not measured: 1 of 2 runs gave no value: at slow temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.0006e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.slow_1.08/spec/wake_abort/slow_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>wake_abort_ready_time not measured: 1 of 2 runs gave no value: at slow temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.0006e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.slow_1.08/spec/wake_abort/slow_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>exit: child process exited abnormally |
+| wake.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89421, if_margin_us=4.87527, lna_margin_us=4.00027<br>fast_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.89422, if_margin_us=4.87527, lna_margin_us=4.25027 | wake_time met on the schematic: 5.89422 us (at most 10) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 5.8942 to 5.8942<br>wake_if_settled_at_ready met on the schematic: 4.87527 us (at least 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.8753 to 4.8753<br>wake_lna_settled_at_ready met on the schematic: 4.00027 us (at least 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.0003 to 4.2503 |
+| wake_abort.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>slow_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.895 to 5.895 |
 | wake_abort.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>slow_temp_85.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.895 to 5.895 |
-| wake_abort.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>typical_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=0, t_ready_us=99 | wake_abort_ready_under_pd not measured: 1 of 2 runs gave no value: at typical temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.96115e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.typical_1.08/spec/wake_abort/typical_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>wake_abort_ready_rises not measured: 1 of 2 runs gave no value: at typical temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.96115e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.typical_1.08/spec/wake_abort/typical_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>wake_abort_ready_time not measured: 1 of 2 runs gave no value: at typical temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.96115e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.typical_1.08/spec/wake_abort/typical_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>exit: child process exited abnormally |
+| wake_abort.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>typical_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.895 to 5.895 |
 | wake_abort.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>typical_temp_85.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.895 to 5.895 |
-| wake_abort.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=0, t_ready_us=99<br>fast_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd not measured: 1 of 2 runs gave no value: at fast temp=-20.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.00208e-05, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.fast_1.08/spec/wake_abort/fast_temp_-20.0_vdd_1.08_vddd_1.08/run.log<br>wake_abort_ready_rises not measured: 1 of 2 runs gave no value: at fast temp=-20.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.00208e-05, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.fast_1.08/spec/wake_abort/fast_temp_-20.0_vdd_1.08_vddd_1.08/run.log<br>wake_abort_ready_time not measured: 1 of 2 runs gave no value: at fast temp=-20.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.00208e-05, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.fast_1.08/spec/wake_abort/fast_temp_-20.0_vdd_1.08_vddd_1.08/run.log<br>exit: child process exited abnormally |
+| wake_abort.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>fast_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.895 to 5.895 |
 | wake_abort.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>fast_temp_85.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.895 to 5.895 |
 | pd.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=0.0742944<br>slow_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=1.3112 | powerdown_current met on the schematic: 1.3112 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.074294 to 1.3112<br>powerdown_current_slow met on the schematic: 1.3112 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.074294 to 1.3112<br>powerdown_current_typical met on the schematic: 1.3112 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.074294 to 1.3112 |
 | pd.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=0.211559<br>slow_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=1.74291 | powerdown_current met on the schematic: 1.74291 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.21156 to 1.7429<br>powerdown_current_slow met on the schematic: 1.74291 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.21156 to 1.7429<br>powerdown_current_typical met on the schematic: 1.74291 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.21156 to 1.7429 |

@@ -355,11 +355,11 @@ The layouts of the drawn core:
 - The aperture rows hold each width within 0.75 to 1.25 of its typical value at the three corners, but the crossings of passives against transistors leave them: 0.295 and 1.89 ns (0.68 and 0.73 of typical) at ss, 1.08 V, -20 C with bcs passives, and a short width of 0.550 ns (1.27) at ff, 1.32 V, 85 C with wcs passives (`make crossings`, doc/crossings.md). The widths follow the passives' R C. The hold-drive power stays within 20% at both, -10.8% and -12.4% at worst.
 - The bias outputs at ff with wcs passives read 0.82 of design at 1.32 V and 0.79 at 1.08 V, under the 0.9 and 0.8 that our own rows hold at the fast corner, from the rppd's spread (`make crossings`).
 - The noise figure's stretch target of 16 dB is met at slow only (Results). The own rows hold it at 21 dB or less at every corner with each aperture.
-- The aborted-wake bench is a known numerical weakness: on the same circuit, ngspice stops it with a time step too small under some settings and runs it through under others, and gear at reltol = 1e-3 once left READY in a false state at the reset's release (design notes, Benches). It runs by the trapezoidal rule at reltol = 1e-3 with ngspice's default absolute tolerances, and runs through at every corner on this release's aperture generator.
+- The aborted-wake bench is a known numerical weakness: on the same circuit, ngspice stops it with a time step too small under some settings and runs it through under others, and a step across the reset's release can leave a flop in a false state (design notes, Benches). It runs by the trapezoidal rule at reltol = 1e-3 with ngspice's default absolute tolerances, and lands a step every 25 ps around each PD edge, as the wake bench does.
 - Every configuration that simulates the aperture generator raises ngspice's iteration limit (itl1 = 2000), because the operating point at ss and -20 C otherwise fails through the generator's inverter chains (design notes, Aperture generator).
 - The chip deck integrates by the trapezoidal rule at trtol = 1 to keep the wake on long steps. At typical this reads the conversion gain 0.45 dB under the same rule at trtol = 0.25 and 0.35 dB under the conv deck (design notes, Verification time).
 - The board's tolerances were run one part at a time; parts at their tolerances together were not.
-- `make powerdown` ran on commit 047cd52, the first run on the fourth release's aperture generator (doc/crossings.md). 44 of its 48 runs solved with READY on the right clock and every row met. The aborted-wake bench stopped with a time step too small at node clk at ss, 1.08 V, 85 C (1.0006 us, on PD's release), at tt, 1.08 V, 85 C (3.96115 us, on PD's return) and at ff, 1.08 V, -20 C (10.02 us), and the wake bench gave READY 5.769 us after the release, one clock early, at tt, 1.32 V, 85 C. The decks of the previous release stop and err in the same four cases. By the trapezoidal rule the wake bench gives READY on the right clock there, but its IF then wanders by 4 mV from one clock period to the next, so it stays on gear (design notes, Benches). signoff/pending lists the four cases.
+- `make powerdown` on commit 8b54915 gave READY on the right clock and met every row in all 48 runs (doc/crossings.md): READY 5.894 us after the release in every wake, and in every aborted wake READY low under PD and one rise 5.895 us after the second release. On commit 047cd52, before the wake and aborted-wake benches landed steps around PD's edges, four runs were wrong, as with the previous release's benches (design notes, Benches).
 - The benches drive PD through 1 kOhm with no pad capacitance. A trial with 0.2 pF on PD gave, in one aborted wake at ff, 1.32 V, -20 C on gear, a READY 24 clocks after the second BIAS_EN instead of 46, as if the count had kept its state through the reset; whether the solver or the circuit is at fault was not shown (design notes, Benches). The macro's pins and pads are not assembled yet.
 - The noise figure's seeded transient check ran again on this release (`make noise-check` on commit 1b503b7), once, at typical, outside CI. It agrees with the folded part of the estimate within 0.39 dB, about one sigma of its mean, and it cannot check kT/C_H or the buffer's share, because the devices are silent in transient.
 - A differential sampler and a 2.4 GHz variant are not part of this release.

@@ -90,7 +90,7 @@ The block figures below come from each block's own decks, run with `signoff sim`
 - The landing check of commit 63aa866 (R_g of 3 kOhm, the match and the tank solved again) stopped wake_abort at fast with 'timestep too small' at node clk at 3.96087 us, 0.87 ns into PD's rising edge, on the deck's tolerances reltol = 1e-3, abstol = 1e-10 and chgtol = 1e-15 that had cleared the same stall at typical before. Copies of the deck at fast (`signoff sim` runs) showed that the stall comes and goes with the solver's settings on the same circuit: the project's reltol = 1e-4 stopped at a rising clock edge at 3.895 us, and the old tolerances with itl4 = 100 stopped at 3.96087 us again, while reltol = 1e-3 alone, the old tolerances with the trapezoidal rule, and the old tolerances with 0.2 pF on PD all ran through. The cause inside the solver was not found, and the tuned absolute tolerances are gone.
 - With reltol = 1e-3 alone (gear), the deck ran through at typical, slow, fast and ff, 1.32 V, -20 C, but at ss, 1.32 V, -20 C READY rose 1 ns after the second release. A run that saved the sequencer's nodes showed READY and count_5, both 0 through the reset, going to 1 as their reset released, 19 ns before the next rising clock edge, with CLK low; a flop cannot change state there. The same case by the trapezoidal rule gives READY 5.895 us after the release, as at every other corner, and so does gear with a 0.5 ns step limit instead of 2 ns. So gear at reltol = 1e-3 can leave a latch in a false state in this deck, and it now integrates by the trapezoidal rule at reltol = 1e-3, as the chip and idd decks do. It ran through with the right READY at typical, fast and ss, 1.32 V, -20 C (`signoff sim` runs) and at eleven of the twelve combinations of `make powerdown` on commit dc175c5 (doc/crossings.md). At ff, 1.08 V, -20 C READY came 5.771 us after the release, one clock early, while the same case with a 0.5 ns step limit gives 5.895 us; a 2 ns step can still carry a latch into a false state across the reset's edges. A 0.5 ns limit throughout would about double the deck's time, and is left to the release that takes up the aborted-wake deck. The wake deck keeps gear at 1e-3. It stopped at tt, 1.08 V, -20 C at a rising clock edge at 4.52 us in the same set (twice), where the trapezoidal rule runs through with READY 5.894 us after the release (a copy of the deck); its other READY times agree at every combination.
 - A pad of 0.2 pF on PD, as CLK has, was tried in every deck of the whole macro and taken back. With it, `make powerdown` on commit ef9ba11 stopped wake at ss, 1.32 V (both temperatures) at a rising clock edge at 5.395 us, where the same case at -20 C without the pad runs through, and stopped wake_abort at ss, 1.32 V, -20 C. In wake_abort at ff, 1.32 V, -20 C (gear, reltol = 1e-3) it ran through, but READY came 24 clocks after the second BIAS_EN, the count that the first wake had reached when PD rose, as if the count's flops had kept their state through 1 us of reset; BIAS_EN fell with PD and rose again. The rows passed (READY rose once, within 10 us). The same case without the pad gives 46 clocks. Like the false state above it is most likely the solver's, but that was not shown, and the macro's pins and pads are not assembled yet; the datasheet lists it.
-- `make powerdown` on commit 047cd52, the first run on the fourth release's aperture generator, solved 44 of its 48 runs with READY on the right clock. wake_abort stopped with 'timestep too small' at node clk at ss, 1.08 V, 85 C (1.0006 us, on PD's release), tt, 1.08 V, 85 C (3.96115 us, on PD's return) and ff, 1.08 V, -20 C (10.02 us), and wake gave READY 5.769 us after the release, one clock early, at tt, 1.32 V, 85 C. Copies with the previous release's wake and wake_abort decks (commit be0733b) stop at the same instants and give the same early READY (`signoff sim` runs), so the shorter records of this release are not the cause; the case at tt, 1.08 V, -20 C that stopped wake on commit dc175c5 now runs through. By the trapezoidal rule, wake gives READY on the right clock at tt, 1.32 V, 85 C, but the IF's mean over each clock period then wanders between 404.6 and 412.1 mV long after the wake, where gear holds it within a few tenths of a millivolt, and the IF's margin at slow and fast falls to 0.25 us; the ringing that each aperture leaves on the tank is gone by the next sample in the circuit, so the wander is the rule's own, and wake stays on gear. The four cases stay open in signoff/pending; no tolerance was changed for them.
+- `make powerdown` on commit 047cd52, the first run on the fourth release's aperture generator, gave four wrong runs of 48. wake_abort stopped with 'timestep too small' at node clk at ss, 1.08 V, 85 C (1.0006 us, on PD's release), tt, 1.08 V, 85 C (3.96115 us, on PD's return) and ff, 1.08 V, -20 C (10.02 us, a rising clock edge in the second count), and wake gave READY 5.769 us after the release, one clock early, at tt, 1.32 V, 85 C. Copies with the previous release's wake and wake_abort decks (commit be0733b) stop and err in the same four cases (`signoff sim` runs), so the shorter records were not the cause. A copy of wake that saved both synchroniser flops to 1.2 us showed the first flop's output at 1.26 V 0.4 ns after the reset's release, with CLK low and its data tied high. One step of 0.37 ns had spanned the release, with the flop's RESET_B going from 0.24 to 1.2 V inside it. A flop cannot take its data with the clock low, so that step carried the slave latch's loop into the wrong state, and the second flop took the 1 at the first clock edge. wake and wake_abort now land a step every 25 ps from 1 ns before to 3 ns after each PD edge, through a PULSE source of their own into 1 MOhm, whose corners are breakpoints. With it, wake gives READY 5.894 us after the release at tt, 1.32 V, 85 C in 243 CPU seconds, and the three aborted wakes run through with READY 5.895 us after the second release in 324 to 376 CPU seconds (`signoff sim` runs, on a machine shared with a landing check). The one at ff, 1.08 V, -20 C stopped on a clock edge far from PD's, and runs through too, so for that case the source only changed the step history. Five more sources with breakpoints every 50 ps from 0.2 ns before to 0.75 ns after every rising clock edge gave the same answers for about 30% more time, so they were not kept. By the trapezoidal rule instead, wake also gives READY on the right clock at tt, 1.32 V, 85 C, but the IF's mean over each clock period then wanders between 404.6 and 412.1 mV long after the wake, where gear holds it within a few tenths of a millivolt, and the IF's margin at slow and fast falls to 0.25 us. The ringing that each aperture leaves on the tank has died out by the next sample in the circuit, so the wander is the rule's own, and wake stays on gear. chip and idd hold the sequencer too, and need only READY to rise once and the macro to be awake, so they now print READY's rising edges over the whole run and give no figure unless there is exactly one. `make powerdown` on commit 8b54915 then gave READY on the right clock and every row met in all 48 runs (doc/crossings.md).
 - The stability bench's clocked case had no aperture in its windows. Its clock now starts at 36 ns, so apertures fall at 36 and 161 ns inside windows one clock period apart. Each aperture stirs the tank by 4 to 5 mV of its own, which read -14.4 dB at typical on the first try, so a third clocked receiver without the kick is subtracted. The late window then shows the ring that HOLD sampled at 36 ns and gives back at 161 ns (-21.0, -29.4 and -22.6 dB at typical, slow and fast, `signoff sim` runs of stability).
 
 ## Model
@@ -293,6 +293,20 @@ Every transient bench that holds the fourth release's aperture generator takes a
 | aperture | none | 0.5 |
 
 The chip deck at about 10 CPU minutes a corner and the aborted wake at about 7 set the wall time on 8 cores, and the 207 CPU minutes are far above the 120 aimed at.
+
+### Fifth release's cuts
+
+A machine of two cores must finish the landing check within 120 minutes, and the check of 1b503b7 took 207 CPU minutes. Each cut below keeps the bench's corners, samples and rows. Its figures come from `signoff sim` runs of the old and new deck at the three corners, or from one longer run read both ways.
+
+- The planted bias fault is judged by the LNA loop's phase margin, which a fourth of IB_LNA brings to 52.5, 52.9 and 53.3 degrees at typical, slow and fast (lna_loop on a patched copy) against the 60 degree row. That is an AC run. On the noise figure the fault reran nf's three decks at every corner, 12.7 CPU minutes.
+- The conv deck records two IF cycles (1.0417 us, 452 carrier cycles) from 0.5 us, where it recorded three from 1 us. DC and the carrier still fall on whole bins of the Hann window. Read both ways from runs to 2.5625 us, the gain is 33.6868, 34.5562 and 31.5165 dB at typical, slow and fast against 33.6855, 34.5559 and 31.5143 dB, the IF level moves by 0.1 mV at slow and less elsewhere, and the currents, now over the record's first 8 clock periods rather than 12, by under 0.01 uA. 64 CPU seconds at typical against 112.
+- chip takes the same two-cycle record from 0.25 us after READY and stops at 7.75 us. The gain reads 31.416, 32.007 and 29.853 dB against 31.431, 32.012 and 29.855 dB, and the currents are unchanged. The wake, at trtol = 1, takes 345 of the deck's 612 CPU seconds at typical. An `option trtol` given at a `stop` takes effect only in the next analysis (a resumed run of an LC test deck kept its old step count), so one run cannot loosen the wake and hold the carrier fine, and that part stays.
+- hdp records its 25 clock periods from 0.5 us rather than 1 us. Read both ways, the error differs by at most 0.24 points at the three corners with both apertures. The record's start alone moves the figure by up to 1.8 points (+5.14, +6.79, +6.79, +5.46 and +4.99% at typical with the short aperture, for starts from 0.5 to 1 us in steps of 125 ns), since each aperture's charge is counted from the value held before it.
+- The sampler deck fits samples 5 to 17, where it fitted 8 to 20, and stops at 2.3 us. Sample 5 comes one clock after the carrier starts, seven of the tank's time constants. The transfers and gains moved by at most 0.15% and the aperture's end by 0.5 ps, model_agreement by 0.001 dB and nf by 0.002 dB at typical.
+- The wake deck takes its final values from 1 us after READY, and stops at 8.9 us rather than 12 us. In runs to 15.5 us at the three corners, the IF's mean over one microsecond, started anywhere from 1 to 4 us after READY, lay within 0.3 mV of its mean from 14.5 to 15.5 us, with no trend, and the LNA's nodes within 0.001%. Every figure of the deck is unchanged at the three corners.
+- The aborted-wake deck stops at 12 us rather than 13 us, 1.1 us after READY. Moving its three PD edges 0.5 us earlier as well stopped it at slow with 'timestep too small' at node clk at 3.4607 us, on PD's rising edge, so the edges stay where they were and the run is the old one up to 12 us.
+- The OOK search runs its testbench as built by Verilator rather than in vvp. At first the two disagreed (1 and 4 errors in 2000 bits at -100 dBm). Verilator 5.046 drops a seed of $dist_normal that is set outside the process that draws from it, so the noise and the data started from seed 0, and its $random has a generator of its own. The model now sets its noise seed where it samples, and the testbench draws its data from $dist_uniform over the whole int range, which is the sequence of Icarus's $random. Both simulators then give the same data, noise draws, held samples and errors at -100 and -102 dBm, and the same sensitivity, -100.098 dBm. The bit runs take 27 CPU seconds against about 416 in vvp (the bench's time less its decks'), and the build 9.
+- A 50 ps step limit in the sampler configuration's sampler_hold deck, against its 20 ps, read the held error 1.744 against 1.833 mV at typical, so that limit stays.
 
 ## Sign-off observations
 
