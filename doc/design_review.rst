@@ -417,8 +417,8 @@ the power-down states answer.
        circuits, 106 minutes on two cores, where a check past 120 minutes there does not land. The
        logic's numerics and the drawn bias and generator add more.
      - serious
-     - Cuts where the time was (design notes, Verification time): the planted bias fault on the LNA
-       loop's phase margin, two-cycle records in conv and chip, hdp's and the sampler deck's
+     - Cuts where the time was (design notes, Verification time): the planted bias fault on the
+       model's tank centre at typical, two-cycle records in conv and chip, hdp's and the sampler deck's
        records started earlier, wake's final values 1 us after READY, the aborted wake ending 1 us
        after it, and the OOK search on Verilator with the model's seeds set where they are drawn.
        Every row keeps its corners, samples and limits.

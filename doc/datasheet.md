@@ -83,9 +83,9 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis.
 
 | Corner | Gain, source to TANK | F folded | F kT/C_H, short / long | F buffer, short / long | NF, short / long |
 | --- | --- | --- | --- | --- | --- |
-| typical | 27.80 dB | 30.14 | 17.69 / 17.95 | 2.46 / 2.49 | 17.01 / 17.04 dB |
-| slow | 28.36 dB | 24.10 | 13.43 / 13.68 | 1.40 / 1.43 | 15.90 / 15.93 dB |
-| fast | 26.50 dB | 41.58 | 30.98 / 30.18 | 6.68 / 6.51 | 18.99 / 18.94 dB |
+| typical | 27.80 dB | 30.14 | 17.68 / 17.97 | 2.46 / 2.50 | 17.01 / 17.04 dB |
+| slow | 28.36 dB | 24.10 | 13.47 / 13.65 | 1.40 / 1.42 | 15.91 / 15.93 dB |
+| fast | 26.50 dB | 41.58 | 30.96 / 30.11 | 6.67 / 6.49 | 18.99 / 18.93 dB |
 
 At the four crossings of the range that the corners leave out, the worst is 19.60 dB at ff, 1.08 V, 85 C with the short aperture (`make crossings-noise` on commit 3528479, doc/crossings.md). The folded term, the LNA's and R_g's noise at every image with the source's own, is the largest at every corner; kT/C_H is next.
 
@@ -95,13 +95,13 @@ Every row of the specification at every corner, with the netlists behind it. "Ex
 
 <!-- results table: written by scripts/datasheet_table.py -->
 
-From the landing check `bash .ci/run` on a clean clone of commit 1b503b7 on 2026-12-26 (signoff 1.6c).
+From the landing check `bash .ci/run` on a clean clone of commit 04e1246 on 2026-12-26 (signoff 1.6c).
 
 | Row | Limit | Corner | Value | Unit | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
 | Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | typical | 33.69 | dB | met | extracted core |
 | Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | slow | 34.56 | dB | met | extracted core |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | fast | 31.51 | dB | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | fast | 31.52 | dB | met | extracted core |
 | S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | typical | -20.67 | dB | met | extracted core |
 | S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | slow | -16.43 | dB | met | extracted core |
 | S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | fast | -23.87 | dB | met | extracted core |
@@ -113,16 +113,16 @@ From the landing check `bash .ci/run` on a clean clone of commit 1b503b7 on 2026
 | Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | typical | 17.04 | dB | met | extracted core |
 | Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | slow | 15.93 | dB | met | extracted core |
 | Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | fast | 18.99 | dB | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=0 | 4.986 | % | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=1 | -1.756 | % | met | extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | typical | 0.2989 | dB | met | model fitted on the extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | slow | 0.4166 | dB | met | model fitted on the extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | fast | 0.0202 | dB | met | model fitted on the extracted core |
-| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | typical | 31.43 | dB | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | typical | 31.43 | dB | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=0 | 5.141 | % | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | typical apsel=1 | -1.757 | % | met | extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | typical | 0.2978 | dB | met | model fitted on the extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | slow | 0.4041 | dB | met | model fitted on the extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | fast | 0.0187 | dB | met | model fitted on the extracted core |
+| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | typical | 31.42 | dB | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | typical | 31.42 | dB | met | extracted core |
 | Whole circuit with its sequencer, every corner, conversion gain | at least 6 | slow | 32.01 | dB | met | extracted core |
 | Whole circuit with its sequencer, every corner, conversion gain | at least 6 | fast | 29.85 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 1 | 33.99 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 1 | 34 | dB | met | extracted core |
 | Conversion gain over mismatch at the typical corner | at least 6 | typical sample 2 | 33.81 | dB | met | extracted core |
 | Conversion gain over mismatch at the typical corner | at least 6 | typical sample 3 | 33.87 | dB | met | extracted core |
 | Conversion gain over mismatch at the typical corner | at least 6 | typical sample 4 | 33.38 | dB | met | extracted core |
@@ -131,7 +131,7 @@ From the landing check `bash .ci/run` on a clean clone of commit 1b503b7 on 2026
 | Conversion gain over mismatch at the typical corner | at least 6 | typical sample 7 | 33.68 | dB | met | extracted core |
 | Conversion gain over mismatch at the typical corner | at least 6 | typical sample 8 | 33.42 | dB | met | extracted core |
 | Conversion gain over mismatch at the typical corner | at least 6 | typical sample 9 | 34.22 | dB | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 10 | 34.35 | dB | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | typical sample 10 | 34.36 | dB | met | extracted core |
 | Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | typical | 0.3586 | us | met | schematic bias |
 | Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | slow | 0.4098 | us | met | schematic bias |
 | Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | fast | 0.3891 | us | met | schematic bias |
@@ -146,20 +146,20 @@ From the landing check `bash .ci/run` on a clean clone of commit 1b503b7 on 2026
 | IF DC level, untrimmed | no limit | typical | 439.7 | mV | measured (stretch) | extracted core |
 | IF DC level, untrimmed | no limit | slow | 500.5 | mV | measured (stretch) | extracted core |
 | IF DC level, untrimmed | no limit | fast | 362 | mV | measured (stretch) | extracted core |
-| IF DC offset over mismatch, untrimmed, one sigma | no limit | typical, sigma of 10 samples | 2.926 | mV | measured (stretch) | extracted core |
+| IF DC offset over mismatch, untrimmed, one sigma | no limit | typical, sigma of 10 samples | 2.925 | mV | measured (stretch) | extracted core |
 | Noise figure, stretch | at most 16 | typical | 17.04 | dB | missed (stretch) | extracted core |
 | Noise figure, stretch | at most 16 | slow | 15.93 | dB | missed (stretch) | extracted core |
 | Noise figure, stretch | at most 16 | fast | 18.99 | dB | missed (stretch) | extracted core |
 | OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | typical | -100.1 | dBm | met (stretch) | model |
 | Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | typical | 33.24 | dB | met | extracted core |
-| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | slow | 34.05 | dB | met | extracted core |
+| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | slow | 34.04 | dB | met | extracted core |
 | Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | fast | 31.23 | dB | met | extracted core |
 | Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | typical | 17.01 | dB | met | extracted core |
-| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | slow | 15.9 | dB | met | extracted core |
+| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | slow | 15.91 | dB | met | extracted core |
 | Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | fast | 18.99 | dB | met | extracted core |
 | Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | typical | 17.04 | dB | met | extracted core |
 | Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | slow | 15.93 | dB | met | extracted core |
-| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | fast | 18.94 | dB | met | extracted core |
+| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | fast | 18.93 | dB | met | extracted core |
 | Centre of the gain from the port to TANK, against 433.92 MHz, on the extracted core with the board | at least -1, at most 1 | typical | -0.082 | MHz | met | model fitted on the extracted core |
 | IF DC within 5 mV of its final value before READY rises, margin | at least 0 | typical | 4.75 | us | met | extracted core |
 | IF DC within 5 mV of its final value before READY rises, margin | at least 0 | slow | 4.5 | us | met | extracted core |
@@ -179,15 +179,15 @@ From the landing check `bash .ci/run` on a clean clone of commit 1b503b7 on 2026
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | slow | 5.895 | us | met | extracted core |
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | fast | 5.895 | us | met | extracted core |
 | Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | typical | 33.98 | dB | met | model fitted on the extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | slow | 34.97 | dB | met | model fitted on the extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | fast | 31.53 | dB | met | model fitted on the extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | slow | 34.96 | dB | met | model fitted on the extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | fast | 31.54 | dB | met | model fitted on the extracted core |
 | Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | typical | 17.63 | dB | met | model fitted on the extracted core |
 | Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | slow | 16.51 | dB | met | model fitted on the extracted core |
 | Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | fast | 19.6 | dB | met | model fitted on the extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=0 | 6.936 | % | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=1 | -0.674 | % | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=0 | 1.905 | % | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=1 | -7.514 | % | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=0 | 7.174 | % | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | slow apsel=1 | -0.623 | % | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=0 | 1.971 | % | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | fast apsel=1 | -7.516 | % | met | extracted core |
 | Short aperture (APSEL = 0), AP above half supply, within 0.75 to 1.25 of its typical 0.432 ns | at least 0.324, at most 0.54 | typical | 0.4319 | ns | met | extracted core |
 | Short aperture (APSEL = 0), AP above half supply, within 0.75 to 1.25 of its typical 0.432 ns | at least 0.324, at most 0.54 | slow | 0.5069 | ns | met | extracted core |
 | Short aperture (APSEL = 0), AP above half supply, within 0.75 to 1.25 of its typical 0.432 ns | at least 0.324, at most 0.54 | fast | 0.3871 | ns | met | extracted core |
@@ -357,7 +357,7 @@ The layouts of the drawn core:
 - The noise figure's stretch target of 16 dB is met at slow only (Results). The own rows hold it at 21 dB or less at every corner with each aperture.
 - The aborted-wake bench is a known numerical weakness: on the same circuit, ngspice stops it with a time step too small under some settings and runs it through under others, and a step across the reset's release can leave a flop in a false state (design notes, Benches). It runs by the trapezoidal rule at reltol = 1e-3 with ngspice's default absolute tolerances, and lands a step every 25 ps around each PD edge, as the wake bench does.
 - Every configuration that simulates the aperture generator raises ngspice's iteration limit (itl1 = 2000), because the operating point at ss and -20 C otherwise fails through the generator's inverter chains (design notes, Aperture generator).
-- The chip deck integrates by the trapezoidal rule at trtol = 1 to keep the wake on long steps. At typical this reads the conversion gain 0.45 dB under the same rule at trtol = 0.25 and 0.35 dB under the conv deck (design notes, Verification time).
+- The chip deck integrates by the trapezoidal rule at trtol = 1 to keep the wake on long steps. In the landing check it reads the conversion gain at typical 2.27 dB under the conv deck (31.42 against 33.69 dB). On the second release's circuit it read 0.35 dB under conv, and 0.45 dB under the same rule at trtol = 0.25 (design notes, Verification time). The larger gap of this release was not taken apart.
 - The board's tolerances were run one part at a time; parts at their tolerances together were not.
 - `make powerdown` on commit 8b54915 gave READY on the right clock and met every row in all 48 runs (doc/crossings.md): READY 5.894 us after the release in every wake, and in every aborted wake READY low under PD and one rise 5.895 us after the second release. On commit 047cd52, before the wake and aborted-wake benches landed steps around PD's edges, four runs were wrong, as with the previous release's benches (design notes, Benches).
 - The benches drive PD through 1 kOhm with no pad capacitance. A trial with 0.2 pF on PD gave, in one aborted wake at ff, 1.32 V, -20 C on gear, a READY 24 clocks after the second BIAS_EN instead of 46, as if the count had kept its state through the reset; whether the solver or the circuit is at fault was not shown (design notes, Benches). The macro's pins and pads are not assembled yet.

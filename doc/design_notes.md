@@ -298,7 +298,7 @@ The chip deck at about 10 CPU minutes a corner and the aborted wake at about 7 s
 
 A machine of two cores must finish the landing check within 120 minutes, and the check of 1b503b7 took 207 CPU minutes. Each cut below keeps the bench's corners, samples and rows. Its figures come from `signoff sim` runs of the old and new deck at the three corners, or from one longer run read both ways.
 
-- The planted bias fault is judged by the LNA loop's phase margin, which a fourth of IB_LNA brings to 52.5, 52.9 and 53.3 degrees at typical, slow and fast (lna_loop on a patched copy) against the 60 degree row. That is an AC run. On the noise figure the fault reran nf's three decks at every corner, 12.7 CPU minutes.
+- The planted bias fault is judged by the tank's centre in the model fitted at typical, which a fourth of IB_LNA moves 3.19 MHz above the carrier against the row's 1 MHz (model on a patched copy; the model's noise figure reads 22.46 dB there). That row runs the model bench at typical alone, about 3.5 CPU minutes. On the noise figure the fault reran nf's three decks at every corner, 12.7 CPU minutes. The LNA loop's phase margin, an AC run, also catches it (52.5, 52.9 and 53.3 degrees at typical, slow and fast against 60), and judged the fault in the check of 04e1246, but it moves no figure of the model.
 - The conv deck records two IF cycles (1.0417 us, 452 carrier cycles) from 0.5 us, where it recorded three from 1 us. DC and the carrier still fall on whole bins of the Hann window. Read both ways from runs to 2.5625 us, the gain is 33.6868, 34.5562 and 31.5165 dB at typical, slow and fast against 33.6855, 34.5559 and 31.5143 dB, the IF level moves by 0.1 mV at slow and less elsewhere, and the currents, now over the record's first 8 clock periods rather than 12, by under 0.01 uA. 64 CPU seconds at typical against 112.
 - chip takes the same two-cycle record from 0.25 us after READY and stops at 7.75 us. The gain reads 31.416, 32.007 and 29.853 dB against 31.431, 32.012 and 29.855 dB, and the currents are unchanged. The wake, at trtol = 1, takes 345 of the deck's 612 CPU seconds at typical. An `option trtol` given at a `stop` takes effect only in the next analysis (a resumed run of an LC test deck kept its old step count), so one run cannot loosen the wake and hold the carrier fine, and that part stays.
 - hdp records its 25 clock periods from 0.5 us rather than 1 us. Read both ways, the error differs by at most 0.24 points at the three corners with both apertures. The record's start alone moves the figure by up to 1.8 points (+5.14, +6.79, +6.79, +5.46 and +4.99% at typical with the short aperture, for starts from 0.5 to 1 us in steps of 125 ns), since each aperture's charge is counted from the value held before it.
@@ -307,6 +307,24 @@ A machine of two cores must finish the landing check within 120 minutes, and the
 - The aborted-wake deck stops at 12 us rather than 13 us, 1.1 us after READY. Moving its three PD edges 0.5 us earlier as well stopped it at slow with 'timestep too small' at node clk at 3.4607 us, on PD's rising edge, so the edges stay where they were and the run is the old one up to 12 us.
 - The OOK search runs its testbench as built by Verilator rather than in vvp. At first the two disagreed (1 and 4 errors in 2000 bits at -100 dBm). Verilator 5.046 drops a seed of $dist_normal that is set outside the process that draws from it, so the noise and the data started from seed 0, and its $random has a generator of its own. The model now sets its noise seed where it samples, and the testbench draws its data from $dist_uniform over the whole int range, which is the sequence of Icarus's $random. Both simulators then give the same data, noise draws, held samples and errors at -100 and -102 dBm, and the same sensitivity, -100.098 dBm. The bit runs take 27 CPU seconds against about 416 in vvp (the bench's time less its decks'), and the build 9.
 - A 50 ps step limit in the sampler configuration's sampler_hold deck, against its 20 ps, read the held error 1.744 against 1.833 mV at typical, so that limit stays.
+
+The landing check of commit 04e1246 (a clean clone on six cores, `taskset -c 2-7 bash .ci/run`, the same wrapper around ngspice) took 129.5 CPU minutes and 23.2 minutes of wall time, 126.3 of them in ngspice and 3.2 in everything else (Icarus, Verilator, KLayout, Magic, netgen, Yosys, OpenROAD and Python). A two-core check of ours shared the machine's other two cores throughout. In CPU minutes, against the check of 1b503b7 above:
+
+| Bench | 1b503b7 | 04e1246 |
+| --- | --- | --- |
+| chip | 30.5 | 21.9 |
+| wake_abort | 21.4 | 20.0 (with the steps at PD's edges) |
+| hdp | 23.4 | 16.5 |
+| conv | 27.0 | 11.8 |
+| wake | 17.8 | 10.5 (with the steps at PD's edges) |
+| model, nf, conv_long and ook's decks | 37.4 | 23.6 |
+| startup | 7.6 | 7.4 |
+| fault bias_lna_one_unit | 12.7 | 0.1 (lna_loop at three corners) |
+| aperture | 0.5 | 0.4 |
+| Icarus (vvp) | 8.1 | within the 3.2 outside ngspice, with the OOK search's Verilator build and bit runs |
+| the other ngspice runs (idd, stability, sampler_hold, pd, the loop benches and the other faults) and tools | about 12.8 | 14.1 in ngspice and 3.2 outside it |
+
+chip's wake and the aborted wake are now the largest items. hdp on a deck without the LNA and the bias, and the aborted wake as the last part of the wake deck, were not tried, because the check is inside the plan's aim of 170 CPU minutes (Bobtrak architecture, Fifth release, Verification time) without them.
 
 ## Sign-off observations
 
