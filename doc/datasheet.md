@@ -95,7 +95,7 @@ Every row of the specification at every corner, with the netlists behind it. "Ex
 
 <!-- results table: written by scripts/datasheet_table.py -->
 
-From the landing check `bash .ci/run` on a clean clone of commit 04e1246 on 2026-12-26 (signoff 1.6c).
+From the landing check `bash .ci/run` on a clean clone of commit f706fca on 2026-12-26 (signoff 1.6c).
 
 | Row | Limit | Corner | Value | Unit | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -327,7 +327,7 @@ Across 433.05 to 434.79 MHz the model's gain moves by 0.15 dB (33.84 to 33.98 dB
 
 ![Noise figure](img/ds_noise.png)
 
-The noise figure is an estimate: .noise at TANK with the switch holding, folded over every image k fs +/- 1.92 MHz, plus kT/C_H and the buffer referred to TANK. The folded tank noise is the largest part at every corner and kT/C_H the next (short aperture, as parts of the noise factor: 30.1 and 17.7 at typical, 24.1 and 13.4 at slow, 41.6 and 31.0 at fast).
+The noise figure is an estimate: .noise at TANK with the switch holding, folded over every image k fs +/- 1.92 MHz, plus kT/C_H and the buffer referred to TANK. The folded tank noise is the largest part at every corner and kT/C_H the next (short aperture, as parts of the noise factor: 30.1 and 17.7 at typical, 24.1 and 13.5 at slow, 41.6 and 31.0 at fast (landing check)).
 
 ![Wake](img/ds_wake.png)
 

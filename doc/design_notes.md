@@ -308,23 +308,23 @@ A machine of two cores must finish the landing check within 120 minutes, and the
 - The OOK search runs its testbench as built by Verilator rather than in vvp. At first the two disagreed (1 and 4 errors in 2000 bits at -100 dBm). Verilator 5.046 drops a seed of $dist_normal that is set outside the process that draws from it, so the noise and the data started from seed 0, and its $random has a generator of its own. The model now sets its noise seed where it samples, and the testbench draws its data from $dist_uniform over the whole int range, which is the sequence of Icarus's $random. Both simulators then give the same data, noise draws, held samples and errors at -100 and -102 dBm, and the same sensitivity, -100.098 dBm. The bit runs take 27 CPU seconds against about 416 in vvp (the bench's time less its decks'), and the build 9.
 - A 50 ps step limit in the sampler configuration's sampler_hold deck, against its 20 ps, read the held error 1.744 against 1.833 mV at typical, so that limit stays.
 
-The landing check of commit 04e1246 (a clean clone on six cores, `taskset -c 2-7 bash .ci/run`, the same wrapper around ngspice) took 129.5 CPU minutes and 23.2 minutes of wall time, 126.3 of them in ngspice and 3.2 in everything else (Icarus, Verilator, KLayout, Magic, netgen, Yosys, OpenROAD and Python). A two-core check of ours shared the machine's other two cores throughout. In CPU minutes, against the check of 1b503b7 above:
+The landing checks of commits 04e1246 and f706fca (clean clones on six cores, `taskset -c 2-7 bash .ci/run`, the same wrapper around ngspice) took 129.5 and 133.8 CPU minutes and 23.2 and 23.3 minutes of wall time. In the check of f706fca, 130.1 CPU minutes went to ngspice and 3.7 to everything else (Icarus, Verilator, KLayout, Magic, netgen, Yosys, OpenROAD and Python). A two-core check of ours shared the machine's other two cores throughout both. f706fca differs from 04e1246 in the bias fault's row and in documents, and its table.md files are the same. The two-core check of f706fca (`taskset -c 0,1 bash .ci/run`) took 65.9 minutes and 130.9 CPU minutes, with the six-core check on the other cores for its first 23 minutes. In CPU minutes, against the check of 1b503b7 above:
 
-| Bench | 1b503b7 | 04e1246 |
-| --- | --- | --- |
-| chip | 30.5 | 21.9 |
-| wake_abort | 21.4 | 20.0 (with the steps at PD's edges) |
-| hdp | 23.4 | 16.5 |
-| conv | 27.0 | 11.8 |
-| wake | 17.8 | 10.5 (with the steps at PD's edges) |
-| model, nf, conv_long and ook's decks | 37.4 | 23.6 |
-| startup | 7.6 | 7.4 |
-| fault bias_lna_one_unit | 12.7 | 0.1 (lna_loop at three corners) |
-| aperture | 0.5 | 0.4 |
-| Icarus (vvp) | 8.1 | within the 3.2 outside ngspice, with the OOK search's Verilator build and bit runs |
-| the other ngspice runs (idd, stability, sampler_hold, pd, the loop benches and the other faults) and tools | about 12.8 | 14.1 in ngspice and 3.2 outside it |
+| Bench | 1b503b7 | 04e1246 | f706fca |
+| --- | --- | --- | --- |
+| chip | 30.5 | 21.9 | 22.6 |
+| wake_abort | 21.4 | 20.0 | 15.6 |
+| hdp | 23.4 | 16.5 | 15.4 |
+| wake | 17.8 | 10.5 | 13.0 |
+| conv | 27.0 | 11.8 | 12.7 |
+| model, nf, conv_long and ook's decks | 37.4 | 23.6 | 25.1 |
+| startup | 7.6 | 7.4 | 6.7 |
+| fault bias_lna_one_unit | 12.7 (nf at three corners) | 0.1 (lna_loop at three corners) | 3.6 (model at typical) |
+| aperture | 0.5 | 0.4 | 0.3 |
+| Icarus (vvp) | 8.1 | within the tools below, with the OOK search's Verilator build and bit runs | the same |
+| the other ngspice runs (idd, stability, sampler_hold, pd, the loop benches and the other faults), and the tools outside ngspice | about 12.8 | 14.1 and 3.2 | 15.1 and 3.7 |
 
-chip's wake and the aborted wake are now the largest items. hdp on a deck without the LNA and the bias, and the aborted wake as the last part of the wake deck, were not tried, because the check is inside the plan's aim of 170 CPU minutes (Bobtrak architecture, Fifth release, Verification time) without them.
+The same decks took 10.5 and 13.0 minutes (wake) and 20.0 and 15.6 minutes (wake_abort) in the two checks, so a single bench's time scatters by up to a fifth from one check to the next on a shared machine. chip's wake and the aborted wake are now the largest items. hdp on a deck without the LNA and the bias, and the aborted wake as the last part of the wake deck, were not tried, because the check is inside the plan's aim of 170 CPU minutes (Bobtrak architecture, Fifth release, Verification time) without them.
 
 ## Sign-off observations
 
