@@ -86,10 +86,16 @@ puts $handle "// Written by benches/model.tcl: the model's parameters fitted at 
 puts $handle "`define MODEL_PARAMETERS [join $overrides {, }]"
 close $handle
 
-proc compile {bench} {
-    global root run_dir
-    set sources [list [file join $root model $bench.sv] [file join $root model bobtrak_model.sv] \
+# A testbench of the model with the model and the sequencer's RTL under it
+proc model_sources {bench} {
+    global root
+    return [list [file join $root model $bench.sv] [file join $root model bobtrak_model.sv] \
         [file join $root rtl sequencer.sv]]
+}
+
+proc compile {bench} {
+    global run_dir
+    set sources [model_sources $bench]
     set image [file join $run_dir $bench.vvp]
     set log [file join $run_dir $bench.iverilog.log]
     if {[catch {exec iverilog -g2012 -DFITTED -I $run_dir -o $image {*}$sources >& $log}]} {

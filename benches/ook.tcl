@@ -8,8 +8,7 @@
 # scheduling is left out.
 set build_dir [file join $run_dir ook_tb.verilator]
 set log [file join $run_dir ook_tb.verilator.log]
-set sources [list [file join $root model ook_tb.sv] [file join $root model bobtrak_model.sv] \
-    [file join $root rtl sequencer.sv]]
+set sources [model_sources ook_tb]
 if {[catch {exec verilator --binary --timing --no-sched-zero-delay -j 1 -DFITTED -I$run_dir \
         --Mdir $build_dir --top-module ook_tb {*}$sources >& $log}]} {
     fail "verilator failed on ook_tb, see $log"
