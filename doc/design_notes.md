@@ -324,7 +324,7 @@ The landing checks of commits 04e1246 and f706fca (clean clones on six cores, `t
 | Icarus (vvp) | 8.1 | within the tools below, with the OOK search's Verilator build and bit runs | the same |
 | the other ngspice runs (idd, stability, sampler_hold, pd, the loop benches and the other faults), and the tools outside ngspice | about 12.8 | 14.1 and 3.2 | 15.1 and 3.7 |
 
-The same decks took 10.5 and 13.0 minutes (wake) and 20.0 and 15.6 minutes (wake_abort) in the two checks, so a single bench's time scatters by up to a fifth from one check to the next on a shared machine. chip's wake and the aborted wake are now the largest items. hdp on a deck without the LNA and the bias, and the aborted wake as the last part of the wake deck, were not tried, because the check is inside the plan's aim of 170 CPU minutes (Bobtrak architecture, Fifth release, Verification time) without them.
+The same decks took 10.5 and 13.0 minutes (wake) and 20.0 and 15.6 minutes (wake_abort) in the two checks, so a single bench's time scatters by up to a quarter from one check to the next on a shared machine. chip's wake and the aborted wake are now the largest items. hdp on a deck without the LNA and the bias, and the aborted wake as the last part of the wake deck, were not tried, because the check is inside the plan's aim of 170 CPU minutes (Bobtrak architecture, Fifth release, Verification time) without them.
 
 ## Sign-off observations
 
