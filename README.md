@@ -92,7 +92,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 
 <!-- end of results summary -->
 
-Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit f706fca on 2026-12-26, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py; the status column drops signoff's words "on the schematic", which its models kind prints for every simulated row.
+Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit 88344ad on 2026-12-26, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py; the status column drops signoff's words "on the schematic", which its models kind prints for every simulated row.
 
 - The last lines were SIGNOFF PASS for bobtrak, holdbuf, lna and sampler, and signoff/pending is empty. The four planted faults of bobtrak and the layout fault of lna were caught.
 - The hold-drive power is within 8% of its closed form at every corner with both apertures (0.43 and 2.6 ns at typical), and the apertures hold within 0.86 to 1.17 of their typical widths at the corners.
@@ -102,13 +102,14 @@ Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of com
 
 | Landing check | Cores | Wall time | CPU time (user and system) | Sharing the machine |
 | --- | --- | --- | --- | --- |
+| 88344ad (after f706fca, one shared proc for the model's sources and documents) | 8 | 17.5 min | 127.4 min | nothing |
 | f706fca | 2 (`taskset -c 0,1 bash .ci/run`) | 65.9 min | 130.9 min | the six-core check below on the other six cores for its first 23 minutes |
 | f706fca | 6 (`taskset -c 2-7 bash .ci/run`) | 23.3 min | 133.8 min | the two-core check above on the other two cores throughout |
 | 04e1246 (the bias fault on the LNA loop's row) | 6 (`taskset -c 2-7 bash .ci/run`) | 23.2 min | 129.5 min | a two-core check of a958002, stopped unfinished, on the other two cores throughout |
 | 1b503b7 (the previous release) | 8 | 31.9 min | 207.3 min | the noise check of ours on one core throughout |
 | 3528479 (the previous release's circuits and CI) | 2 (`taskset -c 0,1 bash .ci/run`) | 106.1 min | 206.3 min | crossing, board-tolerance and datasheet runs of ours on five of the other cores and the noise check on the sixth, throughout |
 
-The checks of f706fca on two and on six cores gave the same verdicts, caught faults and table.md files. Commits after f706fca change only documents. CI aims at 30 minutes on 8 cores and at 120 CPU minutes. The design notes (Verification time) give each bench's share and every cut's effect on its figures.
+The checks of 88344ad on 8 cores and of f706fca on two and on six cores gave the same verdicts, caught faults and table.md files. Commits after 88344ad change only documents. CI aims at 30 minutes on 8 cores and at 120 CPU minutes. The design notes (Verification time) give each bench's share and every cut's effect on its figures.
 
 ## Layout
 

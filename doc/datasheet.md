@@ -95,7 +95,7 @@ Every row of the specification at every corner, with the netlists behind it. "Ex
 
 <!-- results table: written by scripts/datasheet_table.py -->
 
-From the landing check `bash .ci/run` on a clean clone of commit f706fca on 2026-12-26 (signoff 1.6c).
+From the landing check `bash .ci/run` on a clean clone of commit 88344ad on 2026-12-26 (signoff 1.6c).
 
 | Row | Limit | Corner | Value | Unit | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- |

@@ -308,7 +308,7 @@ A machine of two cores must finish the landing check within 120 minutes, and the
 - The OOK search runs its testbench as built by Verilator rather than in vvp. At first the two disagreed (1 and 4 errors in 2000 bits at -100 dBm). Verilator 5.046 drops a seed of $dist_normal that is set outside the process that draws from it, so the noise and the data started from seed 0, and its $random has a generator of its own. The model now sets its noise seed where it samples, and the testbench draws its data from $dist_uniform over the whole int range, which is the sequence of Icarus's $random. Both simulators then give the same data, noise draws, held samples and errors at -100 and -102 dBm, and the same sensitivity, -100.098 dBm. The bit runs take 27 CPU seconds against about 416 in vvp (the bench's time less its decks'), and the build 9.
 - A 50 ps step limit in the sampler configuration's sampler_hold deck, against its 20 ps, read the held error 1.744 against 1.833 mV at typical, so that limit stays.
 
-The landing checks of commits 04e1246 and f706fca (clean clones on six cores, `taskset -c 2-7 bash .ci/run`, the same wrapper around ngspice) took 129.5 and 133.8 CPU minutes and 23.2 and 23.3 minutes of wall time. In the check of f706fca, 130.1 CPU minutes went to ngspice and 3.7 to everything else (Icarus, Verilator, KLayout, Magic, netgen, Yosys, OpenROAD and Python). A two-core check of ours shared the machine's other two cores throughout both. f706fca differs from 04e1246 in the bias fault's row and in documents, and its table.md files are the same. The two-core check of f706fca (`taskset -c 0,1 bash .ci/run`) took 65.9 minutes and 130.9 CPU minutes, with the six-core check on the other cores for its first 23 minutes. In CPU minutes, against the check of 1b503b7 above:
+The landing checks of commits 04e1246 and f706fca (clean clones on six cores, `taskset -c 2-7 bash .ci/run`, the same wrapper around ngspice) took 129.5 and 133.8 CPU minutes and 23.2 and 23.3 minutes of wall time. In the check of f706fca, 130.1 CPU minutes went to ngspice and 3.7 to everything else (Icarus, Verilator, KLayout, Magic, netgen, Yosys, OpenROAD and Python). A two-core check of ours shared the machine's other two cores throughout both. f706fca differs from 04e1246 in the bias fault's row and in documents, and its table.md files are the same. The two-core check of f706fca (`taskset -c 0,1 bash .ci/run`) took 65.9 minutes and 130.9 CPU minutes, with the six-core check on the other cores for its first 23 minutes. The check of 88344ad on eight cores with nothing else running, after one shared Tcl proc and documents, took 127.4 CPU minutes and 17.5 minutes, with the same table.md files. In CPU minutes, against the check of 1b503b7 above:
 
 | Bench | 1b503b7 | 04e1246 | f706fca |
 | --- | --- | --- | --- |
