@@ -1,4 +1,4 @@
-Noise figure's terms: .noise at TANK with the switch holding, folded over the sampling images, on a 290 K source
+Noise figure: .noise at TANK with the switch holding and at HOLD in the track state, folded over the sampling images, on a 290 K source
 .include ../cells/bias.spice
 .include ../cells/lna.spice
 .include ../cells/aperture.spice
@@ -40,15 +40,21 @@ CRCHK RCHKB 0 1f
 VRDC RDCA 0 1m
 XRDC RDCA 0 VSSA rppd w=1u l=7.4u
 
-* for information: the switch held on, with C_H on the tank for good
-VRFH SRCH 0 dc 0 ac 1
-RRFH SRCH PORTH 50
-XMATCHH PORTH RFINH board_match
-XBIASH ENS IB_LNAH IB_BUFH VDDA VSSA bias
-XLNAH RFINH TANKH IB_LNAH ENS VDDA VSSA lna
-XSAMPLERH TANKH HOLDH VDDA VSSA VDDA VSSA sampler
-XTANKH TANKH board_tank
-XLOADH1 IB_BUFH IB_BUFH VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* track state: the switch held on, C_H and the buffer's gate on the tank, the aperture generator left out
+* The source resistor is silent here, and its 290 K noise is added through its transfer.
+VRFT SRCT 0 dc 0 ac 1
+RRFT SRCT PORTT 50 noisy=0
+XMATCHT PORTT RFINT board_match
+XBIAST ENS IB_LNAT IB_BUFT VDDA VSSA bias
+XLNAT RFINT TANKT IB_LNAT ENS VDDA VSSA lna
+XSAMPLERT TANKT HOLDT VDDA VSSA VDDA VSSA sampler
+XBUFT HOLDT IFOUTT IB_BUFT VDDA VSSA holdbuf
+XTANKT TANKT board_tank
+CLOADT IFOUTT 0 1p
+CW1T IB_LNAT VSSA 10f
+CW2T IB_BUFT VSSA 10f
+CW6T HOLDT VSSA 3f
+CW7T TANKT VSSA 15f
 
 .control
 set num_threads=1
@@ -64,7 +70,6 @@ echo "kelvin = $&kelvin"
 * gives the exact 4 k 290 K R.
 let source_dtemp = 16.85 - v(tempc)
 alter @rrf[dtemp] = source_dtemp
-alter @rrfh[dtemp] = source_dtemp
 let src_psd = 4*kb*290*50
 echo "source_psd = $&src_psd"
 
@@ -88,18 +93,36 @@ echo "folded_psd = $&folded"
 echo "gain2 = $&gain2"
 echo "gain_tank_db = $&gain_tank_db"
 
-* switch held on, for information only: C_H joins the tank, HOLD is TANK, and the buffer's noise
-* adds at TANK as it is
-noise v(tankh) vrfh lin 6250 0.32e6 2000e6
+* Track state at HOLD, on two sweeps of 8 MHz steps that land on every image k fs - 1.92 MHz and
+* k fs + 1.92 MHz up to 40 GHz. The density beyond falls as 1/f^2 behind the switch and C_H, so each
+* sweep's last point times its image count stands for the rest.
+noise v(holdt) vrft lin 5000 1.92e6 39993.92e6
 setplot noise4
-let n = floor(frequency/0.32e6 + 0.5)
-let r = n - 25*floor(n/25)
-let image = (r eq 6) | (r eq 19)
-let wanted = n eq 1356
-let folded_h = mean(onoise_spectrum^2 * image)*length(image)
-let gain2_h = mean((onoise_spectrum/inoise_spectrum)^2 * wanted)*length(wanted)
-let nf_held_on_db = 10*log10((folded_h + noise1.buf_psd)/(op1.src_psd*gain2_h))
-echo "nf_held_on_db = $&nf_held_on_db"
+let gain2_t = (onoise_spectrum/inoise_spectrum)^2
+let all_t = onoise_spectrum^2 + op1.src_psd*gain2_t
+let upper_t = mean(all_t)*length(all_t) + all_t[4999]*frequency[4999]/8e6
+let wanted_t = op1.src_psd*gain2_t[54]
+let gain_hold_db = 10*log10(gain2_t[54])
+noise v(holdt) vrft lin 5000 6.08e6 39998.08e6
+setplot noise6
+let all_t = onoise_spectrum^2 + op1.src_psd*(onoise_spectrum/inoise_spectrum)^2
+let lower_t = mean(all_t)*length(all_t) + all_t[4999]*frequency[4999]/8e6
+
+* kT/C_H of the 100 fF hold over fs/2, and the buffer's density at the IF through the hold's sinc
+let ktc_t = op1.kb*op1.kelvin/100f/4e6
+let x = 3.14159265358979*1.92e6/8e6
+let buffer_t = noise1.buf_psd/(sin(x)/x)^2
+let folded_t = noise4.upper_t + lower_t
+let nf_track_db = 10*log10((folded_t + ktc_t + buffer_t)/noise4.wanted_t)
+let track_folded_db = 10*log10(folded_t/noise4.wanted_t)
+let track_ktc_db = 10*log10(ktc_t/noise4.wanted_t)
+let track_buffer_db = 10*log10(buffer_t/noise4.wanted_t)
+let gain_hold_db = noise4.gain_hold_db
+echo "gain_hold_db = $&gain_hold_db"
+echo "track_folded_db = $&track_folded_db"
+echo "track_ktc_db = $&track_ktc_db"
+echo "track_buffer_db = $&track_buffer_db"
+echo "nf_track_db = $&nf_track_db"
 
 * rppd noise over 4kTR at low frequency, near 1 when the resistor is noisy
 noise v(rchkb) vrchk lin 1 1e6 1e6

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# Noise figure on a 290 K source at both apertures. benches/nf.sp gives the folded tank noise, the
-# gain to TANK and the buffer's noise by .noise with the switch holding; benches/model_sampler.sp,
-# once with each aperture, gives the sample transfer (1 - rho) |g| that refers kT/C_H and the buffer
-# to TANK (measure/noise_terms.tcl). The three decks run side by side on one thread each.
-# nf_db, which the specification's row reads, is the larger of the two apertures' figures.
+# Noise figure on a 290 K source. benches/nf.sp gives nf_track_db, the track-state figure at HOLD
+# with kT/C_H and the buffer added, which the specification's row reads. Its hold-state terms, the
+# folded tank noise, the gain to TANK and the buffer's noise with the switch holding, make our own
+# figure at each aperture with the sample transfer (1 - rho) |g| that benches/model_sampler.sp fits
+# (measure/noise_terms.tcl). The three decks run side by side on one thread each.
 
 proc fail {message} {
     puts stderr "nf: $message"
@@ -19,12 +19,12 @@ foreach apsel {0 1} {
 }
 
 set noise [finish $noise_job {kelvin source_psd buffer_psd folded_psd gain2 gain_tank_db \
-    nf_held_on_db rppd_noise_ratio}]
-foreach name {kelvin gain_tank_db nf_held_on_db rppd_noise_ratio} {
+    gain_hold_db track_folded_db track_ktc_db track_buffer_db nf_track_db rppd_noise_ratio}]
+foreach name {kelvin gain_tank_db gain_hold_db track_folded_db track_ktc_db track_buffer_db \
+        nf_track_db rppd_noise_ratio} {
     puts "$name = [dict get $noise $name]"
 }
 
-set worst {}
 foreach apsel {0 1} job $sampler_jobs suffix {short long} {
     set sampler [fit_sampler $job $apsel]
     set terms [noise_figure $noise [dict get $noise buffer_psd] [dict get $sampler transfer]]
@@ -32,8 +32,4 @@ foreach apsel {0 1} job $sampler_jobs suffix {short long} {
     foreach name {f_folded f_ktc f_buffer nf_db} {
         puts "${name}_$suffix = [dict get $terms $name]"
     }
-    if {$worst eq {} || [dict get $terms nf_db] > $worst} {
-        set worst [dict get $terms nf_db]
-    }
 }
-puts "nf_db = $worst"
