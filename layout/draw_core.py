@@ -479,6 +479,24 @@ def draw_sampler(layout):
     wire(cell, "Metal1", tap_x, 0.5, tap_x, -1.3, 0.2)
     box(cell, "Metal5", tap_x - 0.1, -1.3, tap_x + 0.1, mim_top + 0.3)
 
+    # hold-state load, left of the tie: its switch in the row, its capacitor beside C_H with the two
+    # bottom plates abutted
+    load = Mos(cell, "nmos", 4.5, 0.13, -5.6, 0.0)
+    load_side = 9.5
+    load_x = mim_x - 0.6 - 0.6 - load_side
+    place(cell, "cmim", {"w": f"{load_side}u", "l": f"{load_side}u"}, load_x, mim_top - load_side)
+    via(cell, "Metal1", "Metal2", load.right, tank_y)
+    wire(cell, "Metal2", load.right, tank_y, switch.left, tank_y, 0.2)
+    load.strip("left", stack_y)
+    via(cell, "Metal1", "TopMetal1", load.left, stack_y)
+    box(cell, "TopMetal1", load.left - 0.82, mim_top - 0.3 - 0.5, load.left + 0.82, stack_y)
+    load_gate_x, load_gate_y = load.gate_contact(load.top + GATE_CONTACT_OFFSET)
+    wire(cell, "Metal1", load_gate_x, load_gate_y, load_gate_x, load_gate_y + 0.3, 0.2)
+    via(cell, "Metal1", "Metal2", load_gate_x, load_gate_y)
+    via(cell, "Metal1", "Metal2", 2.14, apb_y)
+    wire(cell, "Metal2", load_gate_x, load_gate_y, load_gate_x, apb_y, 0.2)
+    wire(cell, "Metal2", load_gate_x, apb_y, 2.14, apb_y, 0.2)
+
     # ports
     label(cell, "Metal1", "TANK", switch.left, 2.5)
     label(cell, "Metal1", "HOLD", 1.3, hold_y)
