@@ -1,17 +1,18 @@
 LNA S11 between its match and tank
 .include ../cells/lna.spice
 .include ../cells/bias.spice
+.include ../cells/sampler.spice
+.include ../cells/holdbuf.spice
 .include board.spice
 
 * supplies
 VDDA VDDA 0 {vdd}
 VSSA VSSA 0 0
 
-* enable, bias, and the hold buffer's and aperture generator's mirror diodes on the other outputs
+* enable and bias
 VEN ENS 0 {vddd}
 REN ENS EN 1k
 XBIAS EN IB_LNA IB_BUF VDDA VSSA bias
-XLOADB IB_BUF IB_BUF VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * port, match, LNA and tank
 VRF SRC 0 dc 0 ac 1
@@ -19,6 +20,14 @@ RRF SRC PORT 50
 XMATCH PORT RFIN board_match
 XDUT RFIN TANK IB_LNA EN VDDA VSSA lna
 XTANK TANK board_tank
+
+* next stage, the sampler holding and the hold buffer, with the wire loads of the core
+XSAMPLER TANK HOLD VSSA VDDA VDDA VSSA sampler
+XBUF HOLD IFOUT IB_BUF VDDA VSSA holdbuf
+CLOAD IFOUT 0 1p
+CW2 IB_BUF VSSA 10f
+CW6 HOLD VSSA 3f
+CW7 TANK VSSA 15f
 
 .control
 set num_threads=1
