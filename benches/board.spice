@@ -25,9 +25,9 @@ CPAD RFIN 0 {cpad + c_rfin_extra}  ; pad and ESD of the RFIN pin, and the board'
 .ends board_match
 
 .subckt board_tank TANK
-LT TANK LTX {120n*l_tank_scale}  ; returns TANK to ground at dc
-RLT LTX 0 {w0*120n*l_tank_scale/30}
-CT TANK CTX 0.72p  ; centres the gain from the port to TANK on 433.92 MHz at typical, with the pad and the extracted core
-RCT CTX 0 {1/(w0*0.72p*200)}
+LT TANK LTX {105n*l_tank_scale}  ; returns TANK to ground at dc
+RLT LTX 0 {w0*105n*l_tank_scale/30}
+CT TANK CTX 0.88p  ; centres the gain from the port to TANK on 433.92 MHz at typical, with the pad and the extracted core
+RCT CTX 0 {1/(w0*0.88p*200)}
 CPAD TANK 0 {cpad + c_tank_extra}  ; pad and ESD of the TANK pin, and the board's spread
 .ends board_tank

@@ -163,13 +163,14 @@ set shown {
     hdp {error_pct aperture_ns}
     aperture {aperture_short_ns aperture_long_ns aperture_ratio apb_lead_min_ps apb_lag_min_ps}
     idd {idd_ua}
-    nf {nf_db_short nf_db_long f_folded_short f_ktc_short f_buffer_short f_ktc_long f_buffer_long gain_tank_db}
+    nf {nf_track_db gain_hold_db track_folded_db track_ktc_db track_buffer_db nf_db_short nf_db_long f_folded_short
+        f_ktc_short f_buffer_short f_ktc_long f_buffer_long gain_tank_db}
     lna_loop {phase_margin_deg}
     bias_loop {ctat_phase_margin_deg core_loop_peak_db}
 }
 if {$set_name eq "board"} {
     dict set shown conv {gain_db}
-    dict set shown nf {nf_db_short nf_db_long}
+    dict set shown nf {nf_track_db nf_db_short nf_db_long}
 }
 
 proc run_figures {folder bench} {

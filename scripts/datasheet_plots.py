@@ -76,7 +76,7 @@ MODEL_FIT = SignoffRun("model_typical", SIGNOFF, "model", "typical",
 S11_RUNS = [SignoffRun(f"s11_{corner}", TRACES, "s11_curve", corner, ("s11_max_db",), files=("s11_curve.dat",))
             for corner in CORNERS]
 NF_RUNS = [SignoffRun(f"nf_{corner}", SIGNOFF, "nf", corner,
-                      ("nf_db_short", "f_folded_short", "f_ktc_short", "f_buffer_short"))
+                      ("nf_track_db", "track_folded_db", "track_ktc_db", "track_buffer_db", "nf_db_short"))
            for corner in CORNERS]
 CONV_RUNS = [SignoffRun(conv_folder(level), SIGNOFF, "conv", "typical", ("gain_db", "port_dbm"),
                         at=(("pin_dbm", level),))
@@ -448,23 +448,24 @@ def plot_gain_band(out):
 
 
 def plot_noise(out):
-    parts = [("f_folded_short", "folded tank noise"), ("f_ktc_short", "hold kT/C"), ("f_buffer_short", "hold buffer")]
+    parts = [("track_folded_db", "folded at HOLD, source and circuit"), ("track_ktc_db", "hold kT/C"),
+             ("track_buffer_db", "hold buffer")]
     figures = {run.corner: run_figures(out, run) for run in NF_RUNS}
 
     figure, axes = new_figure()
     positions = np.arange(len(CORNERS))
     base = np.zeros(len(CORNERS))
     for (name, label), colour in zip(parts, ["C0", "C1", "C2"]):
-        values = np.array([figures[corner][name] for corner in CORNERS])
+        values = np.array([10**(figures[corner][name]/10) for corner in CORNERS])
         axes.bar(positions, values, 0.5, bottom=base, color=colour, label=label)
         base += values
-    for position, corner, total in zip(positions, CORNERS, base):
-        axes.annotate(f"NF {10*math.log10(total):.2f} dB", (position, total), xytext=(0, 3),
+    for position, corner in zip(positions, CORNERS):
+        axes.annotate(f"NF {figures[corner]['nf_track_db']:.2f} dB", (position, base[position]), xytext=(0, 3),
                       textcoords="offset points", ha="center", fontsize=8)
     axes.set_xticks(positions, CORNERS)
     axes.set_ylim(0, base.max()*1.15)
     axes.set_ylabel("Noise factor, parts (linear)")
-    axes.set_title("Noise figure's parts on a 290 K source, short aperture")
+    axes.set_title("Track-state noise figure's parts on a 290 K source")
     axes.grid(True, axis="y", linewidth=0.3)
     axes.legend(fontsize=7.5, loc="upper left")
     logs = [case_folder(out, run) / "command.log" for run in NF_RUNS]
@@ -475,11 +476,10 @@ def plot_noise(out):
     summary = {}
     for corner in CORNERS:
         values = figures[corner]
-        total = values["f_folded_short"] + values["f_ktc_short"] + values["f_buffer_short"]
-        summary[f"NF parts, {corner}, short aperture"] = (
-            f"folded {values['f_folded_short']:.2f}, kT/C {values['f_ktc_short']:.2f}, "
-            f"buffer {values['f_buffer_short']:.2f}, total {total:.2f} = {10*math.log10(total):.2f} dB "
-            f"(bench nf_db_short {values['nf_db_short']:.2f})")
+        shares = ", ".join(f"{label} {10**(values[name]/10):.2f}" for name, label in parts)
+        summary[f"Track-state NF parts, {corner}"] = (
+            f"{shares}, NF {values['nf_track_db']:.2f} dB (hold-state estimate, short aperture, "
+            f"{values['nf_db_short']:.2f} dB)")
     return summary
 
 
