@@ -65,7 +65,7 @@ let rppd_ohm = -1m/i(vrdc)
 echo "kelvin = $&kelvin"
 
 * The noise figure takes its source at 290 K whatever the circuit's temperature, so the port
-* resistors are set 16.85 C - T apart from it. An instance's temp= reads 27 K high in this ngspice's
+* resistor of the hold-state receiver is set 16.85 C - T apart from it. An instance's temp= reads 27 K high in this ngspice's
 * .noise (a 50 ohm pair at 85 C gave 317 K for temp=16.85), dtemp altered after the operating point
 * gives the exact 4 k 290 K R.
 let source_dtemp = 16.85 - v(tempc)

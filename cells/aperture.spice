@@ -64,7 +64,8 @@ XC2 LONG VSSA cap_cmim w=6.48u l=6.48u  ; 64 fF, sets the long aperture alone, 2
 
 * pulse
 * The NOR copy of the pulse starts one inverter earlier and ends one later than the NAND, so APB
-* encloses AP by 30 to 100 ps and the dummy on HOLD takes its charge after the switch has turned off.
+* encloses AP by 20 to 110 ps at half supply. The dummy on HOLD and the sampler's hold-state load
+* therefore switch outside the aperture.
 XM20 DELAYD DELAYB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; small load on DELAYB
 XM21 DELAYD DELAYB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum
 XM22 PULSE_UP START VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; drives 3 fF of driver gate
@@ -81,7 +82,7 @@ XM29 PULSE DELAYD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p
 * drivers
 XM30 AP PULSEB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; about 15 fF of switch gate and wire
 XM31 AP PULSEB VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half the PMOS for equal edges
-XM32 APB PULSE VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; switch PMOS and dummy, about 20 fF
+XM32 APB PULSE VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; switch PMOS, dummy and hold-state load, about 35 fF
 XM33 APB PULSE VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half the PMOS for equal edges
 
 * wire loads, estimated

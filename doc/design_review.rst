@@ -28,16 +28,10 @@ severity, the fix taken into the design, and the bench or run that shows it.
      - The diode node is bypassed to VSSA by 2 pF of cap_cmim.
      - s11 and stability at every corner
    * - R3
-     - A track-state .noise with the gates held on puts C_H on the tank for good, detunes it by
-       about 22 MHz and reports 22 to 24 dB for a receiver near 18 dB. It would also need ideal
-       sources on AP and APB.
+     - Track-state .noise puts C_H on a tank centred for holding: 26.5 dB against 22 dB.
      - serious
-     - The aperture is about fifteen times shorter than the tank time constant, so the estimate
-       takes .noise at TANK with the switch holding, folds it over every image k fs +/- 1.92 MHz,
-       adds kT/C_H and the buffer through the charge-sharing ratio, and divides by the source's
-       own share at 433.92 MHz. The held-on figure is printed beside it for information.
-     - nf at every corner (nf_db, nf_held_on_db); the seeded transient check (`make
-       noise-check`) agrees with the folded term within 0.16 dB at typical
+     - A hold-state load keeps one tuning in both states (W1).
+     - nf (nf_track_db) at every corner
    * - R4
      - With zero core current in power-down the start-up injector is fully on and fights the
        clamps, about 0.5 uA at the fast corner.
@@ -389,8 +383,9 @@ the power-down states answer.
      - Gain ahead of the sampler by more LNA current or a higher-impedance tank breaks the supply
        and stability rows.
      - serious
-     - Neither is used. R_g of 3 kOhm and the centred tank carry no DC current; the LNA's current
-       and the tank's inductance are unchanged.
+     - More LNA current is not used. R_g of 3 kOhm and the centred tank carry no DC current. The
+       tank's inductance went from 90 to 105 nH only with the hold-state load (W1), where the
+       stability row sets its limit (W2).
      - idd, supply_current_corners, supply_current_mismatch, stability
    * - N6
      - CI took 280 to 326 CPU minutes, where two cores for 120 minutes allow 240 at most, and the
@@ -448,3 +443,64 @@ the power-down states answer.
        PULSE source of their own, at no tolerance changed. chip and idd print READY's rising
        edges and give no figure unless there is exactly one.
      - wake, wake_abort, chip and idd at every corner; `make powerdown` (doc/crossings.md)
+
+Review of the hold-state load
+-----------------------------
+
+The specification's noise figure is taken in the track state, with the switch held on, and read
+26.5 dB at typical against its 22 dB limit. The sampler's change and the new tank were reviewed
+before landing against the specification, with runs on copies of the extracted netlists at the
+three corners and at ff, 1.08 V, 85 C. The sampler departs from the transmission gate onto C_H that
+the specification names by one added branch, and the README and the datasheet state it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - With the switch on, C_H, the switch and the follower's gate detune the tank to about 415 MHz,
+       and the gain from the port to HOLD at the carrier is 8 dB under the gain to TANK while
+       holding, so the track-state figure reads 26.5 dB at typical.
+     - serious
+     - The sampler adds a hold-state load: an NMOS equal to the switch, gate on APB, into 135 fF of
+       cap_cmim. APB encloses AP, so the load lets go before the switch closes and takes the tank
+       after the sample. The tank sees one capacitance and one series loss in both states, and the
+       track-state gain to HOLD is within 0.3 dB of the hold-state gain to TANK at the corners.
+     - nf at every corner (noise_figure); `make crossings-noise` (doc/crossings.md)
+   * - W2
+     - With the load, a 120 nH tank gives the specification's figure 1 dB of margin at fast but
+       the stability row's clocked case -19.85 dB at slow, because C_H gives back its held ring
+       to a tank of about 1 pF.
+     - serious
+     - The tank is 105 nH and 0.88 pF: -20.9 dB at slow for the clocked case, and 20.7 dB at fast
+       and 21.5 dB at ff, 1.08 V, 85 C for the noise figure. The two rows trade through the tank's
+       capacitance (doc/attempts).
+     - stability and nf at every corner; `make crossings-noise`
+   * - W3
+     - About 0.30 pF of the tank's capacitance is now on the chip, so 50 fF less on TANK at the fast
+       corner moves the centre far enough to put the noise figure over its limit (23.3 dB with the
+       120 nH tank).
+     - serious
+     - The 105 nH tank keeps more of its capacitance on the board. The board's tolerance runs now
+       include the fast corner, and the datasheet gives every case, failing ones too.
+     - `make board` (doc/crossings.md, datasheet)
+   * - W4
+     - The extra gate on APB slows its edges, so at fast APB leads AP by about 20 ps at half supply
+       instead of 30 ps, and the load and the switch conduct together for a few picoseconds as the
+       switch opens.
+     - minor
+     - None. The sample is taken as AP falls, where the load takes the tank again 22 ps after the
+       switch has passed its threshold at fast and 86 ps at slow. The aperture bench prints APB's
+       lead and lag.
+     - aperture at every corner (apb_lead_min_ps, apb_lag_min_ps printed)
+   * - W5
+     - The load's channel charge leaves the tank 25 to 45 ps before each aperture and moves the IF's
+       DC level by -1.1 mV at typical.
+     - minor
+     - None. The IF DC level is reported untrimmed, as the specification asks.
+     - conv (if_dc_level, if_dc_offset_sigma)

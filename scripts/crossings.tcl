@@ -4,7 +4,7 @@
 # The powerdown set runs every bench that starts in power-down at each process with each supply and
 # temperature limit, and the noise set runs the noise figure and the LNA's loop gain at the four
 # crossings that the corners leave out. The board set runs S11, the conversion gain and the noise
-# figure with one board part at a time at either end of its tolerance, at typical and slow. Each set
+# figure with one board part at a time at either end of its tolerance, at the three corners. Each set
 # writes its own section of the same file.
 
 set jobs [expr {$argc > 0 ? [lindex $argv 0] : 4}]
@@ -75,7 +75,7 @@ if {$set_name eq "crossings"} {
         lt_high    l_tank_scale=1.02     {LT +2%}
     }
     foreach bench {s11 conv nf} {
-        foreach corner {typical slow} {
+        foreach corner {typical slow fast} {
             foreach {name setting words} $tolerances {
                 lappend cases [list $bench.${corner}_$name $main $bench \
                     [list --corner $corner --samples 0 --at $setting] "$corner, $words"]
@@ -256,13 +256,14 @@ if {$set_name eq "crossings"} {
 printed and the verdict of each row that the case reaches. Passives against transistors use the corners of\
 crossings/crossings.toml."
 } elseif {$set_name eq "noise"} {
-    lappend section "$written The noise figure on a 290 K source at both apertures, with its terms\
-for each (folded, kT/C_H and buffer, referred to TANK), and the LNA's loop gain, at the crossings of the range that the\
+    lappend section "$written The noise figure on a 290 K source, the track-state figure of the specification's\
+row with its parts as shares of the wanted source noise, and our hold-state estimate at both apertures with its terms\
+(folded, kT/C_H and buffer, referred to TANK), and the LNA's loop gain, at the crossings of the range that the\
 three corners leave out. Each line is one `signoff sim` case, with the figures that its bench printed and the verdict of each\
 row that the case reaches."
 } elseif {$set_name eq "board"} {
-    lappend section "$written S11, the conversion gain and the noise figure at typical and at the\
-slow corner, with one board part of benches/board.spice at a time at either end of its tolerance: the capacitance on RFIN\
+    lappend section "$written S11, the conversion gain and the noise figure at the three corners,\
+with one board part of benches/board.spice at a time at either end of its tolerance: the capacitance on RFIN\
 and on TANK by 50 fF, the inductors LM and LT by 2%, each with its Q-setting resistance. The figures are recorded, and\
 nothing is tuned to them. Each line is one `signoff sim` case, with the figures that its bench printed and the verdict\
 of each row that the case reaches."

@@ -1,18 +1,22 @@
 # Bobtrak
 
-Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a hard macro on IHP SG13G2. The antenna drives an external L-match into a current-reuse LNA, which drives an external LC tank. A CMOS transmission gate samples the tank onto a cap_cmim hold capacitor for a short aperture once every 125 ns, and a PMOS source follower carries the held samples to IFOUT. Because 433.92 MHz is 54.24 times the 8 MHz sampling clock, the carrier aliases to the 1.92 MHz IF. A bias that sums a beta multiplier's current with a CTAT current feeds every block, and a sequencer in kit standard cells brings the macro out of power-down and raises READY.
+Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a hard macro on IHP SG13G2. The antenna drives an external L-match into a current-reuse LNA, which drives an external LC tank. A CMOS transmission gate samples the tank onto a cap_cmim hold capacitor for a short aperture once every 125 ns, and a PMOS source follower carries the held samples to IFOUT. While the gate holds, an equal switch puts a load of the hold capacitor's size on the tank, so the tank keeps one tuning whether the sampler tracks or holds. Because 433.92 MHz is 54.24 times the 8 MHz sampling clock, the carrier aliases to the 1.92 MHz IF. A bias that sums a beta multiplier's current with a CTAT current feeds every block, and a sequencer in kit standard cells brings the macro out of power-down and raises READY.
 
 ```
  board                           bobtrak macro                                        board
  50 ohm - L-match - RFIN -> [5 pF] -> LNA -> [5 pF] -> TANK -> gate -> HOLD -> PMOS follower -> IFOUT - 1 pF
                                        ^                 |       ^       |           ^
-                                     IB_LNA          90 nH || C  AP,APB  C_H 100 fF   IB_BUF
+                                     IB_LNA         105 nH || C  AP,APB  C_H 100 fF   IB_BUF
                                        |                        |                    |
                                        |                aperture generator <- CLK, APSEL
                                        +------ bias (beta multiplier + CTAT) --------+
                                                             ^ BIAS_EN
                                     CLK, PD -> sequencer -> BIAS_EN, READY
 ```
+
+## Departure from the named topology
+
+The specification names a CMOS transmission gate onto a cap_cmim hold capacitor. The sampler keeps that gate and adds one branch, a hold-state load: an NMOS of the switch's size with its gate on APB, into 135 fF of cap_cmim. The specification's noise figure is taken with the switch held on, and with C_H on it the tank, centred with the switch holding, peaked near 415 MHz, which gave 26.5 dB against the 22 dB limit. With the load the tank carries the same capacitance and series loss in track and in hold, and the board's tank is tuned with it. APB encloses AP, so the load lets go before the switch closes and takes the tank again after the sample. The Design review covers the change in its section Review of the hold-state load.
 
 ## Results
 
@@ -118,7 +122,7 @@ The LNA, the sampler with its hold capacitor and the hold buffer are drawn by la
 | Cell | Size |
 | --- | --- |
 | lna | 223.7 x 60.9 um |
-| sampler | 9.4 x 17.0 um |
+| sampler | 20.1 x 18.4 um |
 | holdbuf | 30.6 x 25.0 um |
 
 ![LNA](doc/img/lna.png)
@@ -154,7 +158,7 @@ make layout     # draw the LNA, sampler and hold buffer into build/gds/ and thei
 make crossings  # the crossing, input-range and mismatch runs outside CI, into doc/crossings.md
 make powerdown  # pd, startup, wake and wake_abort at each process with each supply and temperature limit, outside CI, into doc/crossings.md
 make crossings-noise  # the noise figure at both apertures and the LNA's loop at the four crossings, outside CI, into doc/crossings.md
-make board      # s11, conv and nf at typical and slow with each board part at either end of its tolerance, outside CI, into doc/crossings.md
+make board      # s11, conv and nf at the three corners with each board part at either end of its tolerance, outside CI, into doc/crossings.md
 make flow       # the sequencer through the stock OpenROAD flow, into build/flow
 make datasheet  # the datasheet's curves outside CI, into doc/img/ds_*.png
 make noise-check  # the seeded transient check of the noise estimate outside CI, about 100 minutes

@@ -1,18 +1,22 @@
 # Bobtrak datasheet
 
-Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a hard macro on IHP SG13G2. The antenna drives an external L-match into a current-reuse LNA, and the LNA drives an external LC tank. A CMOS transmission gate samples the tank onto a 100 fF cap_cmim hold capacitor for a short aperture once every 125 ns, and a PMOS source follower carries the held samples to IFOUT. Because 433.92 MHz is 54.24 times the 8 MHz clock, the carrier aliases to a 1.92 MHz IF. A bias that sums a beta multiplier's current with a CTAT current feeds every block, so its outputs hold within 8% of typical at the three corners (start-up bench, landing check), and a sequencer in kit standard cells brings the macro out of power-down and raises READY once the IF has settled.
+Bobtrak is a 433.92 MHz subsampling receiver front end for wake-up radios, a hard macro on IHP SG13G2. The antenna drives an external L-match into a current-reuse LNA, and the LNA drives an external LC tank. A CMOS transmission gate samples the tank onto a 100 fF cap_cmim hold capacitor for a short aperture once every 125 ns, and a PMOS source follower carries the held samples to IFOUT. While the gate holds, a switch of the same size puts 135 fF of cap_cmim on the tank in the hold capacitor's place, so the tank keeps one tuning and one loss whether the sampler tracks or holds. Because 433.92 MHz is 54.24 times the 8 MHz clock, the carrier aliases to a 1.92 MHz IF. A bias that sums a beta multiplier's current with a CTAT current feeds every block, so its outputs hold within 8% of typical at the three corners (start-up bench, landing check), and a sequencer in kit standard cells brings the macro out of power-down and raises READY once the IF has settled.
 
 ```
  board                           bobtrak macro                                        board
  50 ohm - L-match - RFIN -> [5 pF] -> LNA -> [5 pF] -> TANK -> gate -> HOLD -> PMOS follower -> IFOUT - 1 pF
                                        ^                 |       ^       |           ^
-                                     IB_LNA          90 nH || C  AP,APB  C_H 100 fF   IB_BUF
+                                     IB_LNA         105 nH || C  AP,APB  C_H 100 fF   IB_BUF
                                        |                        |                    |
                                        |                aperture generator <- CLK, APSEL
                                        +------ bias (beta multiplier + CTAT) --------+
                                                             ^ BIAS_EN
                                     CLK, PD -> sequencer -> BIAS_EN, READY
 ```
+
+## Departure from the named topology
+
+The specification names a CMOS transmission gate onto a cap_cmim hold capacitor. The sampler keeps that gate and adds one branch, a hold-state load: an NMOS of the switch's size with its gate on APB, into 135 fF of cap_cmim. The specification's noise figure is taken with the switch held on, and with C_H on it the tank, centred with the switch holding, peaked near 415 MHz, which gave 26.5 dB against the 22 dB limit. With the load the tank carries the same capacitance and series loss in track and in hold, and the board's tank is tuned with it. APB encloses AP, so the load lets go before the switch closes and takes the tank again after the sample. The Design review covers the change in its section Review of the hold-state load.
 
 ## Ports and supplies
 

@@ -153,7 +153,7 @@ The noise figure is the thinnest binding row. Its estimate changed in method fir
 - kT/C_H and the buffer are referred to TANK through the sample transfer (1 - rho) |g| that benches/model_sampler.sp fits on the transistors at each aperture, and no longer through C_tank/(C_tank + C_H) squared with C_tank of 1.5 pF (0.879). The transfer is 1.06 to 1.11 (short) and 1.05 to 1.09 (long) at the three corners, so the two terms fall to 0.71 to 0.78 of their old size. The tank capacitance no longer enters the estimate. C_H is taken at its drawn 100 fF at every corner, not at the MIM corner's value. The nf bench's sampler decks drive the tank at the deck's own 15 mV, where the model bench drives it at what a -60 dBm tone gives; both give a transfer of 1.1127 at typical in the landing check.
 - The buffer's noise comes after the hold, whose zero-order hold passes sinc^2(0.24) = 0.824 of the signal's power at the IF, so its term is divided by that. The datasheet states that the host filters the IF ahead of its own sampling, so the buffer's density at 1.92 MHz is the one that counts.
 - The referral is measure/noise_terms.tcl, shared by the nf bench and the model bench, with known-answer tests (tests/test_noise_terms.py: a kT/C term of known size through a transfer of 2, the transfer's square both ways, the sinc at fs/4, and inputs that are missing, garbled or out of range).
-- nf is now a command bench (benches/nf.tcl) that runs the noise deck and the sampler deck at both apertures side by side, and prints the figure and terms for each; nf_db, which the specification's row reads, is the larger. conv runs at APSEL = 1 as the bench conv_long.
+- nf is now a command bench (benches/nf.tcl) that runs the noise deck and the sampler deck at both apertures side by side, and prints the figure and terms for each. These hold-state figures are now our own rows (nf_db_short, nf_db_long); the specification's row reads the track-state figure (next section). conv runs at APSEL = 1 as the bench conv_long.
 
 Each step at the three corners, short aperture, on the design as it stood (commit 11caf8a; the old figures from nf there, the others from nf with the new method before any lever, `signoff sim` runs):
 
@@ -205,6 +205,16 @@ The worst case anywhere is 19.56 dB at ff, 1.08 V, 85 C with the long aperture, 
 - The LNA loop's phase margin moved by 0.2 degree at most (64.7 to 70.5 degrees).
 - The model's error against the transistors reads +0.06 to +0.40 dB at the three corners (landing check), against -0.14 to -0.28 dB before, inside its 1 dB row. Its cause was not looked into.
 - The gain ahead of the sampler rose 2.1 dB at typical, and the input range shrank with it: against -60 dBm the gain falls 0.30 and 2.3 dB at -40 and -35 dBm at typical (0.2 and 1.7 dB on the first release's curves) and 1.1 dB at -40 dBm at fast, and the hold is lost at -30 dBm at both (conv at -60 to -30 dBm, `signoff sim` runs on commit bc9e42e).
+
+## Noise figure in the track state
+
+The specification's row is the track-state figure: .noise at HOLD with the switch held on (AP at VDDA, APB at VSSA), summed over every image k fs +/- 1.92 MHz to 40 GHz with a 1/f^2 tail, plus kT/C_H over fs/2 and the buffer's density at the IF, against the 290 K source at 433.92 MHz. The nf bench prints it as nf_track_db from two linear sweeps of 8 MHz steps that land on the images. The source's resistor is silent in that deck (noisy=0), and its 290 K noise is added through its transfer at every image. The attempts are in doc/attempts (noise_figure_1 and noise_figure_2).
+
+- The figure read 26.49 dB at typical against 22 dB (nf on commit 5ced0ca). With the switch on, C_H, the switch and the follower's gate add about 0.13 pF to a tank that was centred with the switch holding, and the tank peaked near 415 MHz, so the gain from the port to HOLD at the carrier was 19.46 dB against 27.8 dB to TANK while holding. The folded noise and kT/C_H do not fall with the detuned gain. The sampler now has a hold-state load (an NMOS equal to the switch, gate on APB, into 135 fF of cap_cmim), so the tank carries the same capacitance and series loss in track and in hold, and the board's tank was solved again with it.
+- With the load and the old 90 nH tank, a study deck gave 19.35 dB at typical but 21.24 dB at fast. The tank went to 120 nH and 0.72 pF for more gain ahead of the sampler: 18.25, 17.57 and 20.25 dB at the three corners and 21.13 dB at ff, 1.08 V, 85 C.
+- At 120 nH the stability row's clocked case read -19.85 dB at slow, over its -20 dB limit (`make check` on the work tree of commit c129425). C_H gives back the ring that it held at the previous aperture, and the step that this makes on the tank goes as C_H over the tank's capacitance, about 1 pF there against 1.4 pF before. At 105 and 110 nH the clocked case read -20.92 and -20.55 dB at slow, and the noise figure 21.50 and 21.36 dB at ff, 1.08 V, 85 C. The tank is now 105 nH and 0.88 pF: 18.68, 17.93 and 20.70 dB at the three corners, and -20.94 dB for the clocked case at slow (`signoff sim` runs on commit 04449a8's board).
+- The LNA's own S11 bench loaded TANK with the board's tank alone. Once the core's share of the tank grew with the load and the smaller CT, that tank sat far above the carrier, and S11 read -5.83 dB at slow. The bench now loads TANK with its next stage, the sampler holding and the hold buffer with the core's wire loads, as the whole macro does: -16.5 to -17.6 dB at the three corners with the 120 nH tank.
+- With the 120 nH tank the aborted-wake deck stopped at typical with a time step too small at 6.52 us, on a clock edge at node clk. At 105 nH it runs through with READY 5.895 us after the second release. Nothing was changed for it; the deck's numerical weakness is described under Benches above.
 
 ## Verification time
 
