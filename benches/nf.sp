@@ -64,10 +64,10 @@ let kb = 1.380649e-23
 let rppd_ohm = -1m/i(vrdc)
 echo "kelvin = $&kelvin"
 
-* The noise figure takes its source at 290 K whatever the circuit's temperature, so the port
-* resistor of the hold-state receiver is set 16.85 C - T apart from it. An instance's temp= reads 27 K high in this ngspice's
-* .noise (a 50 ohm pair at 85 C gave 317 K for temp=16.85), dtemp altered after the operating point
-* gives the exact 4 k 290 K R.
+* The noise figure takes its source at 290 K whatever the circuit's temperature, so the hold-state
+* receiver's port resistor is set 16.85 C - T apart from it. An instance's temp= reads 27 K high in
+* this ngspice's .noise (a 50 ohm pair at 85 C gave 317 K for temp=16.85), dtemp altered after the
+* operating point gives the exact 4 k 290 K R.
 let source_dtemp = 16.85 - v(tempc)
 alter @rrf[dtemp] = source_dtemp
 let src_psd = 4*kb*290*50

@@ -11,7 +11,7 @@ XMD HOLD APB HOLD VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3
 * hold capacitor
 * The plan's 150 fF took a tenth of the tank's charge at every aperture and left the hold-drive
 * power 26% under the closed form with the 1 ns aperture, so the hold capacitor is 100 fF.
-XCH HOLD VSSA cap_cmim w=8.16u l=8.16u  ; 100 fF, a tenth of the tank capacitance
+XCH HOLD VSSA cap_cmim w=8.16u l=8.16u  ; 100 fF, about a thirteenth of the tank capacitance
 
 * hold-state load
 * While the switch holds, an equal switch puts a capacitor of C_H and the follower's gate on the tank,

@@ -26,47 +26,47 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | 31.517 | dB | fast | 31.517 | 34.556 | met | extracted core |
-| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | -16.433 | dB | slow | -23.867 | -16.433 | met | extracted core |
-| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | 78.968 | uA | typical | 78.968 | 78.968 | met | extracted core |
-| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | 67.403 | nA | fast | 67.403 | 67.403 | met | extracted core |
+| Conversion gain, buffer-output IF over port RF amplitude, -60 dBm at 433.92 MHz | at least 6 | 32.456 | dB | fast | 32.456 | 34.323 | met | extracted core |
+| S11 over 433.05 to 434.79 MHz, switch holding | at most -7 | -18.295 | dB | fast | -21.267 | -18.295 | met | extracted core |
+| Supply current while receiving, 1.2 V, 27 C, typical | at most 100 | 79.027 | uA | typical | 79.027 | 79.027 | met | extracted core |
+| Analog power-down current, 1.32 V, 85 C, fast | at most 300 | 68.978 | nA | fast | 68.978 | 68.978 | met | extracted core |
 | Release to READY with the IF DC within 5 mV of its final value | at most 10 | 5.8944 | us | slow | 5.8942 | 5.8944 | met | extracted core |
-| Noise figure estimate, .noise of the front end as it stands when the switch closes, folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | 18.988 | dB | fast | 15.929 | 18.988 | met | extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | 5.141 | % | typical apsel=0 | -1.757 | 5.141 | met | extracted core |
-| Model against transistors, conversion gain | at least -1, at most 1 | 0.4041 | dB | slow | 0.0187 | 0.4041 | met | model fitted on the extracted core |
-| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | 31.416 | dB | typical | 31.416 | 31.416 | met | extracted core |
-| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | 29.853 | dB | fast | 29.853 | 32.007 | met | extracted core |
-| Conversion gain over mismatch at the typical corner | at least 6 | 33.379 | dB | typical sample 4 | 33.379 | 34.357 | met | extracted core |
-| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | 0.40978 | us | slow | 0.35864 | 0.40978 | met | schematic bias |
-| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | -21.785 | dB | slow | -23.006 | -21.785 | met | extracted core |
+| Noise figure estimate, track-state .noise (switch held on) folded over all sampling images, plus hold kT/C, against source noise in the wanted band | at most 22 | 20.698 | dB | fast | 17.927 | 20.698 | met | extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures | at least -20, at most 20 | 8.214 | % | typical apsel=0 | 1.107 | 8.214 | met | extracted core |
+| Model against transistors, conversion gain | at least -1, at most 1 | 0.471 | dB | slow | -0.2511 | 0.471 | met | model fitted on the extracted core |
+| Whole circuit with its sequencer, from power-down to a received -60 dBm tone, conversion gain | at least 6 | 32.034 | dB | typical | 32.034 | 32.034 | met | extracted core |
+| Whole circuit with its sequencer, every corner, conversion gain | at least 6 | 30.856 | dB | slow | 30.856 | 32.034 | met | extracted core |
+| Conversion gain over mismatch at the typical corner | at least 6 | 34.029 | dB | typical sample 4 | 34.029 | 34.971 | met | extracted core |
+| Bias start-up from enable and from a supply ramp, to within 5% of its final current | at most 10 | 0.40967 | us | slow | 0.37206 | 0.40967 | met | schematic bias |
+| LNA between its match and tank, ring-down after a kick, late over early amplitude | at most -20 | -20.936 | dB | slow | -25.686 | -20.936 | met | extracted core |
 | Sequencer self-checking bench around the model, failures | at most 0 | 0 |  | typical | 0 | 0 | met | RTL and model |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | typical | 0 | 0 | met | RTL and model |
 | Sequencer through the stock flow, routing violations | at most 0 | 0 |  | typical | 0 | 0 | met | stock flow |
 | Sequencer worst slack at the slow library with 5% derate | at least 0 | 0.2998 | ns | typical | 0.2998 | 0.2998 | met | stock flow |
 | Sequencer worst slack at the fast library with 5% derate | at least 0 | 0.1255 | ns | typical | 0.1255 | 0.1255 | met | stock flow |
-| IF DC level, untrimmed | no limit | 439.67 | mV | typical | 362 | 500.55 | measured (stretch) | extracted core |
-| IF DC offset over mismatch, untrimmed, one sigma | no limit | 2.9252 | mV | typical, sigma of 10 samples | 2.9252 | 2.9252 | measured (stretch) | extracted core |
-| Noise figure, stretch | at most 16 | 18.988 | dB | fast | 15.929 | 18.988 | missed (stretch) | extracted core |
-| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | -100.1 | dBm | typical | -100.1 | -100.1 | met (stretch) | model |
-| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | 31.232 | dB | fast | 31.232 | 34.042 | met | extracted core |
-| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | 18.988 | dB | fast | 15.908 | 18.988 | met | extracted core |
-| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | 18.931 | dB | fast | 15.929 | 18.931 | met | extracted core |
-| Centre of the gain from the port to TANK, against 433.92 MHz, on the extracted core with the board | at least -1, at most 1 | -0.082 | MHz | typical | -0.082 | -0.082 | met | model fitted on the extracted core |
-| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | 4.5005 | us | slow | 4.5005 | 4.8753 | met | extracted core |
-| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | 2.2505 | us | slow | 2.2505 | 4.2503 | met | extracted core |
-| Analog power-down current with the clock running, slow corner | at most 300 | 0.074294 | nA | slow | 0.074294 | 0.074294 | met | extracted core |
-| Analog power-down current with the clock running, typical corner | at most 300 | 1.3325 | nA | typical | 1.3325 | 1.3325 | met | extracted core |
+| IF DC level, untrimmed | no limit | 438.74 | mV | typical | 360.56 | 500.38 | measured (stretch) | extracted core |
+| IF DC offset over mismatch, untrimmed, one sigma | no limit | 2.759 | mV | typical, sigma of 10 samples | 2.759 | 2.759 | measured (stretch) | extracted core |
+| Noise figure, stretch, on the track-state estimate | at most 16 | 20.698 | dB | fast | 17.927 | 20.698 | missed (stretch) | extracted core |
+| OOK sensitivity on the model at 1e-3 bit error rate, 10 kb/s | at most -98 | -99.777 | dBm | typical | -99.777 | -99.777 | met (stretch) | model |
+| Conversion gain with the long aperture (APSEL = 1), -60 dBm at 433.92 MHz | at least 6 | 31.868 | dB | fast | 31.868 | 34.04 | met | extracted core |
+| Noise figure on a 290 K source with the short aperture, 1 dB inside the specification's limit | at most 21 | 19.266 | dB | fast | 16.619 | 19.266 | met | extracted core |
+| Noise figure on a 290 K source with the long aperture, 1 dB inside the specification's limit | at most 21 | 19.426 | dB | fast | 16.638 | 19.426 | met | extracted core |
+| Centre of the gain from the port to TANK, against 433.92 MHz, on the extracted core with the board | at least -1, at most 1 | 0.031 | MHz | typical | 0.031 | 0.031 | met | model fitted on the extracted core |
+| IF DC within 5 mV of its final value before READY rises, margin | at least 0 | 4.5004 | us | slow | 4.5004 | 4.8753 | met | extracted core |
+| LNA output and gate within 5% of their final values before READY rises, margin | at least 0 | 2.2504 | us | slow | 2.2504 | 4.2503 | met | extracted core |
+| Analog power-down current with the clock running, slow corner | at most 300 | 0.088814 | nA | slow | 0.088814 | 0.088814 | met | extracted core |
+| Analog power-down current with the clock running, typical corner | at most 300 | 1.4876 | nA | typical | 1.4876 | 1.4876 | met | extracted core |
 | Wake aborted by power-down mid-count, READY high before the second release | at most 0 | 0 |  | typical | 0 | 0 | met | extracted core |
 | Wake aborted by power-down mid-count, rising edges of READY over the run | at least 1, at most 1 | 1 |  | typical | 1 | 1 | met | extracted core |
 | Wake aborted by power-down mid-count, second release to READY | at most 10 | 5.895 | us | typical | 5.895 | 5.895 | met | extracted core |
-| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | 31.535 | dB | fast | 31.535 | 34.96 | met | model fitted on the extracted core |
-| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | 19.6 | dB | fast | 16.513 | 19.6 | met | model fitted on the extracted core |
-| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | -7.516 | % | fast apsel=1 | -7.516 | 7.174 | met | extracted core |
-| Short aperture (APSEL = 0), AP above half supply, within 0.75 to 1.25 of its typical 0.432 ns | at least 0.324, at most 0.54 | 0.50685 | ns | slow | 0.38712 | 0.50685 | met | extracted core |
-| Long aperture (APSEL = 1), AP above half supply, within 0.75 to 1.25 of its typical 2.592 ns | at least 1.944, at most 3.24 | 2.2238 | ns | fast | 2.2238 | 2.7411 | met | extracted core |
-| Long aperture over short aperture at the same corner | at least 1.6 | 5.4081 |  | slow | 5.4081 | 6.001 | met | extracted core |
-| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | 64.746 | deg | fast | 64.746 | 70.525 | met | extracted core |
-| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | 67.362 | deg | typical sample 5 | 67.362 | 69.563 | met | extracted core |
+| Conversion gain of the model fitted at the corner, -60 dBm at 433.92 MHz | at least 6 | 32.205 | dB | fast | 32.205 | 34.596 | met | model fitted on the extracted core |
+| Noise figure of the model fitted at the corner, from its own output noise and gain | at most 22 | 19.868 | dB | fast | 17.215 | 19.868 | met | model fitted on the extracted core |
+| Hold-drive power at A = 100 mV against the closed form with the simulated r, both apertures, slow and fast | at least -20, at most 20 | 12.523 | % | slow apsel=0 | -5.812 | 12.523 | met | extracted core |
+| Short aperture (APSEL = 0), AP above half supply, within 0.75 to 1.25 of its typical 0.432 ns | at least 0.324, at most 0.54 | 0.50738 | ns | slow | 0.38693 | 0.50738 | met | extracted core |
+| Long aperture (APSEL = 1), AP above half supply, within 0.75 to 1.25 of its typical 2.592 ns | at least 1.944, at most 3.24 | 2.2241 | ns | fast | 2.2241 | 2.7419 | met | extracted core |
+| Long aperture over short aperture at the same corner | at least 1.6 | 5.4041 |  | slow | 5.4041 | 6.0144 | met | extracted core |
+| LNA self-bias loop, phase margin by double injection where R2 ends on GP | at least 60 | 64.747 | deg | fast | 64.747 | 70.525 | met | extracted core |
+| LNA self-bias loop, phase margin by double injection over mismatch | at least 45 | 67.363 | deg | typical sample 5 | 67.363 | 69.564 | met | extracted core |
 | Bias outputs after start-up from enable and from both supply ramps, lowest ratio to the design value | at least 0.8 | 0.93123 |  | slow | 0.93123 | 1.0369 | met | schematic bias |
 | Bias outputs after start-up from enable and from both supply ramps, highest ratio to the design value | at most 1.2 | 1.0438 |  | fast | 0.93522 | 1.0438 | met | schematic bias |
 | Bias outputs at the fast corner, lowest ratio to the design value | at least 0.9 | 1.0369 |  | fast | 1.0369 | 1.0369 | met | schematic bias |
@@ -81,31 +81,33 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every co
 | Bias CTAT loop, phase margin by double injection at the gate of XMB over mismatch | at least 45 | 67.768 | deg | typical sample 7 | 67.768 | 69.069 | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency by double injection at the gate of XMPA | at most -3 | -6.4428 | dB | fast | -6.6651 | -6.4428 | met | schematic bias |
 | Bias beta multiplier, largest positive loop gain over frequency over mismatch | at most -3 | -6.0883 | dB | typical sample 7 | -6.762 | -6.0883 | met | schematic bias |
-| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | 89.121 | uA | fast | 67.305 | 89.121 | met | extracted core |
-| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | 83.657 | uA | typical sample 9 | 74.018 | 83.657 | met | extracted core |
-| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | 0.37892 | us | typical sample 8 | 0.35173 | 0.37892 | met | schematic bias |
+| Supply current while receiving after a wake by the sequencer, VDDA and VDDD, every corner | at most 100 | 89.217 | uA | fast | 67.362 | 89.217 | met | extracted core |
+| Analog supply current while receiving over mismatch at typical, VDDA of the awake front end, at most 100 uA less 2 uA for the sequencer | at most 98 | 83.74 | uA | typical sample 9 | 74.13 | 83.74 | met | extracted core |
+| Bias start-up from enable and from a supply ramp over mismatch, to within 5% of its final current | at most 10 | 0.37547 | us | typical sample 3 | 0.35537 | 0.37547 | met | schematic bias |
 | LNA, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 8.5 | um | typical | 8.5 | 8.5 | met | drawn GDS |
 | LNA, least space beside a wide metal line less the rule there | at least 0 | 0.36 | um | typical | 0.36 | 0.36 | met | drawn GDS |
-| Sampler, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 3.74 | um | typical | 3.74 | 3.74 | met | drawn GDS |
+| Sampler, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 5.4 | um | typical | 5.4 | 5.4 | met | drawn GDS |
 | Sampler, least space beside a wide metal line less the rule there | at least 0 | 99 | um | typical | 99 | 99 | met | drawn GDS |
 | Hold buffer, worst distance from any point of N+ outside NWell to a substrate tie (LU.b) | at most 20 | 0 | um | typical | 0 | 0 | met | drawn GDS |
 | Hold buffer, least space beside a wide metal line less the rule there | at least 0 | 99 | um | typical | 99 | 99 | met | drawn GDS |
-| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | -10.685 | dB | slow | -15.778 | -10.685 | met | extracted lna |
-| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, long aperture from the aperture generator | at most 5 | 2.0315 | mV | slow | 1.4793 | 2.0315 | met | extracted sampler |
+| LNA between its match and tank, S11 over 433.05 to 434.79 MHz, current from the bias cell | at most -7 | -17.533 | dB | fast | -21.607 | -17.533 | met | extracted lna |
+| Sampler, worst held value against the input at the sampling instant, 100 mV tone at 1.92 MHz, long aperture from the aperture generator | at most 5 | 2.4399 | mV | fast | 1.5218 | 2.4399 | met | extracted sampler |
 | Hold buffer, gain from HOLD to IFOUT at 1.92 MHz into 1 pF, IB_BUF from the bias cell | at least -1 | -0.22961 | dB | fast | -0.22961 | -0.19889 | met | extracted holdbuf |
 
 <!-- end of results summary -->
 
-Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit 88344ad on 2026-12-26, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py; the status column drops signoff's words "on the schematic", which its models kind prints for every simulated row.
+Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of commit 3c9a82b on 2026-12-27, restricted to two cores, build/signoff/NAME/spec/table.md of each configuration, written here by scripts/datasheet_table.py; the status column drops signoff's words "on the schematic", which its models kind prints for every simulated row.
 
 - The last lines were SIGNOFF PASS for bobtrak, holdbuf, lna and sampler, and signoff/pending is empty. The four planted faults of bobtrak and the layout fault of lna were caught.
-- The hold-drive power is within 8% of its closed form at every corner with both apertures (0.43 and 2.6 ns at typical), and the apertures hold within 0.86 to 1.17 of their typical widths at the corners.
-- The noise figure is an estimate on a 290 K source, at most 18.99 dB at the corners and 19.60 dB at the four crossings (`make crossings-noise` on commit 3528479), against 21 dB in our own rows and 22 dB in the specification's. It misses its 16 dB stretch row except at slow.
-- The OOK sensitivity on the model, -100.1 dBm, meets its stretch row.
-- `make powerdown` on commit 8b54915 gave READY on the right clock and met every row in all 48 runs (doc/crossings.md).
+- The hold-drive power is within 13% of its closed form at every corner with both apertures (0.43 and 2.6 ns at typical), and the apertures hold within 0.86 to 1.18 of their typical widths at the corners.
+- The specification's noise figure, track-state .noise folded over all sampling images plus hold kT/C against the source noise in the wanted band, is an estimate on a 290 K source: 18.68 dB at typical, 17.93 dB at slow and 20.70 dB at fast, against 22 dB. At the four crossings that the corners leave out it reads at most 21.58 dB, at ff, 1.08 V, 85 C (`make crossings-noise` on commit 3c9a82b). It misses its 16 dB stretch row at every corner. Our own hold-state estimate, .noise at TANK with the switch holding and kT/C_H and the buffer referred through the fitted sample transfer, reads at most 19.43 dB at the corners against our own rows' 21 dB.
+- The OOK sensitivity on the model, -99.8 dBm, meets its stretch row.
+- `make powerdown` on commit 3c9a82b gave READY on the right clock and met every row in 47 of its 48 runs. The aborted wake at tt, 1.08 V, 85 C stopped with a time step too small and gave no figure, a numerical weakness of that deck that the design notes describe; it is not mended in this release.
 
 | Landing check | Cores | Wall time | CPU time (user and system) | Sharing the machine |
 | --- | --- | --- | --- | --- |
+| 3c9a82b (the hold-state load and the 105 nH tank) | 2 (`taskset -c 0,1 bash .ci/run`) | 100.9 min | 200.4 min | crossing, power-down, board-tolerance and datasheet runs of ours on the other six cores, twelve to twenty simulations at a time, throughout |
+| 04449a8 (the same circuits; `make check` on the work tree, not a clean clone) | 8 | 27.7 min | 207.6 min | two aborted-wake runs of ours for its first eight minutes |
 | 88344ad (after f706fca, one shared proc for the model's sources and documents) | 8 | 17.5 min | 127.4 min | nothing |
 | f706fca | 2 (`taskset -c 0,1 bash .ci/run`) | 65.9 min | 130.9 min | the six-core check below on the other six cores for its first 23 minutes |
 | f706fca | 6 (`taskset -c 2-7 bash .ci/run`) | 23.3 min | 133.8 min | the two-core check above on the other two cores throughout |
@@ -113,7 +115,7 @@ Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of com
 | 1b503b7 (the previous release) | 8 | 31.9 min | 207.3 min | the noise check of ours on one core throughout |
 | 3528479 (the previous release's circuits and CI) | 2 (`taskset -c 0,1 bash .ci/run`) | 106.1 min | 206.3 min | crossing, board-tolerance and datasheet runs of ours on five of the other cores and the noise check on the sixth, throughout |
 
-The checks of 88344ad on 8 cores and of f706fca on two and on six cores gave the same verdicts, caught faults and table.md files. Commits after 88344ad change only documents. CI aims at 30 minutes on 8 cores and at 120 CPU minutes. The design notes (Verification time) give each bench's share and every cut's effect on its figures.
+The check of 3c9a82b on two cores and `make check` of 04449a8 on eight gave the same verdicts, caught faults and table.md files. Commits after 3c9a82b change only comments and documents. On this machine a simulation slows by more than half when every core is busy, so both checks read high in CPU minutes: conv and hdp at typical took the same time on the files of 88344ad and of 04449a8 when run side by side on an idle machine (design notes, Verification time). The two-core check was not repeated with the machine to itself. CI aims at 30 minutes on 8 cores and at 120 CPU minutes. The other rows are checks of the previous release. The design notes (Verification time) give each bench's share and every cut's effect on its figures.
 
 ## Layout
 
@@ -157,7 +159,7 @@ make check      # unit tests, then signoff run on every configuration in signoff
 make layout     # draw the LNA, sampler and hold buffer into build/gds/ and their pictures into doc/img/
 make crossings  # the crossing, input-range and mismatch runs outside CI, into doc/crossings.md
 make powerdown  # pd, startup, wake and wake_abort at each process with each supply and temperature limit, outside CI, into doc/crossings.md
-make crossings-noise  # the noise figure at both apertures and the LNA's loop at the four crossings, outside CI, into doc/crossings.md
+make crossings-noise  # the track-state noise figure, our hold-state figure at both apertures and the LNA's loop at the four crossings, outside CI, into doc/crossings.md
 make board      # s11, conv and nf at the three corners with each board part at either end of its tolerance, outside CI, into doc/crossings.md
 make flow       # the sequencer through the stock OpenROAD flow, into build/flow
 make datasheet  # the datasheet's curves outside CI, into doc/img/ds_*.png

@@ -62,49 +62,49 @@ Written by scripts/crossings.tcl from the runs of `make crossings` on 2026-12-26
 
 ## Noise figure and the LNA's loop at the crossings
 
-Written by scripts/crossings.tcl from the runs of `make crossings-noise` on 2026-12-26 at commit 3528479 (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). The noise figure on a 290 K source at both apertures, with its terms for each (folded, kT/C_H and buffer, referred to TANK), and the LNA's loop gain, at the crossings of the range that the three corners leave out. Each line is one `signoff sim` case, with the figures that its bench printed and the verdict of each row that the case reaches.
+Written by scripts/crossings.tcl from the runs of `make crossings-noise` on 2026-12-27 at commit 3c9a82b (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). The noise figure on a 290 K source, the track-state figure of the specification's row with its parts as shares of the wanted source noise, and our hold-state estimate at both apertures with its terms (folded, kT/C_H and buffer, referred to TANK), and the LNA's loop gain, at the crossings of the range that the three corners leave out. Each line is one `signoff sim` case, with the figures that its bench printed and the verdict of each row that the case reaches.
 
 | Case | Crossing | Figures | Rows |
 | --- | --- | --- | --- |
-| nf.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: nf_db_short=18.880522403424262, nf_db_long=18.843180835603413, f_folded_short=38.65211921703833, f_ktc_short=33.497245349970804, f_buffer_short=5.127988908959716, f_ktc_long=32.923482130807436, f_buffer_long=5.040153285656996, gain_tank_db=26.0512 | noise_figure met on the schematic: 18.88052 dB (at most 22) at slow temp=85.0<br>noise_figure_stretch missed on the schematic: 18.88052 dB (at most 16) at slow temp=85.0<br>noise_figure_margin_short met on the schematic: 18.88052 dB (at most 21) at slow temp=85.0<br>noise_figure_margin_long met on the schematic: 18.84318 dB (at most 21) at slow temp=85.0 |
-| nf.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: nf_db_short=19.597840560012724, nf_db_long=19.525656641030075, f_folded_short=44.37890340475489, f_ktc_short=38.49060743163847, f_buffer_short=8.28623650827655, f_ktc_long=37.25420499238685, f_buffer_long=8.02006448048393, gain_tank_db=25.6571 | noise_figure met on the schematic: 19.59784 dB (at most 22) at fast vdd=1.08 vddd=1.08<br>noise_figure_stretch missed on the schematic: 19.59784 dB (at most 16) at fast vdd=1.08 vddd=1.08<br>noise_figure_margin_short met on the schematic: 19.59784 dB (at most 21) at fast vdd=1.08 vddd=1.08<br>noise_figure_margin_long met on the schematic: 19.52566 dB (at most 21) at fast vdd=1.08 vddd=1.08 |
-| nf.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: nf_db_short=16.458345945950185, nf_db_long=16.289918657703293, f_folded_short=27.839241854807803, f_ktc_short=14.488031433995923, f_buffer_short=1.914710735393394, f_ktc_long=13.00154307526499, f_buffer_long=1.7182592553240685, gain_tank_db=27.8917 | noise_figure met on the schematic: 16.45835 dB (at most 22) at ss_bcs<br>noise_figure_stretch missed on the schematic: 16.45835 dB (at most 16) at ss_bcs<br>noise_figure_margin_short met on the schematic: 16.45835 dB (at most 21) at ss_bcs<br>noise_figure_margin_long met on the schematic: 16.28992 dB (at most 21) at ss_bcs |
-| nf.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: nf_db_short=18.39557733193868, nf_db_long=18.4095173038512, f_folded_short=35.52575107049948, f_ktc_short=28.823873454897054, f_buffer_short=4.763055339432226, f_ktc_long=29.014557587023884, f_buffer_long=4.794565298532376, gain_tank_db=26.9846 | noise_figure met on the schematic: 18.40952 dB (at most 22) at ff_wcs<br>noise_figure_stretch missed on the schematic: 18.40952 dB (at most 16) at ff_wcs<br>noise_figure_margin_short met on the schematic: 18.39558 dB (at most 21) at ff_wcs<br>noise_figure_margin_long met on the schematic: 18.40952 dB (at most 21) at ff_wcs |
-| lna_loop.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: phase_margin_deg=67.0084 | lna_loop_phase_margin met on the schematic: 67.0084 deg (at least 60) at slow temp=85.0 |
-| lna_loop.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: phase_margin_deg=67.6461 | lna_loop_phase_margin met on the schematic: 67.6461 deg (at least 60) at fast vdd=1.08 vddd=1.08 |
-| lna_loop.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: phase_margin_deg=71.468 | lna_loop_phase_margin met on the schematic: 71.468 deg (at least 60) at ss_bcs |
-| lna_loop.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: phase_margin_deg=62.8293 | lna_loop_phase_margin met on the schematic: 62.8293 deg (at least 60) at ff_wcs |
+| nf.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: nf_track_db=21.1341, gain_hold_db=25.5769, track_folded_db=19.0608, track_ktc_db=16.3088, track_buffer_db=8.15822, nf_db_short=19.497788355638058, nf_db_long=19.406030076565738, f_folded_short=48.42753993760932, f_ktc_short=35.25508706314985, f_buffer_short=5.397091419172447, f_ktc_long=33.63999264672024, f_buffer_long=5.149841647800394, gain_tank_db=25.3634 | noise_figure met on the schematic: 21.1341 dB (at most 22) at slow temp=85.0<br>noise_figure_stretch missed on the schematic: 21.1341 dB (at most 16) at slow temp=85.0<br>noise_figure_margin_short met on the schematic: 19.49779 dB (at most 21) at slow temp=85.0<br>noise_figure_margin_long met on the schematic: 19.40603 dB (at most 21) at slow temp=85.0 |
+| nf.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: nf_track_db=21.5792, gain_hold_db=25.6191, track_folded_db=19.6571, track_ktc_db=16.2666, track_buffer_db=9.59666, nf_db_short=20.05328839110046, nf_db_long=20.183462366251863, f_folded_short=54.52527793963768, f_ktc_short=38.43502130927849, f_buffer_short=8.274269958845737, f_ktc_long=40.96966840195436, f_buffer_long=8.81992737181927, gain_tank_db=25.4812 | noise_figure met on the schematic: 21.5792 dB (at most 22) at fast vdd=1.08 vddd=1.08<br>noise_figure_stretch missed on the schematic: 21.5792 dB (at most 16) at fast vdd=1.08 vddd=1.08<br>noise_figure_margin_short met on the schematic: 20.05329 dB (at most 21) at fast vdd=1.08 vddd=1.08<br>noise_figure_margin_long met on the schematic: 20.18346 dB (at most 21) at fast vdd=1.08 vddd=1.08 |
+| nf.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: nf_track_db=18.1536, gain_hold_db=28.1357, track_folded_db=16.6642, track_ktc_db=12.2432, track_buffer_db=3.45418, nf_db_short=16.776874294937983, nf_db_long=16.617067461463645, f_folded_short=32.13814122480143, f_ktc_short=13.664770022495476, f_buffer_short=1.8059100698360129, f_ktc_long=12.145532964992555, f_buffer_long=1.605130583895457, gain_tank_db=28.0118 | noise_figure met on the schematic: 18.1536 dB (at most 22) at ss_bcs<br>noise_figure_stretch missed on the schematic: 18.1536 dB (at most 16) at ss_bcs<br>noise_figure_margin_short met on the schematic: 16.77687 dB (at most 21) at ss_bcs<br>noise_figure_margin_long met on the schematic: 16.61707 dB (at most 21) at ss_bcs |
+| nf.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: nf_track_db=20.1105, gain_hold_db=26.9017, track_folded_db=18.1864, track_ktc_db=14.984, track_buffer_db=7.16537, nf_db_short=18.745827422627602, nf_db_long=18.905697139561582, f_folded_short=42.84128844515411, f_ktc_short=27.527316116906807, f_buffer_short=4.548803276424183, f_ktc_long=29.938135598744747, f_buffer_long=4.947183689221358, gain_tank_db=26.6715 | noise_figure met on the schematic: 20.1105 dB (at most 22) at ff_wcs<br>noise_figure_stretch missed on the schematic: 20.1105 dB (at most 16) at ff_wcs<br>noise_figure_margin_short met on the schematic: 18.74583 dB (at most 21) at ff_wcs<br>noise_figure_margin_long met on the schematic: 18.9057 dB (at most 21) at ff_wcs |
+| lna_loop.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: phase_margin_deg=67.009 | lna_loop_phase_margin met on the schematic: 67.009 deg (at least 60) at slow temp=85.0 |
+| lna_loop.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: phase_margin_deg=67.6468 | lna_loop_phase_margin met on the schematic: 67.6468 deg (at least 60) at fast vdd=1.08 vddd=1.08 |
+| lna_loop.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: phase_margin_deg=71.4684 | lna_loop_phase_margin met on the schematic: 71.4684 deg (at least 60) at ss_bcs |
+| lna_loop.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: phase_margin_deg=62.8301 | lna_loop_phase_margin met on the schematic: 62.8301 deg (at least 60) at ff_wcs |
 
 ## Power-down states at the limits of the range
 
-Written by scripts/crossings.tcl from the runs of `make powerdown` on 2026-12-26 at commit 8b54915 (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). Every bench that starts in power-down runs at each process with each limit of the supply and the temperature, with the passives of that process's corner. Each line is one `signoff sim` case over both temperatures, with the figures that its bench printed and the verdict of each row that the case reaches; a run that gave no figure is named in the rows column.
+Written by scripts/crossings.tcl from the runs of `make powerdown` on 2026-12-27 at commit 3c9a82b (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). Every bench that starts in power-down runs at each process with each limit of the supply and the temperature, with the passives of that process's corner. Each line is one `signoff sim` case over both temperatures, with the figures that its bench printed and the verdict of each row that the case reaches; a run that gave no figure is named in the rows column.
 
 | Case | Crossing | Figures | Rows |
 | --- | --- | --- | --- |
-| wake.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89443, if_margin_us=4.50046, lna_margin_us=2.25046<br>slow_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89442, if_margin_us=4.50045, lna_margin_us=2.75045 | wake_time met on the schematic: 5.89443 us (at most 10) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8944 to 5.8944<br>wake_if_settled_at_ready met on the schematic: 4.50045 us (at least 0) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 4.5004 to 4.5005<br>wake_lna_settled_at_ready met on the schematic: 2.25046 us (at least 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 2.2505 to 2.7504 |
-| wake.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89429, if_margin_us=4.50033, lna_margin_us=2.75033<br>slow_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.8943, if_margin_us=4.62534, lna_margin_us=3.25034 | wake_time met on the schematic: 5.8943 us (at most 10) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.50033 us (at least 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.5003 to 4.6253<br>wake_lna_settled_at_ready met on the schematic: 2.75033 us (at least 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 2.7503 to 3.2503 |
-| wake.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89435, if_margin_us=4.75039, lna_margin_us=3.00039<br>typical_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89434, if_margin_us=4.75038, lna_margin_us=3.37538 | wake_time met on the schematic: 5.89435 us (at most 10) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8943 to 5.8944<br>wake_if_settled_at_ready met on the schematic: 4.75038 us (at least 0) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 4.7504 to 4.7504<br>wake_lna_settled_at_ready met on the schematic: 3.00039 us (at least 0) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 3.0004 to 3.3754 |
-| wake.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89425, if_margin_us=4.7503, lna_margin_us=3.3753<br>typical_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.89425, if_margin_us=4.7503, lna_margin_us=3.7503 | wake_time met on the schematic: 5.89425 us (at most 10) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.7503 us (at least 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.7503 to 4.7503<br>wake_lna_settled_at_ready met on the schematic: 3.3753 us (at least 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 3.3753 to 3.7503 |
+| wake.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89443, if_margin_us=4.50045, lna_margin_us=2.25045<br>slow_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89442, if_margin_us=4.50045, lna_margin_us=2.75045 | wake_time met on the schematic: 5.89443 us (at most 10) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8944 to 5.8944<br>wake_if_settled_at_ready met on the schematic: 4.50045 us (at least 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 4.5004 to 4.5004<br>wake_lna_settled_at_ready met on the schematic: 2.25045 us (at least 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 2.2504 to 2.7504 |
+| wake.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89429, if_margin_us=4.50033, lna_margin_us=2.75033<br>slow_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.8943, if_margin_us=4.50034, lna_margin_us=3.25034 | wake_time met on the schematic: 5.8943 us (at most 10) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.50033 us (at least 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.5003 to 4.5003<br>wake_lna_settled_at_ready met on the schematic: 2.75033 us (at least 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 2.7503 to 3.2503 |
+| wake.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89435, if_margin_us=4.62539, lna_margin_us=3.00039<br>typical_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89434, if_margin_us=4.75038, lna_margin_us=3.37538 | wake_time met on the schematic: 5.89435 us (at most 10) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8943 to 5.8944<br>wake_if_settled_at_ready met on the schematic: 4.62539 us (at least 0) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 4.6254 to 4.7504<br>wake_lna_settled_at_ready met on the schematic: 3.00039 us (at least 0) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 3.0004 to 3.3754 |
+| wake.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89425, if_margin_us=4.7503, lna_margin_us=3.3753<br>typical_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.89426, if_margin_us=4.7503, lna_margin_us=3.7503 | wake_time met on the schematic: 5.89426 us (at most 10) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.7503 us (at least 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.7503 to 4.7503<br>wake_lna_settled_at_ready met on the schematic: 3.3753 us (at least 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 3.3753 to 3.7503 |
 | wake.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: t_ready_us=5.89429, if_margin_us=4.87534, lna_margin_us=3.75034<br>fast_temp_85.0_vdd_1.08_vddd_1.08: t_ready_us=5.89428, if_margin_us=4.87533, lna_margin_us=4.00033 | wake_time met on the schematic: 5.89429 us (at most 10) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.8943 to 5.8943<br>wake_if_settled_at_ready met on the schematic: 4.87533 us (at least 0) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 4.8753 to 4.8753<br>wake_lna_settled_at_ready met on the schematic: 3.75034 us (at least 0) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 3.7503 to 4.0003 |
 | wake.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: t_ready_us=5.89421, if_margin_us=4.87527, lna_margin_us=4.00027<br>fast_temp_85.0_vdd_1.32_vddd_1.32: t_ready_us=5.89422, if_margin_us=4.87527, lna_margin_us=4.25027 | wake_time met on the schematic: 5.89422 us (at most 10) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 5.8942 to 5.8942<br>wake_if_settled_at_ready met on the schematic: 4.87527 us (at least 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.8753 to 4.8753<br>wake_lna_settled_at_ready met on the schematic: 4.00027 us (at least 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 4.0003 to 4.2503 |
 | wake_abort.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>slow_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at slow temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.895 to 5.895 |
 | wake_abort.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>slow_temp_85.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at slow temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.895 to 5.895 |
-| wake_abort.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>typical_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at typical temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.895 to 5.895 |
+| wake_abort.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>typical_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=0, t_ready_us=99 | wake_abort_ready_under_pd not measured: 1 of 2 runs gave no value: at typical temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.395e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.typical_1.08/spec/wake_abort/typical_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>wake_abort_ready_rises not measured: 1 of 2 runs gave no value: at typical temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.395e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.typical_1.08/spec/wake_abort/typical_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>wake_abort_ready_time not measured: 1 of 2 runs gave no value: at typical temp=85.0 vdd=1.08 vddd=1.08, ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.395e-06, timestep = 2.5e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/powerdown/wake_abort.typical_1.08/spec/wake_abort/typical_temp_85.0_vdd_1.08_vddd_1.08/run.log<br>exit: child process exited abnormally |
 | wake_abort.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>typical_temp_85.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at typical temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.895 to 5.895 |
 | wake_abort.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>fast_temp_85.0_vdd_1.08_vddd_1.08: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at fast temp=-20.0 vdd=1.08 vddd=1.08; 2 values from 5.895 to 5.895 |
 | wake_abort.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895<br>fast_temp_85.0_vdd_1.32_vddd_1.32: ready_under_pd=0, ready_rises=1, t_ready_us=5.895 | wake_abort_ready_under_pd met on the schematic: 0 (at most 0) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 0 to 0<br>wake_abort_ready_rises met on the schematic: 1 (at least 1, at most 1) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 1 to 1<br>wake_abort_ready_time met on the schematic: 5.895 us (at most 10) at fast temp=-20.0 vdd=1.32 vddd=1.32; 2 values from 5.895 to 5.895 |
-| pd.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=0.0742944<br>slow_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=1.3112 | powerdown_current met on the schematic: 1.3112 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.074294 to 1.3112<br>powerdown_current_slow met on the schematic: 1.3112 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.074294 to 1.3112<br>powerdown_current_typical met on the schematic: 1.3112 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.074294 to 1.3112 |
-| pd.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=0.211559<br>slow_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=1.74291 | powerdown_current met on the schematic: 1.74291 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.21156 to 1.7429<br>powerdown_current_slow met on the schematic: 1.74291 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.21156 to 1.7429<br>powerdown_current_typical met on the schematic: 1.74291 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.21156 to 1.7429 |
-| pd.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=0.308866<br>typical_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=10.1026 | powerdown_current met on the schematic: 10.1026 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.30887 to 10.103<br>powerdown_current_slow met on the schematic: 10.1026 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.30887 to 10.103<br>powerdown_current_typical met on the schematic: 10.1026 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.30887 to 10.103 |
-| pd.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=0.801844<br>typical_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=12.2266 | powerdown_current met on the schematic: 12.2266 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.80184 to 12.227<br>powerdown_current_slow met on the schematic: 12.2266 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.80184 to 12.227<br>powerdown_current_typical met on the schematic: 12.2266 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.80184 to 12.227 |
-| pd.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=1.54273<br>fast_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=56.9074 | powerdown_current met on the schematic: 56.9074 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.5427 to 56.907<br>powerdown_current_slow met on the schematic: 56.9074 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.5427 to 56.907<br>powerdown_current_typical met on the schematic: 56.9074 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.5427 to 56.907 |
-| pd.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=3.36386<br>fast_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=67.403 | powerdown_current met on the schematic: 67.403 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 3.3639 to 67.403<br>powerdown_current_slow met on the schematic: 67.403 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 3.3639 to 67.403<br>powerdown_current_typical met on the schematic: 67.403 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 3.3639 to 67.403 |
-| startup.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08: t_start_us=0.409776, ratio_min=0.931234, ratio_max=0.935223<br>slow_temp_85.0_vdd_1.08: t_start_us=0.549284, ratio_min=0.933265, ratio_max=0.936119 | bias_startup met on the schematic: 0.549284 us (at most 10) at slow temp=85.0 vdd=1.08; 2 values from 0.40978 to 0.54928<br>bias_outputs_low met on the schematic: 0.931234 (at least 0.8) at slow temp=-20.0 vdd=1.08; 2 values from 0.93123 to 0.93327<br>bias_outputs_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93612<br>bias_outputs_fast_low met on the schematic: 0.931234 (at least 0.9) at slow temp=-20.0 vdd=1.08; 2 values from 0.93123 to 0.93327<br>bias_outputs_fast_high met on the schematic: 0.936119 (at most 1.1) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93612<br>bias_outputs_slow_hot_low met on the schematic: 0.931234 (at least 0.8) at slow temp=-20.0 vdd=1.08; 2 values from 0.93123 to 0.93327<br>bias_outputs_slow_hot_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93612<br>bias_outputs_fast_low_supply_low met on the schematic: 0.931234 (at least 0.8) at slow temp=-20.0 vdd=1.08; 2 values from 0.93123 to 0.93327<br>bias_outputs_fast_low_supply_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93612 |
-| startup.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32: t_start_us=0.297752, ratio_min=0.979227, ratio_max=0.982172<br>slow_temp_85.0_vdd_1.32: t_start_us=0.428427, ratio_min=0.972899, ratio_max=0.975738 | bias_startup met on the schematic: 0.428427 us (at most 10) at slow temp=85.0 vdd=1.32; 2 values from 0.29775 to 0.42843<br>bias_outputs_low met on the schematic: 0.972899 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.9729 to 0.97923<br>bias_outputs_high met on the schematic: 0.982172 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97574 to 0.98217<br>bias_outputs_fast_low met on the schematic: 0.972899 (at least 0.9) at slow temp=85.0 vdd=1.32; 2 values from 0.9729 to 0.97923<br>bias_outputs_fast_high met on the schematic: 0.982172 (at most 1.1) at slow temp=-20.0 vdd=1.32; 2 values from 0.97574 to 0.98217<br>bias_outputs_slow_hot_low met on the schematic: 0.972899 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.9729 to 0.97923<br>bias_outputs_slow_hot_high met on the schematic: 0.982172 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97574 to 0.98217<br>bias_outputs_fast_low_supply_low met on the schematic: 0.972899 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.9729 to 0.97923<br>bias_outputs_fast_low_supply_high met on the schematic: 0.982172 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97574 to 0.98217 |
-| startup.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08: t_start_us=0.358443, ratio_min=0.973596, ratio_max=0.974524<br>typical_temp_85.0_vdd_1.08: t_start_us=0.500659, ratio_min=0.966734, ratio_max=0.967081 | bias_startup met on the schematic: 0.500659 us (at most 10) at typical temp=85.0 vdd=1.08; 2 values from 0.35844 to 0.50066<br>bias_outputs_low met on the schematic: 0.966734 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.96673 to 0.9736<br>bias_outputs_high met on the schematic: 0.974524 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96708 to 0.97452<br>bias_outputs_fast_low met on the schematic: 0.966734 (at least 0.9) at typical temp=85.0 vdd=1.08; 2 values from 0.96673 to 0.9736<br>bias_outputs_fast_high met on the schematic: 0.974524 (at most 1.1) at typical temp=-20.0 vdd=1.08; 2 values from 0.96708 to 0.97452<br>bias_outputs_slow_hot_low met on the schematic: 0.966734 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.96673 to 0.9736<br>bias_outputs_slow_hot_high met on the schematic: 0.974524 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96708 to 0.97452<br>bias_outputs_fast_low_supply_low met on the schematic: 0.966734 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.96673 to 0.9736<br>bias_outputs_fast_low_supply_high met on the schematic: 0.974524 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96708 to 0.97452 |
-| startup.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32: t_start_us=0.280111, ratio_min=1.01718, ratio_max=1.02286<br>typical_temp_85.0_vdd_1.32: t_start_us=0.40361, ratio_min=1.0028, ratio_max=1.00784 | bias_startup met on the schematic: 0.40361 us (at most 10) at typical temp=85.0 vdd=1.32; 2 values from 0.28011 to 0.40361<br>bias_outputs_low met on the schematic: 1.0028 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 1.0028 to 1.0172<br>bias_outputs_high met on the schematic: 1.02286 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_fast_low met on the schematic: 1.0028 (at least 0.9) at typical temp=85.0 vdd=1.32; 2 values from 1.0028 to 1.0172<br>bias_outputs_fast_high met on the schematic: 1.02286 (at most 1.1) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_slow_hot_low met on the schematic: 1.0028 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 1.0028 to 1.0172<br>bias_outputs_slow_hot_high met on the schematic: 1.02286 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_fast_low_supply_low met on the schematic: 1.0028 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 1.0028 to 1.0172<br>bias_outputs_fast_low_supply_high met on the schematic: 1.02286 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229 |
-| startup.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08: t_start_us=0.333855, ratio_min=1.02429, ratio_max=1.02644<br>fast_temp_85.0_vdd_1.08: t_start_us=0.455808, ratio_min=1.00125, ratio_max=1.00305 | bias_startup met on the schematic: 0.455808 us (at most 10) at fast temp=85.0 vdd=1.08; 2 values from 0.33386 to 0.45581<br>bias_outputs_low met on the schematic: 1.00125 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 1.0012 to 1.0243<br>bias_outputs_high met on the schematic: 1.02644 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_fast_low met on the schematic: 1.00125 (at least 0.9) at fast temp=85.0 vdd=1.08; 2 values from 1.0012 to 1.0243<br>bias_outputs_fast_high met on the schematic: 1.02644 (at most 1.1) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_slow_hot_low met on the schematic: 1.00125 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 1.0012 to 1.0243<br>bias_outputs_slow_hot_high met on the schematic: 1.02644 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_fast_low_supply_low met on the schematic: 1.00125 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 1.0012 to 1.0243<br>bias_outputs_fast_low_supply_high met on the schematic: 1.02644 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264 |
-| startup.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32: t_start_us=0.281232, ratio_min=1.06638, ratio_max=1.075<br>fast_temp_85.0_vdd_1.32: t_start_us=0.389134, ratio_min=1.03687, ratio_max=1.04382 | bias_startup met on the schematic: 0.389134 us (at most 10) at fast temp=85.0 vdd=1.32; 2 values from 0.28123 to 0.38913<br>bias_outputs_low met on the schematic: 1.03687 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0369 to 1.0664<br>bias_outputs_high met on the schematic: 1.075 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0438 to 1.075<br>bias_outputs_fast_low met on the schematic: 1.03687 (at least 0.9) at fast temp=85.0 vdd=1.32; 2 values from 1.0369 to 1.0664<br>bias_outputs_fast_high met on the schematic: 1.075 (at most 1.1) at fast temp=-20.0 vdd=1.32; 2 values from 1.0438 to 1.075<br>bias_outputs_slow_hot_low met on the schematic: 1.03687 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0369 to 1.0664<br>bias_outputs_slow_hot_high met on the schematic: 1.075 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0438 to 1.075<br>bias_outputs_fast_low_supply_low met on the schematic: 1.03687 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0369 to 1.0664<br>bias_outputs_fast_low_supply_high met on the schematic: 1.075 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0438 to 1.075 |
+| pd.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=0.0888143<br>slow_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=1.33594 | powerdown_current met on the schematic: 1.33594 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.088814 to 1.3359<br>powerdown_current_slow met on the schematic: 1.33594 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.088814 to 1.3359<br>powerdown_current_typical met on the schematic: 1.33594 nA (at most 300) at slow temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.088814 to 1.3359 |
+| pd.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=0.266208<br>slow_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=1.84047 | powerdown_current met on the schematic: 1.84047 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.26621 to 1.8405<br>powerdown_current_slow met on the schematic: 1.84047 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.26621 to 1.8405<br>powerdown_current_typical met on the schematic: 1.84047 nA (at most 300) at slow temp=85.0 vdd=1.32 vddd=1.32; 2 values from 0.26621 to 1.8405 |
+| pd.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=0.367905<br>typical_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=10.208 | powerdown_current met on the schematic: 10.208 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.3679 to 10.208<br>powerdown_current_slow met on the schematic: 10.208 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.3679 to 10.208<br>powerdown_current_typical met on the schematic: 10.208 nA (at most 300) at typical temp=85.0 vdd=1.08 vddd=1.08; 2 values from 0.3679 to 10.208 |
+| pd.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=1.01606<br>typical_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=12.6225 | powerdown_current met on the schematic: 12.6225 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 1.0161 to 12.623<br>powerdown_current_slow met on the schematic: 12.6225 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 1.0161 to 12.623<br>powerdown_current_typical met on the schematic: 12.6225 nA (at most 300) at typical temp=85.0 vdd=1.32 vddd=1.32; 2 values from 1.0161 to 12.623 |
+| pd.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08_vddd_1.08: ipd_na=1.78564<br>fast_temp_85.0_vdd_1.08_vddd_1.08: ipd_na=57.3462 | powerdown_current met on the schematic: 57.3462 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.7856 to 57.346<br>powerdown_current_slow met on the schematic: 57.3462 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.7856 to 57.346<br>powerdown_current_typical met on the schematic: 57.3462 nA (at most 300) at fast temp=85.0 vdd=1.08 vddd=1.08; 2 values from 1.7856 to 57.346 |
+| pd.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32_vddd_1.32: ipd_na=4.20521<br>fast_temp_85.0_vdd_1.32_vddd_1.32: ipd_na=68.9775 | powerdown_current met on the schematic: 68.9775 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 4.2052 to 68.978<br>powerdown_current_slow met on the schematic: 68.9775 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 4.2052 to 68.978<br>powerdown_current_typical met on the schematic: 68.9775 nA (at most 300) at fast temp=85.0 vdd=1.32 vddd=1.32; 2 values from 4.2052 to 68.978 |
+| startup.slow_1.08 | ss, 1.08 V, -20 and 85 C | slow_temp_-20.0_vdd_1.08: t_start_us=0.409665, ratio_min=0.931234, ratio_max=0.935223<br>slow_temp_85.0_vdd_1.08: t_start_us=0.558003, ratio_min=0.933265, ratio_max=0.936119 | bias_startup met on the schematic: 0.558003 us (at most 10) at slow temp=85.0 vdd=1.08; 2 values from 0.40967 to 0.558<br>bias_outputs_low met on the schematic: 0.931234 (at least 0.8) at slow temp=-20.0 vdd=1.08; 2 values from 0.93123 to 0.93327<br>bias_outputs_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93612<br>bias_outputs_fast_low met on the schematic: 0.931234 (at least 0.9) at slow temp=-20.0 vdd=1.08; 2 values from 0.93123 to 0.93327<br>bias_outputs_fast_high met on the schematic: 0.936119 (at most 1.1) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93612<br>bias_outputs_slow_hot_low met on the schematic: 0.931234 (at least 0.8) at slow temp=-20.0 vdd=1.08; 2 values from 0.93123 to 0.93327<br>bias_outputs_slow_hot_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93612<br>bias_outputs_fast_low_supply_low met on the schematic: 0.931234 (at least 0.8) at slow temp=-20.0 vdd=1.08; 2 values from 0.93123 to 0.93327<br>bias_outputs_fast_low_supply_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0 vdd=1.08; 2 values from 0.93522 to 0.93612 |
+| startup.slow_1.32 | ss, 1.32 V, -20 and 85 C | slow_temp_-20.0_vdd_1.32: t_start_us=0.296753, ratio_min=0.979227, ratio_max=0.982172<br>slow_temp_85.0_vdd_1.32: t_start_us=0.428643, ratio_min=0.972899, ratio_max=0.975738 | bias_startup met on the schematic: 0.428643 us (at most 10) at slow temp=85.0 vdd=1.32; 2 values from 0.29675 to 0.42864<br>bias_outputs_low met on the schematic: 0.972899 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.9729 to 0.97923<br>bias_outputs_high met on the schematic: 0.982172 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97574 to 0.98217<br>bias_outputs_fast_low met on the schematic: 0.972899 (at least 0.9) at slow temp=85.0 vdd=1.32; 2 values from 0.9729 to 0.97923<br>bias_outputs_fast_high met on the schematic: 0.982172 (at most 1.1) at slow temp=-20.0 vdd=1.32; 2 values from 0.97574 to 0.98217<br>bias_outputs_slow_hot_low met on the schematic: 0.972899 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.9729 to 0.97923<br>bias_outputs_slow_hot_high met on the schematic: 0.982172 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97574 to 0.98217<br>bias_outputs_fast_low_supply_low met on the schematic: 0.972899 (at least 0.8) at slow temp=85.0 vdd=1.32; 2 values from 0.9729 to 0.97923<br>bias_outputs_fast_low_supply_high met on the schematic: 0.982172 (at most 1.2) at slow temp=-20.0 vdd=1.32; 2 values from 0.97574 to 0.98217 |
+| startup.typical_1.08 | tt, 1.08 V, -20 and 85 C | typical_temp_-20.0_vdd_1.08: t_start_us=0.358865, ratio_min=0.973596, ratio_max=0.974524<br>typical_temp_85.0_vdd_1.08: t_start_us=0.501582, ratio_min=0.966734, ratio_max=0.967081 | bias_startup met on the schematic: 0.501582 us (at most 10) at typical temp=85.0 vdd=1.08; 2 values from 0.35886 to 0.50158<br>bias_outputs_low met on the schematic: 0.966734 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.96673 to 0.9736<br>bias_outputs_high met on the schematic: 0.974524 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96708 to 0.97452<br>bias_outputs_fast_low met on the schematic: 0.966734 (at least 0.9) at typical temp=85.0 vdd=1.08; 2 values from 0.96673 to 0.9736<br>bias_outputs_fast_high met on the schematic: 0.974524 (at most 1.1) at typical temp=-20.0 vdd=1.08; 2 values from 0.96708 to 0.97452<br>bias_outputs_slow_hot_low met on the schematic: 0.966734 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.96673 to 0.9736<br>bias_outputs_slow_hot_high met on the schematic: 0.974524 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96708 to 0.97452<br>bias_outputs_fast_low_supply_low met on the schematic: 0.966734 (at least 0.8) at typical temp=85.0 vdd=1.08; 2 values from 0.96673 to 0.9736<br>bias_outputs_fast_low_supply_high met on the schematic: 0.974524 (at most 1.2) at typical temp=-20.0 vdd=1.08; 2 values from 0.96708 to 0.97452 |
+| startup.typical_1.32 | tt, 1.32 V, -20 and 85 C | typical_temp_-20.0_vdd_1.32: t_start_us=0.278279, ratio_min=1.01718, ratio_max=1.02286<br>typical_temp_85.0_vdd_1.32: t_start_us=0.403723, ratio_min=1.0028, ratio_max=1.00784 | bias_startup met on the schematic: 0.403723 us (at most 10) at typical temp=85.0 vdd=1.32; 2 values from 0.27828 to 0.40372<br>bias_outputs_low met on the schematic: 1.0028 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 1.0028 to 1.0172<br>bias_outputs_high met on the schematic: 1.02286 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_fast_low met on the schematic: 1.0028 (at least 0.9) at typical temp=85.0 vdd=1.32; 2 values from 1.0028 to 1.0172<br>bias_outputs_fast_high met on the schematic: 1.02286 (at most 1.1) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_slow_hot_low met on the schematic: 1.0028 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 1.0028 to 1.0172<br>bias_outputs_slow_hot_high met on the schematic: 1.02286 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229<br>bias_outputs_fast_low_supply_low met on the schematic: 1.0028 (at least 0.8) at typical temp=85.0 vdd=1.32; 2 values from 1.0028 to 1.0172<br>bias_outputs_fast_low_supply_high met on the schematic: 1.02286 (at most 1.2) at typical temp=-20.0 vdd=1.32; 2 values from 1.0078 to 1.0229 |
+| startup.fast_1.08 | ff, 1.08 V, -20 and 85 C | fast_temp_-20.0_vdd_1.08: t_start_us=0.333757, ratio_min=1.02429, ratio_max=1.02644<br>fast_temp_85.0_vdd_1.08: t_start_us=0.454811, ratio_min=1.00125, ratio_max=1.00305 | bias_startup met on the schematic: 0.454811 us (at most 10) at fast temp=85.0 vdd=1.08; 2 values from 0.33376 to 0.45481<br>bias_outputs_low met on the schematic: 1.00125 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 1.0012 to 1.0243<br>bias_outputs_high met on the schematic: 1.02644 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_fast_low met on the schematic: 1.00125 (at least 0.9) at fast temp=85.0 vdd=1.08; 2 values from 1.0012 to 1.0243<br>bias_outputs_fast_high met on the schematic: 1.02644 (at most 1.1) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_slow_hot_low met on the schematic: 1.00125 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 1.0012 to 1.0243<br>bias_outputs_slow_hot_high met on the schematic: 1.02644 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264<br>bias_outputs_fast_low_supply_low met on the schematic: 1.00125 (at least 0.8) at fast temp=85.0 vdd=1.08; 2 values from 1.0012 to 1.0243<br>bias_outputs_fast_low_supply_high met on the schematic: 1.02644 (at most 1.2) at fast temp=-20.0 vdd=1.08; 2 values from 1.003 to 1.0264 |
+| startup.fast_1.32 | ff, 1.32 V, -20 and 85 C | fast_temp_-20.0_vdd_1.32: t_start_us=0.281056, ratio_min=1.06638, ratio_max=1.075<br>fast_temp_85.0_vdd_1.32: t_start_us=0.375516, ratio_min=1.03687, ratio_max=1.04382 | bias_startup met on the schematic: 0.375516 us (at most 10) at fast temp=85.0 vdd=1.32; 2 values from 0.28106 to 0.37552<br>bias_outputs_low met on the schematic: 1.03687 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0369 to 1.0664<br>bias_outputs_high met on the schematic: 1.075 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0438 to 1.075<br>bias_outputs_fast_low met on the schematic: 1.03687 (at least 0.9) at fast temp=85.0 vdd=1.32; 2 values from 1.0369 to 1.0664<br>bias_outputs_fast_high met on the schematic: 1.075 (at most 1.1) at fast temp=-20.0 vdd=1.32; 2 values from 1.0438 to 1.075<br>bias_outputs_slow_hot_low met on the schematic: 1.03687 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0369 to 1.0664<br>bias_outputs_slow_hot_high met on the schematic: 1.075 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0438 to 1.075<br>bias_outputs_fast_low_supply_low met on the schematic: 1.03687 (at least 0.8) at fast temp=85.0 vdd=1.32; 2 values from 1.0369 to 1.0664<br>bias_outputs_fast_low_supply_high met on the schematic: 1.075 (at most 1.2) at fast temp=-20.0 vdd=1.32; 2 values from 1.0438 to 1.075 |
 
 ## S11, gain and noise figure over the board's tolerances
 

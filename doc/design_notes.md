@@ -122,6 +122,8 @@ The noise figure estimate's folded term was checked in transient at typical on t
 
 ## Crossings
 
+`make crossings` ran again on commit 3c9a82b, with the sampler's hold-state load and the 105 nH tank. doc/crossings.md holds every case. Every block works at every crossing, and the crossings miss the same rows as on the fourth release below (the aperture rows and the bias outputs at the crossings of passives against transistors, with the same figures to the third digit). At the five cases (the slow corner and the four crossings): S11 -16.9 to -25.5 dB, conversion gain 30.5 to 34.6 dB, the supply current 67.2 to 81.8 uA, the hold-drive power -9.3 to +12.5%, the ring-down at most -20.9 dB (slow), the LNA loop's phase margin 62.8 to 71.5 degrees, the bias's loops unchanged, and the power-down current at most 69.0 nA. Against -60 dBm the gain falls 0.38 dB at -40 dBm at typical and 1.17 dB at fast, and the hold is lost at -30 dBm at both.
+
 `make crossings` ran again on the fourth release (commit 3528479, the RC aperture generator), with the aperture and idd benches added to its set. doc/crossings.md holds every case. Every block works at every crossing. What the crossings miss:
 
 - The aperture rows at the two crossings of passives against transistors: the short width reads 0.295 ns (0.68 of typical) and the long 1.89 ns (0.73) at ss, 1.08 V, -20 C with bcs passives, and the short 0.550 ns (1.27) at ff, 1.32 V, 85 C with wcs passives. The widths follow R C, and the passives' corners move R and C by 10% each whatever the transistors do, while the start path's inverters, which keep the short width steady at the corners, pull the other way at these two. The hold-drive power stays within 20% there (+5.6% and -10.8% at ss with bcs passives, -12.4% worst at ff with wcs passives), which is what the apertures' place is for, so we list them and keep the rows at the three corners.
@@ -212,9 +214,10 @@ The specification's row is the track-state figure: .noise at HOLD with the switc
 
 - The figure read 26.49 dB at typical against 22 dB (nf on commit 5ced0ca). With the switch on, C_H, the switch and the follower's gate add about 0.13 pF to a tank that was centred with the switch holding, and the tank peaked near 415 MHz, so the gain from the port to HOLD at the carrier was 19.46 dB against 27.8 dB to TANK while holding. The folded noise and kT/C_H do not fall with the detuned gain. The sampler now has a hold-state load (an NMOS equal to the switch, gate on APB, into 135 fF of cap_cmim), so the tank carries the same capacitance and series loss in track and in hold, and the board's tank was solved again with it.
 - With the load and the old 90 nH tank, a study deck gave 19.35 dB at typical but 21.24 dB at fast. The tank went to 120 nH and 0.72 pF for more gain ahead of the sampler: 18.25, 17.57 and 20.25 dB at the three corners and 21.13 dB at ff, 1.08 V, 85 C.
-- At 120 nH the stability row's clocked case read -19.85 dB at slow, over its -20 dB limit (`make check` on the work tree of commit c129425). C_H gives back the ring that it held at the previous aperture, and the step that this makes on the tank goes as C_H over the tank's capacitance, about 1 pF there against 1.4 pF before. At 105 and 110 nH the clocked case read -20.92 and -20.55 dB at slow, and the noise figure 21.50 and 21.36 dB at ff, 1.08 V, 85 C. The tank is now 105 nH and 0.88 pF: 18.68, 17.93 and 20.70 dB at the three corners, and -20.94 dB for the clocked case at slow (`signoff sim` runs on commit 04449a8's board).
+- At 120 nH the stability row's clocked case read -19.85 dB at slow, over its -20 dB limit (`make check` on the work tree of commit c129425). C_H gives back the ring that it held at the previous aperture, and the step that this makes on the tank goes as C_H over the tank's capacitance, about 1 pF there against 1.4 pF before. At 105 and 110 nH the clocked case read -20.92 and -20.55 dB at slow, and the noise figure 21.50 and 21.36 dB at ff, 1.08 V, 85 C. The tank is now 105 nH and 0.88 pF: 18.68, 17.93 and 20.70 dB at the three corners, and -20.94 dB for the clocked case at slow (`signoff sim` runs on commit 04449a8's board). `make crossings-noise` on commit 3c9a82b gave 21.13, 21.58, 18.15 and 20.11 dB at ss, 1.08 V, 85 C, ff, 1.08 V, 85 C, ss with bcs passives and ff with wcs passives, and at most 20.18 dB for our hold-state estimate.
 - The LNA's own S11 bench loaded TANK with the board's tank alone. Once the core's share of the tank grew with the load and the smaller CT, that tank sat far above the carrier, and S11 read -5.83 dB at slow. The bench now loads TANK with its next stage, the sampler holding and the hold buffer with the core's wire loads, as the whole macro does: -16.5 to -17.6 dB at the three corners with the 120 nH tank.
 - With the 120 nH tank the aborted-wake deck stopped at typical with a time step too small at 6.52 us, on a clock edge at node clk. At 105 nH it runs through with READY 5.895 us after the second release. Nothing was changed for it; the deck's numerical weakness is described under Benches above.
+- `make powerdown` on commit 3c9a82b gave READY on the right clock and met every row in 47 of its 48 runs. The aborted wake at tt, 1.08 V, 85 C stopped with a time step too small at 8.395 us, on a clock edge of the second count at node clk, and gave no figure. The same deck runs through at the three corners and at the other eleven combinations of that bench. It is the deck's numerical weakness again (Benches, above), met here on another case, and it is left open: breakpoints at every clock edge, which cost about 30% more time, were not tried on it.
 
 ## Verification time
 
@@ -335,6 +338,10 @@ The landing checks of commits 04e1246 and f706fca (clean clones on six cores, `t
 | the other ngspice runs (idd, stability, sampler_hold, pd, the loop benches and the other faults), and the tools outside ngspice | about 12.8 | 14.1 and 3.2 | 15.1 and 3.7 |
 
 The same decks took 10.5 and 13.0 minutes (wake) and 20.0 and 15.6 minutes (wake_abort) in the two checks, so a single bench's time scatters by up to a quarter from one check to the next on a shared machine. chip's wake and the aborted wake are now the largest items. hdp on a deck without the LNA and the bias, and the aborted wake as the last part of the wake deck, were not tried, because the check is inside the plan's aim of 170 CPU minutes (Bobtrak architecture, Fifth release, Verification time) without them.
+
+### Hold-state load and the 105 nH tank
+
+`make check` on the work tree of commit 04449a8 took 27.7 minutes and 207.6 CPU minutes (user and system) on eight cores, against 127.4 CPU minutes for the check of 88344ad. Two aborted-wake runs of ours shared its first eight minutes. The landing check of 3c9a82b on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) took 100.9 minutes and 200.4 CPU minutes, with twelve to twenty simulations of ours on the other six cores throughout. The change did not cost the time: conv at typical took 77 s on the files of 88344ad and 75 s on those of 04449a8, and hdp at typical with the short aperture 234 s and 238 s, each pair run side by side on an otherwise idle machine (`signoff sim` runs). The same conv deck took 189 s inside the eight-core check, so on this machine a run slows by more than half when every core is busy, and CPU minutes from a loaded machine read high.
 
 ## Sign-off observations
 
