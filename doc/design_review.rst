@@ -486,8 +486,9 @@ the specification names by one added branch, and the README and the datasheet st
        corner moves the centre far enough to put the noise figure over its limit (23.3 dB with the
        120 nH tank).
      - serious
-     - The 105 nH tank keeps more of its capacitance on the board. The board's tolerance runs now
-       include the fast corner, and the datasheet gives every case, failing ones too.
+     - None in this release. The 105 nH tank did not mend it: 23.37 dB at fast with 50 fF less on
+       TANK (`make board` on 3c9a82b). The board's tolerance runs now include the fast corner, and
+       the datasheet gives every case and names this one as failing.
      - `make board` (doc/crossings.md, datasheet)
    * - W4
      - The extra gate on APB slows its edges, so at fast APB leads AP by about 20 ps at half supply

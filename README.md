@@ -102,6 +102,7 @@ Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of com
 - The hold-drive power is within 13% of its closed form at every corner with both apertures (0.43 and 2.6 ns at typical), and the apertures hold within 0.86 to 1.18 of their typical widths at the corners.
 - The specification's noise figure, track-state .noise folded over all sampling images plus hold kT/C against the source noise in the wanted band, is an estimate on a 290 K source: 18.68 dB at typical, 17.93 dB at slow and 20.70 dB at fast, against 22 dB. At the four crossings that the corners leave out it reads at most 21.58 dB, at ff, 1.08 V, 85 C (`make crossings-noise` on commit 3c9a82b). It misses its 16 dB stretch row at every corner. Our own hold-state estimate, .noise at TANK with the switch holding and kT/C_H and the buffer referred through the fitted sample transfer, reads at most 19.43 dB at the corners against our own rows' 21 dB.
 - The OOK sensitivity on the model, -99.8 dBm, meets its stretch row.
+- With the board's parts at their tolerances one at a time (`make board` on commit 3c9a82b), the specification's noise figure fails in one case: 23.37 dB at fast with 50 fF less on TANK, against 22 dB. The datasheet gives every case.
 - `make powerdown` on commit 3c9a82b gave READY on the right clock and met every row in 47 of its 48 runs. The aborted wake at tt, 1.08 V, 85 C stopped with a time step too small and gave no figure, a numerical weakness of that deck that the design notes describe; it is not mended in this release.
 
 | Landing check | Cores | Wall time | CPU time (user and system) | Sharing the machine |

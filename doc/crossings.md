@@ -1,64 +1,64 @@
 # Crossings and input range
 
-Written by scripts/crossings.tcl from the runs of `make crossings` on 2026-12-26 at commit 3528479 (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). Each line is one `signoff sim` case, with the figures that its bench printed and the verdict of each row that the case reaches. Passives against transistors use the corners of crossings/crossings.toml.
+Written by scripts/crossings.tcl from the runs of `make crossings` on 2026-12-27 at commit 228076e (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). Each line is one `signoff sim` case, with the figures that its bench printed and the verdict of each row that the case reaches. Passives against transistors use the corners of crossings/crossings.toml.
 
 | Case | Crossing | Figures | Rows |
 | --- | --- | --- | --- |
-| s11.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: s11_max_db=-1.643274e+01, gain_tank_db=3.542002e+01 | s11 met on the schematic: -16.43274 dB (at most -7) at slow |
-| s11.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: s11_max_db=-1.548316e+01, gain_tank_db=3.204589e+01 | s11 met on the schematic: -15.48316 dB (at most -7) at slow temp=85.0 |
-| s11.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: s11_max_db=-2.177327e+01, gain_tank_db=3.121994e+01 | s11 met on the schematic: -21.77327 dB (at most -7) at fast vdd=1.08 vddd=1.08 |
-| s11.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: s11_max_db=-2.071933e+01, gain_tank_db=3.408103e+01 | s11 met on the schematic: -20.71933 dB (at most -7) at ss_bcs |
-| s11.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: s11_max_db=-1.722775e+01, gain_tank_db=3.355369e+01 | s11 met on the schematic: -17.22775 dB (at most -7) at ff_wcs |
-| stability.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: ringdown_db=-21.7854 | lna_stability met on the schematic: -21.7854 dB (at most -20) at slow |
-| stability.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: ringdown_db=-22.9537 | lna_stability met on the schematic: -22.9537 dB (at most -20) at slow temp=85.0 |
-| stability.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: ringdown_db=-24.5805 | lna_stability met on the schematic: -24.5805 dB (at most -20) at fast vdd=1.08 vddd=1.08 |
-| stability.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: ringdown_db=-23.6087 | lna_stability met on the schematic: -23.6087 dB (at most -20) at ss_bcs |
-| stability.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: ringdown_db=-22.1212 | lna_stability met on the schematic: -22.1212 dB (at most -20) at ff_wcs |
-| startup.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: t_start_us=0.409776, ratio_min=0.931234, ratio_max=0.935223<br>slow_temp_85: t_start_us=0.549284, ratio_min=0.933265, ratio_max=0.936119<br>slow_vdd_1.08: t_start_us=0.409776, ratio_min=0.931234, ratio_max=0.935223 | bias_startup met on the schematic: 0.409776 us (at most 10) at slow<br>bias_outputs_low met on the schematic: 0.931234 (at least 0.8) at slow<br>bias_outputs_high met on the schematic: 0.935223 (at most 1.2) at slow<br>bias_outputs_fast_low met on the schematic: 0.931234 (at least 0.9) at slow<br>bias_outputs_fast_high met on the schematic: 0.935223 (at most 1.1) at slow<br>bias_outputs_slow_hot_low met on the schematic: 0.933265 (at least 0.8) at slow temp=85<br>bias_outputs_slow_hot_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85<br>bias_outputs_fast_low_supply_low met on the schematic: 0.931234 (at least 0.8) at slow vdd=1.08<br>bias_outputs_fast_low_supply_high met on the schematic: 0.935223 (at most 1.2) at slow vdd=1.08 |
-| startup.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: t_start_us=0.549284, ratio_min=0.933265, ratio_max=0.936119<br>slow_temp_85.0_vdd_1.08: t_start_us=0.549284, ratio_min=0.933265, ratio_max=0.936119 | bias_startup met on the schematic: 0.549284 us (at most 10) at slow temp=85.0<br>bias_outputs_low met on the schematic: 0.933265 (at least 0.8) at slow temp=85.0<br>bias_outputs_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0<br>bias_outputs_fast_low met on the schematic: 0.933265 (at least 0.9) at slow temp=85.0<br>bias_outputs_fast_high met on the schematic: 0.936119 (at most 1.1) at slow temp=85.0<br>bias_outputs_slow_hot_low met on the schematic: 0.933265 (at least 0.8) at slow temp=85.0<br>bias_outputs_slow_hot_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0<br>bias_outputs_fast_low_supply_low met on the schematic: 0.933265 (at least 0.8) at slow temp=85.0 vdd=1.08<br>bias_outputs_fast_low_supply_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0 vdd=1.08 |
-| startup.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_temp_85_vdd_1.08: t_start_us=0.455808, ratio_min=1.00125, ratio_max=1.00305<br>fast_vdd_1.08: t_start_us=0.455808, ratio_min=1.00125, ratio_max=1.00305 | bias_startup met on the schematic: 0.455808 us (at most 10) at fast vdd=1.08<br>bias_outputs_low met on the schematic: 1.00125 (at least 0.8) at fast vdd=1.08<br>bias_outputs_high met on the schematic: 1.00305 (at most 1.2) at fast vdd=1.08<br>bias_outputs_fast_low met on the schematic: 1.00125 (at least 0.9) at fast vdd=1.08<br>bias_outputs_fast_high met on the schematic: 1.00305 (at most 1.1) at fast vdd=1.08<br>bias_outputs_slow_hot_low met on the schematic: 1.00125 (at least 0.8) at fast temp=85 vdd=1.08<br>bias_outputs_slow_hot_high met on the schematic: 1.00305 (at most 1.2) at fast temp=85 vdd=1.08<br>bias_outputs_fast_low_supply_low met on the schematic: 1.00125 (at least 0.8) at fast vdd=1.08<br>bias_outputs_fast_low_supply_high met on the schematic: 1.00305 (at most 1.2) at fast vdd=1.08 |
-| startup.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: t_start_us=0.390086, ratio_min=1.15912, ratio_max=1.1664<br>ss_bcs_temp_85: t_start_us=0.537492, ratio_min=1.17483, ratio_max=1.18142<br>ss_bcs_vdd_1.08: t_start_us=0.390086, ratio_min=1.15912, ratio_max=1.1664 | bias_startup met on the schematic: 0.390086 us (at most 10) at ss_bcs<br>bias_outputs_low met on the schematic: 1.15912 (at least 0.8) at ss_bcs<br>bias_outputs_high met on the schematic: 1.1664 (at most 1.2) at ss_bcs<br>bias_outputs_fast_low met on the schematic: 1.15912 (at least 0.9) at ss_bcs<br>bias_outputs_fast_high missed on the schematic: 1.1664 (at most 1.1) at ss_bcs<br>bias_outputs_slow_hot_low met on the schematic: 1.17483 (at least 0.8) at ss_bcs temp=85<br>bias_outputs_slow_hot_high met on the schematic: 1.18142 (at most 1.2) at ss_bcs temp=85<br>bias_outputs_fast_low_supply_low met on the schematic: 1.15912 (at least 0.8) at ss_bcs vdd=1.08<br>bias_outputs_fast_low_supply_high met on the schematic: 1.1664 (at most 1.2) at ss_bcs vdd=1.08<br>exit: child process exited abnormally |
-| startup.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: t_start_us=0.401319, ratio_min=0.815661, ratio_max=0.82262<br>ff_wcs_temp_85: t_start_us=0.401319, ratio_min=0.815661, ratio_max=0.82262<br>ff_wcs_vdd_1.08: t_start_us=99, ratio_min=0.787214, ratio_max=0.790222 | bias_startup met on the schematic: 0.401319 us (at most 10) at ff_wcs<br>bias_outputs_low met on the schematic: 0.815661 (at least 0.8) at ff_wcs<br>bias_outputs_high met on the schematic: 0.82262 (at most 1.2) at ff_wcs<br>bias_outputs_fast_low missed on the schematic: 0.815661 (at least 0.9) at ff_wcs<br>bias_outputs_fast_high met on the schematic: 0.82262 (at most 1.1) at ff_wcs<br>bias_outputs_slow_hot_low met on the schematic: 0.815661 (at least 0.8) at ff_wcs temp=85<br>bias_outputs_slow_hot_high met on the schematic: 0.82262 (at most 1.2) at ff_wcs temp=85<br>bias_outputs_fast_low_supply_low missed on the schematic: 0.787214 (at least 0.8) at ff_wcs vdd=1.08<br>bias_outputs_fast_low_supply_high met on the schematic: 0.790222 (at most 1.2) at ff_wcs vdd=1.08<br>exit: child process exited abnormally |
-| pd.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: ipd_na=0.0742944 | powerdown_current met on the schematic: 0.0742944 nA (at most 300) at slow<br>powerdown_current_slow met on the schematic: 0.0742944 nA (at most 300) at slow<br>powerdown_current_typical met on the schematic: 0.0742944 nA (at most 300) at slow |
-| pd.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: ipd_na=1.3112 | powerdown_current met on the schematic: 1.3112 nA (at most 300) at slow temp=85.0<br>powerdown_current_slow met on the schematic: 1.3112 nA (at most 300) at slow temp=85.0<br>powerdown_current_typical met on the schematic: 1.3112 nA (at most 300) at slow temp=85.0 |
-| pd.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: ipd_na=56.9074 | powerdown_current met on the schematic: 56.9074 nA (at most 300) at fast vdd=1.08 vddd=1.08<br>powerdown_current_slow met on the schematic: 56.9074 nA (at most 300) at fast vdd=1.08 vddd=1.08<br>powerdown_current_typical met on the schematic: 56.9074 nA (at most 300) at fast vdd=1.08 vddd=1.08 |
-| pd.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: ipd_na=0.0744724 | powerdown_current met on the schematic: 0.0744724 nA (at most 300) at ss_bcs<br>powerdown_current_slow met on the schematic: 0.0744724 nA (at most 300) at ss_bcs<br>powerdown_current_typical met on the schematic: 0.0744724 nA (at most 300) at ss_bcs |
-| pd.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: ipd_na=67.4022 | powerdown_current met on the schematic: 67.4022 nA (at most 300) at ff_wcs<br>powerdown_current_slow met on the schematic: 67.4022 nA (at most 300) at ff_wcs<br>powerdown_current_typical met on the schematic: 67.4022 nA (at most 300) at ff_wcs |
-| conv.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: gain_db=34.5559, if_dc_mv=500.451, lna_ua=49.4404 | conversion_gain met on the schematic: 34.5559 dB (at least 6) at slow<br>if_dc_level measured on the schematic: 500.451 mV (no limit) at slow |
-| conv.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: gain_db=31.3699, if_dc_mv=448.557, lna_ua=51.6168 | conversion_gain met on the schematic: 31.3699 dB (at least 6) at slow temp=85.0<br>if_dc_level measured on the schematic: 448.557 mV (no limit) at slow temp=85.0 |
-| conv.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: gain_db=30.4105, if_dc_mv=358.252, lna_ua=60.315 | conversion_gain met on the schematic: 30.4105 dB (at least 6) at fast vdd=1.08 vddd=1.08<br>if_dc_level measured on the schematic: 358.252 mV (no limit) at fast vdd=1.08 vddd=1.08 |
-| conv.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: gain_db=33.4463, if_dc_mv=513.857, lna_ua=60.3535 | conversion_gain met on the schematic: 33.4463 dB (at least 6) at ss_bcs<br>if_dc_level measured on the schematic: 513.857 mV (no limit) at ss_bcs |
-| conv.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: gain_db=32.5437, if_dc_mv=344.186, lna_ua=55.708 | conversion_gain met on the schematic: 32.5437 dB (at least 6) at ff_wcs<br>if_dc_level measured on the schematic: 344.186 mV (no limit) at ff_wcs |
-| hdp.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow_apsel_0.0: error_pct=6.936, aperture_ns=0.5069<br>slow_apsel_1.0: error_pct=-0.674, aperture_ns=2.7513 | hold_drive_power met on the schematic: 6.936 % (at least -20, at most 20) at slow apsel=0.0; 2 values from -0.674 to 6.936<br>hold_drive_power_corners met on the schematic: 6.936 % (at least -20, at most 20) at slow apsel=0.0; 2 values from -0.674 to 6.936 |
-| hdp.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_apsel_0.0_temp_85.0: error_pct=4.773, aperture_ns=0.4419<br>slow_apsel_1.0_temp_85.0: error_pct=-5.791, aperture_ns=2.9515 | hold_drive_power met on the schematic: -5.791 % (at least -20, at most 20) at slow apsel=1.0 temp=85.0; 2 values from -5.791 to 4.773<br>hold_drive_power_corners met on the schematic: -5.791 % (at least -20, at most 20) at slow apsel=1.0 temp=85.0; 2 values from -5.791 to 4.773 |
-| hdp.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_apsel_0.0_vdd_1.08_vddd_1.08: error_pct=-0.539, aperture_ns=0.3503<br>fast_apsel_1.0_vdd_1.08_vddd_1.08: error_pct=-8.526, aperture_ns=2.2217 | hold_drive_power met on the schematic: -8.526 % (at least -20, at most 20) at fast apsel=1.0 vdd=1.08 vddd=1.08; 2 values from -8.526 to -0.539<br>hold_drive_power_corners met on the schematic: -8.526 % (at least -20, at most 20) at fast apsel=1.0 vdd=1.08 vddd=1.08; 2 values from -8.526 to -0.539 |
-| hdp.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs_apsel_0.0: error_pct=5.645, aperture_ns=0.2940<br>ss_bcs_apsel_1.0: error_pct=-10.775, aperture_ns=1.8959 | hold_drive_power met on the schematic: -10.775 % (at least -20, at most 20) at ss_bcs apsel=1.0; 2 values from -10.775 to 5.645<br>hold_drive_power_corners met on the schematic: -10.775 % (at least -20, at most 20) at ss_bcs apsel=1.0; 2 values from -10.775 to 5.645 |
-| hdp.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs_apsel_0.0: error_pct=9.454, aperture_ns=0.5473<br>ff_wcs_apsel_1.0: error_pct=-12.357, aperture_ns=3.2002 | hold_drive_power met on the schematic: -12.357 % (at least -20, at most 20) at ff_wcs apsel=1.0; 2 values from -12.357 to 9.454<br>hold_drive_power_corners met on the schematic: -12.357 % (at least -20, at most 20) at ff_wcs apsel=1.0; 2 values from -12.357 to 9.454 |
-| aperture.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: aperture_short_ns=0.50685, aperture_long_ns=2.74108, aperture_ratio=5.40806, apb_lead_min_ps=67, apb_lag_min_ps=94 | aperture_short met on the schematic: 0.50685 ns (at least 0.324, at most 0.54) at slow<br>aperture_long met on the schematic: 2.74108 ns (at least 1.944, at most 3.24) at slow<br>aperture_ratio met on the schematic: 5.40806 (at least 1.6) at slow |
-| aperture.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: aperture_short_ns=0.44185, aperture_long_ns=2.93185, aperture_ratio=6.6354, apb_lead_min_ps=69, apb_lag_min_ps=96.7 | aperture_short met on the schematic: 0.44185 ns (at least 0.324, at most 0.54) at slow temp=85.0<br>aperture_long met on the schematic: 2.93185 ns (at least 1.944, at most 3.24) at slow temp=85.0<br>aperture_ratio met on the schematic: 6.6354 (at least 1.6) at slow temp=85.0 |
-| aperture.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: aperture_short_ns=0.35045, aperture_long_ns=2.2045, aperture_ratio=6.29048, apb_lead_min_ps=47, apb_lag_min_ps=53.9 | aperture_short met on the schematic: 0.35045 ns (at least 0.324, at most 0.54) at fast vdd=1.08 vddd=1.08<br>aperture_long met on the schematic: 2.2045 ns (at least 1.944, at most 3.24) at fast vdd=1.08 vddd=1.08<br>aperture_ratio met on the schematic: 6.29048 (at least 1.6) at fast vdd=1.08 vddd=1.08 |
-| aperture.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: aperture_short_ns=0.29535, aperture_long_ns=1.89265, aperture_ratio=6.40816, apb_lead_min_ps=66.3, apb_lag_min_ps=94.7 | aperture_short missed on the schematic: 0.29535 ns (at least 0.324, at most 0.54) at ss_bcs<br>aperture_long missed on the schematic: 1.89265 ns (at least 1.944, at most 3.24) at ss_bcs<br>aperture_ratio met on the schematic: 6.40816 (at least 1.6) at ss_bcs<br>exit: child process exited abnormally |
-| aperture.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: aperture_short_ns=0.54985, aperture_long_ns=3.19678, aperture_ratio=5.8139, apb_lead_min_ps=32, apb_lag_min_ps=38 | aperture_short missed on the schematic: 0.54985 ns (at least 0.324, at most 0.54) at ff_wcs<br>aperture_long met on the schematic: 3.19678 ns (at least 1.944, at most 3.24) at ff_wcs<br>aperture_ratio met on the schematic: 5.8139 (at least 1.6) at ff_wcs<br>exit: child process exited abnormally |
-| idd.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: idd_ua=67.1514 | supply_current met on the schematic: 67.1514 uA (at most 100) at slow |
-| idd.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: idd_ua=69.2521 | supply_current met on the schematic: 69.2521 uA (at most 100) at slow temp=85.0 |
-| idd.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: idd_ua=79.9198 | supply_current met on the schematic: 79.9198 uA (at most 100) at fast vdd=1.08 vddd=1.08 |
-| idd.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: idd_ua=81.7739 | supply_current met on the schematic: 81.7739 uA (at most 100) at ss_bcs |
-| idd.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: idd_ua=73.5138 | supply_current met on the schematic: 73.5138 uA (at most 100) at ff_wcs |
-| lna_loop.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: phase_margin_deg=70.5247 | lna_loop_phase_margin met on the schematic: 70.5247 deg (at least 60) at slow |
-| lna_loop.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: phase_margin_deg=67.0084 | lna_loop_phase_margin met on the schematic: 67.0084 deg (at least 60) at slow temp=85.0 |
-| lna_loop.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: phase_margin_deg=67.6461 | lna_loop_phase_margin met on the schematic: 67.6461 deg (at least 60) at fast vdd=1.08 vddd=1.08 |
-| lna_loop.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: phase_margin_deg=71.468 | lna_loop_phase_margin met on the schematic: 71.468 deg (at least 60) at ss_bcs |
-| lna_loop.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: phase_margin_deg=62.8293 | lna_loop_phase_margin met on the schematic: 62.8293 deg (at least 60) at ff_wcs |
+| s11.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: s11_max_db=-2.126723e+01, gain_tank_db=3.391014e+01 | s11 met on the schematic: -21.26723 dB (at most -7) at slow |
+| s11.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: s11_max_db=-1.863419e+01, gain_tank_db=3.085240e+01 | s11 met on the schematic: -18.63419 dB (at most -7) at slow temp=85.0 |
+| s11.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: s11_max_db=-1.692908e+01, gain_tank_db=3.123358e+01 | s11 met on the schematic: -16.92908 dB (at most -7) at fast vdd=1.08 vddd=1.08 |
+| s11.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: s11_max_db=-1.810093e+01, gain_tank_db=3.474076e+01 | s11 met on the schematic: -18.10093 dB (at most -7) at ss_bcs |
+| s11.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: s11_max_db=-2.549020e+01, gain_tank_db=3.265470e+01 | s11 met on the schematic: -25.4902 dB (at most -7) at ff_wcs |
+| stability.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: ringdown_db=-20.9362 | lna_stability met on the schematic: -20.9362 dB (at most -20) at slow |
+| stability.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: ringdown_db=-22.5803 | lna_stability met on the schematic: -22.5803 dB (at most -20) at slow temp=85.0 |
+| stability.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: ringdown_db=-26.8394 | lna_stability met on the schematic: -26.8394 dB (at most -20) at fast vdd=1.08 vddd=1.08 |
+| stability.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: ringdown_db=-27.2029 | lna_stability met on the schematic: -27.2029 dB (at most -20) at ss_bcs |
+| stability.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: ringdown_db=-23.0923 | lna_stability met on the schematic: -23.0923 dB (at most -20) at ff_wcs |
+| startup.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: t_start_us=0.409665, ratio_min=0.931234, ratio_max=0.935223<br>slow_temp_85: t_start_us=0.558003, ratio_min=0.933265, ratio_max=0.936119<br>slow_vdd_1.08: t_start_us=0.409665, ratio_min=0.931234, ratio_max=0.935223 | bias_startup met on the schematic: 0.409665 us (at most 10) at slow<br>bias_outputs_low met on the schematic: 0.931234 (at least 0.8) at slow<br>bias_outputs_high met on the schematic: 0.935223 (at most 1.2) at slow<br>bias_outputs_fast_low met on the schematic: 0.931234 (at least 0.9) at slow<br>bias_outputs_fast_high met on the schematic: 0.935223 (at most 1.1) at slow<br>bias_outputs_slow_hot_low met on the schematic: 0.933265 (at least 0.8) at slow temp=85<br>bias_outputs_slow_hot_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85<br>bias_outputs_fast_low_supply_low met on the schematic: 0.931234 (at least 0.8) at slow vdd=1.08<br>bias_outputs_fast_low_supply_high met on the schematic: 0.935223 (at most 1.2) at slow vdd=1.08 |
+| startup.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: t_start_us=0.558003, ratio_min=0.933265, ratio_max=0.936119<br>slow_temp_85.0_vdd_1.08: t_start_us=0.558003, ratio_min=0.933265, ratio_max=0.936119 | bias_startup met on the schematic: 0.558003 us (at most 10) at slow temp=85.0<br>bias_outputs_low met on the schematic: 0.933265 (at least 0.8) at slow temp=85.0<br>bias_outputs_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0<br>bias_outputs_fast_low met on the schematic: 0.933265 (at least 0.9) at slow temp=85.0<br>bias_outputs_fast_high met on the schematic: 0.936119 (at most 1.1) at slow temp=85.0<br>bias_outputs_slow_hot_low met on the schematic: 0.933265 (at least 0.8) at slow temp=85.0<br>bias_outputs_slow_hot_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0<br>bias_outputs_fast_low_supply_low met on the schematic: 0.933265 (at least 0.8) at slow temp=85.0 vdd=1.08<br>bias_outputs_fast_low_supply_high met on the schematic: 0.936119 (at most 1.2) at slow temp=85.0 vdd=1.08 |
+| startup.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_temp_85_vdd_1.08: t_start_us=0.454811, ratio_min=1.00125, ratio_max=1.00305<br>fast_vdd_1.08: t_start_us=0.454811, ratio_min=1.00125, ratio_max=1.00305 | bias_startup met on the schematic: 0.454811 us (at most 10) at fast vdd=1.08<br>bias_outputs_low met on the schematic: 1.00125 (at least 0.8) at fast vdd=1.08<br>bias_outputs_high met on the schematic: 1.00305 (at most 1.2) at fast vdd=1.08<br>bias_outputs_fast_low met on the schematic: 1.00125 (at least 0.9) at fast vdd=1.08<br>bias_outputs_fast_high met on the schematic: 1.00305 (at most 1.1) at fast vdd=1.08<br>bias_outputs_slow_hot_low met on the schematic: 1.00125 (at least 0.8) at fast temp=85 vdd=1.08<br>bias_outputs_slow_hot_high met on the schematic: 1.00305 (at most 1.2) at fast temp=85 vdd=1.08<br>bias_outputs_fast_low_supply_low met on the schematic: 1.00125 (at least 0.8) at fast vdd=1.08<br>bias_outputs_fast_low_supply_high met on the schematic: 1.00305 (at most 1.2) at fast vdd=1.08 |
+| startup.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: t_start_us=0.389368, ratio_min=1.15912, ratio_max=1.1664<br>ss_bcs_temp_85: t_start_us=0.536311, ratio_min=1.17483, ratio_max=1.18142<br>ss_bcs_vdd_1.08: t_start_us=0.389368, ratio_min=1.15912, ratio_max=1.1664 | bias_startup met on the schematic: 0.389368 us (at most 10) at ss_bcs<br>bias_outputs_low met on the schematic: 1.15912 (at least 0.8) at ss_bcs<br>bias_outputs_high met on the schematic: 1.1664 (at most 1.2) at ss_bcs<br>bias_outputs_fast_low met on the schematic: 1.15912 (at least 0.9) at ss_bcs<br>bias_outputs_fast_high missed on the schematic: 1.1664 (at most 1.1) at ss_bcs<br>bias_outputs_slow_hot_low met on the schematic: 1.17483 (at least 0.8) at ss_bcs temp=85<br>bias_outputs_slow_hot_high met on the schematic: 1.18142 (at most 1.2) at ss_bcs temp=85<br>bias_outputs_fast_low_supply_low met on the schematic: 1.15912 (at least 0.8) at ss_bcs vdd=1.08<br>bias_outputs_fast_low_supply_high met on the schematic: 1.1664 (at most 1.2) at ss_bcs vdd=1.08<br>exit: child process exited abnormally |
+| startup.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: t_start_us=0.407045, ratio_min=0.815661, ratio_max=0.82262<br>ff_wcs_temp_85: t_start_us=0.407045, ratio_min=0.815661, ratio_max=0.82262<br>ff_wcs_vdd_1.08: t_start_us=99, ratio_min=0.787214, ratio_max=0.790222 | bias_startup met on the schematic: 0.407045 us (at most 10) at ff_wcs<br>bias_outputs_low met on the schematic: 0.815661 (at least 0.8) at ff_wcs<br>bias_outputs_high met on the schematic: 0.82262 (at most 1.2) at ff_wcs<br>bias_outputs_fast_low missed on the schematic: 0.815661 (at least 0.9) at ff_wcs<br>bias_outputs_fast_high met on the schematic: 0.82262 (at most 1.1) at ff_wcs<br>bias_outputs_slow_hot_low met on the schematic: 0.815661 (at least 0.8) at ff_wcs temp=85<br>bias_outputs_slow_hot_high met on the schematic: 0.82262 (at most 1.2) at ff_wcs temp=85<br>bias_outputs_fast_low_supply_low missed on the schematic: 0.787214 (at least 0.8) at ff_wcs vdd=1.08<br>bias_outputs_fast_low_supply_high met on the schematic: 0.790222 (at most 1.2) at ff_wcs vdd=1.08<br>exit: child process exited abnormally |
+| pd.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: ipd_na=0.0888143 | powerdown_current met on the schematic: 0.0888143 nA (at most 300) at slow<br>powerdown_current_slow met on the schematic: 0.0888143 nA (at most 300) at slow<br>powerdown_current_typical met on the schematic: 0.0888143 nA (at most 300) at slow |
+| pd.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: ipd_na=1.33594 | powerdown_current met on the schematic: 1.33594 nA (at most 300) at slow temp=85.0<br>powerdown_current_slow met on the schematic: 1.33594 nA (at most 300) at slow temp=85.0<br>powerdown_current_typical met on the schematic: 1.33594 nA (at most 300) at slow temp=85.0 |
+| pd.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: ipd_na=57.3462 | powerdown_current met on the schematic: 57.3462 nA (at most 300) at fast vdd=1.08 vddd=1.08<br>powerdown_current_slow met on the schematic: 57.3462 nA (at most 300) at fast vdd=1.08 vddd=1.08<br>powerdown_current_typical met on the schematic: 57.3462 nA (at most 300) at fast vdd=1.08 vddd=1.08 |
+| pd.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: ipd_na=0.0885504 | powerdown_current met on the schematic: 0.0885504 nA (at most 300) at ss_bcs<br>powerdown_current_slow met on the schematic: 0.0885504 nA (at most 300) at ss_bcs<br>powerdown_current_typical met on the schematic: 0.0885504 nA (at most 300) at ss_bcs |
+| pd.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: ipd_na=68.9777 | powerdown_current met on the schematic: 68.9777 nA (at most 300) at ff_wcs<br>powerdown_current_slow met on the schematic: 68.9777 nA (at most 300) at ff_wcs<br>powerdown_current_typical met on the schematic: 68.9777 nA (at most 300) at ff_wcs |
+| conv.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: gain_db=33.5095, if_dc_mv=500.376, lna_ua=49.4395 | conversion_gain met on the schematic: 33.5095 dB (at least 6) at slow<br>if_dc_level measured on the schematic: 500.376 mV (no limit) at slow |
+| conv.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: gain_db=30.4837, if_dc_mv=448.002, lna_ua=51.6164 | conversion_gain met on the schematic: 30.4837 dB (at least 6) at slow temp=85.0<br>if_dc_level measured on the schematic: 448.002 mV (no limit) at slow temp=85.0 |
+| conv.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: gain_db=30.8827, if_dc_mv=356.974, lna_ua=60.3155 | conversion_gain met on the schematic: 30.8827 dB (at least 6) at fast vdd=1.08 vddd=1.08<br>if_dc_level measured on the schematic: 356.974 mV (no limit) at fast vdd=1.08 vddd=1.08 |
+| conv.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: gain_db=34.5572, if_dc_mv=512.401, lna_ua=60.3548 | conversion_gain met on the schematic: 34.5572 dB (at least 6) at ss_bcs<br>if_dc_level measured on the schematic: 512.401 mV (no limit) at ss_bcs |
+| conv.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: gain_db=31.9749, if_dc_mv=344.124, lna_ua=55.7074 | conversion_gain met on the schematic: 31.9749 dB (at least 6) at ff_wcs<br>if_dc_level measured on the schematic: 344.124 mV (no limit) at ff_wcs |
+| hdp.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow_apsel_0.0: error_pct=12.523, aperture_ns=0.5069<br>slow_apsel_1.0: error_pct=3.121, aperture_ns=2.7511 | hold_drive_power met on the schematic: 12.523 % (at least -20, at most 20) at slow apsel=0.0; 2 values from 3.121 to 12.523<br>hold_drive_power_corners met on the schematic: 12.523 % (at least -20, at most 20) at slow apsel=0.0; 2 values from 3.121 to 12.523 |
+| hdp.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_apsel_0.0_temp_85.0: error_pct=10.069, aperture_ns=0.4407<br>slow_apsel_1.0_temp_85.0: error_pct=-1.257, aperture_ns=2.9513 | hold_drive_power met on the schematic: 10.069 % (at least -20, at most 20) at slow apsel=0.0 temp=85.0; 2 values from -1.257 to 10.069<br>hold_drive_power_corners met on the schematic: 10.069 % (at least -20, at most 20) at slow apsel=0.0 temp=85.0; 2 values from -1.257 to 10.069 |
+| hdp.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_apsel_0.0_vdd_1.08_vddd_1.08: error_pct=1.577, aperture_ns=0.3498<br>fast_apsel_1.0_vdd_1.08_vddd_1.08: error_pct=-6.650, aperture_ns=2.2211 | hold_drive_power met on the schematic: -6.65 % (at least -20, at most 20) at fast apsel=1.0 vdd=1.08 vddd=1.08; 2 values from -6.65 to 1.577<br>hold_drive_power_corners met on the schematic: -6.65 % (at least -20, at most 20) at fast apsel=1.0 vdd=1.08 vddd=1.08; 2 values from -6.65 to 1.577 |
+| hdp.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs_apsel_0.0: error_pct=8.039, aperture_ns=0.2937<br>ss_bcs_apsel_1.0: error_pct=-9.258, aperture_ns=1.8959 | hold_drive_power met on the schematic: -9.258 % (at least -20, at most 20) at ss_bcs apsel=1.0; 2 values from -9.258 to 8.039<br>hold_drive_power_corners met on the schematic: -9.258 % (at least -20, at most 20) at ss_bcs apsel=1.0; 2 values from -9.258 to 8.039 |
+| hdp.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs_apsel_0.0: error_pct=12.256, aperture_ns=0.5470<br>ff_wcs_apsel_1.0: error_pct=-5.704, aperture_ns=3.2000 | hold_drive_power met on the schematic: 12.256 % (at least -20, at most 20) at ff_wcs apsel=0.0; 2 values from -5.704 to 12.256<br>hold_drive_power_corners met on the schematic: 12.256 % (at least -20, at most 20) at ff_wcs apsel=0.0; 2 values from -5.704 to 12.256 |
+| aperture.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: aperture_short_ns=0.507375, aperture_long_ns=2.7419, aperture_ratio=5.40409, apb_lead_min_ps=46, apb_lag_min_ps=110.9 | aperture_short met on the schematic: 0.507375 ns (at least 0.324, at most 0.54) at slow<br>aperture_long met on the schematic: 2.7419 ns (at least 1.944, at most 3.24) at slow<br>aperture_ratio met on the schematic: 5.40409 (at least 1.6) at slow |
+| aperture.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: aperture_short_ns=0.441075, aperture_long_ns=2.94045, aperture_ratio=6.66655, apb_lead_min_ps=46.7, apb_lag_min_ps=113.6 | aperture_short met on the schematic: 0.441075 ns (at least 0.324, at most 0.54) at slow temp=85.0<br>aperture_long met on the schematic: 2.94045 ns (at least 1.944, at most 3.24) at slow temp=85.0<br>aperture_ratio met on the schematic: 6.66655 (at least 1.6) at slow temp=85.0 |
+| aperture.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: aperture_short_ns=0.349775, aperture_long_ns=2.21155, aperture_ratio=6.32278, apb_lead_min_ps=31, apb_lag_min_ps=66 | aperture_short met on the schematic: 0.349775 ns (at least 0.324, at most 0.54) at fast vdd=1.08 vddd=1.08<br>aperture_long met on the schematic: 2.21155 ns (at least 1.944, at most 3.24) at fast vdd=1.08 vddd=1.08<br>aperture_ratio met on the schematic: 6.32278 (at least 1.6) at fast vdd=1.08 vddd=1.08 |
+| aperture.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: aperture_short_ns=0.294, aperture_long_ns=1.89407, aperture_ratio=6.44243, apb_lead_min_ps=45, apb_lag_min_ps=111.2 | aperture_short missed on the schematic: 0.294 ns (at least 0.324, at most 0.54) at ss_bcs<br>aperture_long missed on the schematic: 1.89407 ns (at least 1.944, at most 3.24) at ss_bcs<br>aperture_ratio met on the schematic: 6.44243 (at least 1.6) at ss_bcs<br>exit: child process exited abnormally |
+| aperture.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: aperture_short_ns=0.549625, aperture_long_ns=3.19763, aperture_ratio=5.81783, apb_lead_min_ps=20, apb_lag_min_ps=47 | aperture_short missed on the schematic: 0.549625 ns (at least 0.324, at most 0.54) at ff_wcs<br>aperture_long met on the schematic: 3.19763 ns (at least 1.944, at most 3.24) at ff_wcs<br>aperture_ratio met on the schematic: 5.81783 (at least 1.6) at ff_wcs<br>exit: child process exited abnormally |
+| idd.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: idd_ua=67.2312 | supply_current met on the schematic: 67.2312 uA (at most 100) at slow |
+| idd.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: idd_ua=69.3569 | supply_current met on the schematic: 69.3569 uA (at most 100) at slow temp=85.0 |
+| idd.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: idd_ua=79.9616 | supply_current met on the schematic: 79.9616 uA (at most 100) at fast vdd=1.08 vddd=1.08 |
+| idd.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: idd_ua=81.7959 | supply_current met on the schematic: 81.7959 uA (at most 100) at ss_bcs |
+| idd.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: idd_ua=73.5943 | supply_current met on the schematic: 73.5943 uA (at most 100) at ff_wcs |
+| lna_loop.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: phase_margin_deg=70.5251 | lna_loop_phase_margin met on the schematic: 70.5251 deg (at least 60) at slow |
+| lna_loop.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: phase_margin_deg=67.009 | lna_loop_phase_margin met on the schematic: 67.009 deg (at least 60) at slow temp=85.0 |
+| lna_loop.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: phase_margin_deg=67.6468 | lna_loop_phase_margin met on the schematic: 67.6468 deg (at least 60) at fast vdd=1.08 vddd=1.08 |
+| lna_loop.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: phase_margin_deg=71.4684 | lna_loop_phase_margin met on the schematic: 71.4684 deg (at least 60) at ss_bcs |
+| lna_loop.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: phase_margin_deg=62.8301 | lna_loop_phase_margin met on the schematic: 62.8301 deg (at least 60) at ff_wcs |
 | bias_loop.slow | ss, 1.08 V, -20 C, wcs passives (slow corner) | slow: ctat_phase_margin_deg=67.3449, core_loop_peak_db=-6.66514 | bias_ctat_loop_phase_margin met on the schematic: 67.3449 deg (at least 60) at slow<br>bias_core_loop_peak met on the schematic: -6.66514 dB (at most -3) at slow |
 | bias_loop.slow_hot | ss, 1.08 V, 85 C, wcs passives | slow_temp_85.0: ctat_phase_margin_deg=73.0662, core_loop_peak_db=-6.46664 | bias_ctat_loop_phase_margin met on the schematic: 73.0662 deg (at least 60) at slow temp=85.0<br>bias_core_loop_peak met on the schematic: -6.46664 dB (at most -3) at slow temp=85.0 |
 | bias_loop.fast_low | ff, 1.08 V, 85 C, bcs passives | fast_vdd_1.08_vddd_1.08: ctat_phase_margin_deg=75.4662, core_loop_peak_db=-6.39903 | bias_ctat_loop_phase_margin met on the schematic: 75.4662 deg (at least 60) at fast vdd=1.08 vddd=1.08<br>bias_core_loop_peak met on the schematic: -6.39903 dB (at most -3) at fast vdd=1.08 vddd=1.08 |
 | bias_loop.ss_bcs | ss, 1.08 V, -20 C, bcs passives | ss_bcs: ctat_phase_margin_deg=63.9365, core_loop_peak_db=-6.51258 | bias_ctat_loop_phase_margin met on the schematic: 63.9365 deg (at least 60) at ss_bcs<br>bias_core_loop_peak met on the schematic: -6.51258 dB (at most -3) at ss_bcs |
 | bias_loop.ff_wcs | ff, 1.32 V, 85 C, wcs passives | ff_wcs: ctat_phase_margin_deg=78.3974, core_loop_peak_db=-6.62912 | bias_ctat_loop_phase_margin met on the schematic: 78.3974 deg (at least 60) at ff_wcs<br>bias_core_loop_peak met on the schematic: -6.62912 dB (at most -3) at ff_wcs |
-| conv.range_typical | typical, -60 to -30 dBm | typical_pin_dbm_-30.0: gain_db=7.68787, if_dc_mv=144.957, lna_ua=63.2556<br>typical_pin_dbm_-40.0: gain_db=33.462, if_dc_mv=431.93, lna_ua=59.9093<br>typical_pin_dbm_-50.0: gain_db=33.6632, if_dc_mv=439.022, lna_ua=59.5581<br>typical_pin_dbm_-60.0: gain_db=33.6855, if_dc_mv=439.667, lna_ua=59.5234 | conversion_gain met on the schematic: 7.68787 dB (at least 6) at typical pin_dbm=-30.0; 4 values from 7.6879 to 33.685<br>if_dc_level measured on the schematic: 439.667 mV (no limit) at typical pin_dbm=-60.0; 4 values from 144.96 to 439.67 |
-| conv.range_fast | fast, -60 to -30 dBm | fast_pin_dbm_-30.0: gain_db=-0.382208, if_dc_mv=133.05, lna_ua=70.8044<br>fast_pin_dbm_-40.0: gain_db=30.1832, if_dc_mv=355.822, lna_ua=68.2359<br>fast_pin_dbm_-50.0: gain_db=31.425, if_dc_mv=361.542, lna_ua=67.9692<br>fast_pin_dbm_-60.0: gain_db=31.5143, if_dc_mv=361.994, lna_ua=67.9443 | conversion_gain missed on the schematic: -0.382208 dB (at least 6) at fast pin_dbm=-30.0; 4 values from -0.38221 to 31.514, 1 outside<br>if_dc_level measured on the schematic: 361.994 mV (no limit) at fast pin_dbm=-60.0; 4 values from 133.05 to 361.99<br>exit: child process exited abnormally |
-| startup.mismatch | typical, 10 samples | typical: t_start_us=0.358641, ratio_min=0.998366, ratio_max=1.00077<br>typical_sample_1: t_start_us=0.372504, ratio_min=0.936451, ratio_max=1.06397<br>typical_sample_10: t_start_us=0.371298, ratio_min=0.986288, ratio_max=1.01649<br>typical_sample_2: t_start_us=0.365476, ratio_min=0.974164, ratio_max=1.03814<br>typical_sample_3: t_start_us=0.360352, ratio_min=0.986683, ratio_max=1.04696<br>typical_sample_4: t_start_us=0.369685, ratio_min=0.937404, ratio_max=1.03944<br>typical_sample_5: t_start_us=0.374131, ratio_min=0.950905, ratio_max=1.02925<br>typical_sample_6: t_start_us=0.373734, ratio_min=0.98577, ratio_max=1.03024<br>typical_sample_7: t_start_us=0.371139, ratio_min=0.958389, ratio_max=0.985085<br>typical_sample_8: t_start_us=0.378921, ratio_min=0.957331, ratio_max=1.01769<br>typical_sample_9: t_start_us=0.351725, ratio_min=1.00851, ratio_max=1.04345<br>typical_temp_85: t_start_us=0.444754, ratio_min=0.986174, ratio_max=0.988766<br>typical_vdd_1.08: t_start_us=0.410713, ratio_min=0.976449, ratio_max=0.977375 | bias_startup met on the schematic: 0.358641 us (at most 10) at typical<br>bias_outputs_low met on the schematic: 0.998366 (at least 0.8) at typical<br>bias_outputs_high met on the schematic: 1.00077 (at most 1.2) at typical<br>bias_outputs_fast_low met on the schematic: 0.998366 (at least 0.9) at typical<br>bias_outputs_fast_high met on the schematic: 1.00077 (at most 1.1) at typical<br>bias_outputs_mismatch_low met on the schematic: 0.936451 (at least 0.8) at typical sample 1; 10 values from 0.93645 to 1.0085<br>bias_outputs_mismatch_high met on the schematic: 1.06397 (at most 1.2) at typical sample 1; 10 values from 0.98508 to 1.064<br>bias_outputs_slow_hot_low met on the schematic: 0.986174 (at least 0.8) at typical temp=85<br>bias_outputs_slow_hot_high met on the schematic: 0.988766 (at most 1.2) at typical temp=85<br>bias_outputs_fast_low_supply_low met on the schematic: 0.976449 (at least 0.8) at typical vdd=1.08<br>bias_outputs_fast_low_supply_high met on the schematic: 0.977375 (at most 1.2) at typical vdd=1.08<br>bias_startup_mismatch met on the schematic: 0.378921 us (at most 10) at typical sample 8; 10 values from 0.35173 to 0.37892 |
-| hdp.mismatch_0 | typical, APSEL = 0, 10 samples | typical_apsel_0.0: error_pct=4.986, aperture_ns=0.4318<br>typical_apsel_0.0_sample_1: error_pct=4.028, aperture_ns=0.4178<br>typical_apsel_0.0_sample_10: error_pct=4.936, aperture_ns=0.4058<br>typical_apsel_0.0_sample_2: error_pct=5.075, aperture_ns=0.4112<br>typical_apsel_0.0_sample_3: error_pct=5.824, aperture_ns=0.4642<br>typical_apsel_0.0_sample_4: error_pct=5.446, aperture_ns=0.4460<br>typical_apsel_0.0_sample_5: error_pct=4.559, aperture_ns=0.4013<br>typical_apsel_0.0_sample_6: error_pct=5.346, aperture_ns=0.4163<br>typical_apsel_0.0_sample_7: error_pct=4.347, aperture_ns=0.4067<br>typical_apsel_0.0_sample_8: error_pct=4.236, aperture_ns=0.4155<br>typical_apsel_0.0_sample_9: error_pct=3.902, aperture_ns=0.4115 | hold_drive_power met on the schematic: 4.986 % (at least -20, at most 20) at typical apsel=0.0<br>hold_drive_power_corners met on the schematic: 4.986 % (at least -20, at most 20) at typical apsel=0.0<br>hdp_mismatch measured on the schematic: 4.028 % (no limit) at typical apsel=0.0 sample 1; 10 values from 3.902 to 5.824<br>aperture_mismatch measured on the schematic: 0.4178 ns (no limit) at typical apsel=0.0 sample 1; 10 values from 0.4013 to 0.4642 |
-| hdp.mismatch_1 | typical, APSEL = 1, 10 samples | typical_apsel_1.0: error_pct=-1.756, aperture_ns=2.6041<br>typical_apsel_1.0_sample_1: error_pct=-2.936, aperture_ns=2.5342<br>typical_apsel_1.0_sample_10: error_pct=-2.440, aperture_ns=2.5481<br>typical_apsel_1.0_sample_2: error_pct=-2.301, aperture_ns=2.5581<br>typical_apsel_1.0_sample_3: error_pct=-0.352, aperture_ns=2.7146<br>typical_apsel_1.0_sample_4: error_pct=-1.334, aperture_ns=2.6438<br>typical_apsel_1.0_sample_5: error_pct=-3.077, aperture_ns=2.5131<br>typical_apsel_1.0_sample_6: error_pct=-2.771, aperture_ns=2.5299<br>typical_apsel_1.0_sample_7: error_pct=-2.993, aperture_ns=2.5240<br>typical_apsel_1.0_sample_8: error_pct=-2.108, aperture_ns=2.5924<br>typical_apsel_1.0_sample_9: error_pct=-2.426, aperture_ns=2.5588 | hold_drive_power met on the schematic: -1.756 % (at least -20, at most 20) at typical apsel=1.0<br>hold_drive_power_corners met on the schematic: -1.756 % (at least -20, at most 20) at typical apsel=1.0<br>hdp_mismatch measured on the schematic: -2.936 % (no limit) at typical apsel=1.0 sample 1; 10 values from -3.077 to -0.352<br>aperture_mismatch measured on the schematic: 2.5342 ns (no limit) at typical apsel=1.0 sample 1; 10 values from 2.5131 to 2.7146 |
+| conv.range_typical | typical, -60 to -30 dBm | typical_pin_dbm_-30.0: gain_db=8.18995, if_dc_mv=145.941, lna_ua=63.2357<br>typical_pin_dbm_-40.0: gain_db=33.9395, if_dc_mv=431.117, lna_ua=59.9239<br>typical_pin_dbm_-50.0: gain_db=34.3019, if_dc_mv=438.036, lna_ua=59.5595<br>typical_pin_dbm_-60.0: gain_db=34.3232, if_dc_mv=438.736, lna_ua=59.5235 | conversion_gain met on the schematic: 8.18995 dB (at least 6) at typical pin_dbm=-30.0; 4 values from 8.1899 to 34.323<br>if_dc_level measured on the schematic: 438.736 mV (no limit) at typical pin_dbm=-60.0; 4 values from 145.94 to 438.74 |
+| conv.range_fast | fast, -60 to -30 dBm | fast_pin_dbm_-30.0: gain_db=-0.479855, if_dc_mv=127.894, lna_ua=71.2471<br>fast_pin_dbm_-40.0: gain_db=31.2837, if_dc_mv=353.232, lna_ua=68.319<br>fast_pin_dbm_-50.0: gain_db=32.3769, if_dc_mv=360.132, lna_ua=67.9777<br>fast_pin_dbm_-60.0: gain_db=32.4558, if_dc_mv=360.562, lna_ua=67.9445 | conversion_gain missed on the schematic: -0.479855 dB (at least 6) at fast pin_dbm=-30.0; 4 values from -0.47985 to 32.456, 1 outside<br>if_dc_level measured on the schematic: 360.562 mV (no limit) at fast pin_dbm=-60.0; 4 values from 127.89 to 360.56<br>exit: child process exited abnormally |
+| startup.mismatch | typical, 10 samples | typical: t_start_us=0.372062, ratio_min=0.998366, ratio_max=1.00077<br>typical_sample_1: t_start_us=0.361761, ratio_min=0.936451, ratio_max=1.06397<br>typical_sample_10: t_start_us=0.372556, ratio_min=0.986288, ratio_max=1.01649<br>typical_sample_2: t_start_us=0.365025, ratio_min=0.974164, ratio_max=1.03814<br>typical_sample_3: t_start_us=0.375466, ratio_min=0.986683, ratio_max=1.04696<br>typical_sample_4: t_start_us=0.361393, ratio_min=0.937404, ratio_max=1.03944<br>typical_sample_5: t_start_us=0.373985, ratio_min=0.950905, ratio_max=1.02925<br>typical_sample_6: t_start_us=0.358498, ratio_min=0.98577, ratio_max=1.03024<br>typical_sample_7: t_start_us=0.355373, ratio_min=0.958389, ratio_max=0.985085<br>typical_sample_8: t_start_us=0.370643, ratio_min=0.957331, ratio_max=1.01769<br>typical_sample_9: t_start_us=0.356835, ratio_min=1.00851, ratio_max=1.04345<br>typical_temp_85: t_start_us=0.446321, ratio_min=0.986174, ratio_max=0.988766<br>typical_vdd_1.08: t_start_us=0.411697, ratio_min=0.976449, ratio_max=0.977375 | bias_startup met on the schematic: 0.372062 us (at most 10) at typical<br>bias_outputs_low met on the schematic: 0.998366 (at least 0.8) at typical<br>bias_outputs_high met on the schematic: 1.00077 (at most 1.2) at typical<br>bias_outputs_fast_low met on the schematic: 0.998366 (at least 0.9) at typical<br>bias_outputs_fast_high met on the schematic: 1.00077 (at most 1.1) at typical<br>bias_outputs_mismatch_low met on the schematic: 0.936451 (at least 0.8) at typical sample 1; 10 values from 0.93645 to 1.0085<br>bias_outputs_mismatch_high met on the schematic: 1.06397 (at most 1.2) at typical sample 1; 10 values from 0.98508 to 1.064<br>bias_outputs_slow_hot_low met on the schematic: 0.986174 (at least 0.8) at typical temp=85<br>bias_outputs_slow_hot_high met on the schematic: 0.988766 (at most 1.2) at typical temp=85<br>bias_outputs_fast_low_supply_low met on the schematic: 0.976449 (at least 0.8) at typical vdd=1.08<br>bias_outputs_fast_low_supply_high met on the schematic: 0.977375 (at most 1.2) at typical vdd=1.08<br>bias_startup_mismatch met on the schematic: 0.375466 us (at most 10) at typical sample 3; 10 values from 0.35537 to 0.37547 |
+| hdp.mismatch_0 | typical, APSEL = 0, 10 samples | typical_apsel_0.0: error_pct=8.214, aperture_ns=0.4312<br>typical_apsel_0.0_sample_1: error_pct=7.280, aperture_ns=0.4175<br>typical_apsel_0.0_sample_10: error_pct=7.858, aperture_ns=0.4054<br>typical_apsel_0.0_sample_2: error_pct=7.880, aperture_ns=0.4108<br>typical_apsel_0.0_sample_3: error_pct=8.912, aperture_ns=0.4640<br>typical_apsel_0.0_sample_4: error_pct=8.898, aperture_ns=0.4462<br>typical_apsel_0.0_sample_5: error_pct=7.397, aperture_ns=0.4009<br>typical_apsel_0.0_sample_6: error_pct=8.232, aperture_ns=0.4160<br>typical_apsel_0.0_sample_7: error_pct=7.053, aperture_ns=0.4064<br>typical_apsel_0.0_sample_8: error_pct=7.733, aperture_ns=0.4155<br>typical_apsel_0.0_sample_9: error_pct=7.265, aperture_ns=0.4113 | hold_drive_power met on the schematic: 8.214 % (at least -20, at most 20) at typical apsel=0.0<br>hold_drive_power_corners met on the schematic: 8.214 % (at least -20, at most 20) at typical apsel=0.0<br>hdp_mismatch measured on the schematic: 7.28 % (no limit) at typical apsel=0.0 sample 1; 10 values from 7.053 to 8.912<br>aperture_mismatch measured on the schematic: 0.4175 ns (no limit) at typical apsel=0.0 sample 1; 10 values from 0.4009 to 0.464 |
+| hdp.mismatch_1 | typical, APSEL = 1, 10 samples | typical_apsel_1.0: error_pct=1.107, aperture_ns=2.6036<br>typical_apsel_1.0_sample_1: error_pct=-0.188, aperture_ns=2.5339<br>typical_apsel_1.0_sample_10: error_pct=0.316, aperture_ns=2.5477<br>typical_apsel_1.0_sample_2: error_pct=0.510, aperture_ns=2.5577<br>typical_apsel_1.0_sample_3: error_pct=2.505, aperture_ns=2.7143<br>typical_apsel_1.0_sample_4: error_pct=1.624, aperture_ns=2.6434<br>typical_apsel_1.0_sample_5: error_pct=-0.384, aperture_ns=2.5128<br>typical_apsel_1.0_sample_6: error_pct=-0.006, aperture_ns=2.5296<br>typical_apsel_1.0_sample_7: error_pct=-0.320, aperture_ns=2.5238<br>typical_apsel_1.0_sample_8: error_pct=0.856, aperture_ns=2.5921<br>typical_apsel_1.0_sample_9: error_pct=0.328, aperture_ns=2.5584 | hold_drive_power met on the schematic: 1.107 % (at least -20, at most 20) at typical apsel=1.0<br>hold_drive_power_corners met on the schematic: 1.107 % (at least -20, at most 20) at typical apsel=1.0<br>hdp_mismatch measured on the schematic: -0.188 % (no limit) at typical apsel=1.0 sample 1; 10 values from -0.384 to 2.505<br>aperture_mismatch measured on the schematic: 2.5339 ns (no limit) at typical apsel=1.0 sample 1; 10 values from 2.5128 to 2.7143 |
 
 ## Noise figure and the LNA's loop at the crossings
 
@@ -108,55 +108,79 @@ Written by scripts/crossings.tcl from the runs of `make powerdown` on 2026-12-27
 
 ## S11, gain and noise figure over the board's tolerances
 
-Written by scripts/crossings.tcl from the runs of `make board` on 2026-12-26 at commit 3528479 (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). S11, the conversion gain and the noise figure at typical and at the slow corner, with one board part of benches/board.spice at a time at either end of its tolerance: the capacitance on RFIN and on TANK by 50 fF, the inductors LM and LT by 2%, each with its Q-setting resistance. The figures are recorded, and nothing is tuned to them. Each line is one `signoff sim` case, with the figures that its bench printed and the verdict of each row that the case reaches.
+Written by scripts/crossings.tcl from the runs of `make board` on 2026-12-27 at commit 228076e (extracted LNA, sampler and hold buffer, schematic bias and aperture generator, signoff 1.6c). S11, the conversion gain and the noise figure at the three corners, with one board part of benches/board.spice at a time at either end of its tolerance: the capacitance on RFIN and on TANK by 50 fF, the inductors LM and LT by 2%, each with its Q-setting resistance. The figures are recorded, and nothing is tuned to them. Each line is one `signoff sim` case, with the figures that its bench printed and the verdict of each row that the case reaches.
 
 | Case | Corner and part | Figures | Rows |
 | --- | --- | --- | --- |
-| s11.typical_crfin_low | typical, C on RFIN -50 fF | typical_c_rfin_extra_-5e-14: s11_max_db=-1.244366e+01, gain_tank_db=3.359176e+01 | s11 met on the schematic: -12.44366 dB (at most -7) at typical c_rfin_extra=-5e-14 |
-| s11.typical_crfin_high | typical, C on RFIN +50 fF | typical_c_rfin_extra_5e-14: s11_max_db=-1.225711e+01, gain_tank_db=3.376979e+01 | s11 met on the schematic: -12.25711 dB (at most -7) at typical c_rfin_extra=5e-14 |
-| s11.typical_ctank_low | typical, C on TANK -50 fF | typical_c_tank_extra_-5e-14: s11_max_db=-9.306602e+00, gain_tank_db=3.209660e+01 | s11 met on the schematic: -9.306602 dB (at most -7) at typical c_tank_extra=-5e-14 |
-| s11.typical_ctank_high | typical, C on TANK +50 fF | typical_c_tank_extra_5e-14: s11_max_db=-1.140484e+01, gain_tank_db=2.963683e+01 | s11 met on the schematic: -11.40484 dB (at most -7) at typical c_tank_extra=5e-14 |
-| s11.typical_lm_low | typical, LM -2% | typical_l_match_scale_0.98: s11_max_db=-1.667420e+01, gain_tank_db=3.432370e+01 | s11 met on the schematic: -16.6742 dB (at most -7) at typical l_match_scale=0.98 |
-| s11.typical_lm_high | typical, LM +2% | typical_l_match_scale_1.02: s11_max_db=-1.720515e+01, gain_tank_db=3.415956e+01 | s11 met on the schematic: -17.20515 dB (at most -7) at typical l_match_scale=1.02 |
-| s11.typical_lt_low | typical, LT -2% | typical_l_tank_scale_0.98: s11_max_db=-1.147908e+01, gain_tank_db=3.376356e+01 | s11 met on the schematic: -11.47908 dB (at most -7) at typical l_tank_scale=0.98 |
-| s11.typical_lt_high | typical, LT +2% | typical_l_tank_scale_1.02: s11_max_db=-1.395655e+01, gain_tank_db=3.183676e+01 | s11 met on the schematic: -13.95655 dB (at most -7) at typical l_tank_scale=1.02 |
-| s11.slow_crfin_low | slow, C on RFIN -50 fF | slow_c_rfin_extra_-5e-14: s11_max_db=-1.117814e+01, gain_tank_db=3.449053e+01 | s11 met on the schematic: -11.17814 dB (at most -7) at slow c_rfin_extra=-5e-14 |
-| s11.slow_crfin_high | slow, C on RFIN +50 fF | slow_c_rfin_extra_5e-14: s11_max_db=-1.164323e+01, gain_tank_db=3.470178e+01 | s11 met on the schematic: -11.64323 dB (at most -7) at slow c_rfin_extra=5e-14 |
-| s11.slow_ctank_low | slow, C on TANK -50 fF | slow_c_tank_extra_-5e-14: s11_max_db=-7.751944e+00, gain_tank_db=3.302460e+01 | s11 met on the schematic: -7.751944 dB (at most -7) at slow c_tank_extra=-5e-14 |
-| s11.slow_ctank_high | slow, C on TANK +50 fF | slow_c_tank_extra_5e-14: s11_max_db=-1.203006e+01, gain_tank_db=3.007592e+01 | s11 met on the schematic: -12.03006 dB (at most -7) at slow c_tank_extra=5e-14 |
-| s11.slow_lm_low | slow, LM -2% | slow_l_match_scale_0.98: s11_max_db=-1.413321e+01, gain_tank_db=3.534404e+01 | s11 met on the schematic: -14.13321 dB (at most -7) at slow l_match_scale=0.98 |
-| s11.slow_lm_high | slow, LM +2% | slow_l_match_scale_1.02: s11_max_db=-1.630690e+01, gain_tank_db=3.520976e+01 | s11 met on the schematic: -16.3069 dB (at most -7) at slow l_match_scale=1.02 |
-| s11.slow_lt_low | slow, LT -2% | slow_l_tank_scale_0.98: s11_max_db=-9.540125e+00, gain_tank_db=3.492271e+01 | s11 met on the schematic: -9.540125 dB (at most -7) at slow l_tank_scale=0.98 |
-| s11.slow_lt_high | slow, LT +2% | slow_l_tank_scale_1.02: s11_max_db=-1.488301e+01, gain_tank_db=3.243182e+01 | s11 met on the schematic: -14.88301 dB (at most -7) at slow l_tank_scale=1.02 |
-| conv.typical_crfin_low | typical, C on RFIN -50 fF | typical_c_rfin_extra_-5e-14: gain_db=33.2146 | conversion_gain met on the schematic: 33.2146 dB (at least 6) at typical c_rfin_extra=-5e-14<br>if_dc_level measured on the schematic: 439.664 mV (no limit) at typical c_rfin_extra=-5e-14 |
-| conv.typical_crfin_high | typical, C on RFIN +50 fF | typical_c_rfin_extra_5e-14: gain_db=32.9437 | conversion_gain met on the schematic: 32.9437 dB (at least 6) at typical c_rfin_extra=5e-14<br>if_dc_level measured on the schematic: 439.674 mV (no limit) at typical c_rfin_extra=5e-14 |
-| conv.typical_ctank_low | typical, C on TANK -50 fF | typical_c_tank_extra_-5e-14: gain_db=32.349 | conversion_gain met on the schematic: 32.349 dB (at least 6) at typical c_tank_extra=-5e-14<br>if_dc_level measured on the schematic: 439.666 mV (no limit) at typical c_tank_extra=-5e-14 |
-| conv.typical_ctank_high | typical, C on TANK +50 fF | typical_c_tank_extra_5e-14: gain_db=28.8176 | conversion_gain met on the schematic: 28.8176 dB (at least 6) at typical c_tank_extra=5e-14<br>if_dc_level measured on the schematic: 439.717 mV (no limit) at typical c_tank_extra=5e-14 |
-| conv.typical_lm_low | typical, LM -2% | typical_l_match_scale_0.98: gain_db=33.7703 | conversion_gain met on the schematic: 33.7703 dB (at least 6) at typical l_match_scale=0.98<br>if_dc_level measured on the schematic: 439.666 mV (no limit) at typical l_match_scale=0.98 |
-| conv.typical_lm_high | typical, LM +2% | typical_l_match_scale_1.02: gain_db=33.398 | conversion_gain met on the schematic: 33.398 dB (at least 6) at typical l_match_scale=1.02<br>if_dc_level measured on the schematic: 439.669 mV (no limit) at typical l_match_scale=1.02 |
-| conv.typical_lt_low | typical, LT -2% | typical_l_tank_scale_0.98: gain_db=33.8332 | conversion_gain met on the schematic: 33.8332 dB (at least 6) at typical l_tank_scale=0.98<br>if_dc_level measured on the schematic: 439.659 mV (no limit) at typical l_tank_scale=0.98 |
-| conv.typical_lt_high | typical, LT +2% | typical_l_tank_scale_1.02: gain_db=30.9513 | conversion_gain met on the schematic: 30.9513 dB (at least 6) at typical l_tank_scale=1.02<br>if_dc_level measured on the schematic: 439.704 mV (no limit) at typical l_tank_scale=1.02 |
-| conv.slow_crfin_low | slow, C on RFIN -50 fF | slow_c_rfin_extra_-5e-14: gain_db=33.994 | conversion_gain met on the schematic: 33.994 dB (at least 6) at slow c_rfin_extra=-5e-14<br>if_dc_level measured on the schematic: 500.447 mV (no limit) at slow c_rfin_extra=-5e-14 |
-| conv.slow_crfin_high | slow, C on RFIN +50 fF | slow_c_rfin_extra_5e-14: gain_db=33.67 | conversion_gain met on the schematic: 33.67 dB (at least 6) at slow c_rfin_extra=5e-14<br>if_dc_level measured on the schematic: 500.46 mV (no limit) at slow c_rfin_extra=5e-14 |
-| conv.slow_ctank_low | slow, C on TANK -50 fF | slow_c_tank_extra_-5e-14: gain_db=33.2795 | conversion_gain met on the schematic: 33.2795 dB (at least 6) at slow c_tank_extra=-5e-14<br>if_dc_level measured on the schematic: 500.45 mV (no limit) at slow c_tank_extra=-5e-14 |
-| conv.slow_ctank_high | slow, C on TANK +50 fF | slow_c_tank_extra_5e-14: gain_db=29.1368 | conversion_gain met on the schematic: 29.1368 dB (at least 6) at slow c_tank_extra=5e-14<br>if_dc_level measured on the schematic: 500.509 mV (no limit) at slow c_tank_extra=5e-14 |
-| conv.slow_lm_low | slow, LM -2% | slow_l_match_scale_0.98: gain_db=34.628 | conversion_gain met on the schematic: 34.628 dB (at least 6) at slow l_match_scale=0.98<br>if_dc_level measured on the schematic: 500.45 mV (no limit) at slow l_match_scale=0.98 |
-| conv.slow_lm_high | slow, LM +2% | slow_l_match_scale_1.02: gain_db=34.2386 | conversion_gain met on the schematic: 34.2386 dB (at least 6) at slow l_match_scale=1.02<br>if_dc_level measured on the schematic: 500.453 mV (no limit) at slow l_match_scale=1.02 |
-| conv.slow_lt_low | slow, LT -2% | slow_l_tank_scale_0.98: gain_db=34.9697 | conversion_gain met on the schematic: 34.9697 dB (at least 6) at slow l_tank_scale=0.98<br>if_dc_level measured on the schematic: 500.442 mV (no limit) at slow l_tank_scale=0.98 |
-| conv.slow_lt_high | slow, LT +2% | slow_l_tank_scale_1.02: gain_db=31.3956 | conversion_gain met on the schematic: 31.3956 dB (at least 6) at slow l_tank_scale=1.02<br>if_dc_level measured on the schematic: 500.492 mV (no limit) at slow l_tank_scale=1.02 |
-| nf.typical_crfin_low | typical, C on RFIN -50 fF | typical_c_rfin_extra_-5e-14: nf_db_short=17.07112414706303, nf_db_long=17.10291948171203 | noise_figure met on the schematic: 17.10292 dB (at most 22) at typical c_rfin_extra=-5e-14<br>noise_figure_stretch missed on the schematic: 17.10292 dB (at most 16) at typical c_rfin_extra=-5e-14<br>noise_figure_margin_short met on the schematic: 17.07112 dB (at most 21) at typical c_rfin_extra=-5e-14<br>noise_figure_margin_long met on the schematic: 17.10292 dB (at most 21) at typical c_rfin_extra=-5e-14 |
-| nf.typical_crfin_high | typical, C on RFIN +50 fF | typical_c_rfin_extra_5e-14: nf_db_short=17.21585634217066, nf_db_long=17.239799755141952 | noise_figure met on the schematic: 17.2398 dB (at most 22) at typical c_rfin_extra=5e-14<br>noise_figure_stretch missed on the schematic: 17.2398 dB (at most 16) at typical c_rfin_extra=5e-14<br>noise_figure_margin_short met on the schematic: 17.21586 dB (at most 21) at typical c_rfin_extra=5e-14<br>noise_figure_margin_long met on the schematic: 17.2398 dB (at most 21) at typical c_rfin_extra=5e-14 |
-| nf.typical_ctank_low | typical, C on TANK -50 fF | typical_c_tank_extra_-5e-14: nf_db_short=18.913607909854758, nf_db_long=18.964732281250217 | noise_figure met on the schematic: 18.96473 dB (at most 22) at typical c_tank_extra=-5e-14<br>noise_figure_stretch missed on the schematic: 18.96473 dB (at most 16) at typical c_tank_extra=-5e-14<br>noise_figure_margin_short met on the schematic: 18.91361 dB (at most 21) at typical c_tank_extra=-5e-14<br>noise_figure_margin_long met on the schematic: 18.96473 dB (at most 21) at typical c_tank_extra=-5e-14 |
-| nf.typical_ctank_high | typical, C on TANK +50 fF | typical_c_tank_extra_5e-14: nf_db_short=19.22470008082176, nf_db_long=19.27636435829487 | noise_figure met on the schematic: 19.27636 dB (at most 22) at typical c_tank_extra=5e-14<br>noise_figure_stretch missed on the schematic: 19.27636 dB (at most 16) at typical c_tank_extra=5e-14<br>noise_figure_margin_short met on the schematic: 19.2247 dB (at most 21) at typical c_tank_extra=5e-14<br>noise_figure_margin_long met on the schematic: 19.27636 dB (at most 21) at typical c_tank_extra=5e-14 |
-| nf.typical_lm_low | typical, LM -2% | typical_l_match_scale_0.98: nf_db_short=16.99836122724684, nf_db_long=17.027058213984176 | noise_figure met on the schematic: 17.02706 dB (at most 22) at typical l_match_scale=0.98<br>noise_figure_stretch missed on the schematic: 17.02706 dB (at most 16) at typical l_match_scale=0.98<br>noise_figure_margin_short met on the schematic: 16.99836 dB (at most 21) at typical l_match_scale=0.98<br>noise_figure_margin_long met on the schematic: 17.02706 dB (at most 21) at typical l_match_scale=0.98 |
-| nf.typical_lm_high | typical, LM +2% | typical_l_match_scale_1.02: nf_db_short=17.07263057924606, nf_db_long=17.09584783158609 | noise_figure met on the schematic: 17.09585 dB (at most 22) at typical l_match_scale=1.02<br>noise_figure_stretch missed on the schematic: 17.09585 dB (at most 16) at typical l_match_scale=1.02<br>noise_figure_margin_short met on the schematic: 17.07263 dB (at most 21) at typical l_match_scale=1.02<br>noise_figure_margin_long met on the schematic: 17.09585 dB (at most 21) at typical l_match_scale=1.02 |
-| nf.typical_lt_low | typical, LT -2% | typical_l_tank_scale_0.98: nf_db_short=17.768456155507003, nf_db_long=17.816559041619474 | noise_figure met on the schematic: 17.81656 dB (at most 22) at typical l_tank_scale=0.98<br>noise_figure_stretch missed on the schematic: 17.81656 dB (at most 16) at typical l_tank_scale=0.98<br>noise_figure_margin_short met on the schematic: 17.76846 dB (at most 21) at typical l_tank_scale=0.98<br>noise_figure_margin_long met on the schematic: 17.81656 dB (at most 21) at typical l_tank_scale=0.98 |
-| nf.typical_lt_high | typical, LT +2% | typical_l_tank_scale_1.02: nf_db_short=17.964518771994875, nf_db_long=17.991700398617954 | noise_figure met on the schematic: 17.9917 dB (at most 22) at typical l_tank_scale=1.02<br>noise_figure_stretch missed on the schematic: 17.9917 dB (at most 16) at typical l_tank_scale=1.02<br>noise_figure_margin_short met on the schematic: 17.96452 dB (at most 21) at typical l_tank_scale=1.02<br>noise_figure_margin_long met on the schematic: 17.9917 dB (at most 21) at typical l_tank_scale=1.02 |
-| nf.slow_crfin_low | slow, C on RFIN -50 fF | slow_c_rfin_extra_-5e-14: nf_db_short=15.95132804254526, nf_db_long=15.989779793863105 | noise_figure met on the schematic: 15.98978 dB (at most 22) at slow c_rfin_extra=-5e-14<br>noise_figure_stretch met on the schematic: 15.98978 dB (at most 16) at slow c_rfin_extra=-5e-14<br>noise_figure_margin_short met on the schematic: 15.95133 dB (at most 21) at slow c_rfin_extra=-5e-14<br>noise_figure_margin_long met on the schematic: 15.98978 dB (at most 21) at slow c_rfin_extra=-5e-14 |
-| nf.slow_crfin_high | slow, C on RFIN +50 fF | slow_c_rfin_extra_5e-14: nf_db_short=16.131964540892287, nf_db_long=16.16145639230439 | noise_figure met on the schematic: 16.16146 dB (at most 22) at slow c_rfin_extra=5e-14<br>noise_figure_stretch missed on the schematic: 16.16146 dB (at most 16) at slow c_rfin_extra=5e-14<br>noise_figure_margin_short met on the schematic: 16.13196 dB (at most 21) at slow c_rfin_extra=5e-14<br>noise_figure_margin_long met on the schematic: 16.16146 dB (at most 21) at slow c_rfin_extra=5e-14 |
-| nf.slow_ctank_low | slow, C on TANK -50 fF | slow_c_tank_extra_-5e-14: nf_db_short=17.715758160752117, nf_db_long=17.774786732365186 | noise_figure met on the schematic: 17.77479 dB (at most 22) at slow c_tank_extra=-5e-14<br>noise_figure_stretch missed on the schematic: 17.77479 dB (at most 16) at slow c_tank_extra=-5e-14<br>noise_figure_margin_short met on the schematic: 17.71576 dB (at most 21) at slow c_tank_extra=-5e-14<br>noise_figure_margin_long met on the schematic: 17.77479 dB (at most 21) at slow c_tank_extra=-5e-14 |
-| nf.slow_ctank_high | slow, C on TANK +50 fF | slow_c_tank_extra_5e-14: nf_db_short=18.352720744130863, nf_db_long=18.414900180749534 | noise_figure met on the schematic: 18.4149 dB (at most 22) at slow c_tank_extra=5e-14<br>noise_figure_stretch missed on the schematic: 18.4149 dB (at most 16) at slow c_tank_extra=5e-14<br>noise_figure_margin_short met on the schematic: 18.35272 dB (at most 21) at slow c_tank_extra=5e-14<br>noise_figure_margin_long met on the schematic: 18.4149 dB (at most 21) at slow c_tank_extra=5e-14 |
-| nf.slow_lm_low | slow, LM -2% | slow_l_match_scale_0.98: nf_db_short=15.88853411392169, nf_db_long=15.922522572282908 | noise_figure met on the schematic: 15.92252 dB (at most 22) at slow l_match_scale=0.98<br>noise_figure_stretch met on the schematic: 15.92252 dB (at most 16) at slow l_match_scale=0.98<br>noise_figure_margin_short met on the schematic: 15.88853 dB (at most 21) at slow l_match_scale=0.98<br>noise_figure_margin_long met on the schematic: 15.92252 dB (at most 21) at slow l_match_scale=0.98 |
-| nf.slow_lm_high | slow, LM +2% | slow_l_match_scale_1.02: nf_db_short=15.96360049520398, nf_db_long=15.991649405604974 | noise_figure met on the schematic: 15.99165 dB (at most 22) at slow l_match_scale=1.02<br>noise_figure_stretch met on the schematic: 15.99165 dB (at most 16) at slow l_match_scale=1.02<br>noise_figure_margin_short met on the schematic: 15.9636 dB (at most 21) at slow l_match_scale=1.02<br>noise_figure_margin_long met on the schematic: 15.99165 dB (at most 21) at slow l_match_scale=1.02 |
-| nf.slow_lt_low | slow, LT -2% | slow_l_tank_scale_0.98: nf_db_short=16.557112755491758, nf_db_long=16.612711175080577 | noise_figure met on the schematic: 16.61271 dB (at most 22) at slow l_tank_scale=0.98<br>noise_figure_stretch missed on the schematic: 16.61271 dB (at most 16) at slow l_tank_scale=0.98<br>noise_figure_margin_short met on the schematic: 16.55711 dB (at most 21) at slow l_tank_scale=0.98<br>noise_figure_margin_long met on the schematic: 16.61271 dB (at most 21) at slow l_tank_scale=0.98 |
-| nf.slow_lt_high | slow, LT +2% | slow_l_tank_scale_1.02: nf_db_short=17.02494503966903, nf_db_long=17.05687870256584 | noise_figure met on the schematic: 17.05688 dB (at most 22) at slow l_tank_scale=1.02<br>noise_figure_stretch missed on the schematic: 17.05688 dB (at most 16) at slow l_tank_scale=1.02<br>noise_figure_margin_short met on the schematic: 17.02495 dB (at most 21) at slow l_tank_scale=1.02<br>noise_figure_margin_long met on the schematic: 17.05688 dB (at most 21) at slow l_tank_scale=1.02 |
+| s11.typical_crfin_low | typical, C on RFIN -50 fF | typical_c_rfin_extra_-5e-14: s11_max_db=-1.243038e+01, gain_tank_db=3.376869e+01 | s11 met on the schematic: -12.43038 dB (at most -7) at typical c_rfin_extra=-5e-14 |
+| s11.typical_crfin_high | typical, C on RFIN +50 fF | typical_c_rfin_extra_5e-14: s11_max_db=-1.220347e+01, gain_tank_db=3.396233e+01 | s11 met on the schematic: -12.20347 dB (at most -7) at typical c_rfin_extra=5e-14 |
+| s11.typical_ctank_low | typical, C on TANK -50 fF | typical_c_tank_extra_-5e-14: s11_max_db=-9.215492e+00, gain_tank_db=3.208533e+01 | s11 met on the schematic: -9.215492 dB (at most -7) at typical c_tank_extra=-5e-14 |
+| s11.typical_ctank_high | typical, C on TANK +50 fF | typical_c_tank_extra_5e-14: s11_max_db=-1.149560e+01, gain_tank_db=2.978415e+01 | s11 met on the schematic: -11.4956 dB (at most -7) at typical c_tank_extra=5e-14 |
+| s11.typical_lm_low | typical, LM -2% | typical_l_match_scale_0.98: s11_max_db=-1.652950e+01, gain_tank_db=3.452440e+01 | s11 met on the schematic: -16.5295 dB (at most -7) at typical l_match_scale=0.98 |
+| s11.typical_lm_high | typical, LM +2% | typical_l_match_scale_1.02: s11_max_db=-1.723944e+01, gain_tank_db=3.436996e+01 | s11 met on the schematic: -17.23944 dB (at most -7) at typical l_match_scale=1.02 |
+| s11.typical_lt_low | typical, LT -2% | typical_l_tank_scale_0.98: s11_max_db=-1.202441e+01, gain_tank_db=3.416924e+01 | s11 met on the schematic: -12.02441 dB (at most -7) at typical l_tank_scale=0.98 |
+| s11.typical_lt_high | typical, LT +2% | typical_l_tank_scale_1.02: s11_max_db=-1.502953e+01, gain_tank_db=3.246461e+01 | s11 met on the schematic: -15.02953 dB (at most -7) at typical l_tank_scale=1.02 |
+| s11.slow_crfin_low | slow, C on RFIN -50 fF | slow_c_rfin_extra_-5e-14: s11_max_db=-1.516117e+01, gain_tank_db=3.346062e+01 | s11 met on the schematic: -15.16117 dB (at most -7) at slow c_rfin_extra=-5e-14 |
+| s11.slow_crfin_high | slow, C on RFIN +50 fF | slow_c_rfin_extra_5e-14: s11_max_db=-1.196133e+01, gain_tank_db=3.321192e+01 | s11 met on the schematic: -11.96133 dB (at most -7) at slow c_rfin_extra=5e-14 |
+| s11.slow_ctank_low | slow, C on TANK -50 fF | slow_c_tank_extra_-5e-14: s11_max_db=-9.008596e+00, gain_tank_db=3.400983e+01 | s11 met on the schematic: -9.008596 dB (at most -7) at slow c_tank_extra=-5e-14 |
+| s11.slow_ctank_high | slow, C on TANK +50 fF | slow_c_tank_extra_5e-14: s11_max_db=-1.125054e+01, gain_tank_db=2.878595e+01 | s11 met on the schematic: -11.25054 dB (at most -7) at slow c_tank_extra=5e-14 |
+| s11.slow_lm_low | slow, LM -2% | slow_l_match_scale_0.98: s11_max_db=-2.147243e+01, gain_tank_db=3.399681e+01 | s11 met on the schematic: -21.47243 dB (at most -7) at slow l_match_scale=0.98 |
+| s11.slow_lm_high | slow, LM +2% | slow_l_match_scale_1.02: s11_max_db=-1.607480e+01, gain_tank_db=3.363116e+01 | s11 met on the schematic: -16.0748 dB (at most -7) at slow l_match_scale=1.02 |
+| s11.slow_lt_low | slow, LT -2% | slow_l_tank_scale_0.98: s11_max_db=-1.296246e+01, gain_tank_db=3.521128e+01 | s11 met on the schematic: -12.96246 dB (at most -7) at slow l_tank_scale=0.98 |
+| s11.slow_lt_high | slow, LT +2% | slow_l_tank_scale_1.02: s11_max_db=-1.408594e+01, gain_tank_db=3.130252e+01 | s11 met on the schematic: -14.08594 dB (at most -7) at slow l_tank_scale=1.02 |
+| s11.fast_crfin_low | fast, C on RFIN -50 fF | fast_c_rfin_extra_-5e-14: s11_max_db=-1.047908e+01, gain_tank_db=3.153346e+01 | s11 met on the schematic: -10.47908 dB (at most -7) at fast c_rfin_extra=-5e-14 |
+| s11.fast_crfin_high | fast, C on RFIN +50 fF | fast_c_rfin_extra_5e-14: s11_max_db=-1.592038e+01, gain_tank_db=3.277847e+01 | s11 met on the schematic: -15.92038 dB (at most -7) at fast c_rfin_extra=5e-14 |
+| s11.fast_ctank_low | fast, C on TANK -50 fF | fast_c_tank_extra_-5e-14: s11_max_db=-1.004400e+01, gain_tank_db=2.890884e+01 | s11 met on the schematic: -10.044 dB (at most -7) at fast c_tank_extra=-5e-14 |
+| s11.fast_ctank_high | fast, C on TANK +50 fF | fast_c_tank_extra_5e-14: s11_max_db=-1.216573e+01, gain_tank_db=3.006815e+01 | s11 met on the schematic: -12.16573 dB (at most -7) at fast c_tank_extra=5e-14 |
+| s11.fast_lm_low | fast, LM -2% | fast_l_match_scale_0.98: s11_max_db=-1.426576e+01, gain_tank_db=3.246738e+01 | s11 met on the schematic: -14.26576 dB (at most -7) at fast l_match_scale=0.98 |
+| s11.fast_lm_high | fast, LM +2% | fast_l_match_scale_1.02: s11_max_db=-2.585450e+01, gain_tank_db=3.277068e+01 | s11 met on the schematic: -25.8545 dB (at most -7) at fast l_match_scale=1.02 |
+| s11.fast_lt_low | fast, LT -2% | fast_l_tank_scale_0.98: s11_max_db=-1.221716e+01, gain_tank_db=3.098376e+01 | s11 met on the schematic: -12.21716 dB (at most -7) at fast l_tank_scale=0.98 |
+| s11.fast_lt_high | fast, LT +2% | fast_l_tank_scale_1.02: s11_max_db=-1.792333e+01, gain_tank_db=3.227602e+01 | s11 met on the schematic: -17.92333 dB (at most -7) at fast l_tank_scale=1.02 |
+| conv.typical_crfin_low | typical, C on RFIN -50 fF | typical_c_rfin_extra_-5e-14: gain_db=33.7909 | conversion_gain met on the schematic: 33.7909 dB (at least 6) at typical c_rfin_extra=-5e-14<br>if_dc_level measured on the schematic: 438.728 mV (no limit) at typical c_rfin_extra=-5e-14 |
+| conv.typical_crfin_high | typical, C on RFIN +50 fF | typical_c_rfin_extra_5e-14: gain_db=33.5827 | conversion_gain met on the schematic: 33.5827 dB (at least 6) at typical c_rfin_extra=5e-14<br>if_dc_level measured on the schematic: 438.743 mV (no limit) at typical c_rfin_extra=5e-14 |
+| conv.typical_ctank_low | typical, C on TANK -50 fF | typical_c_tank_extra_-5e-14: gain_db=32.6398 | conversion_gain met on the schematic: 32.6398 dB (at least 6) at typical c_tank_extra=-5e-14<br>if_dc_level measured on the schematic: 438.733 mV (no limit) at typical c_tank_extra=-5e-14 |
+| conv.typical_ctank_high | typical, C on TANK +50 fF | typical_c_tank_extra_5e-14: gain_db=29.4135 | conversion_gain met on the schematic: 29.4135 dB (at least 6) at typical c_tank_extra=5e-14<br>if_dc_level measured on the schematic: 438.778 mV (no limit) at typical c_tank_extra=5e-14 |
+| conv.typical_lm_low | typical, LM -2% | typical_l_match_scale_0.98: gain_db=34.3917 | conversion_gain met on the schematic: 34.3917 dB (at least 6) at typical l_match_scale=0.98<br>if_dc_level measured on the schematic: 438.729 mV (no limit) at typical l_match_scale=0.98 |
+| conv.typical_lm_high | typical, LM +2% | typical_l_match_scale_1.02: gain_db=34.0464 | conversion_gain met on the schematic: 34.0464 dB (at least 6) at typical l_match_scale=1.02<br>if_dc_level measured on the schematic: 438.738 mV (no limit) at typical l_match_scale=1.02 |
+| conv.typical_lt_low | typical, LT -2% | typical_l_tank_scale_0.98: gain_db=34.4938 | conversion_gain met on the schematic: 34.4938 dB (at least 6) at typical l_tank_scale=0.98<br>if_dc_level measured on the schematic: 438.751 mV (no limit) at typical l_tank_scale=0.98 |
+| conv.typical_lt_high | typical, LT +2% | typical_l_tank_scale_1.02: gain_db=32.0386 | conversion_gain met on the schematic: 32.0386 dB (at least 6) at typical l_tank_scale=1.02<br>if_dc_level measured on the schematic: 438.735 mV (no limit) at typical l_tank_scale=1.02 |
+| conv.slow_crfin_low | slow, C on RFIN -50 fF | slow_c_rfin_extra_-5e-14: gain_db=33.2162 | conversion_gain met on the schematic: 33.2162 dB (at least 6) at slow c_rfin_extra=-5e-14<br>if_dc_level measured on the schematic: 500.373 mV (no limit) at slow c_rfin_extra=-5e-14 |
+| conv.slow_crfin_high | slow, C on RFIN +50 fF | slow_c_rfin_extra_5e-14: gain_db=32.7825 | conversion_gain met on the schematic: 32.7825 dB (at least 6) at slow c_rfin_extra=5e-14<br>if_dc_level measured on the schematic: 500.383 mV (no limit) at slow c_rfin_extra=5e-14 |
+| conv.slow_ctank_low | slow, C on TANK -50 fF | slow_c_tank_extra_-5e-14: gain_db=34.5179 | conversion_gain met on the schematic: 34.5179 dB (at least 6) at slow c_tank_extra=-5e-14<br>if_dc_level measured on the schematic: 500.412 mV (no limit) at slow c_tank_extra=-5e-14 |
+| conv.slow_ctank_high | slow, C on TANK +50 fF | slow_c_tank_extra_5e-14: gain_db=28.4644 | conversion_gain met on the schematic: 28.4644 dB (at least 6) at slow c_tank_extra=5e-14<br>if_dc_level measured on the schematic: 500.389 mV (no limit) at slow c_tank_extra=5e-14 |
+| conv.slow_lm_low | slow, LM -2% | slow_l_match_scale_0.98: gain_db=33.651 | conversion_gain met on the schematic: 33.651 dB (at least 6) at slow l_match_scale=0.98<br>if_dc_level measured on the schematic: 500.374 mV (no limit) at slow l_match_scale=0.98 |
+| conv.slow_lm_high | slow, LM +2% | slow_l_match_scale_1.02: gain_db=33.2004 | conversion_gain met on the schematic: 33.2004 dB (at least 6) at slow l_match_scale=1.02<br>if_dc_level measured on the schematic: 500.378 mV (no limit) at slow l_match_scale=1.02 |
+| conv.slow_lt_low | slow, LT -2% | slow_l_tank_scale_0.98: gain_db=35.2207 | conversion_gain met on the schematic: 35.2207 dB (at least 6) at slow l_tank_scale=0.98<br>if_dc_level measured on the schematic: 500.387 mV (no limit) at slow l_tank_scale=0.98 |
+| conv.slow_lt_high | slow, LT +2% | slow_l_tank_scale_1.02: gain_db=30.9038 | conversion_gain met on the schematic: 30.9038 dB (at least 6) at slow l_tank_scale=1.02<br>if_dc_level measured on the schematic: 500.38 mV (no limit) at slow l_tank_scale=1.02 |
+| conv.fast_crfin_low | fast, C on RFIN -50 fF | fast_c_rfin_extra_-5e-14: gain_db=31.4704 | conversion_gain met on the schematic: 31.4704 dB (at least 6) at fast c_rfin_extra=-5e-14<br>if_dc_level measured on the schematic: 360.559 mV (no limit) at fast c_rfin_extra=-5e-14 |
+| conv.fast_crfin_high | fast, C on RFIN +50 fF | fast_c_rfin_extra_5e-14: gain_db=32.303 | conversion_gain met on the schematic: 32.303 dB (at least 6) at fast c_rfin_extra=5e-14<br>if_dc_level measured on the schematic: 360.563 mV (no limit) at fast c_rfin_extra=5e-14 |
+| conv.fast_ctank_low | fast, C on TANK -50 fF | fast_c_tank_extra_-5e-14: gain_db=29.0053 | conversion_gain met on the schematic: 29.0053 dB (at least 6) at fast c_tank_extra=-5e-14<br>if_dc_level measured on the schematic: 360.562 mV (no limit) at fast c_tank_extra=-5e-14 |
+| conv.fast_ctank_high | fast, C on TANK +50 fF | fast_c_tank_extra_5e-14: gain_db=29.32 | conversion_gain met on the schematic: 29.32 dB (at least 6) at fast c_tank_extra=5e-14<br>if_dc_level measured on the schematic: 360.607 mV (no limit) at fast c_tank_extra=5e-14 |
+| conv.fast_lm_low | fast, LM -2% | fast_l_match_scale_0.98: gain_db=32.2994 | conversion_gain met on the schematic: 32.2994 dB (at least 6) at fast l_match_scale=0.98<br>if_dc_level measured on the schematic: 360.563 mV (no limit) at fast l_match_scale=0.98 |
+| conv.fast_lm_high | fast, LM +2% | fast_l_match_scale_1.02: gain_db=32.4188 | conversion_gain met on the schematic: 32.4188 dB (at least 6) at fast l_match_scale=1.02<br>if_dc_level measured on the schematic: 360.562 mV (no limit) at fast l_match_scale=1.02 |
+| conv.fast_lt_low | fast, LT -2% | fast_l_tank_scale_0.98: gain_db=31.0436 | conversion_gain met on the schematic: 31.0436 dB (at least 6) at fast l_tank_scale=0.98<br>if_dc_level measured on the schematic: 360.591 mV (no limit) at fast l_tank_scale=0.98 |
+| conv.fast_lt_high | fast, LT +2% | fast_l_tank_scale_1.02: gain_db=31.6238 | conversion_gain met on the schematic: 31.6238 dB (at least 6) at fast l_tank_scale=1.02<br>if_dc_level measured on the schematic: 360.544 mV (no limit) at fast l_tank_scale=1.02 |
+| nf.typical_crfin_low | typical, C on RFIN -50 fF | typical_c_rfin_extra_-5e-14: nf_track_db=18.7178, nf_db_short=17.245520765280993, nf_db_long=17.322771815249226 | noise_figure met on the schematic: 18.7178 dB (at most 22) at typical c_rfin_extra=-5e-14<br>noise_figure_stretch missed on the schematic: 18.7178 dB (at most 16) at typical c_rfin_extra=-5e-14<br>noise_figure_margin_short met on the schematic: 17.24552 dB (at most 21) at typical c_rfin_extra=-5e-14<br>noise_figure_margin_long met on the schematic: 17.32277 dB (at most 21) at typical c_rfin_extra=-5e-14 |
+| nf.typical_crfin_high | typical, C on RFIN +50 fF | typical_c_rfin_extra_5e-14: nf_track_db=18.9276, nf_db_short=17.36921164120398, nf_db_long=17.4479247439271 | noise_figure met on the schematic: 18.9276 dB (at most 22) at typical c_rfin_extra=5e-14<br>noise_figure_stretch missed on the schematic: 18.9276 dB (at most 16) at typical c_rfin_extra=5e-14<br>noise_figure_margin_short met on the schematic: 17.36921 dB (at most 21) at typical c_rfin_extra=5e-14<br>noise_figure_margin_long met on the schematic: 17.44792 dB (at most 21) at typical c_rfin_extra=5e-14 |
+| nf.typical_ctank_low | typical, C on TANK -50 fF | typical_c_tank_extra_-5e-14: nf_track_db=20.5971, nf_db_short=19.18319651684487, nf_db_long=19.24171200441004 | noise_figure met on the schematic: 20.5971 dB (at most 22) at typical c_tank_extra=-5e-14<br>noise_figure_stretch missed on the schematic: 20.5971 dB (at most 16) at typical c_tank_extra=-5e-14<br>noise_figure_margin_short met on the schematic: 19.1832 dB (at most 21) at typical c_tank_extra=-5e-14<br>noise_figure_margin_long met on the schematic: 19.24171 dB (at most 21) at typical c_tank_extra=-5e-14 |
+| nf.typical_ctank_high | typical, C on TANK +50 fF | typical_c_tank_extra_5e-14: nf_track_db=21.0475, nf_db_short=19.378283212221618, nf_db_long=19.465059307320736 | noise_figure met on the schematic: 21.0475 dB (at most 22) at typical c_tank_extra=5e-14<br>noise_figure_stretch missed on the schematic: 21.0475 dB (at most 16) at typical c_tank_extra=5e-14<br>noise_figure_margin_short met on the schematic: 19.37828 dB (at most 21) at typical c_tank_extra=5e-14<br>noise_figure_margin_long met on the schematic: 19.46506 dB (at most 21) at typical c_tank_extra=5e-14 |
+| nf.typical_lm_low | typical, LM -2% | typical_l_match_scale_0.98: nf_track_db=18.6665, nf_db_short=17.163627503679034, nf_db_long=17.241148893163235 | noise_figure met on the schematic: 18.6665 dB (at most 22) at typical l_match_scale=0.98<br>noise_figure_stretch missed on the schematic: 18.6665 dB (at most 16) at typical l_match_scale=0.98<br>noise_figure_margin_short met on the schematic: 17.16363 dB (at most 21) at typical l_match_scale=0.98<br>noise_figure_margin_long met on the schematic: 17.24115 dB (at most 21) at typical l_match_scale=0.98 |
+| nf.typical_lm_high | typical, LM +2% | typical_l_match_scale_1.02: nf_track_db=18.7465, nf_db_short=17.23325597838231, nf_db_long=17.310422792946355 | noise_figure met on the schematic: 18.7465 dB (at most 22) at typical l_match_scale=1.02<br>noise_figure_stretch missed on the schematic: 18.7465 dB (at most 16) at typical l_match_scale=1.02<br>noise_figure_margin_short met on the schematic: 17.23326 dB (at most 21) at typical l_match_scale=1.02<br>noise_figure_margin_long met on the schematic: 17.31042 dB (at most 21) at typical l_match_scale=1.02 |
+| nf.typical_lt_low | typical, LT -2% | typical_l_tank_scale_0.98: nf_track_db=19.2407, nf_db_short=17.774612985102294, nf_db_long=17.843414802810745 | noise_figure met on the schematic: 19.2407 dB (at most 22) at typical l_tank_scale=0.98<br>noise_figure_stretch missed on the schematic: 19.2407 dB (at most 16) at typical l_tank_scale=0.98<br>noise_figure_margin_short met on the schematic: 17.77461 dB (at most 21) at typical l_tank_scale=0.98<br>noise_figure_margin_long met on the schematic: 17.84341 dB (at most 21) at typical l_tank_scale=0.98 |
+| nf.typical_lt_high | typical, LT +2% | typical_l_tank_scale_1.02: nf_track_db=19.4719, nf_db_short=17.901476477486092, nf_db_long=17.98303524924645 | noise_figure met on the schematic: 19.4719 dB (at most 22) at typical l_tank_scale=1.02<br>noise_figure_stretch missed on the schematic: 19.4719 dB (at most 16) at typical l_tank_scale=1.02<br>noise_figure_margin_short met on the schematic: 17.90148 dB (at most 21) at typical l_tank_scale=1.02<br>noise_figure_margin_long met on the schematic: 17.98304 dB (at most 21) at typical l_tank_scale=1.02 |
+| nf.slow_crfin_low | slow, C on RFIN -50 fF | slow_c_rfin_extra_-5e-14: nf_track_db=17.8987, nf_db_short=16.596894659484008, nf_db_long=16.613980138094377 | noise_figure met on the schematic: 17.8987 dB (at most 22) at slow c_rfin_extra=-5e-14<br>noise_figure_stretch missed on the schematic: 17.8987 dB (at most 16) at slow c_rfin_extra=-5e-14<br>noise_figure_margin_short met on the schematic: 16.59689 dB (at most 21) at slow c_rfin_extra=-5e-14<br>noise_figure_margin_long met on the schematic: 16.61398 dB (at most 21) at slow c_rfin_extra=-5e-14 |
+| nf.slow_crfin_high | slow, C on RFIN +50 fF | slow_c_rfin_extra_5e-14: nf_track_db=18.205, nf_db_short=16.85743198551423, nf_db_long=16.87435076575753 | noise_figure met on the schematic: 18.205 dB (at most 22) at slow c_rfin_extra=5e-14<br>noise_figure_stretch missed on the schematic: 18.205 dB (at most 16) at slow c_rfin_extra=5e-14<br>noise_figure_margin_short met on the schematic: 16.85743 dB (at most 21) at slow c_rfin_extra=5e-14<br>noise_figure_margin_long met on the schematic: 16.87435 dB (at most 21) at slow c_rfin_extra=5e-14 |
+| nf.slow_ctank_low | slow, C on TANK -50 fF | slow_c_tank_extra_-5e-14: nf_track_db=18.8075, nf_db_short=17.289368462136608, nf_db_long=17.31260068844681 | noise_figure met on the schematic: 18.8075 dB (at most 22) at slow c_tank_extra=-5e-14<br>noise_figure_stretch missed on the schematic: 18.8075 dB (at most 16) at slow c_tank_extra=-5e-14<br>noise_figure_margin_short met on the schematic: 17.28937 dB (at most 21) at slow c_tank_extra=-5e-14<br>noise_figure_margin_long met on the schematic: 17.3126 dB (at most 21) at slow c_tank_extra=-5e-14 |
+| nf.slow_ctank_high | slow, C on TANK +50 fF | slow_c_tank_extra_5e-14: nf_track_db=20.7912, nf_db_short=19.42728844261216, nf_db_long=19.443359972154653 | noise_figure met on the schematic: 20.7912 dB (at most 22) at slow c_tank_extra=5e-14<br>noise_figure_stretch missed on the schematic: 20.7912 dB (at most 16) at slow c_tank_extra=5e-14<br>noise_figure_margin_short met on the schematic: 19.42729 dB (at most 21) at slow c_tank_extra=5e-14<br>noise_figure_margin_long met on the schematic: 19.44336 dB (at most 21) at slow c_tank_extra=5e-14 |
+| nf.slow_lm_low | slow, LM -2% | slow_l_match_scale_0.98: nf_track_db=17.882, nf_db_short=16.564517181229427, nf_db_long=16.581968866454766 | noise_figure met on the schematic: 17.882 dB (at most 22) at slow l_match_scale=0.98<br>noise_figure_stretch missed on the schematic: 17.882 dB (at most 16) at slow l_match_scale=0.98<br>noise_figure_margin_short met on the schematic: 16.56452 dB (at most 21) at slow l_match_scale=0.98<br>noise_figure_margin_long met on the schematic: 16.58197 dB (at most 21) at slow l_match_scale=0.98 |
+| nf.slow_lm_high | slow, LM +2% | slow_l_match_scale_1.02: nf_track_db=18.0155, nf_db_short=16.71206773292712, nf_db_long=16.73003632333491 | noise_figure met on the schematic: 18.0155 dB (at most 22) at slow l_match_scale=1.02<br>noise_figure_stretch missed on the schematic: 18.0155 dB (at most 16) at slow l_match_scale=1.02<br>noise_figure_margin_short met on the schematic: 16.71207 dB (at most 21) at slow l_match_scale=1.02<br>noise_figure_margin_long met on the schematic: 16.73004 dB (at most 21) at slow l_match_scale=1.02 |
+| nf.slow_lt_low | slow, LT -2% | slow_l_tank_scale_0.98: nf_track_db=17.8361, nf_db_short=16.397854537817054, nf_db_long=16.418821408365204 | noise_figure met on the schematic: 17.8361 dB (at most 22) at slow l_tank_scale=0.98<br>noise_figure_stretch missed on the schematic: 17.8361 dB (at most 16) at slow l_tank_scale=0.98<br>noise_figure_margin_short met on the schematic: 16.39785 dB (at most 21) at slow l_tank_scale=0.98<br>noise_figure_margin_long met on the schematic: 16.41882 dB (at most 21) at slow l_tank_scale=0.98 |
+| nf.slow_lt_high | slow, LT +2% | slow_l_tank_scale_1.02: nf_track_db=19.1458, nf_db_short=17.869700113229896, nf_db_long=17.883733544962382 | noise_figure met on the schematic: 19.1458 dB (at most 22) at slow l_tank_scale=1.02<br>noise_figure_stretch missed on the schematic: 19.1458 dB (at most 16) at slow l_tank_scale=1.02<br>noise_figure_margin_short met on the schematic: 17.8697 dB (at most 21) at slow l_tank_scale=1.02<br>noise_figure_margin_long met on the schematic: 17.88373 dB (at most 21) at slow l_tank_scale=1.02 |
+| nf.fast_crfin_low | fast, C on RFIN -50 fF | fast_c_rfin_extra_-5e-14: nf_track_db=20.8581, nf_db_short=19.49479959495128, nf_db_long=19.65177988200783 | noise_figure met on the schematic: 20.8581 dB (at most 22) at fast c_rfin_extra=-5e-14<br>noise_figure_stretch missed on the schematic: 20.8581 dB (at most 16) at fast c_rfin_extra=-5e-14<br>noise_figure_margin_short met on the schematic: 19.4948 dB (at most 21) at fast c_rfin_extra=-5e-14<br>noise_figure_margin_long met on the schematic: 19.65178 dB (at most 21) at fast c_rfin_extra=-5e-14 |
+| nf.fast_crfin_high | fast, C on RFIN +50 fF | fast_c_rfin_extra_5e-14: nf_track_db=20.814, nf_db_short=19.30718210741507, nf_db_long=19.472342719615813 | noise_figure met on the schematic: 20.814 dB (at most 22) at fast c_rfin_extra=5e-14<br>noise_figure_stretch missed on the schematic: 20.814 dB (at most 16) at fast c_rfin_extra=5e-14<br>noise_figure_margin_short met on the schematic: 19.30718 dB (at most 21) at fast c_rfin_extra=5e-14<br>noise_figure_margin_long met on the schematic: 19.47234 dB (at most 21) at fast c_rfin_extra=5e-14 |
+| nf.fast_ctank_low | fast, C on TANK -50 fF | fast_c_tank_extra_-5e-14: nf_track_db=23.3665, nf_db_short=22.15472189335726, nf_db_long=22.3236527255739 | noise_figure missed on the schematic: 23.3665 dB (at most 22) at fast c_tank_extra=-5e-14<br>noise_figure_stretch missed on the schematic: 23.3665 dB (at most 16) at fast c_tank_extra=-5e-14<br>noise_figure_margin_short missed on the schematic: 22.15472 dB (at most 21) at fast c_tank_extra=-5e-14<br>noise_figure_margin_long missed on the schematic: 22.32365 dB (at most 21) at fast c_tank_extra=-5e-14<br>exit: child process exited abnormally |
+| nf.fast_ctank_high | fast, C on TANK +50 fF | fast_c_tank_extra_5e-14: nf_track_db=21.9447, nf_db_short=20.07746408445628, nf_db_long=20.21949391264846 | noise_figure met on the schematic: 21.9447 dB (at most 22) at fast c_tank_extra=5e-14<br>noise_figure_stretch missed on the schematic: 21.9447 dB (at most 16) at fast c_tank_extra=5e-14<br>noise_figure_margin_short met on the schematic: 20.07746 dB (at most 21) at fast c_tank_extra=5e-14<br>noise_figure_margin_long met on the schematic: 20.21949 dB (at most 21) at fast c_tank_extra=5e-14 |
+| nf.fast_lm_low | fast, LM -2% | fast_l_match_scale_0.98: nf_track_db=20.7283, nf_db_short=19.31582452828276, nf_db_long=19.475691883049922 | noise_figure met on the schematic: 20.7283 dB (at most 22) at fast l_match_scale=0.98<br>noise_figure_stretch missed on the schematic: 20.7283 dB (at most 16) at fast l_match_scale=0.98<br>noise_figure_margin_short met on the schematic: 19.31582 dB (at most 21) at fast l_match_scale=0.98<br>noise_figure_margin_long met on the schematic: 19.47569 dB (at most 21) at fast l_match_scale=0.98 |
+| nf.fast_lm_high | fast, LM +2% | fast_l_match_scale_1.02: nf_track_db=20.7101, nf_db_short=19.2574894369092, nf_db_long=19.41773092534984 | noise_figure met on the schematic: 20.7101 dB (at most 22) at fast l_match_scale=1.02<br>noise_figure_stretch missed on the schematic: 20.7101 dB (at most 16) at fast l_match_scale=1.02<br>noise_figure_margin_short met on the schematic: 19.25749 dB (at most 21) at fast l_match_scale=1.02<br>noise_figure_margin_long met on the schematic: 19.41773 dB (at most 21) at fast l_match_scale=1.02 |
+| nf.fast_lt_low | fast, LT -2% | fast_l_tank_scale_0.98: nf_track_db=21.8475, nf_db_short=20.556899255377388, nf_db_long=20.719341775600526 | noise_figure met on the schematic: 21.8475 dB (at most 22) at fast l_tank_scale=0.98<br>noise_figure_stretch missed on the schematic: 21.8475 dB (at most 16) at fast l_tank_scale=0.98<br>noise_figure_margin_short met on the schematic: 20.5569 dB (at most 21) at fast l_tank_scale=0.98<br>noise_figure_margin_long met on the schematic: 20.71934 dB (at most 21) at fast l_tank_scale=0.98 |
+| nf.fast_lt_high | fast, LT +2% | fast_l_tank_scale_1.02: nf_track_db=20.7422, nf_db_short=19.08113336296236, nf_db_long=19.233397825132613 | noise_figure met on the schematic: 20.7422 dB (at most 22) at fast l_tank_scale=1.02<br>noise_figure_stretch missed on the schematic: 20.7422 dB (at most 16) at fast l_tank_scale=1.02<br>noise_figure_margin_short met on the schematic: 19.08113 dB (at most 21) at fast l_tank_scale=1.02<br>noise_figure_margin_long met on the schematic: 19.2334 dB (at most 21) at fast l_tank_scale=1.02 |

@@ -47,20 +47,20 @@ The match and the tank are external. They were solved on the extracted core at t
 
 ## Board tolerances
 
-Each board part alone at either end of its usual tolerance: the capacitance on RFIN and on TANK by 50 fF, the inductors LM and LT by 2% with their Q kept (`make board` on commit 3528479, extracted core, doc/crossings.md gives every case). S11 is the worst over 433.05 to 434.79 MHz, the gain is the conversion gain at -60 dBm with the short aperture, and the noise figure is the worse of the two apertures.
+Each board part alone at either end of its usual tolerance: the capacitance on RFIN and on TANK by 50 fF, the inductors LM and LT by 2% with their Q kept (`make board` on commit 3c9a82b, extracted core, doc/crossings.md gives every case). S11 is the worst over 433.05 to 434.79 MHz, the gain is the conversion gain at -60 dBm with the short aperture, and the noise figure is the specification's track-state figure.
 
-| Part | S11, typical, dB | S11, slow, dB | Gain, typical, dB | Gain, slow, dB | NF, typical, dB | NF, slow, dB |
-| --- | --- | --- | --- | --- | --- | --- |
-| C on RFIN -50 fF | -12.4 | -11.2 | 33.2 | 34.0 | 17.10 | 15.99 |
-| C on RFIN +50 fF | -12.3 | -11.6 | 32.9 | 33.7 | 17.24 | 16.16 |
-| C on TANK -50 fF | -9.3 | -7.8 | 32.3 | 33.3 | 18.96 | 17.77 |
-| C on TANK +50 fF | -11.4 | -12.0 | 28.8 | 29.1 | 19.28 | 18.41 |
-| LM -2% | -16.7 | -14.1 | 33.8 | 34.6 | 17.03 | 15.92 |
-| LM +2% | -17.2 | -16.3 | 33.4 | 34.2 | 17.10 | 15.99 |
-| LT -2% | -11.5 | -9.5 | 33.8 | 35.0 | 17.82 | 16.61 |
-| LT +2% | -14.0 | -14.9 | 31.0 | 31.4 | 17.99 | 17.06 |
+| Part | S11, typical / slow / fast, dB | Gain, typical / slow / fast, dB | NF, typical / slow / fast, dB |
+| --- | --- | --- | --- |
+| C on RFIN -50 fF | -12.4 / -15.2 / -10.5 | 33.8 / 33.2 / 31.5 | 18.72 / 17.90 / 20.86 |
+| C on RFIN +50 fF | -12.2 / -12.0 / -15.9 | 33.6 / 32.8 / 32.3 | 18.93 / 18.20 / 20.81 |
+| C on TANK -50 fF | -9.2 / -9.0 / -10.0 | 32.6 / 34.5 / 29.0 | 20.60 / 18.81 / 23.37 |
+| C on TANK +50 fF | -11.5 / -11.3 / -12.2 | 29.4 / 28.5 / 29.3 | 21.05 / 20.79 / 21.95 |
+| LM -2% | -16.5 / -21.5 / -14.3 | 34.4 / 33.7 / 32.3 | 18.67 / 17.88 / 20.73 |
+| LM +2% | -17.2 / -16.1 / -25.9 | 34.0 / 33.2 / 32.4 | 18.75 / 18.02 / 20.71 |
+| LT -2% | -12.0 / -13.0 / -12.2 | 34.5 / 35.2 / 31.0 | 19.24 / 17.84 / 21.85 |
+| LT +2% | -15.0 / -14.1 / -17.9 | 32.0 / 30.9 / 31.6 | 19.47 / 19.15 / 20.74 |
 
-Every case meets the specification's limits (S11 at most -7 dB, gain at least 6 dB, noise figure at most 22 dB). The thinnest is S11 at slow with 50 fF less on TANK, -7.8 dB. The tank's parts move S11 as much as the match's, since at the carrier the pair's gate-drain capacitance carries the tank's voltage back to the LNA's input, and the gain falls by up to 4.9 dB with 50 fF more on TANK. Parts at their tolerances together were not simulated.
+One case fails the specification's noise figure: at the fast corner with 50 fF less on TANK it reads 23.37 dB against 22 dB. The tank's centre already sits above the carrier at fast, and 50 fF less moves it further up, so the gain falls by 3.5 dB there. With 50 fF more on TANK at fast (21.95 dB) and with LT 2% low at fast (21.85 dB) the figure is within 0.15 dB of the limit. Every other case meets the specification's limits (S11 at most -7 dB, gain at least 6 dB). The thinnest S11 is -9.0 dB, at slow with 50 fF less on TANK. The tank's parts move S11 as much as the match's, since at the carrier the pair's gate-drain capacitance carries the tank's voltage back to the LNA's input. Parts at their tolerances together were not simulated.
 
 ## Operation
 

@@ -69,6 +69,7 @@ The block figures below come from each block's own decks, run with `signoff sim`
 
 ## Board tolerances
 
+- `make board` on commit 3c9a82b ran S11, conv and nf at the three corners, the fast one added after a review of the hold-state load found the noise figure over its limit there with 50 fF less on TANK on the 120 nH tank. On the 105 nH tank it still fails there, 23.37 dB against 22 dB, and reads 21.95 dB with 50 fF more and 21.85 dB with LT 2% low, at fast. Every other case meets the specification's limits, S11 at -9.0 dB at worst. About 0.4 pF of the tank's 1.28 pF now sits on the chip or its pad, and the fast corner already sets the centre above the carrier, so 50 fF less moves it about 8 MHz further and takes 3.5 dB of gain. Centring the tank between the typical and fast corners, or more of its capacitance on the board with the gain that costs, was not tried. The entries below are of the previous release.
 - `make board` (commit 3528479) ran S11, conv and nf at typical and slow with each board part alone at either end of its tolerance: 50 fF on RFIN and on TANK, 2% on LM and LT. Every case meets the specification's limits, and the datasheet gives the table. We report them and tuned nothing to them.
 - The thinnest case is S11 at slow with 50 fF less on TANK, -7.8 dB against -7 dB. The match is sharp on its own (50 fF on RFIN takes S11 from -20.7 to -12.4 dB at typical), because R_g sets the LNA's input near 3 kOhm behind an L-match from 50 ohm, whose Q is near 8.
 - The tank's parts move S11 as far as the match's do. The LNA has no path from TANK back to its input at the carrier except the pair's own capacitances (its self-bias loop passes only up to tens of kHz), so we take the gate-drain capacitance, multiplied by the LNA's gain at the carrier, as the path by which the tank's tuning reaches the match. This was reasoned from the circuit and not separated by a run.
@@ -122,7 +123,7 @@ The noise figure estimate's folded term was checked in transient at typical on t
 
 ## Crossings
 
-`make crossings` ran again on commit 3c9a82b, with the sampler's hold-state load and the 105 nH tank. doc/crossings.md holds every case. Every block works at every crossing, and the crossings miss the same rows as on the fourth release below (the aperture rows and the bias outputs at the crossings of passives against transistors, with the same figures to the third digit). At the five cases (the slow corner and the four crossings): S11 -16.9 to -25.5 dB, conversion gain 30.5 to 34.6 dB, the supply current 67.2 to 81.8 uA, the hold-drive power -9.3 to +12.5%, the ring-down at most -20.9 dB (slow), the LNA loop's phase margin 62.8 to 71.5 degrees, the bias's loops unchanged, and the power-down current at most 69.0 nA. Against -60 dBm the gain falls 0.38 dB at -40 dBm at typical and 1.17 dB at fast, and the hold is lost at -30 dBm at both.
+`make crossings` ran again on commit 3c9a82b, with the sampler's hold-state load and the 105 nH tank. doc/crossings.md holds every case. Its heading names the commit at which the table was written, which differs from 3c9a82b in comments and documents only, and so does the board's section. Every block works at every crossing, and the crossings miss the same rows as on the fourth release below (the aperture rows and the bias outputs at the crossings of passives against transistors, with the same figures to the third digit). At the five cases (the slow corner and the four crossings): S11 -16.9 to -25.5 dB, conversion gain 30.5 to 34.6 dB, the supply current 67.2 to 81.8 uA, the hold-drive power -9.3 to +12.5%, the ring-down at most -20.9 dB (slow), the LNA loop's phase margin 62.8 to 71.5 degrees, the bias's loops unchanged, and the power-down current at most 69.0 nA. Against -60 dBm the gain falls 0.38 dB at -40 dBm at typical and 1.17 dB at fast, and the hold is lost at -30 dBm at both. Over ten mismatch samples at typical the hold-drive power reads +7.1 to +8.9% with the short aperture and -0.4 to +2.5% with the long one, and the bias's start-up and outputs read as before.
 
 `make crossings` ran again on the fourth release (commit 3528479, the RC aperture generator), with the aperture and idd benches added to its set. doc/crossings.md holds every case. Every block works at every crossing. What the crossings miss:
 
