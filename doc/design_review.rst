@@ -478,7 +478,7 @@ the specification names by one added branch, and the README and the datasheet st
        to a tank of about 1 pF.
      - serious
      - The tank is 105 nH and 0.88 pF: -20.9 dB at slow for the clocked case, and 20.7 dB at fast
-       and 21.5 dB at ff, 1.08 V, 85 C for the noise figure. The two rows trade through the tank's
+       and 21.6 dB at ff, 1.08 V, 85 C for the noise figure. The two rows trade through the tank's
        capacitance (doc/attempts).
      - stability and nf at every corner; `make crossings-noise`
    * - W3

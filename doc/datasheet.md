@@ -91,9 +91,9 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis.
 | slow | 27.97 dB | 42.80 | 17.43 | 1.82 | 17.93 dB |
 | fast | 26.72 dB | 77.54 | 32.82 | 7.08 | 20.70 dB |
 
-At the four crossings of the range that the corners leave out, the worst is 21.58 dB at ff, 1.08 V, 85 C, 0.42 dB inside the limit (`make crossings-noise` on commit 3c9a82b, doc/crossings.md). Our own hold-state estimate reads at most 20.18 dB there.
+At the four crossings of the range that the corners leave out, the worst is 21.58 dB at ff, 1.08 V, 85 C, 0.42 dB inside the limit (`make crossings-noise` on commit 3c9a82b, doc/crossings.md).
 
-We also keep a hold-state estimate of our own, closer to the sampler's real state. It takes .noise at TANK with the switch holding, and refers kT/C_H and the buffer to TANK through the sample transfer (1 - rho) |g| that the sampler deck fits on the transistors at each aperture. It reads 17.18 / 17.25 dB at typical, 16.62 / 16.64 dB at slow and 19.27 / 19.43 dB at fast with the short / long aperture (landing check), against our own rows' 21 dB. Both estimates assume the host's filter ahead of its sampling (Operation).
+We also keep a hold-state estimate of our own, closer to the sampler's real state. It takes .noise at TANK with the switch holding, and refers kT/C_H and the buffer to TANK through the sample transfer (1 - rho) |g| that the sampler deck fits on the transistors at each aperture. It reads 17.18 / 17.25 dB at typical, 16.62 / 16.64 dB at slow and 19.27 / 19.43 dB at fast with the short / long aperture (landing check), and at most 20.18 dB at the four crossings, against our own rows' 21 dB. Both estimates assume the host's filter ahead of its sampling (Operation).
 
 ## Results
 
@@ -364,6 +364,7 @@ The layouts of the drawn core:
 - The aborted-wake bench is a known numerical weakness: on the same circuit, ngspice stops it with a time step too small under some settings and runs it through under others, and a step across the reset's release can leave a flop in a false state (design notes, Benches). It runs by the trapezoidal rule at reltol = 1e-3 with ngspice's default absolute tolerances, and lands a step every 25 ps around each PD edge, as the wake bench does.
 - Every configuration that simulates the aperture generator raises ngspice's iteration limit (itl1 = 2000), because the operating point at ss and -20 C otherwise fails through the generator's inverter chains (design notes, Aperture generator).
 - The chip deck integrates by the trapezoidal rule at trtol = 1 to keep the wake on long steps. In the landing check it reads the conversion gain at typical 2.27 dB under the conv deck (31.42 against 33.69 dB). On the second release's circuit it read 0.35 dB under conv, and 0.45 dB under the same rule at trtol = 0.25 (design notes, Verification time). The larger gap of this release was not taken apart.
+- The specification's noise figure fails at the fast corner with 50 fF less on TANK, 23.37 dB against 22 dB (Board tolerances). It is not mended in this release.
 - The board's tolerances were run one part at a time; parts at their tolerances together were not.
 - `make powerdown` on commit 3c9a82b gave READY on the right clock and met every row in 47 of its 48 runs (doc/crossings.md): READY 5.894 us after the release in every wake, and in every aborted wake that ran through READY low under PD and one rise 5.895 us after the second release. The aborted wake at tt, 1.08 V, 85 C stopped with a time step too small at 8.395 us and gave no figure, the deck's known numerical weakness on another case (design notes, Noise figure in the track state).
 - The benches drive PD through 1 kOhm with no pad capacitance. A trial with 0.2 pF on PD gave, in one aborted wake at ff, 1.32 V, -20 C on gear, a READY 24 clocks after the second BIAS_EN instead of 46, as if the count had kept its state through the reset; whether the solver or the circuit is at fault was not shown (design notes, Benches). The macro's pins and pads are not assembled yet.
