@@ -215,9 +215,9 @@ The specification's row is the track-state figure: .noise at HOLD with the switc
 
 - The figure read 26.49 dB at typical against 22 dB (nf on commit 5ced0ca). With the switch on, C_H, the switch and the follower's gate add about 0.13 pF to a tank that was centred with the switch holding, and the tank peaked near 415 MHz, so the gain from the port to HOLD at the carrier was 19.46 dB against 27.8 dB to TANK while holding. The folded noise and kT/C_H do not fall with the detuned gain. The sampler now has a hold-state load (an NMOS equal to the switch, gate on APB, into 135 fF of cap_cmim), so the tank carries the same capacitance and series loss in track and in hold, and the board's tank was solved again with it.
 - With the load and the old 90 nH tank, a study deck gave 19.35 dB at typical but 21.24 dB at fast. The tank went to 120 nH and 0.72 pF for more gain ahead of the sampler: 18.25, 17.57 and 20.25 dB at the three corners and 21.13 dB at ff, 1.08 V, 85 C.
-- At 120 nH the stability row's clocked case read -19.85 dB at slow, over its -20 dB limit (`make check` on the work tree of commit c129425). C_H gives back the ring that it held at the previous aperture, and the step that this makes on the tank goes as C_H over the tank's capacitance, about 1 pF there against 1.4 pF before. At 105 and 110 nH the clocked case read -20.92 and -20.55 dB at slow, and the noise figure 21.50 and 21.36 dB at ff, 1.08 V, 85 C. The tank is now 105 nH and 0.88 pF: 18.68, 17.93 and 20.70 dB at the three corners, and -20.94 dB for the clocked case at slow (`signoff sim` runs on commit 04449a8's board). `make crossings-noise` on commit 3c9a82b gave 21.13, 21.58, 18.15 and 20.11 dB at ss, 1.08 V, 85 C, ff, 1.08 V, 85 C, ss with bcs passives and ff with wcs passives, and at most 20.18 dB for our hold-state estimate.
+- At 120 nH the stability row's clocked case read -19.85 dB at slow, over its -20 dB limit (`make check` on the work tree of commit de5ba93). C_H gives back the ring that it held at the previous aperture, and the step that this makes on the tank goes as C_H over the tank's capacitance, about 1 pF there against 1.4 pF before. At 105 and 110 nH the clocked case read -20.92 and -20.55 dB at slow, and the noise figure 21.50 and 21.36 dB at ff, 1.08 V, 85 C. The tank is now 105 nH and 0.88 pF: 18.68, 17.93 and 20.70 dB at the three corners, and -20.94 dB for the clocked case at slow (`signoff sim` runs on commit 04449a8's board). `make crossings-noise` on commit 3c9a82b gave 21.13, 21.58, 18.15 and 20.11 dB at ss, 1.08 V, 85 C, ff, 1.08 V, 85 C, ss with bcs passives and ff with wcs passives, and at most 20.18 dB for our hold-state estimate.
 - The LNA's own S11 bench loaded TANK with the board's tank alone. Once the core's share of the tank grew with the load and the smaller CT, that tank sat far above the carrier, and S11 read -5.83 dB at slow. The bench now loads TANK with its next stage, the sampler holding and the hold buffer with the core's wire loads, as the whole macro does: -16.5 to -17.6 dB at the three corners with the 120 nH tank.
-- With the 120 nH tank the aborted-wake deck stopped at typical with a time step too small at 6.52 us, on a clock edge at node clk. At 105 nH it runs through with READY 5.895 us after the second release. Nothing was changed for it; the deck's numerical weakness is described under Benches above.
+- In the same check the aborted-wake deck stopped at typical with a time step too small at 6.52 us, on a clock edge at node clk. At 105 nH it runs through with READY 5.895 us after the second release. Nothing was changed for it; the deck's numerical weakness is described under Benches above.
 - `make powerdown` on commit 3c9a82b gave READY on the right clock and met every row in 47 of its 48 runs. The aborted wake at tt, 1.08 V, 85 C stopped with a time step too small at 8.395 us, on a clock edge of the second count at node clk, and gave no figure. The same deck runs through at the three corners and at the other eleven combinations of that bench. It is the deck's numerical weakness again (Benches, above), met here on another case, and it is left open: breakpoints at every clock edge, which cost about 30% more time, were not tried on it.
 
 ## Verification time
