@@ -482,7 +482,7 @@ the specification names by one added branch, and the README and the datasheet st
        capacitance (doc/attempts).
      - stability and nf at every corner; `make crossings-noise`
    * - W3
-     - About 0.30 pF of the tank's capacitance is now on the chip, so 50 fF less on TANK at the fast
+     - About 0.4 pF of the tank's capacitance is now on the chip and its pad, so 50 fF less on TANK at the fast
        corner moves the centre far enough to put the noise figure over its limit (23.3 dB with the
        120 nH tank).
      - serious
