@@ -342,7 +342,7 @@ The same decks took 10.5 and 13.0 minutes (wake) and 20.0 and 15.6 minutes (wake
 
 ### Hold-state load and the 105 nH tank
 
-`make check` on the work tree of commit 04449a8 took 27.7 minutes and 207.6 CPU minutes (user and system) on eight cores, against 127.4 CPU minutes for the check of 88344ad. Two aborted-wake runs of ours shared its first eight minutes. The landing check of 3c9a82b on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) took 100.9 minutes and 200.4 CPU minutes, with twelve to twenty simulations of ours on the other six cores throughout. The change did not cost the time: conv at typical took 77 s on the files of 88344ad and 75 s on those of 04449a8, and hdp at typical with the short aperture 234 s and 238 s, each pair run side by side on an otherwise idle machine (`signoff sim` runs). The same conv deck took 189 s inside the eight-core check, so on this machine a run slows by more than half when every core is busy, and CPU minutes from a loaded machine read high.
+`make check` on the work tree of commit 04449a8 took 27.7 minutes and 207.6 CPU minutes (user and system) on eight cores, against 127.4 CPU minutes for the check of 88344ad. Two aborted-wake runs of ours shared its first eight minutes. The landing check of 3c9a82b on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) took 100.9 minutes and 200.4 CPU minutes, with twelve to twenty simulations of ours on the other six cores throughout. The check of b5d112a on eight cores with nothing else running took 28.2 minutes and 204.3 CPU minutes. The change did not cost the time: conv at typical took 77 s on the files of 88344ad and 75 s on those of 04449a8, and hdp at typical with the short aperture 234 s and 238 s, each pair run side by side on an otherwise idle machine (`signoff sim` runs). The same conv deck took 189 s inside the eight-core check, so on this machine a run slows by more than half when every core is busy, and CPU minutes from a loaded machine read high.
 
 ## Sign-off observations
 
