@@ -451,12 +451,13 @@ def plot_noise(out):
     parts = [("track_folded_db", "folded at HOLD, source and circuit"), ("track_ktc_db", "hold kT/C"),
              ("track_buffer_db", "hold buffer")]
     figures = {run.corner: run_figures(out, run) for run in NF_RUNS}
+    shares = {corner: {name: 10**(figures[corner][name]/10) for name, _ in parts} for corner in CORNERS}
 
     figure, axes = new_figure()
     positions = np.arange(len(CORNERS))
     base = np.zeros(len(CORNERS))
     for (name, label), colour in zip(parts, ["C0", "C1", "C2"]):
-        values = np.array([10**(figures[corner][name]/10) for corner in CORNERS])
+        values = np.array([shares[corner][name] for corner in CORNERS])
         axes.bar(positions, values, 0.5, bottom=base, color=colour, label=label)
         base += values
     for position, corner in zip(positions, CORNERS):
@@ -476,9 +477,9 @@ def plot_noise(out):
     summary = {}
     for corner in CORNERS:
         values = figures[corner]
-        shares = ", ".join(f"{label} {10**(values[name]/10):.2f}" for name, label in parts)
+        listed = ", ".join(f"{label} {shares[corner][name]:.2f}" for name, label in parts)
         summary[f"Track-state NF parts, {corner}"] = (
-            f"{shares}, NF {values['nf_track_db']:.2f} dB (hold-state estimate, short aperture, "
+            f"{listed}, NF {values['nf_track_db']:.2f} dB (hold-state estimate, short aperture, "
             f"{values['nf_db_short']:.2f} dB)")
     return summary
 
