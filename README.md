@@ -117,7 +117,7 @@ Results from `bash .ci/run` (`make check`, signoff 1.6c) on a clean clone of com
 | 1b503b7 (the previous release) | 8 | 31.9 min | 207.3 min | the noise check of ours on one core throughout |
 | 3528479 (the previous release's circuits and CI) | 2 (`taskset -c 0,1 bash .ci/run`) | 106.1 min | 206.3 min | crossing, board-tolerance and datasheet runs of ours on five of the other cores and the noise check on the sixth, throughout |
 
-The checks of b5d112a on eight cores and of 3c9a82b on two, and `make check` of 04449a8 on eight, gave the same verdicts, caught faults and table.md files. 3c9a82b and b5d112a differ in comments and documents only, and later commits change only documents. On this machine a simulation slows by more than half when every core is busy, so both checks read high in CPU minutes: conv and hdp at typical took the same time on the files of 88344ad and of 04449a8 when run side by side on an idle machine (design notes, Verification time). The two-core check was not repeated with the machine to itself. CI aims at 30 minutes on 8 cores and at 120 CPU minutes. The other rows are checks of the previous release. The design notes (Verification time) give each bench's share and every cut's effect on its figures.
+The checks of b5d112a on eight cores and of 3c9a82b on two, and `make check` of 04449a8 on eight, gave the same verdicts, caught faults and table.md files. 3c9a82b and b5d112a differ in comments and documents only. Later commits change documents and the datasheet plot script, which CI does not run. On this machine a simulation slows by more than half when every core is busy, so both checks read high in CPU minutes: conv and hdp at typical took the same time on the files of 88344ad and of 04449a8 when run side by side on an idle machine (design notes, Verification time). The two-core check was not repeated with the machine to itself. CI aims at 30 minutes on 8 cores and at 120 CPU minutes. The other rows are checks of the previous release. The design notes (Verification time) give each bench's share and every cut's effect on its figures.
 
 ## Layout
 
